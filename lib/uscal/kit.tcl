@@ -1,0 +1,232 @@
+# kit.tcl --
+#
+#	Process kits.  A kit is described by kits/<name>/kit.tcl (models,
+#	corners, the twins' shipped Liberty and layout); everything a corner's
+#	shipped Liberty already says (supply, temperature, thresholds, slew
+#	derate, units, operating conditions) is read from that file's header
+#	with the project's parser, never retyped.
+
+namespace eval ::uscal::kit {
+    # Parsed headers and twin cells, by file and cell name, for this run.
+    variable headers
+    array set headers {}
+    variable twins
+    array set twins {}
+}
+
+# ::uscal::kit::names --
+#
+#	The kits the project describes.
+
+proc ::uscal::kit::names {} {
+    set out {}
+    foreach f [glob -nocomplain [file join $::uscal::root kits * kit.tcl]] {
+	lappend out [file tail [file dirname $f]]
+    }
+    lsort $out
+}
+
+# ::uscal::kit::load --
+#
+#	Reads a kit description.  Results:
+#	a dictionary with keys name, dir, models, spiceinit, corners (name ->
+#	{section liberty}), default_corner, default_cells and the stimulus
+#	settings.  Errors: an unknown kit, naming the kits there are; a kit
+#	file that fails, naming the file; PDK_ROOT unset.
+
+proc ::uscal::kit::load {name} {
+    set file [file join $::uscal::root kits $name kit.tcl]
+    if {![file exists $file]} {
+	return -code error -errorcode {USCAL KIT UNKNOWN} \
+	    "unknown kit \"$name\": no kits/$name/kit.tcl (kits: [join [names] {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+	return -code error -errorcode {USCAL KIT NOPDK} \
+	    "kit $name: PDK_ROOT is not set"
+    }
+    set kit [dict create name $name dir [file dirname $file] corners {}]
+    set i [interp create -safe]
+    try {
+	foreach key {description models spiceinit twin_prefix twin_layout
+	    magicrc default_corner default_cells settle_base settle_per_pf
+	    settle_tolerance time_step cap_slew cap_load} {
+	    interp alias $i $key {} ::uscal::kit::Set kit $key
+	}
+	interp alias $i corner {} ::uscal::kit::Corner kit
+	$i eval [::uscal::util::readfile $file]
+    } on error {msg} {
+	return -code error -errorcode {USCAL KIT FILE} "$file: $msg"
+    } finally {
+	interp delete $i
+    }
+    foreach key {models spiceinit default_corner} {
+	if {![dict exists $kit $key]} {
+	    return -code error -errorcode {USCAL KIT FILE} "$file: no $key"
+	}
+    }
+    return $kit
+}
+
+# Set, Corner --
+#
+#	The commands of a kit file; paths have $PDK_ROOT expanded.
+
+proc ::uscal::kit::Set {var key value} {
+    upvar 1 $var kit
+    dict set kit $key [Expand $value]
+}
+
+proc ::uscal::kit::Corner {var name section liberty} {
+    upvar 1 $var kit
+    dict set kit corners $name [dict create section $section \
+	liberty [Expand $liberty]]
+}
+
+proc ::uscal::kit::Expand {value} {
+    string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $value
+}
+
+# ::uscal::kit::corner --
+#
+#	Returns the corner dictionary {section liberty} or an error naming
+#	the corners the kit has.
+
+proc ::uscal::kit::corner {kit name} {
+    if {![dict exists $kit corners $name]} {
+	return -code error -errorcode {USCAL KIT CORNER} \
+	    "kit [dict get $kit name]: no corner \"$name\" (corners:\
+	     [join [dict keys [dict get $kit corners]] {, }])"
+    }
+    dict get $kit corners $name
+}
+
+# ::uscal::kit::header --
+#
+#	The library group of a corner's shipped Liberty, holding only its
+#	header (everything before the first cell group).  Parsed once a run.
+
+proc ::uscal::kit::header {kit cname} {
+    variable headers
+    set path [dict get [corner $kit $cname] liberty]
+    if {![info exists headers($path)]} {
+	set text [::uscal::util::readfile $path]
+	set at [FirstCell $text]
+	if {$at < 0} {
+	    return -code error "$path: no cell group"
+	}
+	set head "[string range $text 0 $at-1]\n\}\n"
+	set headers($path) [::uscal::liberty::parse_string $head $path]
+    }
+    return $headers($path)
+}
+
+proc ::uscal::kit::FirstCell {text} {
+    if {[regexp -indices {\n\s*cell\s*\(} $text m]} {
+	return [lindex $m 0]
+    }
+    return -1
+}
+
+# ::uscal::kit::twin_cell --
+#
+#	The cell group of a twin in a corner's shipped Liberty: the text of
+#	that one cell is cut out by brace matching and parsed.  Errors name
+#	the twin and the file.
+
+proc ::uscal::kit::twin_cell {kit cname twin} {
+    variable twins
+    set path [dict get [corner $kit $cname] liberty]
+    if {[info exists twins($path,$twin)]} {
+	return $twins($path,$twin)
+    }
+    set text [::uscal::util::readfile $path]
+    set re "\\n\\s*cell\\s*\\(\\s*\"?[string map {. \\.} $twin]\"?\\s*\\)\\s*\\x7b"
+    if {![regexp -indices $re $text m]} {
+	return -code error -errorcode {USCAL KIT TWIN} \
+	    "$path: no cell \"$twin\""
+    }
+    set start [expr {[lindex $m 0] + 1}]
+    set depth 0
+    set end -1
+    for {set i [lindex $m 1]} {$i < [string length $text]} {incr i} {
+	set c [string index $text $i]
+	if {$c eq "\{"} {
+	    incr depth
+	} elseif {$c eq "\}"} {
+	    if {[incr depth -1] == 0} {
+		set end $i
+		break
+	    }
+	}
+    }
+    if {$end < 0} {
+	return -code error "$path: cell \"$twin\" is not closed"
+    }
+    set lib [::uscal::liberty::parse_string \
+	"library (twin) \{\n[string range $text $start $end]\n\}\n" $path]
+    set twins($path,$twin) [lindex [::uscal::liberty::children $lib] 0]
+}
+
+# ::uscal::kit::conditions --
+#
+#	What a corner's header says that a deck needs: vdd, temp, the delay
+#	and slew thresholds as fractions, slew_derate and the units.  An
+#	attribute the header lacks is an error naming the file.
+
+proc ::uscal::kit::conditions {kit cname} {
+    set lib [header $kit $cname]
+    set path [dict get [corner $kit $cname] liberty]
+    set c [dict create corner $cname]
+    foreach {key attr} {
+	vdd nom_voltage temp nom_temperature derate slew_derate_from_library
+	in_rise input_threshold_pct_rise in_fall input_threshold_pct_fall
+	out_rise output_threshold_pct_rise out_fall output_threshold_pct_fall
+	lo_rise slew_lower_threshold_pct_rise lo_fall slew_lower_threshold_pct_fall
+	hi_rise slew_upper_threshold_pct_rise hi_fall slew_upper_threshold_pct_fall
+	time_unit time_unit
+    } {
+	if {[catch {::uscal::liberty::attr_value $lib $attr} v]} {
+	    return -code error -errorcode {USCAL KIT HEADER} \
+		"$path: header has no $attr"
+	}
+	if {[string match *_pct_* $attr]} {
+	    set v [expr {$v / 100.0}]
+	}
+	dict set c $key $v
+    }
+    dict set c time_scale [UnitScale [dict get $c time_unit] s $path]
+    set cap [Complex $lib capacitive_load_unit]
+    if {[llength $cap] != 2} {
+	return -code error "$path: header has no capacitive_load_unit"
+    }
+    dict set c cap_scale [expr {[lindex $cap 0] *
+	[UnitScale 1[lindex $cap 1] f $path]}]
+    return $c
+}
+
+# UnitScale --
+#
+#	"1ns" -> 1e-9 for base "s"; "1pf" -> 1e-12 for base "f".
+
+proc ::uscal::kit::UnitScale {text base path} {
+    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
+    set t [string tolower $text]
+    if {![regexp {^([0-9.eE+-]+)\s*([fpnum]?)} $t -> num pre]} {
+	return -code error "$path: unit \"$text\" is not understood"
+    }
+    expr {$num * [dict get $prefixes $pre]}
+}
+
+# Complex --
+#
+#	The arguments of a library's complex attribute, or "".
+
+proc ::uscal::kit::Complex {lib name} {
+    foreach n [::uscal::liberty::children $lib] {
+	if {[::uscal::liberty::node_kind $n] eq "complex"
+		&& [::uscal::liberty::node_type $n] eq $name} {
+	    return [::uscal::liberty::node_args $n]
+	}
+    }
+    return {}
+}

@@ -1,0 +1,169 @@
+# libbuild.tcl --
+#
+#	Builds the Liberty tree of characterised cells (see char.tcl): the
+#	header carried from the corner's shipped library, voltage_map for the
+#	supplies the cells use, one lu_table_template per grid shape, and per
+#	cell its pg_pins, pins, capacitances, functions and timing groups.
+#	Nodes are those of liberty.tcl: {group TYPE ARGS CHILDREN},
+#	{attr NAME VALUE}, {complex NAME ARGS}.
+
+namespace eval ::uscal::libbuild {}
+
+# ::uscal::libbuild::library --
+#
+#	Arguments: library name, kit, corner name, characterisation results.
+#	Results: the library group.
+
+proc ::uscal::libbuild::library {name kit cname results} {
+    set head [::uscal::kit::header $kit $cname]
+    set body {}
+    foreach n [::uscal::liberty::children $head] {
+	if {[::uscal::liberty::node_type $n] in $::uscal::char::header_attrs} {
+	    lappend body $n
+	}
+    }
+    # voltage_map of every supply the cells use, as the header has it.
+    set used {}
+    dict for {cn r} $results {
+	dict for {pg type} [dict get $r cell pg_pins] {
+	    if {$pg ni $used} {
+		lappend used $pg
+	    }
+	}
+    }
+    foreach n [::uscal::liberty::children $head] {
+	if {[::uscal::liberty::node_kind $n] eq "complex"
+		&& [::uscal::liberty::node_type $n] eq "voltage_map"
+		&& [lindex [::uscal::liberty::node_args $n] 0] in $used} {
+	    lappend body $n
+	}
+    }
+    foreach pg $used {
+	if {![HasVoltage $body $pg]} {
+	    return -code error "[dict get [::uscal::kit::corner $kit $cname] liberty]:\
+		no voltage_map for $pg"
+	}
+    }
+    set templates {}
+    dict for {cn r} $results {
+	foreach a [dict get $r arcs] {
+	    lassign [dict get $a grid] tpl slews loads
+	    dict set templates $tpl [list [llength $slews] [llength $loads]]
+	}
+    }
+    dict for {tpl size} $templates {
+	lassign $size n1 n2
+	lappend body [list group lu_table_template [list $tpl] [list \
+	    [list attr variable_1 input_net_transition] \
+	    [list attr variable_2 total_output_net_capacitance] \
+	    [list complex index_1 [list [Seq $n1]]] \
+	    [list complex index_2 [list [Seq $n2]]]]]
+    }
+    dict for {cn r} $results {
+	lappend body [Cell $r]
+    }
+    list group library [list $name] $body
+}
+
+proc ::uscal::libbuild::HasVoltage {body pg} {
+    foreach n $body {
+	if {[lindex $n 0] eq "complex" && [lindex $n 1] eq "voltage_map"
+		&& [lindex $n 2 0] eq $pg} {
+	    return 1
+	}
+    }
+    return 0
+}
+
+# Seq --  "1, 2, ..., n" as the shipped templates index their grids.
+
+proc ::uscal::libbuild::Seq {n} {
+    set s {}
+    for {set i 1} {$i <= $n} {incr i} {
+	lappend s $i
+    }
+    join $s ", "
+}
+
+# Cell --
+#
+#	One cell group.
+
+proc ::uscal::libbuild::Cell {r} {
+    set cell [dict get $r cell]
+    set power {}
+    set ground {}
+    set body {}
+    dict for {pg type} [dict get $cell pg_pins] {
+	lappend body [list group pg_pin [list $pg] [list \
+	    [list attr pg_type $type] [list attr voltage_name $pg]]]
+	if {$type eq "primary_power"} {
+	    set power $pg
+	} elseif {$type eq "primary_ground"} {
+	    set ground $pg
+	}
+    }
+    dict for {pin p} [dict get $cell pins] {
+	set pb [list [list attr direction [dict get $p direction]]]
+	if {[dict exists $p function]} {
+	    lappend pb [list attr function [dict get $p function]]
+	}
+	lappend pb [list attr related_power_pin $power] \
+	    [list attr related_ground_pin $ground]
+	if {[dict exists $r caps $pin]} {
+	    lassign [dict get $r caps $pin] cr cf
+	    lappend pb [list attr capacitance [Num [expr {($cr + $cf) / 2.0}]]] \
+		[list attr rise_capacitance [Num $cr]] \
+		[list attr fall_capacitance [Num $cf]]
+	}
+	foreach a [dict get $r arcs] {
+	    if {[dict get $a arc pin] eq $pin} {
+		lappend pb [Timing $a]
+	    }
+	    lassign [dict get $a grid] tpl slews loads
+	    if {[dict get $a arc pin] eq $pin} {
+		set maxcap [lindex $loads end]
+	    } elseif {[dict get $a arc related] eq $pin} {
+		set maxtran [lindex $slews end]
+	    }
+	}
+	if {[info exists maxcap]} {
+	    lappend pb [list attr max_capacitance [Num $maxcap]]
+	    unset maxcap
+	}
+	if {[info exists maxtran]} {
+	    lappend pb [list attr max_transition [Num $maxtran]]
+	    unset maxtran
+	}
+	lappend body [list group pin [list $pin] $pb]
+    }
+    list group cell [list [dict get $cell name]] $body
+}
+
+# Timing --
+#
+#	The timing group of one arc.
+
+proc ::uscal::libbuild::Timing {a} {
+    set arc [dict get $a arc]
+    lassign [dict get $a grid] tpl slews loads
+    set tb [list [list attr related_pin [dict get $arc related]] \
+	[list attr timing_sense [dict get $arc timing_sense]] \
+	[list attr timing_type [dict get $arc timing_type]]]
+    foreach tab {cell_rise rise_transition cell_fall fall_transition} {
+	set rows [lmap row [dict get $a tables $tab] {
+	    join [lmap x $row {Num $x}] ", "
+	}]
+	lappend tb [list group $tab [list $tpl] [list \
+	    [list complex index_1 [list [join [lmap x $slews {Num $x}] ", "]]] \
+	    [list complex index_2 [list [join [lmap x $loads {Num $x}] ", "]]] \
+	    [list complex values $rows]]]
+    }
+    list group timing {} $tb
+}
+
+# Num -- a number as written in the library.
+
+proc ::uscal::libbuild::Num {x} {
+    format %.7g $x
+}

@@ -1,0 +1,121 @@
+# measure.tcl --
+#
+#	Reads the .measure results that ngspice printed for a delay deck
+#	(see deck.tcl) and turns them into the four NLDM tables of an arc:
+#	cell_rise, cell_fall, rise_transition, fall_transition.  A measure
+#	that failed, or an output that did not settle by the end of its
+#	edge, is an error naming cell, arc and point; no value is ever
+#	filled in.
+
+namespace eval ::uscal::measure {}
+
+# ::uscal::measure::parse --
+#
+#	Splits ngspice output at its "@@point I" lines.  Results: a
+#	dictionary I -> {values {name value ...} failures {lines}}.
+
+proc ::uscal::measure::parse {text} {
+    set out {}
+    set i {}
+    foreach line [split $text \n] {
+	if {[regexp {^@@point (\d+)} $line -> i]} {
+	    dict set out $i [dict create values {} failures {}]
+	    continue
+	}
+	if {$i eq {}} {
+	    continue
+	}
+	if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> name value]
+		&& [string is double -strict $value]} {
+	    dict set out $i values $name $value
+	} elseif {[regexp -nocase {failed|out of interval|not found|error} $line]} {
+	    dict with out $i {
+		lappend failures [string trim $line]
+	    }
+	}
+    }
+    return $out
+}
+
+# ::uscal::measure::value --
+#
+#	One measured value of a point, or an error that names where.
+
+proc ::uscal::measure::value {res i name where} {
+    if {![dict exists $res $i values $name]} {
+	set why [join [dict get $res $i failures] "; "]
+	if {$why eq ""} {
+	    set why "no result printed"
+	}
+	return -code error -errorcode {USCAL MEASURE FAILED} \
+	    "$where: measure $name failed ($why)"
+    }
+    dict get $res $i values $name
+}
+
+# ::uscal::measure::arc_tables --
+#
+#	The four tables of an arc from the output of its delay deck.
+#	Arguments: conditions, kit, arc, points ({i slew load tedge}), the
+#	slews and loads, and the ngspice output.  Results: a dictionary
+#	cell_rise, cell_fall, rise_transition, fall_transition -> rows
+#	(one row per slew, one column per load), in library time units.
+
+proc ::uscal::measure::arc_tables {cond kit arc points slews loads text} {
+    set res [parse $text]
+    set vdd [dict get $cond vdd]
+    set ts [dict get $cond time_scale]
+    set derate [dict get $cond derate]
+    set tol [expr {[dict get $kit settle_tolerance] * $vdd}]
+    set neg [expr {[dict get $arc timing_sense] eq "negative_unate"}]
+    set arcname "cell [dict get $arc cell] arc [dict get $arc related]->[dict get $arc pin]"
+    set tables {}
+    foreach {p} $points {
+	lassign $p i slew load
+	set where "$arcname point $i (input_net_transition $slew, load $load)"
+	if {![dict exists $res $i]} {
+	    return -code error -errorcode {USCAL MEASURE FAILED} \
+		"$where: ngspice printed nothing for it"
+	}
+	foreach e {r f} out [expr {$neg ? {fall rise} : {rise fall}}] {
+	    set d [value $res $i delay_$e $where]
+	    set t [value $res $i trans_$e $where]
+	    set level [value $res $i level_$e $where]
+	    set want [expr {$out eq "rise" ? $vdd : 0.0}]
+	    if {abs($level - $want) > $tol} {
+		return -code error -errorcode {USCAL MEASURE SETTLE} \
+		    "$where: output at [format %.3f $level] V at the end of\
+		     the $out edge, not within [format %.3f $tol] V of $want V"
+	    }
+	    dict lappend tables cell_$out [expr {$d / $ts}]
+	    dict lappend tables ${out}_transition [expr {abs($t) / $ts / $derate}]
+	}
+    }
+    set n [llength $loads]
+    dict map {k flat} $tables {
+	set rows {}
+	for {set j 0} {$j < [llength $flat]} {incr j $n} {
+	    lappend rows [lrange $flat $j [expr {$j + $n - 1}]]
+	}
+	set rows
+    }
+}
+
+# ::uscal::measure::pin_cap --
+#
+#	Rise and fall capacitance of the related pin, in library units, from
+#	the charge its source delivered over each edge of one grid point:
+#	C = |Q| / vdd.  Results: {rise fall}.
+
+proc ::uscal::measure::pin_cap {cond arc i text} {
+    set res [parse $text]
+    set where "cell [dict get $arc cell] pin [dict get $arc related] point $i"
+    if {![dict exists $res $i]} {
+	return -code error -errorcode {USCAL MEASURE FAILED} \
+	    "$where: ngspice printed nothing for it"
+    }
+    set scale [expr {[dict get $cond vdd] * [dict get $cond cap_scale]}]
+    lmap e {r f} {
+	expr {abs([value $res $i charge_$e $where]) / $scale}
+    }
+}

@@ -1,0 +1,77 @@
+# sta.tcl --
+#
+#	OpenSTA runs.  The scripts live under sta/; each run writes a small
+#	wrapper that sets the script's variables and sources it, in a run
+#	folder of its own.  Every Warning or Error that OpenSTA prints, on
+#	its output or in its log, is a problem for the caller.
+
+namespace eval ::uscal::sta {}
+
+# ::uscal::sta::run --
+#
+#	Runs sta/<script> with variables (dictionary name -> value; the
+#	variable uscal_log is set to the run folder's sta.log).  Results:
+#	{output problems}: the printed text and the list of Warning/Error
+#	lines.
+
+proc ::uscal::sta::run {workdir script vars} {
+    file mkdir $workdir
+    set log [file join $workdir sta.log]
+    file delete $log
+    dict set vars uscal_log $log
+    set w {}
+    dict for {k v} $vars {
+	append w [list set $k $v] \n
+    }
+    append w [list source [file join $::uscal::root sta $script]] \n
+    set wrapper [file join $workdir run_sta.tcl]
+    ::uscal::util::writefile $wrapper $w
+    set rc [catch {exec sta -no_init -no_splash -exit $wrapper 2>@1} out]
+    set text $out
+    if {[file exists $log]} {
+	append text \n [::uscal::util::readfile $log]
+    }
+    set problems [regexp -all -inline -line {^.*(?:Warning|Error|No paths found).*$} $text]
+    if {$rc && ![llength $problems]} {
+	lappend problems "sta exited with an error: [string range $out 0 400]"
+    }
+    list $out [lsort -unique $problems]
+}
+
+# ::uscal::sta::read_check --
+#
+#	Reads Liberty files into OpenSTA.  Results: the list of problem lines
+#	(empty when OpenSTA read them silently).
+
+proc ::uscal::sta::read_check {workdir libs} {
+    lassign [run $workdir read_check.tcl [dict create uscal_libs $libs]] out problems
+    return $problems
+}
+
+# ::uscal::sta::path_delay --
+#
+#	OpenSTA's arrival at the output of a path netlist (ports in, out) for
+#	a rising and a falling input.  Results: a dictionary rise|fall ->
+#	arrival in seconds.  Errors: any problem line, or an edge
+#	with no path, naming the netlist.
+
+proc ::uscal::sta::path_delay {workdir libs netlist top slew load} {
+    lassign [run $workdir path_delay.tcl [dict create uscal_libs $libs \
+	uscal_netlist $netlist uscal_top $top uscal_slew $slew \
+	uscal_load $load]] out problems
+    if {[llength $problems]} {
+	return -code error -errorcode {USCAL STA PROBLEM} \
+	    "sta on $netlist: [join $problems "; "]"
+    }
+    set res {}
+    foreach {- edge arrival} [regexp -all -inline -line {^@@arrival (rise|fall) (\S+)$} $out] {
+	dict set res $edge $arrival
+    }
+    foreach edge {rise fall} {
+	if {![dict exists $res $edge]} {
+	    return -code error -errorcode {USCAL STA NOPATH} \
+		"sta on $netlist: no path from a $edge at in to out"
+	}
+    }
+    return $res
+}

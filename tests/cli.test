@@ -1,0 +1,79 @@
+# cli.test --
+#
+#	The command bin/uscal: help on every subcommand, and the errors for
+#	bad input -- an unknown kit (nokit), an unknown cell, a broken
+#	Liberty (file and line), a failed simulation (cell, arc and point)
+#	-- with nothing already written lost.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set uscal [file join $::uscal::root bin uscal]
+
+# Runs bin/uscal; results {exit-code output}.
+proc uscal {args} {
+    set rc [catch {exec tclsh $::uscal {*}$args 2>@1} out opts]
+    if {$rc} {
+	set code [lindex [dict get $opts -errorcode] end]
+	regsub {\nchild process exited abnormally$} $out {} out
+	return [list $code $out]
+    }
+    list 0 $out
+}
+
+test cli-1.1 {help lists the subcommands} -body {
+    lassign [uscal help] rc out
+    list $rc [regexp {char} $out] [regexp {lint} $out] [regexp {roundtrip} $out] \
+	[regexp {subset} $out] [regexp {merge} $out]
+} -result {0 1 1 1 1 1}
+
+foreach sub {char lint roundtrip subset merge} {
+    test cli-1.2-$sub "$sub --help prints its options and exits 0" -body {
+	lassign [uscal $sub --help] rc out
+	list $rc [regexp "uscal $sub" $out] [regexp {options:} $out]
+    } -result {0 1 1}
+}
+
+test cli-1.3 {an unknown subcommand is an error} -body {
+    lassign [uscal frobnicate] rc out
+    list $rc [regexp {unknown subcommand "frobnicate"} $out]
+} -result {2 1}
+
+test cli-2.1 {an unknown kit is named, with the kits there are} -body {
+    lassign [uscal char --kit nokit --out [::uscal::test::dir cli-nokit]] rc out
+    list $rc $out
+} -result {1 {uscal char: unknown kit "nokit": no kits/nokit/kit.tcl (kits: sky130A)}}
+
+test cli-2.2 {an unknown cell is named} -body {
+    lassign [uscal char --cells usc_nope_1 --out [::uscal::test::dir cli-nocell]] rc out
+    list $rc $out
+} -result {1 {uscal char: kit sky130A: no cell "usc_nope_1" (no cells/sky130A/usc_nope_1.sp)}}
+
+test cli-2.3 {a broken Liberty is named with file and line} -body {
+    set d [::uscal::test::dir cli-broken]
+    set f [file join $d broken.lib]
+    ::uscal::util::writefile $f "library (x) \{\n  time_unit : \"1ns\" ;\n  cell (a) \{\n    area : ;\n  \}\n\}\n"
+    lassign [uscal roundtrip $f] rc out
+    list $rc [string match "*$f:4:*" $out]
+} -result {1 1}
+
+test cli-2.4 {lint names the defect and exits 1} -body {
+    lassign [uscal lint [file join $::uscal::test::cases lint_no_direction.lib]] rc out
+    list $rc [regexp {cell usc_inv_1 pin A: missing direction} $out]
+} -result {1 1}
+
+test cli-3.1 {a simulation whose output never switches fails naming cell, arc and point; earlier output is kept} -body {
+    set d [::uscal::test::dir cli-nosim]
+    set cells [file join $d cells]
+    file mkdir $cells
+    # The pull-down's gate on ground: Y never falls.
+    set text [::uscal::util::readfile [::uscal::cells::path sky130A usc_inv_1]]
+    regsub {XMN0 Y A VGND} $text {XMN0 Y VGND VGND} text
+    ::uscal::util::writefile [file join $cells usc_inv_1.sp] $text
+    set out [file join $d out]
+    ::uscal::util::writefile [file join $out uscal_sky130A_tt_025C_1v80.lib] "earlier\n"
+    lassign [uscal char --variants plain --celldir $cells --out $out] rc msg
+    list $rc [regexp {cell usc_inv_1 arc A->Y point 0 \(input_net_transition [0-9.]+, load [0-9.]+\): measure \w+ failed} $msg] \
+	[::uscal::util::readfile [file join $out uscal_sky130A_tt_025C_1v80.lib]]
+} -result [list 1 1 "earlier\n"]
+
+cleanupTests

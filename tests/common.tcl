@@ -1,0 +1,53 @@
+# common.tcl --
+#
+#	Sourced by the test files: loads the package and provides the one
+#	characterisation run that several files check (the default cell set
+#	at the kit's typical corner, plain and extracted), made once per
+#	test run into the test output folder.
+#
+#	Output goes to $USCAL_TEST_OUT, else build/test under the project.
+
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require uscal
+
+namespace eval ::uscal::test {
+    variable out
+    if {[info exists ::env(USCAL_TEST_OUT)] && $::env(USCAL_TEST_OUT) ne ""} {
+	set out [file normalize $::env(USCAL_TEST_OUT)]
+    } else {
+	set out [file join $::uscal::root build test]
+    }
+    variable cases [file join $::uscal::root tests cases]
+    variable jobs 2
+    if {[info exists ::env(USCAL_JOBS)]} {
+	set jobs $::env(USCAL_JOBS)
+    }
+}
+
+# ::uscal::test::char --
+#
+#	The shared run's result (see char::run), made on first call.
+
+proc ::uscal::test::char {} {
+    variable out
+    variable jobs
+    variable charres
+    if {![info exists charres]} {
+	set charres [::uscal::char::run [dict create kit sky130A corner {} \
+	    cells {} out [file join $out char] jobs $jobs \
+	    variants {plain extracted} celldir {}]]
+    }
+    return $charres
+}
+
+# ::uscal::test::dir --  a fresh folder under the test output.
+
+proc ::uscal::test::dir {name} {
+    variable out
+    set d [file join $out $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}

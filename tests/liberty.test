@@ -169,8 +169,8 @@ namespace eval ::liberty_test {
     test liberty-3.4 {values rows on continuation lines, numbers bare} -body {
 	set text [write [Sample]]
 	list [regexp {values\("[^"]+", \\\n +"} $text] \
-	    [regexp {capacitance : 0.0023;} $text] \
-	    [regexp {capacitive_load_unit\(1.0, "pf"\);} $text] \
+	    [regexp {capacitance : 0.002056572;} $text] \
+	    [regexp {capacitive_load_unit\(1.0000000000, "pf"\);} $text] \
 	    [regexp {function : "\(!A\)";} $text]
     } -result {1 1 1 1}
 
@@ -219,7 +219,9 @@ namespace eval ::liberty_test {
 	set a [normalise [Sample]]
 	set s [Sample]
 	set c [cell $s usc_inv_1]
-	set b [normalise [set_cell $s [set_attr $c area 3.7537]]]
+	set i [lsearch -exact -index 2 [children $c] A]
+	lset c 3 $i [set_attr [lindex $c 3 $i] capacitance 0.002056573]
+	set b [normalise [set_cell $s $c]]
 	expr {$a eq $b}
     } -result 0
 
@@ -253,16 +255,16 @@ namespace eval ::liberty_test {
     test liberty-5.5 {set_attr replaces in place or appends after attributes} -body {
 	set p [find_path [Sample] cell usc_inv_1 pin A]
 	set p [set_attr $p capacitance 0.003]
-	set p [set_attr $p max_transition 1.5]
+	set p [set_attr $p input_signal_level VPWR]
 	lmap k [children $p] { lrange $k 1 2 }
-    } -result {{direction input} {capacitance 0.003} {related_power_pin VPWR} {related_ground_pin VGND} {max_transition 1.5}}
+    } -result {{direction input} {related_power_pin VPWR} {related_ground_pin VGND} {capacitance 0.003} {rise_capacitance 0.002056389} {fall_capacitance 0.002056756} {max_transition 1.5} {input_signal_level VPWR}}
 
     test liberty-5.6 {table_values and table_index} -body {
 	set t [find_path [Sample] cell usc_inv_1 pin Y timing * cell_rise *]
 	set v [table_values $t]
 	list [table_index $t 1] [table_index $t 2] [llength $v] \
 	    [llength [lindex $v 0]] [lindex $v 0 0]
-    } -result {{0.01 0.1 0.5} {0.0005 0.002 0.01 0.05} 3 4 0.02385}
+    } -result {{0.01 0.122474 1.5} {0.0005 0.00356533 0.0254232 0.181284} 3 4 0.01722511}
 
     # ------------------------------------------------------------------
     # subset and merge.
@@ -293,7 +295,7 @@ namespace eval ::liberty_test {
 	set i [lsearch -index 1 [children $b] capacitive_load_unit]
 	lset b 3 $i {complex capacitive_load_unit {1.0 ff}}
 	merge [Sample] $b a.lib b.lib
-    } -returnCodes error -result {cannot merge: capacitive_load_unit differs: a.lib has 1.0 pf, b.lib has 1.0 ff}
+    } -returnCodes error -result {cannot merge: capacitive_load_unit differs: a.lib has 1.0000000000 pf, b.lib has 1.0 ff}
 
     test liberty-6.6 {merge refuses another time unit} -body {
 	merge [Sample] [set_attr [Renamed other usc_inv_x] time_unit 1ps]

@@ -77,7 +77,7 @@ namespace eval ::lint_test {
 
     test lint-2.4 {missing voltage_map} -body {
 	LintCase lint_no_voltage_map.lib
-    } -result {{: no voltage_map} {cell usc_inv_1 pg_pin VGND: voltage_name VGND is in no voltage_map} {cell usc_inv_1 pg_pin VNB: voltage_name VNB is in no voltage_map} {cell usc_inv_1 pg_pin VPB: voltage_name VPB is in no voltage_map} {cell usc_inv_1 pg_pin VPWR: voltage_name VPWR is in no voltage_map}}
+    } -result {{: no voltage_map} {cell usc_inv_1 pg_pin VPWR: voltage_name VPWR is in no voltage_map} {cell usc_inv_1 pg_pin VGND: voltage_name VGND is in no voltage_map} {cell usc_inv_1 pg_pin VPB: voltage_name VPB is in no voltage_map} {cell usc_inv_1 pg_pin VNB: voltage_name VNB is in no voltage_map}}
 
     test lint-2.5 {misspelt timing_sense} -body {
 	LintCase lint_misspelt_sense.lib
@@ -120,17 +120,17 @@ namespace eval ::lint_test {
     }
 
     test lint-3.3 {missing capacitive_load_unit} -body {
-	Lint {{capacitive_load_unit (1.0, "pf");} {}}
+	Lint {{capacitive_load_unit(1.0000000000, "pf");} {}}
     } -result {{: missing capacitive_load_unit}}
 
     test lint-3.4 {bad units} -body {
 	Lint {{"1ns"} {"1nV"} {"pf"} {"kohm"}}
-    } -result {{: time_unit: bad unit '1nV'} {: capacitive_load_unit: bad unit '1.0 kohm'}}
+    } -result {{: time_unit: bad unit '1nV'} {: capacitive_load_unit: bad unit '1.0000000000 kohm'}}
 
     test lint-3.5 {threshold out of range, lower above upper} -body {
-	Lint {{slew_lower_threshold_pct_rise : 20.0} {slew_lower_threshold_pct_rise : 90.0}
-	      {input_threshold_pct_fall : 50.0} {input_threshold_pct_fall : 150.0}}
-    } -result {{: input_threshold_pct_fall is '150.0', not a percentage} {: slew_lower_threshold_pct_rise 90.0 is not below slew_upper_threshold_pct_rise 80.0}}
+	Lint {{slew_lower_threshold_pct_rise : 20.000000000;} {slew_lower_threshold_pct_rise : 90.0;}
+	      {input_threshold_pct_fall : 50.000000000;} {input_threshold_pct_fall : 150.0;}}
+    } -result {{: input_threshold_pct_fall is '150.0', not a percentage} {: slew_lower_threshold_pct_rise 90.0 is not below slew_upper_threshold_pct_rise 80.00000000}}
 
     test lint-3.6 {default_operating_conditions names a missing group} -body {
 	Lint {{default_operating_conditions : "tt_025C_1v80"} {default_operating_conditions : "tt"}}
@@ -141,15 +141,15 @@ namespace eval ::lint_test {
     } -result {{: no operating_conditions group} {: default_operating_conditions names no operating_conditions group: tt_025C_1v80} {: unknown group operating_condition (did you mean operating_conditions?)}}
 
     test lint-3.8 {operating_conditions without voltage} -body {
-	Lint {{        voltage : 1.8;} {}}
+	Lint {{        voltage : 1.8000000000;} {}}
     } -result {{operating_conditions tt_025C_1v80: missing or bad voltage}}
 
     test lint-3.9 {nominal value not a number} -body {
-	Lint {{nom_voltage : 1.8} {nom_voltage : high}}
+	Lint {{nom_voltage : 1.8000000000;} {nom_voltage : high;}}
     } -result {{: nom_voltage is 'high', not a number}}
 
     test lint-3.10 {template index not increasing} -body {
-	Lint {{index_2 ("1, 2, 3, 4")} {index_2 ("1, 2, 2, 4")}}
+	Lint {{index_2("1, 2, 3, 4")} {index_2("1, 2, 2, 4")}}
     } -result {{lu_table_template usc_del_3x4: index_2 is not increasing: 2 then 2}}
 
     test lint-3.11 {template index without variable} -body {
@@ -180,18 +180,18 @@ namespace eval ::lint_test {
     } -result {{cell usc_inv_1 pin A: unknown direction 'in'}}
 
     test lint-4.6 {missing related_power_pin} -body {
-	Lint [list "direction : \"input\";\n            capacitance : 0.0023;\n            related_power_pin : \"VPWR\";" \
-		  "direction : \"input\";\n            capacitance : 0.0023;"]
+	Lint [list "direction : \"input\";\n            related_power_pin : \"VPWR\";" \
+		  "direction : \"input\";"]
     } -result {{cell usc_inv_1 pin A: missing related_power_pin}}
 
     test lint-4.7 {related_ground_pin naming no pg_pin} -body {
-	Lint [list "related_ground_pin : \"VGND\";\n        \}" \
-		  "related_ground_pin : \"VSS\";\n        \}"]
+	Lint [list "related_ground_pin : \"VGND\";\n            capacitance" \
+		  "related_ground_pin : \"VSS\";\n            capacitance"]
     } -result {{cell usc_inv_1 pin A: related_ground_pin VSS names no pg_pin of the cell}}
 
     test lint-4.8 {related_power_pin naming a well pin} -body {
-	Lint [list "related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}" \
-		  "related_power_pin : \"VPB\";\n            related_ground_pin : \"VGND\";\n        \}"]
+	Lint [list "related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n            capacitance" \
+		  "related_power_pin : \"VPB\";\n            related_ground_pin : \"VGND\";\n            capacitance"]
     } -result {{cell usc_inv_1 pin A: related_power_pin VPB is a nwell pg_pin, not a power pin}}
 
     test lint-4.9 {timing without related_pin} -body {
@@ -211,20 +211,20 @@ namespace eval ::lint_test {
     } -result {{cell usc_inv_1 pin Y timing (A) cell_fall usc_del_4x4: table template 'usc_del_4x4' is not defined by a lu_table_template or power_lut_template}}
 
     test lint-4.13 {table index not increasing} -body {
-	Lint {{index_1("0.01, 0.1, 0.5");
-                    index_2("0.0005, 0.002, 0.01, 0.05");
-                    values("0.023850} {index_1("0.01, 0.5, 0.1");
-                    index_2("0.0005, 0.002, 0.01, 0.05");
-                    values("0.023850}}
-    } -result {{cell usc_inv_1 pin Y timing (A) cell_rise usc_del_3x4: index_1 is not increasing: 0.5 then 0.1}}
+	Lint {{index_1("0.01, 0.122474, 1.5");
+                    index_2("0.0005, 0.00356533, 0.0254232, 0.181284");
+                    values("0.01722511} {index_1("0.01, 1.5, 0.122474");
+                    index_2("0.0005, 0.00356533, 0.0254232, 0.181284");
+                    values("0.01722511}}
+    } -result {{cell usc_inv_1 pin Y timing (A) cell_rise usc_del_3x4: index_1 is not increasing: 1.5 then 0.122474}}
 
     test lint-4.14 {table with a missing row} -body {
-	Lint [list "\"0.045450, 0.055800, 0.111000, 0.387000\", \\\n                        " ""]
+	Lint [list "\"0.05410076, 0.09163554, 0.2548676, 1.403266\", \\\n                        " ""]
     } -result {{cell usc_inv_1 pin Y timing (A) cell_rise usc_del_3x4: values have 2 rows, index sizes (3x4) need 3 rows of 4}}
 
     test lint-4.15 {table value not a number} -body {
-	Lint {0.387000 0.38x}
-    } -result {{cell usc_inv_1 pin Y timing (A) cell_rise usc_del_3x4: values: '0.38x' is not a number}}
+	Lint {1.403266 1.40x}
+    } -result {{cell usc_inv_1 pin Y timing (A) cell_rise usc_del_3x4: values: '1.40x' is not a number}}
 
     test lint-4.16 {misspelt group name} -body {
 	Lint {{cell_rise (} {cell_rsie (}}
@@ -238,7 +238,7 @@ namespace eval ::lint_test {
     } -result {{s.lib: library uscal_sample cell usc_inv_1: duplicate cell}}
 
     test lint-4.18 {define makes a user attribute known} -body {
-	Lint {{    technology ("cmos");} {    technology ("cmos");
+	Lint {{    delay_model : "table_lookup";} {    delay_model : "table_lookup";
     define (usc_run, timing, string);} {timing_type : "combinational";} {timing_type : "combinational";
                 usc_run : "r1";}}
     } -result {}

@@ -86,4 +86,15 @@ test sta-3.2 {our library: a path of two usc_inv_1 times identically after rewri
     list [expr {$a eq $b}] [expr {[dict get $a rise] > 0}]
 } -result {1 1}
 
+test sta-4.1 {the project's parser and OpenSTA read the same cells of the shipped tt library} -body {
+    set t [clock milliseconds]
+    set tree [::uscal::liberty::parse_file $shipped]
+    set ours [expr {[clock milliseconds] - $t}]
+    lassign [::uscal::sta::run [::uscal::test::dir sta-count] count_cells.tcl \
+	[dict create uscal_lib $shipped]] out problems
+    regexp {@@cells (\d+) (\d+)} $out -> n stams
+    puts "reading [file tail $shipped]: uscal parser $ours ms, OpenSTA read_liberty $stams ms"
+    list $problems [expr {$n == [llength [::uscal::liberty::find_groups $tree cell]]}] [expr {$n > 400}]
+} -result {{} 1 1}
+
 cleanupTests

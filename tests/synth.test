@@ -18,25 +18,6 @@ set cmoslib [file join $cases synth_cmos.lib]
 set tmpbase [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
 set rundir [file join $tmpbase uscal-synth-test-[pid]]
 
-test synth-1.0 {truth table: precedence or < and < xor < not} -body {
-    list [::uscal::synth::truthtable {A|B&C} {A B C}] \
-	[::uscal::synth::truthtable {A^B&C} {A B C}] \
-	[::uscal::synth::truthtable {!A^B} {A B}]
-} -result {{0 1 0 1 0 1 1 1} {0 0 0 0 0 1 1 0} {1 0 0 1}}
-
-test synth-1.1 {truth table: postfix not, juxtaposition, + and *} -body {
-    list [::uscal::synth::truthtable {A B' + C} {A B C}] \
-	[::uscal::synth::truthtable {(A*B)'} {A B}]
-} -result {{0 1 0 0 1 1 1 1} {1 1 1 0}}
-
-test synth-1.2 {truth table: a name that is no input} -body {
-    ::uscal::synth::truthtable {A & IQ} {A}
-} -returnCodes error -result {function "A & IQ": "IQ" is not an input pin (A)}
-
-test synth-1.3 {truth table: syntax error} -body {
-    ::uscal::synth::truthtable {(A & B} {A B}
-} -returnCodes error -result {function "(A & B": missing ")"}
-
 test synth-2.0 {techmap of the inverter library} -body {
     dict get [::uscal::synth::techmap $invlib] gates
 } -result {{$_NOT_} usc_inv_1}

@@ -5,112 +5,9 @@
 #	timing_sense (positive_unate, negative_unate, non_unate) and one
 #	sensitising state of the other inputs.
 #
-#	Function syntax is Liberty's: ! and ' for not, & * or blank for and,
-#	| + for or, ^ for xor, parentheses, 0 and 1.
+#	Functions are read by function.tcl.
 
 namespace eval ::uscal::arcs {}
-
-# ::uscal::arcs::to_expr --
-#
-#	Translates a Liberty function into a Tcl expression over variables
-#	$v(PIN).  Results: {expr pins}.  Errors name the function.
-
-proc ::uscal::arcs::to_expr {fn} {
-    set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]} $fn]
-    if {[string length [join $toks ""]] != [string length [regsub -all {\s} $fn ""]]} {
-	return -code error -errorcode {USCAL FUNCTION} \
-	    "function \"$fn\": unknown character"
-    }
-    set pos 0
-    set pins {}
-    set e [Or $toks pos pins $fn]
-    if {$pos != [llength $toks]} {
-	return -code error -errorcode {USCAL FUNCTION} \
-	    "function \"$fn\": unexpected \"[lindex $toks $pos]\""
-    }
-    list $e $pins
-}
-
-# Or, Xor, And, Unary --
-#
-#	Recursive descent over the token list; precedence low to high:
-#	| +, ^, & * blank, ! and postfix '.
-
-proc ::uscal::arcs::Or {toks posv pinsv fn} {
-    upvar 1 $posv pos $pinsv pins
-    set e [Xor $toks pos pins $fn]
-    while {[lindex $toks $pos] in {| +}} {
-	incr pos
-	set e "($e || [Xor $toks pos pins $fn])"
-    }
-    return $e
-}
-
-proc ::uscal::arcs::Xor {toks posv pinsv fn} {
-    upvar 1 $posv pos $pinsv pins
-    set e [And $toks pos pins $fn]
-    while {[lindex $toks $pos] eq "^"} {
-	incr pos
-	set e "($e != [And $toks pos pins $fn])"
-    }
-    return $e
-}
-
-proc ::uscal::arcs::And {toks posv pinsv fn} {
-    upvar 1 $posv pos $pinsv pins
-    set e [Unary $toks pos pins $fn]
-    while {1} {
-	set t [lindex $toks $pos]
-	if {$t in {& *}} {
-	    incr pos
-	} elseif {$t eq "" || $t in {| + ^ ) '}} {
-	    break
-	}
-	set e "($e && [Unary $toks pos pins $fn])"
-    }
-    return $e
-}
-
-proc ::uscal::arcs::Unary {toks posv pinsv fn} {
-    upvar 1 $posv pos $pinsv pins
-    set t [lindex $toks $pos]
-    incr pos
-    if {$t eq "!"} {
-	set e "(!([Unary $toks pos pins $fn]))"
-    } elseif {$t eq "("} {
-	set e [Or $toks pos pins $fn]
-	if {[lindex $toks $pos] ne ")"} {
-	    return -code error -errorcode {USCAL FUNCTION} \
-		"function \"$fn\": missing \")\""
-	}
-	incr pos
-    } elseif {$t in {0 1}} {
-	set e $t
-    } elseif {[regexp {^[A-Za-z_]} $t]} {
-	if {$t ni $pins} {
-	    lappend pins $t
-	}
-	set e "\$v($t)"
-    } else {
-	return -code error -errorcode {USCAL FUNCTION} \
-	    "function \"$fn\": unexpected \"$t\""
-    }
-    while {[lindex $toks $pos] eq "'"} {
-	incr pos
-	set e "(!$e)"
-    }
-    return $e
-}
-
-# ::uscal::arcs::eval_fn --
-#
-#	Value (0 or 1) of a translated function for a state dictionary
-#	pin -> 0/1.
-
-proc ::uscal::arcs::eval_fn {e state} {
-    array set v $state
-    expr {[expr $e] ? 1 : 0}
-}
 
 # ::uscal::arcs::of_cell --
 #
@@ -132,7 +29,9 @@ proc ::uscal::arcs::of_cell {cell} {
 	if {![dict exists $p function]} {
 	    continue
 	}
-	if {[catch {to_expr [dict get $p function]} r]} {
+	set fn [dict get $p function]
+	if {[catch {list [::uscal::function::compile $fn {}] \
+		[::uscal::function::pins $fn]} r]} {
 	    return -code error "cell [dict get $cell name] pin $out: $r"
 	}
 	lassign $r e used
@@ -162,8 +61,8 @@ proc ::uscal::arcs::Arc {cell out e rel sides} {
 	for {set j 0} {$j < $n} {incr j} {
 	    dict set state [lindex $sides $j] [expr {($k >> ($n - 1 - $j)) & 1}]
 	}
-	set y0 [eval_fn $e [dict replace $state $rel 0]]
-	set y1 [eval_fn $e [dict replace $state $rel 1]]
+	set y0 [::uscal::function::value $e [dict replace $state $rel 0]]
+	set y1 [::uscal::function::value $e [dict replace $state $rel 1]]
 	if {$y0 == $y1} {
 	    continue
 	}

@@ -116,24 +116,24 @@ proc ::uscal::libbuild::Cell {r} {
 		[list attr rise_capacitance [Num $cr]] \
 		[list attr fall_capacitance [Num $cf]]
 	}
+	# max_capacitance of an output and max_transition of an input: the
+	# largest load and slew its arcs were characterised at.
+	set maxcap {}
+	set maxtran {}
 	foreach a [dict get $r arcs] {
-	    if {[dict get $a arc pin] eq $pin} {
-		lappend pb [Timing $a]
-	    }
 	    lassign [dict get $a grid] tpl slews loads
 	    if {[dict get $a arc pin] eq $pin} {
-		set maxcap [lindex $loads end]
+		lappend pb [Timing $a]
+		lappend maxcap [lindex $loads end]
 	    } elseif {[dict get $a arc related] eq $pin} {
-		set maxtran [lindex $slews end]
+		lappend maxtran [lindex $slews end]
 	    }
 	}
-	if {[info exists maxcap]} {
-	    lappend pb [list attr max_capacitance [Num $maxcap]]
-	    unset maxcap
+	if {[llength $maxcap]} {
+	    lappend pb [list attr max_capacitance [Num [::uscal::util::max $maxcap]]]
 	}
-	if {[info exists maxtran]} {
-	    lappend pb [list attr max_transition [Num $maxtran]]
-	    unset maxtran
+	if {[llength $maxtran]} {
+	    lappend pb [list attr max_transition [Num [::uscal::util::max $maxtran]]]
 	}
 	lappend body [list group pin [list $pin] $pb]
     }

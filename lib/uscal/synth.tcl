@@ -6,12 +6,32 @@
 #	synth/map.ys and synth/prove.ys (see map.ys for why the mapping does
 #	not use `abc -liberty'); this file reads the library's cells, builds
 #	the techmap from their Liberty functions, fills and runs the
-#	templates, and checks the logs and the result.  The function parser
-#	is in synth_func.tcl.
+#	templates, and checks the logs and the result.  Functions are read
+#	by function.tcl.
 
 namespace eval ::uscal::synth {
     namespace export map prove techmap
+
+    # Yosys gate cell -> {input pins, function}.  The output pin is Y.
+    variable gates {
+	$_NOT_    {{A}       {!A}}
+	$_AND_    {{A B}     {A&B}}
+	$_NAND_   {{A B}     {!(A&B)}}
+	$_OR_     {{A B}     {A|B}}
+	$_NOR_    {{A B}     {!(A|B)}}
+	$_XOR_    {{A B}     {A^B}}
+	$_XNOR_   {{A B}     {!(A^B)}}
+	$_ANDNOT_ {{A B}     {A&!B}}
+	$_ORNOT_  {{A B}     {A|!B}}
+	$_MUX_    {{A B S}   {(A&!S)|(B&S)}}
+	$_NMUX_   {{A B S}   {!((A&!S)|(B&S))}}
+	$_AOI3_   {{A B C}   {!((A&B)|C)}}
+	$_OAI3_   {{A B C}   {!((A|B)&C)}}
+	$_AOI4_   {{A B C D} {!((A&B)|(C&D))}}
+	$_OAI4_   {{A B C D} {!((A|B)&(C|D))}}
+    }
 }
+
 
 # ::uscal::synth::map --
 #
@@ -137,7 +157,7 @@ proc ::uscal::synth::techmap {libfile} {
     set chosen {}
     dict for {gate def} $gates {
 	lassign $def gpins gfunc
-	set want [truthtable $gfunc $gpins]
+	set want [::uscal::function::truthtable $gfunc $gpins]
 	set best {}
 	dict for {cell c} $cells {
 	    set inputs [dict get $c inputs]
@@ -145,7 +165,7 @@ proc ::uscal::synth::techmap {libfile} {
 	    if {$best ne {} && [dict get $c area] >= [lindex $best 2]} continue
 	    foreach order [Permutations $inputs] {
 		# order(k) is the cell pin that takes gate pin k.
-		if {[truthtable [dict get $c function] $order] eq $want} {
+		if {[::uscal::function::truthtable [dict get $c function] $order] eq $want} {
 		    set best [list $cell $order [dict get $c area]]
 		    break
 		}
@@ -223,7 +243,7 @@ proc ::uscal::synth::Cells {libfile} {
 	    }
 	}
 	if {!$ok || [llength $outputs] != 2 || ![llength $inputs]} continue
-	if {[catch {truthtable [lindex $outputs 1] $inputs} msg]} {
+	if {[catch {::uscal::function::truthtable [lindex $outputs 1] $inputs} msg]} {
 	    return -code error -errorcode {USCAL SYNTH FUNCTION} \
 		"$libfile: cell $cell pin [lindex $outputs 0]: $msg"
 	}

@@ -9,6 +9,7 @@
 #	    lint.tcl        what OpenSTA does not say about a Liberty
 #	    kit.tcl         process kits and their shipped headers
 #	    cells.tcl       the project's cell netlists
+#	    function.tcl    Liberty function syntax: parse, value, truth table
 #	    arcs.tcl        timing arcs from Liberty functions
 #	    deck.tcl        ngspice decks from templates/
 #	    runner.tcl      ngspice processes, run folders, cache
@@ -31,9 +32,9 @@ namespace eval ::uscal {
 }
 
 foreach ::uscal::f {
-    util.tcl liberty.tcl lint.tcl kit.tcl cells.tcl arcs.tcl deck.tcl
+    util.tcl liberty.tcl lint.tcl kit.tcl cells.tcl function.tcl arcs.tcl deck.tcl
     runner.tcl measure.tcl char.tcl libbuild.tcl reference.tcl extract.tcl
-    verify.tcl sta.tcl path.tcl synth_func.tcl synth.tcl report.tcl
+    verify.tcl sta.tcl path.tcl synth.tcl report.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::f]
 }

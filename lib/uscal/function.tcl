@@ -1,37 +1,18 @@
-# synth_func.tcl --
+# function.tcl --
 #
-#	Boolean functions in Liberty's `function' syntax, for the mapper in
-#	synth.tcl: a parser that turns a function into a Tcl expression, the
-#	truth table of a function over a list of pins, and the functions of
-#	the Yosys internal gate cells that `abc -g' can produce, written in
-#	the same syntax so that both sides are read by the same parser.
+#	Boolean functions in Liberty's `function' syntax: a parser that
+#	turns a function into a Tcl expression over $v(PIN), its value for
+#	a state of the pins, the pins it reads, and its truth table.  Used
+#	by arcs.tcl (timing arcs and their sense) and synth.tcl (matching
+#	cells to Yosys gates).
 #
 #	Syntax (as OpenSTA's Liberty function reader, lowest precedence
 #	first):  A|B  A+B   (or);  A&B  A*B  A B  (and);  A^B  (xor);
 #	!A  A'  (not);  ( ), 0, 1.
 
-namespace eval ::uscal::synth {
-    # Yosys gate cell -> {input pins, function}.  The output pin is Y.
-    variable gates {
-	$_NOT_    {{A}       {!A}}
-	$_AND_    {{A B}     {A&B}}
-	$_NAND_   {{A B}     {!(A&B)}}
-	$_OR_     {{A B}     {A|B}}
-	$_NOR_    {{A B}     {!(A|B)}}
-	$_XOR_    {{A B}     {A^B}}
-	$_XNOR_   {{A B}     {!(A^B)}}
-	$_ANDNOT_ {{A B}     {A&!B}}
-	$_ORNOT_  {{A B}     {A|!B}}
-	$_MUX_    {{A B S}   {(A&!S)|(B&S)}}
-	$_NMUX_   {{A B S}   {!((A&!S)|(B&S))}}
-	$_AOI3_   {{A B C}   {!((A&B)|C)}}
-	$_OAI3_   {{A B C}   {!((A|B)&C)}}
-	$_AOI4_   {{A B C D} {!((A&B)|(C&D))}}
-	$_OAI4_   {{A B C D} {!((A|B)&(C|D))}}
-    }
-}
+namespace eval ::uscal::function {}
 
-# ::uscal::synth::truthtable --
+# ::uscal::function::truthtable --
 #
 #	The truth table of a Liberty function.
 #
@@ -47,25 +28,51 @@ namespace eval ::uscal::synth {
 #	A syntax error, or a name that is not one of the pins, both naming
 #	the function.
 
-proc ::uscal::synth::truthtable {func pins} {
-    set body [Compile $func $pins]
+proc ::uscal::function::truthtable {func pins} {
+    set body [compile $func $pins]
     set n [llength $pins]
     set out {}
     for {set i 0} {$i < (1 << $n)} {incr i} {
+	set state {}
 	for {set k 0} {$k < $n} {incr k} {
-	    set b($k) [expr {($i >> $k) & 1}]
+	    dict set state [lindex $pins $k] [expr {($i >> $k) & 1}]
 	}
-	lappend out [expr $body]
+	lappend out [value $body $state]
     }
     return $out
 }
 
-# ::uscal::synth::Compile --
+# ::uscal::function::value --
+#
+#	The value (0 or 1) of a compiled function for a state dictionary
+#	pin -> 0/1.
+
+proc ::uscal::function::value {body state} {
+    array set v $state
+    expr {[expr $body] ? 1 : 0}
+}
+
+# ::uscal::function::pins --
+#
+#	The pin names a function reads, in order of first use.
+
+proc ::uscal::function::pins {func} {
+    set out {}
+    foreach {- name} [regexp -all -inline {\$v\(([^)]+)\)} [compile $func {}]] {
+	if {$name ni $out} {
+	    lappend out $name
+	}
+    }
+    return $out
+}
+
+# ::uscal::function::compile --
 #
 #	Parses a function into a fully parenthesised Tcl expression over
-#	$b(K), K being the pin's index in pins.  Errors as for truthtable.
+#	$v(PIN); with a non-empty pins list, every name must be one of them.
+#	Errors as for truthtable.
 
-proc ::uscal::synth::Compile {func pins} {
+proc ::uscal::function::compile {func pins} {
     set toks [regexp -all -inline {[A-Za-z_][A-Za-z0-9_.\[\]]*|[01]|[!'^&*|+()]|\S} $func]
     set pos 0
     set e [ParseOr $toks pos $pins $func]
@@ -81,7 +88,7 @@ proc ::uscal::synth::Compile {func pins} {
 #	Recursive descent over the tokens, one level of precedence each;
 #	posVar names the caller's token index.
 
-proc ::uscal::synth::ParseOr {toks posVar pins func} {
+proc ::uscal::function::ParseOr {toks posVar pins func} {
     upvar 1 $posVar pos
     set e [ParseAnd $toks pos $pins $func]
     while {[lindex $toks $pos] in {| +}} {
@@ -91,7 +98,7 @@ proc ::uscal::synth::ParseOr {toks posVar pins func} {
     return $e
 }
 
-proc ::uscal::synth::ParseAnd {toks posVar pins func} {
+proc ::uscal::function::ParseAnd {toks posVar pins func} {
     upvar 1 $posVar pos
     set e [ParseXor $toks pos $pins $func]
     while {1} {
@@ -107,7 +114,7 @@ proc ::uscal::synth::ParseAnd {toks posVar pins func} {
     return $e
 }
 
-proc ::uscal::synth::ParseXor {toks posVar pins func} {
+proc ::uscal::function::ParseXor {toks posVar pins func} {
     upvar 1 $posVar pos
     set e [ParseNot $toks pos $pins $func]
     while {[lindex $toks $pos] eq "^"} {
@@ -117,7 +124,7 @@ proc ::uscal::synth::ParseXor {toks posVar pins func} {
     return $e
 }
 
-proc ::uscal::synth::ParseNot {toks posVar pins func} {
+proc ::uscal::function::ParseNot {toks posVar pins func} {
     upvar 1 $posVar pos
     if {[lindex $toks $pos] eq "!"} {
 	incr pos
@@ -131,7 +138,7 @@ proc ::uscal::synth::ParseNot {toks posVar pins func} {
     return $e
 }
 
-proc ::uscal::synth::ParsePrimary {toks posVar pins func} {
+proc ::uscal::function::ParsePrimary {toks posVar pins func} {
     upvar 1 $posVar pos
     set t [lindex $toks $pos]
     incr pos
@@ -151,10 +158,13 @@ proc ::uscal::synth::ParsePrimary {toks posVar pins func} {
 	return -code error -errorcode {USCAL FUNCTION SYNTAX} \
 	    "function \"$func\": unexpected end"
     }
-    set k [lsearch -exact $pins $t]
-    if {$k < 0} {
+    if {![regexp {^[A-Za-z_]} $t]} {
+	return -code error -errorcode {USCAL FUNCTION SYNTAX} \
+	    "function \"$func\": unexpected \"$t\""
+    }
+    if {[llength $pins] && $t ni $pins} {
 	return -code error -errorcode {USCAL FUNCTION PIN} \
 	    "function \"$func\": \"$t\" is not an input pin ([join $pins {, }])"
     }
-    return "\$b($k)"
+    return "\$v($t)"
 }

@@ -33,24 +33,14 @@ namespace eval ::uscal::char {
 
 proc ::uscal::char::grid {kit cname cell arc} {
     set twin [::uscal::kit::twin_cell $kit $cname [dict get $cell twin]]
-    set pin [lindex [::uscal::liberty::find_groups $twin pin [dict get $arc pin]] 0]
-    if {$pin eq {}} {
-	return -code error "twin [dict get $cell twin]: no pin [dict get $arc pin]"
+    set t [::uscal::liberty::timing_group $twin [dict get $arc pin] [dict get $arc related]]
+    set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
+    if {$tab eq {}} {
+	return -code error "twin [dict get $cell twin]: no cell_rise table for\
+	    [dict get $arc related] -> [dict get $arc pin]"
     }
-    foreach t [::uscal::liberty::find_groups $pin timing] {
-	if {[::uscal::liberty::attr_value $t related_pin {}] ne [dict get $arc related]} {
-	    continue
-	}
-	set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
-	if {$tab eq {}} {
-	    continue
-	}
-	return [list [lindex [::uscal::liberty::node_args $tab] 0] \
-	    [::uscal::liberty::table_index $tab 1] \
-	    [::uscal::liberty::table_index $tab 2]]
-    }
-    return -code error "twin [dict get $cell twin]: no cell_rise table for\
-	[dict get $arc related] -> [dict get $arc pin]"
+    list [lindex [::uscal::liberty::node_args $tab] 0] \
+	[::uscal::liberty::table_index $tab 1] [::uscal::liberty::table_index $tab 2]
 }
 
 # ::uscal::char::cells --

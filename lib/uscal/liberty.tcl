@@ -8,7 +8,8 @@
 #	    liberty_write.tcl   write, write_file, normalise (tree -> text)
 #	    liberty_tree.tcl    accessors (node_*, children, find_groups,
 #	                        cell, find_path, attr_value, set_attr,
-#	                        table_values, table_index)
+#	                        table_values, table_index, timing_groups,
+#	                        timing_group)
 #	    liberty_edit.tcl    subset, merge, set_cell, units
 #
 #	Tree nodes are plain Tcl lists:
@@ -25,7 +26,7 @@ namespace eval ::uscal::liberty {
     namespace export parse_file parse_string write write_file normalise \
 	node_kind node_type node_name node_args children find_groups cell \
 	find_path attr_value set_attr table_values table_index \
-	subset merge set_cell
+	subset merge set_cell timing_groups timing_group
 }
 
 foreach ::uscal::liberty::f {

@@ -27,26 +27,17 @@ proc ::uscal::reference::compare {kit cname lib} {
 	set name [::uscal::liberty::node_name $cell]
 	set twin [TwinName $kit $name]
 	set tcell [::uscal::kit::twin_cell $kit $cname $twin]
-	foreach pin [::uscal::liberty::find_groups $cell pin] {
-	    set pname [::uscal::liberty::node_name $pin]
-	    foreach t [::uscal::liberty::find_groups $pin timing] {
-		set rel [::uscal::liberty::attr_value $t related_pin]
-		set tt [TwinTiming $tcell $pname $rel]
-		if {$tt eq {}} {
-		    return -code error "cell $name arc $rel->$pname: twin $twin has no such arc"
-		}
-		foreach tab $tables {
-		    set ours [lindex [::uscal::liberty::find_groups $t $tab] 0]
-		    set ref [lindex [::uscal::liberty::find_groups $tt $tab] 0]
-		    set where "cell $name arc $rel->$pname $tab"
-		    if {$ours eq {} || $ref eq {}} {
-			return -code error "$where: table missing"
-		    }
-		    set errs [Errors $ours $ref $where]
-		    lappend out [dict create cell $name twin $twin related $rel \
-			pin $pname table $tab errors $errs \
-			median [::uscal::util::median [lmap e $errs {expr {abs($e)}}]]]
-		}
+	foreach {pname rel t} [::uscal::liberty::timing_groups $cell] {
+	    set tt [::uscal::liberty::timing_group $tcell $pname $rel]
+	    if {$tt eq {}} {
+		return -code error "cell $name arc $rel->$pname: twin $twin has no such arc"
+	    }
+	    foreach tab $tables {
+		lassign [Tables $t $tt $tab "cell $name arc $rel->$pname $tab"] ours ref where
+		set errs [Errors $ours $ref $where]
+		lappend out [dict create cell $name twin $twin related $rel \
+		    pin $pname table $tab errors $errs \
+		    median [::uscal::util::median [lmap e $errs {expr {abs($e)}}]]]
 	    }
 	}
     }
@@ -65,15 +56,18 @@ proc ::uscal::reference::TwinName {kit name} {
     dict get $c twin
 }
 
-proc ::uscal::reference::TwinTiming {tcell pname rel} {
-    foreach pin [::uscal::liberty::find_groups $tcell pin $pname] {
-	foreach t [::uscal::liberty::find_groups $pin timing] {
-	    if {[::uscal::liberty::attr_value $t related_pin {}] eq $rel} {
-		return $t
-	    }
-	}
+# Tables --
+#
+#	The same table of two timing groups, or an error naming where.
+#	Results: {ours ref where}.
+
+proc ::uscal::reference::Tables {t tt tab where} {
+    set ours [lindex [::uscal::liberty::find_groups $t $tab] 0]
+    set ref [lindex [::uscal::liberty::find_groups $tt $tab] 0]
+    if {$ours eq {} || $ref eq {}} {
+	return -code error "$where: table missing"
     }
-    return {}
+    list $ours $ref $where
 }
 
 # Errors --
@@ -151,31 +145,26 @@ proc ::uscal::reference::against_layout {plain extracted time_scale} {
     foreach cell [::uscal::liberty::find_groups $plain cell] {
 	set name [::uscal::liberty::node_name $cell]
 	set xcell [::uscal::liberty::cell $extracted $name]
-	foreach pin [::uscal::liberty::find_groups $cell pin] {
-	    set pname [::uscal::liberty::node_name $pin]
-	    foreach t [::uscal::liberty::find_groups $pin timing] {
-		set rel [::uscal::liberty::attr_value $t related_pin]
-		set xt [TwinTiming $xcell $pname $rel]
-		if {$xt eq {}} {
-		    return -code error "cell $name arc $rel->$pname: not in the extracted library"
-		}
-		foreach tab $tables {
-		    set a [::uscal::liberty::table_values [lindex [::uscal::liberty::find_groups $t $tab] 0]]
-		    set b [::uscal::liberty::table_values [lindex [::uscal::liberty::find_groups $xt $tab] 0]]
-		    set i 0
-		    foreach ra $a rb $b {
-			set j 0
-			foreach p $ra x $rb {
-			    set tol [expr {max(0.05 * abs($x), 2e-12 / $time_scale)}]
-			    if {$p - $x > $tol} {
-				lappend out [dict create cell $name arc $rel->$pname \
-				    table $tab point [list $i $j] plain $p extracted $x \
-				    tolerance $tol]
-			    }
-			    incr j
+	foreach {pname rel t} [::uscal::liberty::timing_groups $cell] {
+	    set xt [::uscal::liberty::timing_group $xcell $pname $rel]
+	    if {$xt eq {}} {
+		return -code error "cell $name arc $rel->$pname: not in the extracted library"
+	    }
+	    foreach tab $tables {
+		lassign [Tables $t $xt $tab "cell $name arc $rel->$pname $tab"] a b
+		set i 0
+		foreach ra [::uscal::liberty::table_values $a] rb [::uscal::liberty::table_values $b] {
+		    set j 0
+		    foreach p $ra x $rb {
+			set tol [expr {max(0.05 * abs($x), 2e-12 / $time_scale)}]
+			if {$p - $x > $tol} {
+			    lappend out [dict create cell $name arc $rel->$pname \
+				table $tab point [list $i $j] plain $p extracted $x \
+				tolerance $tol]
 			}
-			incr i
+			incr j
 		    }
+		    incr i
 		}
 	    }
 	}

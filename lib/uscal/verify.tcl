@@ -35,17 +35,15 @@ proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
 	}
 	set cell [dict get $cells $name]
 	set derived [::uscal::arcs::of_cell $cell]
-	foreach pg [::uscal::liberty::find_groups $cg pin] {
-	    foreach t [::uscal::liberty::find_groups $pg timing] {
-		set arc [LibertyArc $name $pg $t $derived]
-		set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
-		set slews [Pick [::uscal::liberty::table_index $tab 1]]
-		set loads [Pick [::uscal::liberty::table_index $tab 2]]
-		lassign [::uscal::deck::delay $kit $cond $cell $arc $slews $loads] deck points
-		set id "verify.$name.[dict get $arc related].[dict get $arc pin]"
-		lappend joblist [dict create id $id deck $deck]
-		lappend plan [list $id $arc $t $points]
-	    }
+	foreach {pin rel t} [::uscal::liberty::timing_groups $cg] {
+	    set arc [LibertyArc $name $pin $rel $t $derived]
+	    set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
+	    set slews [Pick [::uscal::liberty::table_index $tab 1]]
+	    set loads [Pick [::uscal::liberty::table_index $tab 2]]
+	    lassign [::uscal::deck::delay $kit $cond $cell $arc $slews $loads] deck points
+	    set id "verify.$name.[dict get $arc related].[dict get $arc pin]"
+	    lappend joblist [dict create id $id deck $deck]
+	    lappend plan [list $id $arc $t $points]
 	}
     }
     set out [::uscal::runner::run_all $kit $workdir $joblist $jobs]
@@ -62,9 +60,7 @@ proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
 #	The arc a timing group claims: related pin and sense from the
 #	Liberty, side inputs from the cell's function.
 
-proc ::uscal::verify::LibertyArc {name pg t derived} {
-    set pin [::uscal::liberty::node_name $pg]
-    set rel [::uscal::liberty::attr_value $t related_pin]
+proc ::uscal::verify::LibertyArc {name pin rel t derived} {
     set sense [::uscal::liberty::attr_value $t timing_sense]
     foreach a $derived {
 	if {[dict get $a related] eq $rel && [dict get $a pin] eq $pin} {

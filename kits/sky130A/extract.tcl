@@ -2,17 +2,89 @@
 #
 #	Magic script template for the sky130A kit: extracts one layout of the
 #	kit's sky130_fd_sc_hd library into an ngspice netlist with junction
-#	areas and perimeters (ad/as/pd/ps) and every parasitic capacitance
-#	(cthresh 0).  No resistance is extracted.
+#	areas and perimeters (ad/as/pd/ps), every parasitic capacitance
+#	(substrate and coupling, cthresh 0) and the parasitic resistance of
+#	every net (extresist).
+#
+#	Resistance: `extresist all' cuts every net, power, wells and the
+#	substrate included, into a resistor network from each device terminal
+#	(node <net>.t<i>) through the wiring, contacts and vias (internal nodes
+#	<net>.n<i>) to the labels of the cell's ports: every label of a port
+#	is a node named as the port.  Settings, and why:
+#	    tolerance 1   (Magic's default, written out) the ratio that
+#	                  decides when a net's branches are pruned by their
+#	                  RC time; it only acts where the net's driver has a
+#	                  resistance, which for ports (the drive point is the
+#	                  label) is 0, and internal nets are not simplified
+#	                  at all (their largest path resistance is below the
+#	                  driving transistor's).  Measured on inv_4, nand2_2
+#	                  and xor2_1: 0.01, 1 and 100 give the same network.
+#	    threshold 0   no resistor is dropped for being small (rthresh 0
+#	                  for ext2spice likewise); threshold 1000 would drop
+#	                  15 of inv_4's 74 resistors.
+#	    all           every net, not only those whose lumped resistance
+#	                  exceeds the driver's.
+#	    simplify on   (default) merges series resistors through nodes
+#	                  without a device; on these cells `simplify off'
+#	                  gives the same resistor values (other node names).
+#	Not extracted: resistance between two labels of one port (Magic
+#	names both as the port, so they are one node), and gate or diffusion
+#	resistance inside a transistor (the model's).
+#
+#	Capacitance: Magic writes the capacitors of a resistance-extracted
+#	netlist wrongly (each net's coupling capacitance a second time, to
+#	the substrate, spread over its nodes; a net renamed away loses its
+#	coupling and substrate capacitors).  So the capacitors are taken from
+#	the .ext file (every one once, as without resistance) and placed on
+#	the network by ::uscal::extract (lib/uscal/extract_rc.tcl), with the
+#	.res.ext's node capacitances as weights.  Those weights are sums in
+#	the order of the .ext's coupling lines, which Magic writes in an order
+#	that changes from run to run: the lines are sorted here, between
+#	extraction and extresist, so that the same layout gives the same
+#	weights to the last digit.
 #
 #	Run by ::uscal::extract::cell as
 #	    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc run.tcl
 #	where run.tcl sets uscal_cell (the layout's cell name), uscal_mag (its
 #	.mag file, from the kit's twin_layout) and uscal_rundir (the run
 #	folder, outside the repository) and then sources this file.
-#	The netlist is written to $uscal_rundir/$uscal_cell.spice; any error is
-#	written to $uscal_rundir/error.txt, since Magic's exit status does not
-#	report script errors.
+#	Written to $uscal_rundir: $uscal_cell.ext (the extraction),
+#	$uscal_cell.res.ext (the resistor networks) and $uscal_cell.spice;
+#	any error is written to $uscal_rundir/error.txt, since Magic's exit
+#	status does not report script errors.
+
+# uscal_sort_caps --
+#
+#	Sorts each run of consecutive "cap" lines of a .ext file in place.
+#
+# Arguments:
+#	file	the .ext file
+#
+# Results:
+#	None; the file is rewritten with the same lines.
+#
+# Errors:
+#	A file that cannot be read or written.
+
+proc uscal_sort_caps {file} {
+    set f [open $file r]
+    set lines [split [read $f] \n]
+    close $f
+    set out {}
+    set run {}
+    foreach line $lines {
+	if {[string match "cap *" $line]} {
+	    lappend run $line
+	    continue
+	}
+	lappend out {*}[lsort $run] $line
+	set run {}
+    }
+    lappend out {*}[lsort $run]
+    set f [open $file w]
+    puts -nonewline $f [join $out \n]
+    close $f
+}
 
 # uscal_extract --
 #
@@ -21,7 +93,7 @@
 # Arguments:
 #	cell	name of the layout, e.g. sky130_fd_sc_hd__inv_1
 #	mag	its layout file
-#	rundir	folder for the .ext and .spice files
+#	rundir	folder for the .ext, .res.ext and .spice files
 #
 # Results:
 #	Writes $rundir/$cell.spice (ngspice format, units of microns as the
@@ -45,13 +117,23 @@ proc uscal_extract {cell mag rundir} {
     }
     extract path $rundir
     extract do all
+    # Resistance comes from the extresist command below, after the sort.
     extract no resistance
     extract all
+    uscal_sort_caps [file join $rundir $cell.ext]
+    extresist tolerance 1
+    extresist threshold 0
+    extresist all
     ext2spice format ngspice
     ext2spice scale off
     ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist on
     ext2spice subcircuit top on
     ext2spice -p $rundir -o [file join $rundir $cell.spice] $cell
+    if {![file exists [file join $rundir $cell.res.ext]]} {
+	error "cell $cell: extresist wrote no [file join $rundir $cell.res.ext]"
+    }
 }
 
 if {[catch {uscal_extract $uscal_cell $uscal_mag $uscal_rundir} uscal_msg]} {

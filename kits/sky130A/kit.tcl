@@ -7,13 +7,20 @@
 
 description "SkyWater sky130A, high-density twins (sky130_fd_sc_hd)"
 
-# ngspice: model library and the init file placed in every run folder.
-models    {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
-spiceinit {$PDK_ROOT/sky130A/libs.tech/combined/spinit}
+# ngspice: the kit's documented model entry and the init file placed in
+# every run folder.  (libs.tech/combined loads four times faster but
+# misses the shipped tables by up to 31 % at ff; see the README.)
+models    {$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice}
+spiceinit {$PDK_ROOT/sky130A/libs.tech/ngspice/spinit}
 
 # The twins' library, layout and netlists.
 twin_prefix sky130_fd_sc_hd__
 twin_layout {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag}
+twin_cdl    {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl}
+twin_lef    {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
+# The device subcircuits' prefix in the models: the CDL writes nfet_01v8
+# for the model sky130_fd_pr__nfet_01v8.
+device_prefix sky130_fd_pr__
 magicrc     {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
 
 # corner NAME MODEL_SECTION SHIPPED_LIBERTY
@@ -21,15 +28,18 @@ corner tt_025C_1v80 tt \
     {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}
 
 default_corner tt_025C_1v80
-default_cells  {usc_inv_1}
+default_cells  {usc_inv_1 usc_inv_4 usc_nand2_2 usc_a22oi_1 usc_mux2i_1 usc_xor2_1}
 
 # Stimulus: input ramps are linear; every edge lasts long enough for the
-# output to settle: 2 ramps + settle_base + settle_per_pf * load.  The
-# run checks that it did (settle_tolerance of the supply).
-settle_base      0.2e-9
-settle_per_pf    30e-9
-settle_tolerance 0.02
-time_step        1e-12
+# output to settle: 2 ramps + settle_base + settle_at_max_load * (load /
+# the largest load of the arc's grid).  The run checks that it did
+# (settle_tolerance of the supply).  The transient's step is a fiftieth
+# of the ramp, within time_step and time_step_max (s).
+settle_base        0.5e-9
+settle_at_max_load 6e-9
+settle_tolerance   0.02
+time_step          0.5e-12
+time_step_max      2e-12
 # Pin capacitance: charge drawn from the input source over one edge, at
 # this input_net_transition (ns) and load (pF).
 cap_slew 0.0531329

@@ -48,8 +48,8 @@ proc ::uscal::kit::load {name} {
     set i [interp create -safe]
     try {
 	foreach key {description models spiceinit twin_prefix twin_layout
-	    magicrc default_corner default_cells settle_base settle_per_pf
-	    settle_tolerance time_step cap_slew cap_load} {
+	    twin_cdl twin_lef device_prefix magicrc default_corner default_cells settle_base settle_at_max_load
+	    settle_tolerance time_step time_step_max cap_slew cap_load} {
 	    interp alias $i $key {} ::uscal::kit::Set kit $key
 	}
 	interp alias $i corner {} ::uscal::kit::Corner kit

@@ -1,0 +1,23 @@
+* usc_inv_4 -- USCAL inverter of four fingers on sky130A, sized like its
+* twin sky130_fd_sc_hd__inv_4: four nfet fingers 0.65/0.15 and four hvt
+* pfet fingers 1.00/0.15 (w/l in um), one line per finger, with the
+* twin's stress parameters (sa, sb, sd in um) device by device.
+*
+* Lines starting "*@" describe the cell to USCAL; Liberty's own names:
+*@ twin    sky130_fd_sc_hd__inv_4
+*@ pin     A  input
+*@ pin     Y  output  (!A)
+*@ pg_pin  VPWR primary_power
+*@ pg_pin  VGND primary_ground
+*@ pg_pin  VPB  nwell
+*@ pg_pin  VNB  pwell
+.subckt usc_inv_4 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMN3 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 sa=0.265 sb=0.265 sd=0.28
+XMP3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 sa=0.265 sb=0.265 sd=0.28
+.ends usc_inv_4

@@ -1,0 +1,1 @@
+X{{NAME}} {{D}} {{G}} {{S}} {{B}} {{MODEL}} w={{W}} l={{L}} {{PARAMS}}

@@ -1,9 +1,19 @@
 # arcs.tcl --
 #
 #	Timing arcs of a cell, derived from the Liberty function of each
-#	output: for every input the function depends on, the arc's
-#	timing_sense (positive_unate, negative_unate, non_unate) and one
-#	sensitising state of the other inputs.
+#	output.  An arc is one related input, one output and one
+#	sensitising state of the other inputs (the side inputs): a state in
+#	which the output follows the related input.  Its timing_sense is
+#	positive_unate when the output follows, negative_unate when it
+#	opposes.  A non-unate input (xor, a mux's select) gives arcs of both
+#	senses.  Every arc carries the Liberty `when' and `sdf_cond' of its
+#	state.
+#
+#	The timing groups that a library writes are formed from the arcs by
+#	::uscal::arcs::groups: one conditional group per arc where the
+#	related input has more than one sensitising state, and one
+#	unconditional group per related pin and sense, whose tables are the
+#	largest over its arcs (libbuild.tcl).
 #
 #	Functions are read by function.tcl.
 
@@ -13,18 +23,15 @@ namespace eval ::uscal::arcs {}
 #
 #	The combinational arcs of a cell (see cells.tcl).  Results: a list of
 #	dictionaries with keys cell, related (input pin), pin (output),
-#	timing_sense, timing_type and side (pin -> 0/1 for the other inputs:
-#	the first state, in binary order, in which the output follows the
-#	related pin).  Errors name the cell and pin.
+#	timing_sense, timing_type, side (pin -> 0/1 for the other inputs, in
+#	the cell's pin order), when and sdf_cond ("" for a cell with no side
+#	inputs).  Arcs come in the order output, related input (pin order),
+#	side state (binary order, first side pin most significant).  Errors
+#	name the cell and pin.
 
 proc ::uscal::arcs::of_cell {cell} {
     set arcs {}
-    set inputs {}
-    dict for {pin p} [dict get $cell pins] {
-	if {[dict get $p direction] eq "input"} {
-	    lappend inputs $pin
-	}
-    }
+    set inputs [inputs $cell]
     dict for {out p} [dict get $cell pins] {
 	if {![dict exists $p function]} {
 	    continue
@@ -41,20 +48,48 @@ proc ::uscal::arcs::of_cell {cell} {
 		    function uses \"$pin\", which is no input"
 	    }
 	}
-	foreach rel $used {
-	    lappend arcs [Arc $cell $out $e $rel [lsearch -all -inline -not $used $rel]]
+	foreach rel $inputs {
+	    if {$rel ni $used} {
+		continue
+	    }
+	    set sides {}
+	    foreach s $inputs {
+		if {$s ne $rel && $s in $used} {
+		    lappend sides $s
+		}
+	    }
+	    set found [States $cell $out $e $rel $sides]
+	    if {![llength $found]} {
+		return -code error "cell [dict get $cell name] pin $out: the\
+		    function does not depend on $rel"
+	    }
+	    lappend arcs {*}$found
 	}
     }
     return $arcs
 }
 
-# Arc --
+# ::uscal::arcs::inputs --
 #
-#	One arc: walks the states of the side inputs.
+#	The input pins of a cell in pin order.
 
-proc ::uscal::arcs::Arc {cell out e rel sides} {
-    set senses {}
-    set side {}
+proc ::uscal::arcs::inputs {cell} {
+    set out {}
+    dict for {pin p} [dict get $cell pins] {
+	if {[dict get $p direction] eq "input"} {
+	    lappend out $pin
+	}
+    }
+    return $out
+}
+
+# States --
+#
+#	The arcs of one related input: every state of the side inputs in
+#	which the output changes with the related input.
+
+proc ::uscal::arcs::States {cell out e rel sides} {
+    set arcs {}
     set n [llength $sides]
     for {set k 0} {$k < (1 << $n)} {incr k} {
 	set state {}
@@ -66,19 +101,94 @@ proc ::uscal::arcs::Arc {cell out e rel sides} {
 	if {$y0 == $y1} {
 	    continue
 	}
-	set s [expr {$y1 ? "positive_unate" : "negative_unate"}]
-	if {$s ni $senses} {
-	    lappend senses $s
+	lappend arcs [dict create cell [dict get $cell name] related $rel \
+	    pin $out timing_sense [expr {$y1 ? "positive_unate" : "negative_unate"}] \
+	    timing_type combinational side $state \
+	    when [when $state] sdf_cond [sdf_cond $state]]
+    }
+    return $arcs
+}
+
+# ::uscal::arcs::when --
+#
+#	The Liberty `when' of a side state: "A2&!B1&!B2" ("" when empty).
+
+proc ::uscal::arcs::when {state} {
+    set terms {}
+    dict for {pin v} $state {
+	lappend terms [expr {$v ? $pin : "!$pin"}]
+    }
+    join $terms &
+}
+
+# ::uscal::arcs::sdf_cond --
+#
+#	The same state as an SDF condition, in the form OpenSTA's write_sdf
+#	and read_sdf use: "A2 == 1'b1 && B1 == 1'b0".
+
+proc ::uscal::arcs::sdf_cond {state} {
+    set terms {}
+    dict for {pin v} $state {
+	lappend terms "$pin == 1'b$v"
+    }
+    join $terms " && "
+}
+
+# ::uscal::arcs::name --
+#
+#	A short name of an arc for messages and run ids: "A1->Y" with its
+#	sense, and its when in brackets if it has one.
+
+proc ::uscal::arcs::name {arc} {
+    set s "[dict get $arc related]->[dict get $arc pin]"
+    if {[dict get $arc timing_sense] eq "positive_unate"} {
+	append s " (positive)"
+    } else {
+	append s " (negative)"
+    }
+    if {[dict get $arc when] ne ""} {
+	append s " \[[dict get $arc when]\]"
+    }
+    return $s
+}
+
+# ::uscal::arcs::groups --
+#
+#	The timing groups a library writes for a cell's arcs.  Results: a
+#	list of dictionaries {pin related timing_sense when sdf_cond arcs},
+#	where arcs lists the indices (into the arcs given) the group's
+#	tables come from: one arc for a conditional group, every arc of its
+#	related pin and sense for the unconditional group (when "").  A
+#	related input with a single sensitising state gets only the
+#	unconditional group, which is then that arc.
+
+proc ::uscal::arcs::groups {arcs} {
+    set byrel {}
+    set i 0
+    foreach a $arcs {
+	dict lappend byrel [list [dict get $a pin] [dict get $a related]] $i
+	incr i
+    }
+    set out {}
+    dict for {key idx} $byrel {
+	lassign $key pin rel
+	set senses {}
+	foreach k $idx {
+	    dict lappend senses [dict get [lindex $arcs $k] timing_sense] $k
 	}
-	if {$side eq {} && $n > 0} {
-	    set side $state
+	if {[llength $idx] > 1} {
+	    foreach k $idx {
+		set a [lindex $arcs $k]
+		lappend out [dict create pin $pin related $rel \
+		    timing_sense [dict get $a timing_sense] \
+		    when [dict get $a when] sdf_cond [dict get $a sdf_cond] \
+		    arcs [list $k]]
+	    }
+	}
+	dict for {sense members} $senses {
+	    lappend out [dict create pin $pin related $rel timing_sense $sense \
+		when "" sdf_cond "" arcs $members]
 	}
     }
-    if {![llength $senses]} {
-	return -code error "cell [dict get $cell name] pin $out: the function\
-	    does not depend on $rel"
-    }
-    set sense [expr {[llength $senses] > 1 ? "non_unate" : [lindex $senses 0]}]
-    dict create cell [dict get $cell name] related $rel pin $out \
-	timing_sense $sense timing_type combinational side $side
+    return $out
 }

@@ -1,10 +1,11 @@
 # char.tcl --
 #
 #	Characterisation: from cell netlists to a Liberty library tree.
-#	For each cell, every arc of its function is simulated over the twin's
-#	NLDM grid (one ngspice process per arc and corner), the related pin's
-#	capacitance is taken from the same runs, and the library header is
-#	carried from the corner's shipped Liberty.
+#	For each cell, every arc of its function (every related input and
+#	every sensitising state of the others) is simulated over the twin's
+#	NLDM grid, in one ngspice process per cell and corner; the related
+#	pin's capacitance is taken from the same runs, and the library
+#	header is carried from the corner's shipped Liberty.
 
 namespace eval ::uscal::char {
     # Header attributes carried from the shipped library, in this order.
@@ -45,11 +46,13 @@ proc ::uscal::char::grid {kit cname cell arc} {
 
 # ::uscal::char::cells --
 #
-#	Characterises cells at one corner.  Arguments: kit dictionary, corner
+#	Characterises cells at one corner: one ngspice process per cell
+#	covers all its arcs (deck::cell).  Arguments: kit dictionary, corner
 #	name, list of cell dictionaries (cells.tcl), a work folder for the
 #	run folders, and the number of ngspice processes at once.  Results:
-#	a dictionary cell name -> {cell C arcs {arc tables ...} caps {pin
-#	{rise fall}} grid {template slews loads}}.
+#	a dictionary cell name -> {cell C arcs {{arc A tables T grid
+#	{template slews loads}} ...} caps {pin {rise fall}}}, arcs in the
+#	order of arcs::of_cell.
 
 proc ::uscal::char::cells {kit cname cells workdir jobs} {
     set cond [::uscal::kit::conditions $kit $cname]
@@ -57,33 +60,35 @@ proc ::uscal::char::cells {kit cname cells workdir jobs} {
     set plan {}
     foreach cell $cells {
 	set name [dict get $cell name]
-	set k 0
-	foreach arc [::uscal::arcs::of_cell $cell] {
-	    lassign [grid $kit $cname $cell $arc] tpl slews loads
-	    lassign [::uscal::deck::delay $kit $cond $cell $arc $slews $loads] deck points
-	    set id "$name.[dict get $arc related].[dict get $arc pin].$cname"
-	    lappend joblist [dict create id $id deck $deck]
-	    lappend plan [list $name $id $arc $tpl $slews $loads $points]
-	}
+	set arcs [::uscal::arcs::of_cell $cell]
+	set grids [lmap arc $arcs {grid $kit $cname $cell $arc}]
+	lassign [::uscal::deck::cell $kit $cond $cell $arcs \
+	    [lmap g $grids {lrange $g 1 2}]] deck points
+	set id "$name.$cname"
+	lappend joblist [dict create id $id deck $deck]
+	lappend plan [list $cell $id $arcs $grids $points]
     }
     set out [::uscal::runner::run_all $kit $workdir $joblist $jobs]
     set result {}
-    foreach cell $cells {
-	dict set result [dict get $cell name] [dict create cell $cell arcs {} caps {}]
-    }
     foreach p $plan {
-	lassign $p name id arc tpl slews loads points
-	set text [dict get $out $id]
-	set tables [::uscal::measure::arc_tables $cond $kit $arc $points $slews $loads $text]
-	dict with result $name {
-	    lappend arcs [dict create arc $arc tables $tables \
-		grid [list $tpl $slews $loads]]
+	lassign $p cell id arcs grids points
+	set res [::uscal::measure::parse [dict get $out $id]]
+	set done {}
+	set caps {}
+	set k 0
+	foreach arc $arcs grid $grids {
+	    lassign $grid tpl slews loads
+	    set mine [lsearch -all -inline -index 1 -integer $points $k]
+	    set tables [::uscal::measure::arc_tables $cond $kit $arc $mine \
+		$slews $loads $res]
+	    lappend done [dict create arc $arc tables $tables grid $grid]
 	    if {![dict exists $caps [dict get $arc related]]} {
-		set i [CapPoint $kit $points]
-		dict set caps [dict get $arc related] \
-		    [::uscal::measure::pin_cap $cond $arc $i $text]
+		dict set caps [dict get $arc related] [::uscal::measure::pin_cap \
+		    $cond $arc [CapPoint $kit $mine] $res]
 	    }
+	    incr k
 	}
+	dict set result [dict get $cell name] [dict create cell $cell arcs $done caps $caps]
     }
     return $result
 }
@@ -95,7 +100,7 @@ proc ::uscal::char::cells {kit cname cells workdir jobs} {
 proc ::uscal::char::CapPoint {kit points} {
     set best {}
     foreach p $points {
-	lassign $p i slew load
+	lassign $p i - slew load
 	set d [expr {abs(log($slew / [dict get $kit cap_slew]))
 		     + abs(log($load / [dict get $kit cap_load]))}]
 	if {$best eq {} || $d < [lindex $best 1]} {

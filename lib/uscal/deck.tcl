@@ -4,6 +4,11 @@
 #	plain text; the runner (runner.tcl) caches its results under the
 #	SHA-256 of that text, so everything a result depends on -- the cell
 #	netlist included -- is written into the deck itself.
+#
+#	One deck covers every arc of a cell (templates/cell_arcs.sp): the
+#	kit's models load once per cell and corner, and each grid point of
+#	each arc is one transient of its .control loop
+#	(templates/delay_point.sp).
 
 namespace eval ::uscal::deck {
     # Start of the first input edge, in seconds.
@@ -20,9 +25,22 @@ proc ::uscal::deck::common {kit cond cell} {
 	MODEL_SECTION [dict get [::uscal::kit::corner $kit [dict get $cond corner]] section] \
 	CORNER [dict get $cond corner] \
 	TEMP [dict get $cond temp] \
-	VDD [dict get $cond vdd] \
+	VDD [volts $cond vdd] \
 	CELL [dict get $cell name] \
 	NETLIST [string trim [dict get $cell netlist]]
+}
+
+# ::uscal::deck::volts --
+#
+#	A threshold of the conditions (a fraction of the supply, key in_rise,
+#	lo_fall ...; "vdd" for the supply itself) in volts, as the decks
+#	write it.
+
+proc ::uscal::deck::volts {cond key} {
+    if {$key eq "vdd"} {
+	return [format %.6g [dict get $cond vdd]]
+    }
+    format %.6g [expr {[dict get $cond $key] * [dict get $cond vdd]}]
 }
 
 # ::uscal::deck::ports --
@@ -42,97 +60,181 @@ proc ::uscal::deck::ports {cell} {
     join $nodes " "
 }
 
-# ::uscal::deck::supplies --
-#
-#	The supply source and one source for each side input of an arc
-#	(side: pin -> 0/1).
-
-proc ::uscal::deck::supplies {side} {
-    set lines [list "Vvdd vdd 0 {vdd}"]
-    dict for {pin v} $side {
-	lappend lines "Vside_$pin n_$pin 0 [expr {$v ? "{vdd}" : 0}]"
-    }
-    join $lines \n
-}
-
 # ::uscal::deck::edge_time --
 #
-#	Length of one input edge window in seconds for a ramp (s) and a load
-#	(F): two ramps, then the kit's settle time for that load.
+#	Length of one input edge window in seconds for a ramp (s), a load
+#	(F) and the largest load of the arc's grid (F): two ramps, then the
+#	kit's settle time, which grows with the load's share of the grid's
+#	largest load (the twins' grids end near the load at which the
+#	output transition reaches the library's default_max_transition).
 
-proc ::uscal::deck::edge_time {kit ramp load} {
+proc ::uscal::deck::edge_time {kit ramp load maxload} {
     expr {2.0 * $ramp + [dict get $kit settle_base]
-	  + [dict get $kit settle_per_pf] * $load / 1e-12}
+	  + [dict get $kit settle_at_max_load] * $load / $maxload}
+}
+
+# ::uscal::deck::time_step --
+#
+#	The transient's step (its largest internal step too) for a point: a
+#	fiftieth of the slower of the input ramp and the settle time (s) the
+#	point's load is given (edge_time), within the kit's time_step and
+#	time_step_max.  The settle time stands for the output's edge: both
+#	grow with the load.
+
+proc ::uscal::deck::time_step {kit ramp settle} {
+    expr {min(max(max($ramp, $settle) / 50.0, [dict get $kit time_step]),
+	      [dict get $kit time_step_max])}
 }
 
 # ::uscal::deck::ramp --
 #
-#	The 0-100 % ramp (s) of a linear input whose transition, measured
-#	between the slew thresholds and derated as the library says, is the
-#	table index slew (library time units).
+#	The 0-100 % ramp (s) of a linear input edge (rise or fall) whose
+#	transition, measured between the slew thresholds of that edge and
+#	derated as the library says, is the table index slew (library time
+#	units).
 
-proc ::uscal::deck::ramp {cond slew} {
+proc ::uscal::deck::ramp {cond slew {edge rise}} {
     set between [expr {$slew * [dict get $cond time_scale] * [dict get $cond derate]}]
-    expr {$between / ([dict get $cond hi_rise] - [dict get $cond lo_rise])}
+    expr {$between / ([dict get $cond hi_$edge] - [dict get $cond lo_$edge])}
 }
 
-# ::uscal::deck::delay --
+# ::uscal::deck::cell --
 #
-#	The deck of one arc over a grid.  Arguments: kit, conditions (see
-#	kit::conditions), cell, arc (see arcs.tcl), the index_1 slews and
-#	index_2 loads in library units.  Results: {deck points} where points
-#	is a list of {i slew load tedge}.  For a negative_unate arc the
-#	output falls on the input's rising edge.
+#	The deck of all arcs of one cell.  Arguments: kit, conditions (see
+#	kit::conditions), cell, its arcs (arcs.tcl) and, for each arc in the
+#	same order, its grid {slews loads} in library units.  Results:
+#	{deck points} where points is a list of {i k slew load}: the
+#	point's number in the deck, the arc's index and its index values.  For a negative_unate arc the output falls on the
+#	related input's rising edge.
 
-proc ::uscal::deck::delay {kit cond cell arc slews loads} {
+proc ::uscal::deck::cell {kit cond cell arcs grids} {
     variable t0
-    set vdd [dict get $cond vdd]
-    set neg [expr {[dict get $arc timing_sense] eq "negative_unate"}]
-    set v [common $kit $cond $cell]
-    dict set v RELATED [dict get $arc related]
-    dict set v OUT [dict get $arc pin]
-    dict set v SENSE [dict get $arc timing_sense]
-    dict set v PORTS [ports $cell]
-    dict set v SUPPLIES [supplies [dict get $arc side]]
-    dict set v RAMP_SCALE [format %.6g [expr {[ramp $cond 1.0] / [dict get $cond time_scale]}]]
-    set blocks {}
-    set points {}
-    set tpl [::uscal::util::template delay_point.sp]
-    set i 0
-    foreach slew $slews {
-	foreach load $loads {
-	    set ramp [ramp $cond $slew]
-	    set cl [expr {$load * [dict get $cond cap_scale]}]
-	    set tedge [edge_time $kit $ramp $cl]
-	    set p [dict create I $i SLEW $slew LOAD $load \
-		RAMP [format %.6e $ramp] CL [format %.6e $cl] \
-		TEDGE [format %.6e $tedge] \
-		TSTEP [dict get $kit time_step] \
-		TSTOP [format %.6e [expr {2 * $t0 + 2 * $tedge}]] \
-		T0 $t0 RELATED [dict get $arc related] OUT [dict get $arc pin] \
-		VIN_R [expr {[dict get $cond in_rise] * $vdd}] \
-		VIN_F [expr {[dict get $cond in_fall] * $vdd}] \
-		TEND_R [format %.6e [expr {$t0 + $tedge}]] \
-		TEND_F [format %.6e [expr {$t0 + 2 * $tedge}]]]
-	    # After the rising input edge the output goes the way of the
-	    # arc's sense; after the falling edge the other way.
-	    foreach e {R F} out [expr {$neg ? {fall rise} : {rise fall}}] {
-		dict set p OUT_$e $out
-		if {$out eq "rise"} {
-		    dict set p VOUT_$e [expr {[dict get $cond out_rise] * $vdd}]
-		    dict set p VSLEW1_$e [expr {[dict get $cond lo_rise] * $vdd}]
-		    dict set p VSLEW2_$e [expr {[dict get $cond hi_rise] * $vdd}]
-		} else {
-		    dict set p VOUT_$e [expr {[dict get $cond out_fall] * $vdd}]
-		    dict set p VSLEW1_$e [expr {[dict get $cond hi_fall] * $vdd}]
-		    dict set p VSLEW2_$e [expr {[dict get $cond lo_fall] * $vdd}]
-		}
-	    }
-	    lappend blocks [::uscal::util::fill $tpl $p delay_point.sp]
-	    lappend points [list $i $slew $load $tedge]
-	    incr i
+    set vdd [volts $cond vdd]
+    set inputs [::uscal::arcs::inputs $cell]
+    set outputs {}
+    dict for {pin p} [dict get $cell pins] {
+	if {[dict get $p direction] ne "input"} {
+	    lappend outputs $pin
 	}
     }
+    set v [common $kit $cond $cell]
+    dict set v T0 $t0
+    dict set v PORTS [ports $cell]
+    dict set v RAMP_SCALE [format %.6g [expr {[ramp $cond 1.0] / [dict get $cond time_scale]}]]
+    set itpl [::uscal::util::template cell_input.sp]
+    dict set v INPUTS [string trim [join [lmap p $inputs {
+	::uscal::util::fill $itpl [dict create PIN $p T0 $t0] cell_input.sp
+    }] ""]]
+    set ltpl [::uscal::util::template cell_load.sp]
+    dict set v LOADS [string trim [join [lmap p $outputs {
+	::uscal::util::fill $ltpl [dict create PIN $p] cell_load.sp
+    }] ""]]
+    dict set v SAVES [join [concat [lmap p [concat $inputs $outputs] {format v(n_%s) $p}] \
+	[lmap p $inputs {format i(Vin_%s) $p}]]]
+    set tpl [::uscal::util::template delay_point.sp]
+    set blocks {}
+    set points {}
+    set i 0
+    set k 0
+    foreach arc $arcs grid $grids {
+	lassign $grid slews loads
+	set maxload [expr {[lindex $loads end] * [dict get $cond cap_scale]}]
+	foreach slew $slews {
+	    foreach load $loads {
+		set p [Point $kit $cond $arc $slew $load $maxload]
+		dict set p I $i
+		dict set p ALTERS_R [Alters $arc $inputs $outputs $vdd $p rise]
+		dict set p ALTERS_F [Alters $arc $inputs $outputs $vdd $p fall]
+		lappend blocks [::uscal::util::fill $tpl $p delay_point.sp]
+		lappend points [list $i $k $slew $load]
+		incr i
+	    }
+	}
+	incr k
+    }
+    dict set v NARCS [llength $arcs]
+    dict set v NPOINTS $i
     dict set v POINTS [join $blocks \n]
-    list [::uscal::util::fill [::uscal::util::template delay_arc.sp] $v delay_arc.sp] $points
+    list [::uscal::util::fill [::uscal::util::template cell_arcs.sp] $v cell_arcs.sp] $points
+}
+
+# Alters --
+#
+#	The alter lines of one point and input edge (rise or fall) of the
+#	related input (templates/input_point.sp, load_point.sp): every
+#	input's pulse -- the related input from 0 to vdd (rise) or from vdd
+#	to 0 (fall), each side input at its level throughout -- and every
+#	output's load.  Each edge is one transient from the DC state before
+#	it.  Arguments: arc, input and output pins, vdd, the point's values
+#	(Point), the edge.
+
+proc ::uscal::deck::Alters {arc inputs outputs vdd p edge} {
+    set itpl [::uscal::util::template input_point.sp]
+    set ltpl [::uscal::util::template load_point.sp]
+    lassign [expr {$edge eq "rise" ? [list RAMP_R RAMP_F] : [list RAMP_F RAMP_R]}] first second
+    set lines {}
+    foreach pin $inputs {
+	if {$pin eq [dict get $arc related]} {
+	    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v1 v2
+	} elseif {[dict exists $arc side $pin]} {
+	    set v1 [expr {[dict get $arc side $pin] ? $vdd : 0}]
+	    set v2 $v1
+	} else {
+	    return -code error "cell [dict get $arc cell] arc\
+		[::uscal::arcs::name $arc]: input $pin has no level"
+	}
+	# The pulse never returns within the window: its width and period
+	# are twice and four times the window.
+	lappend lines [string trim [::uscal::util::fill $itpl [dict create \
+	    PIN [string tolower $pin] V1 $v1 V2 $v2 T0 [dict get $p T0] \
+	    TR [dict get $p $first] TF [dict get $p $second] \
+	    PW [format %.6e [expr {2 * [dict get $p TSTOP]}]] \
+	    PERIOD [format %.6e [expr {4 * [dict get $p TSTOP]}]]] input_point.sp]]
+    }
+    foreach pin $outputs {
+	lappend lines [string trim [::uscal::util::fill $ltpl [dict create \
+	    PIN [string tolower $pin] CL [dict get $p CL]] load_point.sp]]
+    }
+    join $lines \n
+}
+
+# Point --
+#
+#	The values of one grid point's block of delay_point.sp (but I and
+#	the alters): ramps, load, edge window (TEND: t0 plus two ramps and
+#	the settle time; the transient runs 10 ps past it), step, thresholds
+#	and the edge the output makes after each input edge.
+
+proc ::uscal::deck::Point {kit cond arc slew load maxload} {
+    variable t0
+    set neg [expr {[dict get $arc timing_sense] eq "negative_unate"}]
+    set ramp [expr {max([ramp $cond $slew rise], [ramp $cond $slew fall])}]
+    set cl [expr {$load * [dict get $cond cap_scale]}]
+    set tedge [edge_time $kit $ramp $cl $maxload]
+    set p [dict create ARC [::uscal::arcs::name $arc] SLEW $slew LOAD $load \
+	RAMP_R [format %.6e [ramp $cond $slew rise]] \
+	RAMP_F [format %.6e [ramp $cond $slew fall]] CL [format %.6e $cl] \
+	TEND [format %.6e [expr {$t0 + $tedge}]] \
+	TSTOP [format %.6e [expr {$t0 + $tedge + 10e-12}]] \
+	TSTEP [format %.3e [time_step $kit \
+	    [expr {min([ramp $cond $slew rise], [ramp $cond $slew fall])}] \
+	    [expr {$tedge - 2 * $ramp}]]] \
+	T0 $t0 RELATED [dict get $arc related] OUT [dict get $arc pin] \
+	VIN_R [volts $cond in_rise] \
+	VIN_F [volts $cond in_fall]]
+    # After the rising input edge the output goes the way of the arc's
+    # sense; after the falling edge the other way.
+    foreach e {R F} out [expr {$neg ? {fall rise} : {rise fall}}] {
+	dict set p OUT_$e $out
+	if {$out eq "rise"} {
+	    dict set p VOUT_$e [volts $cond out_rise]
+	    dict set p VSLEW1_$e [volts $cond lo_rise]
+	    dict set p VSLEW2_$e [volts $cond hi_rise]
+	} else {
+	    dict set p VOUT_$e [volts $cond out_fall]
+	    dict set p VSLEW1_$e [volts $cond hi_fall]
+	    dict set p VSLEW2_$e [volts $cond lo_fall]
+	}
+    }
+    return $p
 }

@@ -3,7 +3,11 @@
 #	Builds the Liberty tree of characterised cells (see char.tcl): the
 #	header carried from the corner's shipped library, voltage_map for the
 #	supplies the cells use, one lu_table_template per grid shape, and per
-#	cell its pg_pins, pins, capacitances, functions and timing groups.
+#	cell its area (the twin's layout), pg_pins, pins, capacitances,
+#	functions and timing groups: per related pin and sense one
+#	unconditional group whose tables are the largest over the
+#	sensitising states, and, where there is more than one state, one
+#	group per state with its when and sdf_cond (arcs::groups).
 #	Nodes are those of liberty.tcl: {group TYPE ARGS CHILDREN},
 #	{attr NAME VALUE}, {complex NAME ARGS}.
 
@@ -60,7 +64,7 @@ proc ::uscal::libbuild::library {name kit cname results} {
 	    [list complex index_2 [list [Seq $n2]]]]]
     }
     dict for {cn r} $results {
-	lappend body [Cell $r]
+	lappend body [Cell $kit $r]
     }
     list group library [list $name] $body
 }
@@ -89,11 +93,11 @@ proc ::uscal::libbuild::Seq {n} {
 #
 #	One cell group.
 
-proc ::uscal::libbuild::Cell {r} {
+proc ::uscal::libbuild::Cell {kit r} {
     set cell [dict get $r cell]
     set power {}
     set ground {}
-    set body {}
+    set body [list [list attr area [Num [::uscal::twin::area $kit [dict get $cell twin]]]]]
     dict for {pg type} [dict get $cell pg_pins] {
 	lappend body [list group pg_pin [list $pg] [list \
 	    [list attr pg_type $type] [list attr voltage_name $pg]]]
@@ -103,6 +107,8 @@ proc ::uscal::libbuild::Cell {r} {
 	    set ground $pg
 	}
     }
+    set arcs [lmap a [dict get $r arcs] {dict get $a arc}]
+    set groups [::uscal::arcs::groups $arcs]
     dict for {pin p} [dict get $cell pins] {
 	set pb [list [list attr direction [dict get $p direction]]]
 	if {[dict exists $p function]} {
@@ -123,7 +129,6 @@ proc ::uscal::libbuild::Cell {r} {
 	foreach a [dict get $r arcs] {
 	    lassign [dict get $a grid] tpl slews loads
 	    if {[dict get $a arc pin] eq $pin} {
-		lappend pb [Timing $a]
 		lappend maxcap [lindex $loads end]
 	    } elseif {[dict get $a arc related] eq $pin} {
 		lappend maxtran [lindex $slews end]
@@ -135,6 +140,13 @@ proc ::uscal::libbuild::Cell {r} {
 	if {[llength $maxtran]} {
 	    lappend pb [list attr max_transition [Num [::uscal::util::max $maxtran]]]
 	}
+	foreach g $groups {
+	    if {[dict get $g pin] eq $pin} {
+		lappend pb [Timing $g [lmap k [dict get $g arcs] {
+		    lindex [dict get $r arcs] $k
+		}]]
+	    }
+	}
 	lappend body [list group pin [list $pin] $pb]
     }
     list group cell [list [dict get $cell name]] $body
@@ -142,16 +154,22 @@ proc ::uscal::libbuild::Cell {r} {
 
 # Timing --
 #
-#	The timing group of one arc.
+#	The timing group of arcs::groups' group g, from its arcs' results
+#	(each {arc tables grid}, all on the same grid): each table the
+#	point-wise largest over the arcs.
 
-proc ::uscal::libbuild::Timing {a} {
-    set arc [dict get $a arc]
-    lassign [dict get $a grid] tpl slews loads
-    set tb [list [list attr related_pin [dict get $arc related]] \
-	[list attr timing_sense [dict get $arc timing_sense]] \
-	[list attr timing_type [dict get $arc timing_type]]]
+proc ::uscal::libbuild::Timing {g members} {
+    lassign [dict get [lindex $members 0] grid] tpl slews loads
+    set tb [list [list attr related_pin [dict get $g related]] \
+	[list attr timing_sense [dict get $g timing_sense]] \
+	[list attr timing_type combinational]]
+    if {[dict get $g when] ne ""} {
+	lappend tb [list attr when [dict get $g when]] \
+	    [list attr sdf_cond [dict get $g sdf_cond]]
+    }
     foreach tab {cell_rise rise_transition cell_fall fall_transition} {
-	set rows [lmap row [dict get $a tables $tab] {
+	set rows [Largest [lmap m $members {dict get $m tables $tab}]]
+	set rows [lmap row $rows {
 	    join [lmap x $row {Num $x}] ", "
 	}]
 	lappend tb [list group $tab [list $tpl] [list \
@@ -160,6 +178,20 @@ proc ::uscal::libbuild::Timing {a} {
 	    [list complex values $rows]]]
     }
     list group timing {} $tb
+}
+
+# Largest --
+#
+#	The point-wise largest of tables of the same shape (lists of rows).
+
+proc ::uscal::libbuild::Largest {tables} {
+    set out [lindex $tables 0]
+    foreach t [lrange $tables 1 end] {
+	set out [lmap ro $out rt $t {
+	    lmap a $ro b $rt {expr {max($a, $b)}}
+	}]
+    }
+    return $out
 }
 
 # Num -- a number as written in the library.

@@ -8,8 +8,9 @@
 #	    liberty_write.tcl   write, write_file, normalise (tree -> text)
 #	    liberty_tree.tcl    accessors (node_*, children, find_groups,
 #	                        cell, find_path, attr_value, set_attr,
-#	                        table_values, table_index, timing_groups,
-#	                        timing_group)
+#	                        table_values, table_index)
+#	    liberty_timing.tcl  timing groups (timing_groups, timing_group,
+#	                        timing_match)
 #	    liberty_edit.tcl    subset, merge, set_cell, units
 #
 #	Tree nodes are plain Tcl lists:
@@ -26,13 +27,14 @@ namespace eval ::uscal::liberty {
     namespace export parse_file parse_string write write_file normalise \
 	node_kind node_type node_name node_args children find_groups cell \
 	find_path attr_value set_attr table_values table_index \
-	subset merge set_cell timing_groups timing_group
+	subset merge set_cell timing_groups timing_group timing_match
 }
 
 foreach ::uscal::liberty::f {
     liberty_parse.tcl
     liberty_write.tcl
     liberty_tree.tcl
+    liberty_timing.tcl
     liberty_edit.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::liberty::f]

@@ -55,23 +55,23 @@ proc ::uscal::measure::value {res i name where} {
 
 # ::uscal::measure::arc_tables --
 #
-#	The four tables of an arc from the output of its delay deck.
-#	Arguments: conditions, kit, arc, points ({i slew load tedge}), the
-#	slews and loads, and the ngspice output.  Results: a dictionary
-#	cell_rise, cell_fall, rise_transition, fall_transition -> rows
-#	(one row per slew, one column per load), in library time units.
+#	The four tables of an arc from the parsed output of its cell's deck.
+#	Arguments: conditions, kit, arc, its points ({i k slew load},
+#	see deck::cell), the slews and loads, and the output as parsed by
+#	measure::parse.  Results: a dictionary cell_rise, cell_fall,
+#	rise_transition, fall_transition -> rows (one row per slew, one
+#	column per load), in library time units.  Errors: a failed measure
+#	or an output that did not settle, naming cell, arc and point.
 
-proc ::uscal::measure::arc_tables {cond kit arc points slews loads text} {
-    set res [parse $text]
+proc ::uscal::measure::arc_tables {cond kit arc points slews loads res} {
     set vdd [dict get $cond vdd]
     set ts [dict get $cond time_scale]
     set derate [dict get $cond derate]
-    set tol [expr {[dict get $kit settle_tolerance] * $vdd}]
     set neg [expr {[dict get $arc timing_sense] eq "negative_unate"}]
-    set arcname "cell [dict get $arc cell] arc [dict get $arc related]->[dict get $arc pin]"
+    set arcname "cell [dict get $arc cell] arc [::uscal::arcs::name $arc]"
     set tables {}
-    foreach {p} $points {
-	lassign $p i slew load
+    foreach p $points {
+	lassign $p i - slew load
 	set where "$arcname point $i (input_net_transition $slew, load $load)"
 	if {![dict exists $res $i]} {
 	    return -code error -errorcode {USCAL MEASURE FAILED} \
@@ -80,13 +80,7 @@ proc ::uscal::measure::arc_tables {cond kit arc points slews loads text} {
 	foreach e {r f} out [expr {$neg ? {fall rise} : {rise fall}}] {
 	    set d [value $res $i delay_$e $where]
 	    set t [value $res $i trans_$e $where]
-	    set level [value $res $i level_$e $where]
-	    set want [expr {$out eq "rise" ? $vdd : 0.0}]
-	    if {abs($level - $want) > $tol} {
-		return -code error -errorcode {USCAL MEASURE SETTLE} \
-		    "$where: output at [format %.3f $level] V at the end of\
-		     the $out edge, not within [format %.3f $tol] V of $want V"
-	    }
+	    settled $kit $cond $out [value $res $i level_$e $where] $where
 	    dict lappend tables cell_$out [expr {$d / $ts}]
 	    dict lappend tables ${out}_transition [expr {abs($t) / $ts / $derate}]
 	}
@@ -101,14 +95,31 @@ proc ::uscal::measure::arc_tables {cond kit arc points slews loads text} {
     }
 }
 
+# ::uscal::measure::settled --
+#
+#	Checks that an output stood at the rail its edge (rise or fall) goes
+#	to at the end of the edge's window: within the kit's
+#	settle_tolerance of the supply.  Errors name where, the level and
+#	the limit.
+
+proc ::uscal::measure::settled {kit cond out level where} {
+    set vdd [dict get $cond vdd]
+    set tol [expr {[dict get $kit settle_tolerance] * $vdd}]
+    set want [expr {$out eq "rise" ? $vdd : 0.0}]
+    if {abs($level - $want) > $tol} {
+	return -code error -errorcode {USCAL MEASURE SETTLE} \
+	    "$where: output at [format %.4f $level] V at the end of\
+	     the $out edge, not within [format %.4f $tol] V of $want V"
+    }
+}
+
 # ::uscal::measure::pin_cap --
 #
 #	Rise and fall capacitance of the related pin, in library units, from
-#	the charge its source delivered over each edge of one grid point:
-#	C = |Q| / vdd.  Results: {rise fall}.
+#	the charge its source delivered over each edge of one grid point
+#	(parsed output): C = |Q| / vdd.  Results: {rise fall}.
 
-proc ::uscal::measure::pin_cap {cond arc i text} {
-    set res [parse $text]
+proc ::uscal::measure::pin_cap {cond arc i res} {
     set where "cell [dict get $arc cell] pin [dict get $arc related] point $i"
     if {![dict exists $res $i]} {
 	return -code error -errorcode {USCAL MEASURE FAILED} \

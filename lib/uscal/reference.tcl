@@ -8,17 +8,28 @@
 
 namespace eval ::uscal::reference {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
+    # The layout check's limit on the median share of a table's delay or
+    # transition that the layout's parasitics add (against_layout).
+    # Measured on the default cells at tt_025C_1v80 with the layout's
+    # resistance and capacitance: 8.4 % (usc_xor2_1 cell_fall) to 34.3 %
+    # (usc_a22oi_1 and usc_xor2_1 rise_transition, where the kit's
+    # contact resistance on p-diffusion, 585 ohm a contact, slows the
+    # pull-up); a table made twice as slow adds 50 % or more.
+    variable parasitic_share 0.40
     # Upper edges (percent) of the error histogram's bins.
     variable bins {5 10 15 20 25 50 100}
 }
 
 # ::uscal::reference::compare --
 #
-#	Arguments: kit, corner name, our library tree.  Results: a list of
-#	dictionaries, one per table: cell, twin, related, pin, table, errors
-#	(list of relative errors, ours against shipped, as fractions), median
-#	(median absolute error).  Errors: a grid that differs from the twin's,
-#	naming cell, arc and table.
+#	Arguments: kit, corner name, our library tree.  Each unconditional
+#	timing group (the twins' tables have no `when') is compared with the
+#	twin's group of the same pin, related pin and timing_sense.
+#	Results: a list of dictionaries, one per table: cell, twin, related,
+#	pin, sense, table, errors (list of relative errors, ours against
+#	shipped, as fractions), median (median absolute error).  Errors: a
+#	grid that differs from the twin's, or an arc the twin lacks, naming
+#	cell, arc and table.
 
 proc ::uscal::reference::compare {kit cname lib} {
     variable tables
@@ -28,20 +39,65 @@ proc ::uscal::reference::compare {kit cname lib} {
 	set twin [TwinName $kit $name]
 	set tcell [::uscal::kit::twin_cell $kit $cname $twin]
 	foreach {pname rel t} [::uscal::liberty::timing_groups $cell] {
-	    set tt [::uscal::liberty::timing_group $tcell $pname $rel]
+	    if {[::uscal::liberty::attr_value $t when {}] ne ""} {
+		continue
+	    }
+	    set sense [::uscal::liberty::attr_value $t timing_sense {}]
+	    set tt [::uscal::liberty::timing_match $tcell $pname $rel $sense {}]
 	    if {$tt eq {}} {
-		return -code error "cell $name arc $rel->$pname: twin $twin has no such arc"
+		return -code error "cell $name arc $rel->$pname ($sense): twin\
+		    $twin has no such arc"
 	    }
 	    foreach tab $tables {
 		lassign [Tables $t $tt $tab "cell $name arc $rel->$pname $tab"] ours ref where
 		set errs [Errors $ours $ref $where]
 		lappend out [dict create cell $name twin $twin related $rel \
-		    pin $pname table $tab errors $errs \
+		    pin $pname sense $sense table $tab errors $errs \
 		    median [::uscal::util::median [lmap e $errs {expr {abs($e)}}]]]
 	    }
 	}
     }
     return $out
+}
+
+# ::uscal::reference::classes --
+#
+#	The comparison (see compare) gathered per cell and arc class: the
+#	class of a table is its kind (cell_rise: rising-output delay,
+#	cell_fall, rise_transition, fall_transition).  Results: a list of
+#	dictionaries cell, table, arcs (how many), errors (all points of the
+#	cell's arcs of that class), median.
+
+proc ::uscal::reference::classes {cmp} {
+    set by {}
+    foreach t $cmp {
+	dict lappend by [list [dict get $t cell] [dict get $t table]] $t
+    }
+    set out {}
+    dict for {key ts} $by {
+	lassign $key cell tab
+	set errs [concat {*}[lmap t $ts {dict get $t errors}]]
+	lappend out [dict create cell $cell table $tab arcs [llength $ts] \
+	    errors $errs median [::uscal::util::median [lmap e $errs {expr {abs($e)}}]]]
+    }
+    return $out
+}
+
+# ::uscal::reference::worst --
+#
+#	The largest absolute value of a list of relative errors.
+
+proc ::uscal::reference::worst {errs} {
+    ::uscal::util::max [lmap e $errs {expr {abs($e)}}]
+}
+
+# ::uscal::reference::within --
+#
+#	The gate of the reference proof: a median absolute error (fraction)
+#	against a bound (fraction).  Results: 1 when median <= bound.
+
+proc ::uscal::reference::within {median bound} {
+    expr {$median <= $bound}
 }
 
 # TwinName --
@@ -130,44 +186,72 @@ proc ::uscal::reference::bound {variant} {
 
 # ::uscal::reference::against_layout --
 #
-#	The plain netlists against the extraction of the twins' layouts: a
-#	plain netlist has no parasitics, so none of its delays or
-#	transitions may exceed the extracted one's at the same point by more
-#	than the direct-run tolerance (5 % or 2 ps, whichever is larger).  A
-#	wrong device size in a plain netlist shows here.  Arguments: the two
-#	library trees; the time unit's scale (s).  Results: a list of
-#	violations, each a dictionary cell, arc, table, point {i j}, plain,
-#	extracted, tolerance.
+#	The plain netlists against the extraction of the twins' layouts.
+#	They differ by the layout's parasitics (resistance and capacitance)
+#	and by the layout's stress parameters; per table, the median over
+#	its points of the share (extracted - plain) / |extracted| must lie
+#	in [0, parasitic_share]:
+#	  - below 0 (side plain_slower), the plain netlist would be slower
+#	    than its own layout in the median: a weak device or a wrong size
+#	    in the plain netlist, or a table of the extracted library made
+#	    too fast;
+#	  - above parasitic_share (side parasitics), the layout would add
+#	    more than any cell's parasitics do: a table of the extracted
+#	    library made too slow, or a plain one too fast.
+#	The median, not every point: at a slow input and a small load, the
+#	layout's resistance in the opposing network lets the output move
+#	sooner, and a few points of a table are faster extracted.
+#	Arguments: the two library trees.  Results: a list of violations,
+#	each a dictionary cell, arc (with its sense and when), table, side,
+#	share, limits {lower upper}.
 
-proc ::uscal::reference::against_layout {plain extracted time_scale} {
+proc ::uscal::reference::against_layout {plain extracted} {
     variable tables
+    variable parasitic_share
     set out {}
     foreach cell [::uscal::liberty::find_groups $plain cell] {
 	set name [::uscal::liberty::node_name $cell]
 	set xcell [::uscal::liberty::cell $extracted $name]
 	foreach {pname rel t} [::uscal::liberty::timing_groups $cell] {
-	    set xt [::uscal::liberty::timing_group $xcell $pname $rel]
+	    set sense [::uscal::liberty::attr_value $t timing_sense {}]
+	    set when [::uscal::liberty::attr_value $t when {}]
+	    set arc "$rel->$pname ($sense[expr {$when eq {} ? {} : " when $when"}])"
+	    set xt [::uscal::liberty::timing_match $xcell $pname $rel $sense $when]
 	    if {$xt eq {}} {
-		return -code error "cell $name arc $rel->$pname: not in the extracted library"
+		return -code error "cell $name arc $arc: not in the extracted library"
 	    }
 	    foreach tab $tables {
-		lassign [Tables $t $xt $tab "cell $name arc $rel->$pname $tab"] a b
-		set i 0
+		lassign [Tables $t $xt $tab "cell $name arc $arc $tab"] a b
+		set shares {}
 		foreach ra [::uscal::liberty::table_values $a] rb [::uscal::liberty::table_values $b] {
-		    set j 0
 		    foreach p $ra x $rb {
-			set tol [expr {max(0.05 * abs($x), 2e-12 / $time_scale)}]
-			if {$p - $x > $tol} {
-			    lappend out [dict create cell $name arc $rel->$pname \
-				table $tab point [list $i $j] plain $p extracted $x \
-				tolerance $tol]
-			}
-			incr j
+			lappend shares [expr {($x - $p) / abs($x)}]
 		    }
-		    incr i
+		}
+		set m [::uscal::util::median $shares]
+		set side [layout_side $m]
+		if {$side ne ""} {
+		    lappend out [dict create cell $name arc $arc table $tab \
+			side $side share $m limits [list 0 $parasitic_share]]
 		}
 	    }
 	}
     }
     return $out
+}
+
+# ::uscal::reference::layout_side --
+#
+#	The gate of the layout check on a table's median share (see
+#	against_layout): "" within [0, parasitic_share], plain_slower
+#	below, parasitics above.
+
+proc ::uscal::reference::layout_side {share} {
+    variable parasitic_share
+    if {$share < 0} {
+	return plain_slower
+    } elseif {$share > $parasitic_share} {
+	return parasitics
+    }
+    return ""
 }

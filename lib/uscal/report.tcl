@@ -22,28 +22,54 @@ proc ::uscal::report::char {info} {
     }
     foreach v [dict get $info variants] {
 	lassign $v name file cmp bound
+	set classes [::uscal::reference::classes $cmp]
 	append md "\n## Reference proof: $name netlist ([file tail $file])\n\n"
 	append md "Relative error of each table point against the twin's table in the\
-	    kit's shipped Liberty at the same corner and grid; bound on the\
-	    median: [format %.0f [expr {$bound * 100}]] %.\n\n"
-	append md "| cell | arc | table | median | worst | points | verdict |\n"
+	    kit's shipped Liberty at the same corner and grid (unconditional\
+	    groups; the twins have no conditional ones); bound on the median\
+	    of each cell's arc class: [format %.0f [expr {$bound * 100}]] %.\n\n"
+	append md [verdicts $classes $bound]
+	append md "\nError histogram per cell and arc class (absolute relative error,\
+	    points per bin):\n\n"
+	set labels [dict keys [::uscal::reference::histogram {0}]]
+	append md "| cell | class | [join $labels { | }] |\n|---|---[string repeat |--- [llength $labels]]|\n"
+	foreach c $classes {
+	    set h [::uscal::reference::histogram [dict get $c errors]]
+	    append md "| [dict get $c cell] | [dict get $c table] | [join [dict values $h] { | }] |\n"
+	}
+	append md "\nPer arc and table:\n\n"
+	append md "| cell | arc | sense | table | median | worst | points |\n"
 	append md "|---|---|---|---|---|---|---|\n"
 	foreach t $cmp {
-	    set worst [::uscal::util::max [lmap e [dict get $t errors] {expr {abs($e)}}]]
-	    append md [format "| %s | %s->%s | %s | %.1f %% | %.1f %% | %d | %s |\n" \
+	    set worst [::uscal::reference::worst [dict get $t errors]]
+	    append md [format "| %s | %s->%s | %s | %s | %.1f %% | %.1f %% | %d |\n" \
 		[dict get $t cell] [dict get $t related] [dict get $t pin] \
-		[dict get $t table] [expr {[dict get $t median] * 100}] \
-		[expr {$worst * 100}] [llength [dict get $t errors]] \
-		[expr {[dict get $t median] <= $bound ? "within" : "OUTSIDE"}]]
+		[dict get $t sense] [dict get $t table] \
+		[expr {[dict get $t median] * 100}] [expr {$worst * 100}] \
+		[llength [dict get $t errors]]]
 	}
-	append md "\nError histogram (absolute relative error, points per bin):\n\n"
-	set first [lindex $cmp 0]
-	set labels [dict keys [::uscal::reference::histogram [dict get $first errors]]]
-	append md "| table | [join $labels { | }] |\n|---[string repeat |--- [llength $labels]]|\n"
-	foreach t $cmp {
-	    set h [::uscal::reference::histogram [dict get $t errors]]
-	    append md "| [dict get $t cell] [dict get $t table] | [join [dict values $h] { | }] |\n"
-	}
+    }
+    return $md
+}
+
+# ::uscal::report::verdicts --
+#
+#	The verdict table of a reference proof: per cell and arc class
+#	(reference::classes) the median and worst error, the points and
+#	"within" or "OUTSIDE" the bound.  Results: a Markdown table, which
+#	`uscal char' also prints.
+
+proc ::uscal::report::verdicts {classes bound} {
+    set md "| cell | class | arcs | median | worst | points | verdict |\n"
+    append md "|---|---|---|---|---|---|---|\n"
+    foreach c $classes {
+	set worst [::uscal::reference::worst [dict get $c errors]]
+	append md [format "| %s | %s | %d | %.1f %% | %.1f %% | %d | %s |\n" \
+	    [dict get $c cell] [dict get $c table] [dict get $c arcs] \
+	    [expr {[dict get $c median] * 100}] [expr {$worst * 100}] \
+	    [llength [dict get $c errors]] \
+	    [expr {[::uscal::reference::within [dict get $c median] $bound]
+		   ? "within" : "OUTSIDE"}]]
     }
     return $md
 }

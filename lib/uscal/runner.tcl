@@ -33,9 +33,11 @@ proc ::uscal::runner::hash {deck} {
 
 # ::uscal::runner::run_all --
 #
-#	Runs a list of jobs, each a dictionary {id deck}, in folders under
-#	workdir, with at most jobs processes at once.  The kit gives the
-#	.spiceinit.  Results: a dictionary id -> ngspice output text.
+#	Runs a list of jobs, each a dictionary {id deck ?files?}, in folders
+#	under workdir, with at most jobs processes at once; files maps the
+#	name of a file the deck includes to its text, written beside the
+#	deck and hashed with it.  The kit gives the .spiceinit.  Results: a
+#	dictionary id -> ngspice output text.
 #	Errors: a run that did not reach the deck's end ("@@done"), naming
 #	the job and its folder; the other runs still finish and are cached.
 
@@ -49,7 +51,12 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
     foreach job $joblist {
 	set id [dict get $job id]
 	set deck [dict get $job deck]
-	set h [hash $deck]
+	set files [expr {[dict exists $job files] ? [dict get $job files] : {}}]
+	set key $deck
+	foreach name [lsort [dict keys $files]] {
+	    append key \n@@file $name \n [dict get $files $name]
+	}
+	set h [hash $key]
 	set cached [file join [cache_dir] [string range $h 0 1] $h.out]
 	if {[file exists $cached]} {
 	    dict set out $id [::uscal::util::readfile $cached]
@@ -58,6 +65,9 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	set dir [file join $workdir [string map {/ _ " " _} $id]-[string range $h 0 11]]
 	file mkdir $dir
 	::uscal::util::writefile [file join $dir deck.sp] $deck
+	dict for {name text} $files {
+	    ::uscal::util::writefile [file join $dir $name] $text
+	}
 	file copy -force [dict get $kit spiceinit] [file join $dir .spiceinit]
 	lappend queue [list $id $dir $cached]
     }

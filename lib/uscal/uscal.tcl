@@ -7,21 +7,31 @@
 #	    util.tcl        file i/o, template filling, statistics
 #	    liberty.tcl     Liberty tree: parse, write, edit (liberty_*.tcl)
 #	    lint.tcl        what OpenSTA does not say about a Liberty
+#	                    (lint_names, lint_cell, lint_table, lint_arcs,
+#	                    lint_sdf .tcl)
 #	    kit.tcl         process kits and their shipped headers
+#	    twin.tcl        what is read from the twins' views: CDL, LEF, Magic
+#	    twin_stress.tcl netlists against their twin's CDL: stress, compare
+#	    twin_magic.tcl  the Magic view, .ext file and tech file of a twin
+#	    twin_geometry.tcl  sa, sb, sd of each transistor from the layout
+#	    twin_extracted.tcl the layout's sa, sb, sd in an extracted netlist
 #	    cells.tcl       the project's cell netlists
+#	    schematic.tcl   a twin's schematic (the kit's CDL) as a netlist
 #	    function.tcl    Liberty function syntax: parse, value, truth table
-#	    arcs.tcl        timing arcs from Liberty functions
+#	    arcs.tcl        timing arcs and timing groups from Liberty functions
 #	    deck.tcl        ngspice decks from templates/
 #	    runner.tcl      ngspice processes, run folders, cache
 #	    measure.tcl     .measure results into tables
 #	    char.tcl        characterisation of cells at a corner
 #	    libbuild.tcl    the Liberty tree of characterised cells
-#	    reference.tcl   errors against the twins' shipped tables
+#	    reference.tcl   errors against the twins' shipped tables; layout check
 #	    extract.tcl     layout extraction of the twins with Magic
+#	                    (extract_rc.tcl: the resistance network)
 #	    verify.tcl      playback of a Liberty against ngspice
 #	    sta.tcl         OpenSTA runs: reading checks and path delays
-#	    path.tcl        a path of cells: netlists for ngspice and STA
+#	    path.tcl        a circuit of cells: netlists for ngspice and STA
 #	    synth.tcl       Yosys mapping onto a written library
+#	                    (synth_size.tcl: drive sizing and areas)
 #	    report.tcl      report.md
 
 package require Tcl 8.6
@@ -32,9 +42,11 @@ namespace eval ::uscal {
 }
 
 foreach ::uscal::f {
-    util.tcl liberty.tcl lint.tcl kit.tcl cells.tcl function.tcl arcs.tcl deck.tcl
-    runner.tcl measure.tcl char.tcl libbuild.tcl reference.tcl extract.tcl
-    verify.tcl sta.tcl path.tcl synth.tcl report.tcl
+    util.tcl liberty.tcl lint.tcl kit.tcl twin.tcl twin_stress.tcl
+    twin_magic.tcl twin_geometry.tcl twin_extracted.tcl cells.tcl
+    schematic.tcl function.tcl arcs.tcl deck.tcl runner.tcl measure.tcl
+    char.tcl libbuild.tcl reference.tcl extract.tcl verify.tcl sta.tcl
+    path.tcl synth.tcl report.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::f]
 }

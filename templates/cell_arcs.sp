@@ -1,0 +1,33 @@
+* USCAL delay and transition deck (templates/cell_arcs.sp)
+* cell {{CELL}}, corner {{CORNER}}: {{NARCS}} arcs, {{NPOINTS}} grid points
+*
+* Each input pin has a source of its own and each output a load; every
+* grid point of every arc sets them with `alter' (templates/input_point.sp,
+* load_point.sp) and runs two transients in the .control loop below
+* (templates/delay_point.sp), so the models load and the circuit is built
+* once per cell: the related input rises from 0 to vdd at t0, from the
+* circuit's DC state with it low, then falls from vdd to 0, from the DC
+* state with it high; each side input stays at its level.  Input ramps are
+* linear, 0-100 % over {{RAMP_SCALE}} times the table's
+* input_net_transition.
+.lib "{{MODEL_LIB}}" {{MODEL_SECTION}}
+.temp {{TEMP}}
+.param vdd={{VDD}}
+
+{{NETLIST}}
+
+Vvdd vdd 0 {vdd}
+* inputs, each with its own source (its charge gives the pin capacitance)
+{{INPUTS}}
+* load on every output
+{{LOADS}}
+
+Xdut {{PORTS}} {{CELL}}
+
+.control
+set num_threads=1
+save {{SAVES}}
+{{POINTS}}
+echo "@@done"
+.endc
+.end

@@ -1,0 +1,1 @@
+Cload_{{PIN}} n_{{PIN}} 0 1f

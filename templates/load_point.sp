@@ -1,0 +1,1 @@
+alter cload_{{PIN}} = {{CL}}

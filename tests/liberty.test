@@ -169,7 +169,7 @@ namespace eval ::liberty_test {
     test liberty-3.4 {values rows on continuation lines, numbers bare} -body {
 	set text [write [Sample]]
 	list [regexp {values\("[^"]+", \\\n +"} $text] \
-	    [regexp {capacitance : 0.002056572;} $text] \
+	    [regexp {capacitance : 0.002208728;} $text] \
 	    [regexp {capacitive_load_unit\(1.0000000000, "pf"\);} $text] \
 	    [regexp {function : "\(!A\)";} $text]
     } -result {1 1 1 1}
@@ -220,7 +220,7 @@ namespace eval ::liberty_test {
 	set s [Sample]
 	set c [cell $s usc_inv_1]
 	set i [lsearch -exact -index 2 [children $c] A]
-	lset c 3 $i [set_attr [lindex $c 3 $i] capacitance 0.002056573]
+	lset c 3 $i [set_attr [lindex $c 3 $i] capacitance 0.002208729]
 	set b [normalise [set_cell $s $c]]
 	expr {$a eq $b}
     } -result 0
@@ -257,14 +257,14 @@ namespace eval ::liberty_test {
 	set p [set_attr $p capacitance 0.003]
 	set p [set_attr $p input_signal_level VPWR]
 	lmap k [children $p] { lrange $k 1 2 }
-    } -result {{direction input} {related_power_pin VPWR} {related_ground_pin VGND} {capacitance 0.003} {rise_capacitance 0.002056389} {fall_capacitance 0.002056756} {max_transition 1.5} {input_signal_level VPWR}}
+    } -result {{direction input} {related_power_pin VPWR} {related_ground_pin VGND} {capacitance 0.003} {rise_capacitance 0.002208233} {fall_capacitance 0.002209222} {max_transition 1.5} {input_signal_level VPWR}}
 
     test liberty-5.6 {table_values and table_index} -body {
 	set t [find_path [Sample] cell usc_inv_1 pin Y timing * cell_rise *]
 	set v [table_values $t]
 	list [table_index $t 1] [table_index $t 2] [llength $v] \
 	    [llength [lindex $v 0]] [lindex $v 0 0]
-    } -result {{0.01 0.122474 1.5} {0.0005 0.00356533 0.0254232 0.181284} 3 4 0.01722511}
+    } -result {{0.01 0.122474 1.5} {0.0005 0.00356533 0.0254232 0.181284} 3 4 0.01446962}
 
     # ------------------------------------------------------------------
     # subset and merge.
@@ -311,6 +311,48 @@ namespace eval ::liberty_test {
 	lset b 3 $i {complex capacitive_load_unit {1000 ff}}
 	llength [find_groups [merge [Sample] $b] cell]
     } -result 2
+
+    # LoadUnit --
+    #	Merge the sample (as a.lib) with a renamed copy (b.lib) whose
+    #	capacitive_load_unit has the arguments ARGS: the number of cells
+    #	merged, or the error message.
+    proc LoadUnit {args} {
+	set b [Renamed other usc_inv_x]
+	set i [lsearch -index 1 [children $b] capacitive_load_unit]
+	lset b 3 $i [list complex capacitive_load_unit $args]
+	if {[catch {merge [Sample] $b a.lib b.lib} m]} {
+	    return $m
+	}
+	return [llength [find_groups $m cell]]
+    }
+
+    # The load unit just off, on each side, against 1 pf: refused,
+    # naming both files and the attribute (the statement's fault is the
+    # unit scaled by 1000; any other factor is refused too until merge
+    # converts units).  Only float rounding is tolerated: units within
+    # 1e-9 of each other (relative) count as the same.
+    set n 0
+    foreach v {1.001 0.999 1.000001 0.999999 1.000000002 0.999999998} {
+	test liberty-6.12.[incr n] "merge refuses a load unit of $v pf" -body {
+	    LoadUnit $v pf
+	} -result "cannot merge: capacitive_load_unit differs: a.lib has\
+	    1.0000000000 pf, b.lib has $v pf"
+    }
+
+    # The same unit written differently merges.
+    set n 0
+    foreach u {{1 pF} {1.0 pf} {1.0 PF} {1e0 pf} {0.001 nf} {1e-3 nf}
+	{1000 ff} {1e3 fF}} {
+	test liberty-6.13.[incr n] "merge takes a load unit of $u" -body {
+	    LoadUnit {*}$u
+	} -result 2
+    }
+
+    test liberty-6.14 {merge refuses a missing load unit, naming both files} -body {
+	set b [Renamed other usc_inv_x]
+	set i [lsearch -index 1 [children $b] capacitive_load_unit]
+	merge [Sample] [lreplace $b 3 3 [lreplace [children $b] $i $i]] a.lib b.lib
+    } -returnCodes error -result {cannot merge: capacitive_load_unit differs: a.lib has 1.0000000000 pf, b.lib has (none)}
 
     test liberty-6.9 {merge adds a template the first library lacks} -body {
 	set b [Renamed other usc_inv_x]

@@ -4,11 +4,14 @@
 #	mistakes OpenSTA reads without a word: missing header attributes
 #	(delay model, units, thresholds, nominal and operating conditions,
 #	voltage map), power pins and their use, pin directions and
-#	functions, timing arcs (related_pin, timing_type, timing_sense),
+#	functions, timing arcs (related_pin, timing_type, timing_sense and
+#	whether the function allows it, when and sdf_cond agreeing),
 #	table templates and shapes, and attribute or group names unknown for
 #	their group (misspellings).  This file holds the entry points and the
 #	library header checks; lint_cell.tcl the cell, pin and arc checks;
-#	lint_table.tcl the name and table checks; lint_names.tcl the names.
+#	lint_table.tcl the name and table checks; lint_names.tcl the names;
+#	lint_arcs.tcl the when, sdf_cond and timing_sense checks, with
+#	lint_sdf.tcl the sdf_cond parser.
 #
 #	Every message reads "FILE: library L cell C pin P ...: problem".
 
@@ -38,7 +41,8 @@ namespace eval ::uscal::lint {
     }
 }
 
-foreach ::uscal::lint::f {lint_names.tcl lint_cell.tcl lint_table.tcl} {
+foreach ::uscal::lint::f {lint_names.tcl lint_cell.tcl lint_table.tcl
+    lint_arcs.tcl lint_sdf.tcl} {
     source [file join [file dirname [info script]] $::uscal::lint::f]
 }
 unset ::uscal::lint::f
@@ -113,7 +117,8 @@ proc ::uscal::lint::Report {ctx msg} {
 # ::uscal::lint::Label --
 #
 #	Context label of a group: "cell NAME", "timing (A)" for a timing or
-#	internal_power group (its related_pin), "TYPE ()" without name.
+#	internal_power group (its related_pin), "TYPE ()" without name,
+#	'TYPE ("")' with an empty one.
 #
 # Arguments:
 #	g	a group node.
@@ -129,6 +134,9 @@ proc ::uscal::lint::Label {g} {
     }
     if {![llength $args]} {
 	return "$type ()"
+    }
+    if {[join $args ""] eq ""} {
+	return "$type (\"\")"
     }
     return "$type [join $args ,]"
 }

@@ -2,7 +2,8 @@
 #
 #	Cell-level checks of the Liberty lint (see lint.tcl): power pins
 #	and voltage names, pin directions and functions, related power and
-#	ground pins, sequential groups, and the timing arcs of each pin.
+#	ground pins, sequential groups, and the timing arcs of each pin
+#	(their when, sdf_cond and sense in lint_arcs.tcl).
 
 # ::uscal::lint::CheckCell --
 #
@@ -151,8 +152,8 @@ proc ::uscal::lint::HasPin {pins name} {
 
 # ::uscal::lint::CheckPin --
 #
-#	Direction, function of outputs, related power and ground pins, and
-#	the pin's timing and internal_power groups.
+#	Direction, function of outputs (present and parsing), related power
+#	and ground pins, and the pin's timing and internal_power groups.
 #
 # Arguments:
 #	pin	pin, bus or bundle group.
@@ -175,6 +176,7 @@ proc ::uscal::lint::CheckPin {pin ctx pgs pins power} {
 	&& [Attr $pin state_function] eq ""} {
 	Report $ctx "$dir pin without function"
     }
+    CheckFunction $pin $ctx
     if {$power} {
 	CheckRelatedPg $pin $ctx $pgs related_power_pin power
 	CheckRelatedPg $pin $ctx $pgs related_ground_pin ground
@@ -184,6 +186,7 @@ proc ::uscal::lint::CheckPin {pin ctx pgs pins power} {
 	switch -- [lindex $kid 1] {
 	    timing {
 		CheckTiming $kid "$ctx [Label $kid]" $pins
+		CheckArc $kid "$ctx [Label $kid]" $pin $pins
 	    }
 	    internal_power {
 		set rel [Attr $kid related_pin]

@@ -50,6 +50,7 @@ library ("uscal_bad_related_pin") {
         index_2("1, 2, 3, 4");
     }
     cell ("usc_inv_1") {
+        area : 3.7536;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
             voltage_name : "VPWR";
@@ -70,9 +71,9 @@ library ("uscal_bad_related_pin") {
             direction : "input";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.002056572;
-            rise_capacitance : 0.002056389;
-            fall_capacitance : 0.002056756;
+            capacitance : 0.002208728;
+            rise_capacitance : 0.002208233;
+            fall_capacitance : 0.002209222;
             max_transition : 1.5;
         }
         pin ("Y") {
@@ -80,6 +81,7 @@ library ("uscal_bad_related_pin") {
             function : "(!A)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_capacitance : 0.181284;
             timing () {
                 related_pin : "B";
                 timing_sense : "negative_unate";
@@ -87,33 +89,32 @@ library ("uscal_bad_related_pin") {
                 cell_rise ("usc_del_3x4") {
                     index_1("0.01, 0.122474, 1.5");
                     index_2("0.0005, 0.00356533, 0.0254232, 0.181284");
-                    values("0.01722511, 0.04178527, 0.2038576, 1.351021", \
-                        "0.05410076, 0.09163554, 0.2548676, 1.403266", \
-                        "0.2448162, 0.3845434, 0.8077457, 2.047784");
+                    values("0.01446962, 0.03353079, 0.1593932, 1.049321", \
+                        "0.04456626, 0.08007583, 0.2094158, 1.10033", \
+                        "0.1668631, 0.2896352, 0.6872009, 1.73024");
                 }
                 rise_transition ("usc_del_3x4") {
                     index_1("0.01, 0.122474, 1.5");
                     index_2("0.0005, 0.00356533, 0.0254232, 0.181284");
-                    values("0.01129404, 0.04347253, 0.2727349, 1.907444", \
-                        "0.02872383, 0.05427858, 0.2727351, 1.907444", \
-                        "0.1339869, 0.2316396, 0.5008063, 1.908198");
+                    values("0.009006399, 0.03378746, 0.2108723, 1.473712", \
+                        "0.02753165, 0.05002286, 0.2108716, 1.473713", \
+                        "0.1274939, 0.2158787, 0.474861, 1.491214");
                 }
                 cell_fall ("usc_del_3x4") {
                     index_1("0.01, 0.122474, 1.5");
                     index_2("0.0005, 0.00356533, 0.0254232, 0.181284");
-                    values("0.01027126, 0.0208634, 0.09134158, 0.5918735", \
-                        "0.02149424, 0.04977171, 0.1341063, 0.634692", \
-                        "-0.06283368, 0.04890818, 0.36827, 1.162946");
+                    values("0.009976393, 0.01991989, 0.08553635, 0.5508604", \
+                        "0.02245976, 0.0490605, 0.1289002, 0.5943311", \
+                        "-0.01923964, 0.07915276, 0.3724306, 1.128559");
                 }
                 fall_transition ("usc_del_3x4") {
                     index_1("0.01, 0.122474, 1.5");
                     index_2("0.0005, 0.00356533, 0.0254232, 0.181284");
-                    values("0.004513213, 0.01743084, 0.1097482, 0.7681204", \
-                        "0.02009567, 0.03729561, 0.1122717, 0.7681203", \
-                        "0.1185585, 0.1854152, 0.3695207, 0.8968285");
+                    values("0.004374734, 0.01604164, 0.1009372, 0.7066197", \
+                        "0.01901634, 0.03558725, 0.1039432, 0.7066197", \
+                        "0.1139704, 0.1750177, 0.3512312, 0.8432114");
                 }
             }
-            max_capacitance : 0.181284;
         }
     }
 }

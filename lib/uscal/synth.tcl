@@ -3,14 +3,22 @@
 #	Yosys mapping of a small RTL design onto the cells of a Liberty
 #	library written by USCAL, with a proof that the mapped netlist is
 #	equivalent to the RTL.  The Yosys scripts are the templates
-#	synth/map.ys and synth/prove.ys (see map.ys for why the mapping does
-#	not use `abc -liberty'); this file reads the library's cells, builds
-#	the techmap from their Liberty functions, fills and runs the
-#	templates, and checks the logs and the result.  Functions are read
-#	by function.tcl.
+#	synth/map.ys, synth/size.ys and synth/prove.ys (see map.ys for why
+#	the mapping does not use `abc -liberty'); this file reads the
+#	library's cells, builds the techmap from their Liberty functions,
+#	fills and runs the templates, and checks the logs and the result.
+#	Functions are read by function.tcl; the drive sizing between techmap
+#	and proof, and the check of stat -liberty's area, are in
+#	synth_size.tcl, sourced at the end of this file.
 
 namespace eval ::uscal::synth {
-    namespace export map prove techmap
+    namespace export map prove techmap size sized_cell check_area
+
+    # ABC script for `abc -g': Yosys's default one without scorr and
+    # dretime, which act only on sequential logic and, on the purely
+    # combinational networks mapped here, print "Warning: The network is
+    # combinational" into every log.
+    variable abcscript {+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put}
 
     # Yosys gate cell -> {input pins, function}.  The output pin is Y.
     variable gates {
@@ -35,26 +43,31 @@ namespace eval ::uscal::synth {
 
 # ::uscal::synth::map --
 #
-#	Maps a design onto a library's cells and proves the result
-#	equivalent to the RTL.
+#	Maps a design onto a library's cells, sizes the drive of cells that
+#	share a function (synth_size.tcl), reports the area with
+#	`stat -liberty', and proves the result equivalent to the RTL.
 #
 # Arguments:
 #	libfile	Liberty file (cells with pins, direction and function)
 #	rtlfile	Verilog (SystemVerilog) source of the design
 #	top	the design's top module
 #	outdir	run folder, created if absent; gets techmap.v, map.ys,
-#		map.log, <top>.mapped.v, prove.ys and prove.log
+#		map.log, <top>.techmap.json (before sizing), size.ys,
+#		size.log, <top>.mapped.v, prove.ys and prove.log
 #
 # Results:
 #	A dictionary: netlist (path of the mapped Verilog), cells (library
-#	cell -> instance count), gates (Yosys gate type -> library cell).
+#	cell -> instance count), gates (Yosys gate type -> library cell),
+#	sized (size's list of {instance from to loads}), area (the chip
+#	area stat -liberty printed, "" if none; see check_area).
 #
 # Errors:
 #	A Liberty the project cannot read or Yosys reads with a warning; a
-#	Yosys failure; a cell left unmapped; a failed proof.  Each names
-#	the design.
+#	Yosys failure or warning in any step; a cell left unmapped; a failed
+#	proof.  Each names the design.
 
 proc ::uscal::synth::map {libfile rtlfile top outdir} {
+    variable abcscript
     set what "design $top ([file tail $rtlfile])"
     file mkdir $outdir
     set libfile [file normalize $libfile]
@@ -71,14 +84,25 @@ proc ::uscal::synth::map {libfile rtlfile top outdir} {
 	}
     }
     if {[llength $kinds]} {
-	set abc "abc -g [join $kinds ,]"
+	set abc "abc -g [join $kinds ,] -script $abcscript"
     } else {
 	set abc "# abc skipped: the library implements no gate but NOT"
     }
+    set json [file join $outdir $top.techmap.json]
     set mapped [file join $outdir $top.mapped.v]
-    file delete $mapped
+    file delete $json $mapped
     Yosys $what map $outdir [dict create LIBERTY $libfile RTL $rtlfile \
-	TOP $top ABC $abc TECHMAP $techmap MAPPED $mapped]
+	TOP $top ABC $abc TECHMAP $techmap JSON $json]
+    set sized [size [dict get $tm cells] $json $top]
+    set chtype [lmap s $sized {
+	lassign $s inst - to
+	format "chtype -set %s %s/%s" $to $top $inst
+    }]
+    if {![llength $chtype]} {
+	set chtype [list "# no instance changes drive"]
+    }
+    set log [Yosys $what size $outdir [dict create JSON $json TOP $top \
+	CHTYPE [join $chtype \n] LIBERTY $libfile MAPPED $mapped]]
 
     set libcells [dict keys [dict get $tm cells]]
     set counts [Instances $mapped]
@@ -98,7 +122,8 @@ proc ::uscal::synth::map {libfile rtlfile top outdir} {
 	     [join [dict keys [dict get $tm gates]] {, }])"
     }
     prove $libfile $rtlfile $top $mapped $outdir
-    dict create netlist $mapped cells $cells gates [dict get $tm gates]
+    dict create netlist $mapped cells $cells gates [dict get $tm gates] \
+	sized $sized area [ChipArea $log $top]
 }
 
 # ::uscal::synth::prove --
@@ -132,11 +157,12 @@ proc ::uscal::synth::prove {libfile rtlfile top mapped outdir} {
 # ::uscal::synth::techmap --
 #
 #	Builds a Yosys techmap from a library's Liberty functions: for each
-#	gate type of `abc -g' (see synth_func.tcl), the smallest usable cell
-#	whose function has the gate's truth table under some order of its
-#	inputs.  A usable cell has one output with a function, inputs only
-#	besides, no three_state, no ff, latch, statetable, bus or bundle, and
-#	no dont_use.
+#	gate type of `abc -g' (see the gates variable), the usable cell of
+#	smallest area, then of weakest drive (synth_size.tcl's Drive), whose
+#	function has the gate's truth table under some order of its inputs.
+#	A usable cell has one output with a function, inputs only besides,
+#	no three_state, no ff, latch, statetable, bus or bundle, and no
+#	dont_use.
 #
 # Arguments:
 #	libfile	Liberty file
@@ -162,11 +188,12 @@ proc ::uscal::synth::techmap {libfile} {
 	dict for {cell c} $cells {
 	    set inputs [dict get $c inputs]
 	    if {[llength $inputs] != [llength $gpins]} continue
-	    if {$best ne {} && [dict get $c area] >= [lindex $best 2]} continue
+	    set rank [list [dict get $c area] [Drive $cell]]
+	    if {$best ne {} && [RankNotBelow $rank [lindex $best 2]]} continue
 	    foreach order [Permutations $inputs] {
 		# order(k) is the cell pin that takes gate pin k.
 		if {[::uscal::function::truthtable [dict get $c function] $order] eq $want} {
-		    set best [list $cell $order [dict get $c area]]
+		    set best [list $cell $order $rank]
 		    break
 		}
 	    }
@@ -286,7 +313,8 @@ proc ::uscal::synth::Permutations {xs} {
 #
 # Errors:
 #	Yosys failing (its ERROR line, or unproven pairs) or writing any
-#	warning (the first one), naming the design and the log.
+#	warning, its own or ABC's (the first one), naming the design and
+#	the log.
 
 proc ::uscal::synth::Yosys {what name outdir values} {
     set tfile [file join $::uscal::root synth $name.ys]
@@ -308,26 +336,11 @@ proc ::uscal::synth::Yosys {what name outdir values} {
 	return -code error -errorcode [list USCAL SYNTH [string toupper $name]] \
 	    "$what: $kind ([join [lsort -unique [lmap l $lines {string trim $l}]] {; }]; see $log)"
     }
-    if {[regexp -line {^Warning: .*$} $text warning]} {
+    if {[regexp -line {^(?:ABC: )?Warning: .*$} $text warning]} {
 	return -code error -errorcode {USCAL SYNTH WARNING} \
 	    "$what: Yosys $name: $warning (see $log)"
     }
     return $log
 }
 
-# ::uscal::synth::Instances --
-#
-#	Counts the cell instances of a netlist written by write_verilog
-#	-noexpr.  Results: cell type -> count, Yosys's escaped names
-#	unescaped (\$_AND_ -> $_AND_).
-
-proc ::uscal::synth::Instances {file} {
-    set out {}
-    foreach {- type} [regexp -all -inline -line \
-	    {^\s+(\\?[^\s(]+)\s+(?:#\s*\(|\\?[^\s(]+\s*\()} \
-	    [::uscal::util::readfile $file]] {
-	if {$type in {always initial if else case for module}} continue
-	dict incr out [string trimleft $type \\]
-    }
-    return $out
-}
+source [file join [file dirname [info script]] synth_size.tcl]

@@ -1,8 +1,11 @@
 /* synth_cmos.lib -- function-only Liberty for the mapper tests: the
  * project's cell set by name, pins and Liberty function, with no area and
- * no timing (the mapper reads neither).  The tristate buffer and the latch
+ * no timing (the mapper needs neither).  The tristate buffer and the latch
  * are there to be left out by the mapper, and read by Yosys without a
- * warning.
+ * warning.  usc_inv_1 and usc_inv_4 share a function: the mapper takes
+ * the weaker drive and its sizing step (synth_size.tcl) the stronger one
+ * for an inverter with a large fanout.  synth.test writes a copy with
+ * made-up areas into its run folder for the stat -liberty checks.
  */
 library ("usc_synth_cmos") {
     delay_model : "table_lookup";
@@ -12,6 +15,12 @@ library ("usc_synth_cmos") {
     voltage_map ("VPWR", 1.8);
     voltage_map ("VGND", 0.0);
     cell ("usc_inv_1") {
+        pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
+        pin ("A") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "(!A)"; }
+    }
+    cell ("usc_inv_4") {
         pg_pin ("VGND") { pg_type : "primary_ground"; voltage_name : "VGND"; }
         pg_pin ("VPWR") { pg_type : "primary_power"; voltage_name : "VPWR"; }
         pin ("A") { direction : "input"; }

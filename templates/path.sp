@@ -1,8 +1,11 @@
-* USCAL path deck (templates/path.sp): {{DESCRIPTION}}, corner {{CORNER}}
+* USCAL path deck (templates/path.sp), corner {{CORNER}}:
+* {{DESCRIPTION}}
 *
-* One transient of the transistor-level path: the input rises at t0 and
-* falls one edge time later; the delay from input to output is measured
-* at the library's thresholds for both input edges.
+* The transistor-level circuit; each (input slew, output load) point is two
+* transients of the .control loop (templates/path_point.sp): the input
+* rises at t0 from the DC state with it low, then falls from the DC state
+* with it high, and the delay from input to output is measured at the
+* library's thresholds for both input edges.
 .lib "{{MODEL_LIB}}" {{MODEL_SECTION}}
 .temp {{TEMP}}
 .param vdd={{VDD}}
@@ -10,18 +13,14 @@
 {{NETLISTS}}
 
 Vvdd vdd 0 {vdd}
-Vin n_in 0 PULSE(0 {vdd} {{T0}} {{RAMP}} {{RAMP}} {{PW}} {{PERIOD}})
-{{SIDES}}
+Vin n_in 0 PULSE(0 0 {{T0}} 10p 10p 1n 4n)
 {{INSTANCES}}
-Cload n_out 0 {{CL}}
+Cload n_out 0 1f
 
 .control
 set num_threads=1
 save v(n_in) v(n_out)
-tran {{TSTEP}} {{TSTOP}}
-echo "@@point 0"
-meas tran delay_r trig v(n_in) val={{VIN_R}} rise=1 targ v(n_out) val={{VOUT_R}} {{OUT_R}}=1
-meas tran delay_f trig v(n_in) val={{VIN_F}} fall=1 targ v(n_out) val={{VOUT_F}} {{OUT_F}}=1
+{{POINTS}}
 echo "@@done"
 .endc
 .end

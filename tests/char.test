@@ -1,20 +1,36 @@
 # char.test --
 #
 #	The shared characterisation run (common.tcl): the default cell set
-#	at sky130A's typical corner, plain and extracted.  Checks the written
-#	libraries (lint, round trip), the header carried from the shipped
-#	library, and the reference proof against the twins' shipped tables.
+#	at sky130A's typical corner, plain and extracted.  Every written
+#	library gets every check: lint, round trip, the structure a timing
+#	engineer expects (area, pg_pins, functions, one unconditional group
+#	per related pin and sense and one conditional group per sensitising
+#	state, with when and sdf_cond), the reference proof per cell and arc
+#	class against the twins' shipped tables, the layout check, and
+#	report.md.  (The header and limits against the spec: spec.test.)
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set res [::uscal::test::char]
 set kit [::uscal::kit::load sky130A]
-set head [::uscal::kit::header $kit tt_025C_1v80]
+set cname tt_025C_1v80
+set cond [::uscal::kit::conditions $kit $cname]
+
+# Classes (cell, table) held outside the statement's bound by FIGURES.md,
+# each asserted at its wider bound (at most twice the statement's) with
+# the measured reason given there.  Every other class is asserted at the
+# statement's bound.
+set wideBound {}
 
 test char-1.1 {char writes a Liberty per variant and report.md} -body {
     list [file exists [dict get $res plain]] [file exists [dict get $res extracted]] \
 	[file exists [dict get $res report]] [file tail [dict get $res plain]]
 } -result {1 1 1 uscal_sky130A_tt_025C_1v80.lib}
+
+test char-1.2 {the default cell set: the six combinational cells of the statement} -body {
+    set lib [::uscal::liberty::parse_file [dict get $res plain]]
+    lmap c [::uscal::liberty::find_groups $lib cell] {::uscal::liberty::node_name $c}
+} -result {usc_inv_1 usc_inv_4 usc_nand2_2 usc_a22oi_1 usc_mux2i_1 usc_xor2_1}
 
 foreach variant {plain extracted} {
     set charLib($variant) [::uscal::liberty::parse_file [dict get $res $variant]]
@@ -28,42 +44,28 @@ foreach variant {plain extracted} {
 	expr {[::uscal::liberty::normalise $again] eq [::uscal::liberty::normalise $charLib($variant)]}
     } -result 1
 
-    test char-2.3-$variant "$variant library header matches the shipped header" -body {
-	set diffs {}
-	foreach a {time_unit voltage_unit nom_voltage nom_temperature nom_process
-	    slew_derate_from_library input_threshold_pct_rise input_threshold_pct_fall
-	    output_threshold_pct_rise output_threshold_pct_fall
-	    slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-	    slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-	    default_operating_conditions delay_model} {
-	    set ours [::uscal::liberty::attr_value $charLib($variant) $a]
-	    set ship [::uscal::liberty::attr_value $head $a]
-	    if {$ours ne $ship} {
-		lappend diffs "$a: $ours vs $ship"
-	    }
-	}
-	set diffs
-    } -result {}
-
-    test char-2.4-$variant "$variant library: every cell has pg_pins, function, sense and the four tables" -body {
+    test char-2.4-$variant "$variant library: every cell has its twin's area, four pg_pins, pin capacitances, functions and four tables per group" -body {
 	set missing {}
 	foreach c [::uscal::liberty::find_groups $charLib($variant) cell] {
 	    set n [::uscal::liberty::node_name $c]
+	    set twinName [dict get [::uscal::cells::load [::uscal::cells::path sky130A $n]] twin]
+	    if {[::uscal::liberty::attr_value $c area 0] != [::uscal::twin::area $kit $twinName]} {
+		lappend missing "$n: area"
+	    }
 	    if {[llength [::uscal::liberty::find_groups $c pg_pin]] != 4} {
 		lappend missing "$n: pg_pins"
 	    }
 	    foreach p [::uscal::liberty::find_groups $c pin] {
 		if {[::uscal::liberty::attr_value $p direction] ne "output"} {
-		    if {[::uscal::liberty::attr_value $p capacitance 0] <= 0} {
-			lappend missing "$n: capacitance"
+		    foreach a {capacitance rise_capacitance fall_capacitance} {
+			if {[::uscal::liberty::attr_value $p $a 0] <= 0} {
+			    lappend missing "$n pin [::uscal::liberty::node_name $p]: $a"
+			}
 		    }
 		    continue
 		}
 		::uscal::liberty::attr_value $p function
 		foreach t [::uscal::liberty::find_groups $p timing] {
-		    foreach a {related_pin timing_sense timing_type} {
-			::uscal::liberty::attr_value $t $a
-		    }
 		    foreach tab {cell_rise cell_fall rise_transition fall_transition} {
 			if {![llength [::uscal::liberty::find_groups $t $tab]]} {
 			    lappend missing "$n: $tab"
@@ -75,20 +77,66 @@ foreach variant {plain extracted} {
 	set missing
     } -result {}
 
-    # Reference proof: per table, the median error against the twin's
-    # shipped table within the variant's bound (reference::bound).  The
-    # extracted rising-output tables do not meet theirs: FIGURES.md holds
-    # them with the measurement, and they are asserted when they do.
-    foreach t [lindex [lsearch -inline -index 0 [dict get $res comparisons] $variant] 2] {
-	if {$variant eq "extracted" && [dict get $t table] in {cell_rise rise_transition}} {
-	    continue
+    test char-2.5-$variant "$variant library: timing groups as the function asks (count per cell: conditional, unconditional)" -body {
+	set out {}
+	foreach c [::uscal::liberty::find_groups $charLib($variant) cell] {
+	    set cond 0
+	    set uncond 0
+	    foreach {pin rel t} [::uscal::liberty::timing_groups $c] {
+		if {[::uscal::liberty::attr_value $t when {}] ne ""} {
+		    incr cond
+		} else {
+		    incr uncond
+		}
+	    }
+	    lappend out [::uscal::liberty::node_name $c] $cond $uncond
 	}
-	set name "[dict get $t cell] [dict get $t related]->[dict get $t pin] [dict get $t table]"
+	set out
+    } -result {usc_inv_1 0 1 usc_inv_4 0 1 usc_nand2_2 0 2 usc_a22oi_1 12 4 usc_mux2i_1 6 4 usc_xor2_1 4 4}
+
+    test char-2.6-$variant "$variant library: each unconditional table is the largest of its conditional ones" -body {
+	set bad {}
+	foreach c [::uscal::liberty::find_groups $charLib($variant) cell] {
+	    set n [::uscal::liberty::node_name $c]
+	    set conds {}
+	    foreach {pin rel t} [::uscal::liberty::timing_groups $c] {
+		if {[::uscal::liberty::attr_value $t when {}] ne ""} {
+		    dict lappend conds [list $pin $rel [::uscal::liberty::attr_value $t timing_sense]] $t
+		}
+	    }
+	    dict for {key ts} $conds {
+		lassign $key pin rel sense
+		set u [::uscal::liberty::timing_match $c $pin $rel $sense {}]
+		foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+		    set want [::uscal::liberty::table_values [lindex [::uscal::liberty::find_groups [lindex $ts 0] $tab] 0]]
+		    foreach t [lrange $ts 1 end] {
+			set v [::uscal::liberty::table_values [lindex [::uscal::liberty::find_groups $t $tab] 0]]
+			set want [lmap ra $want rb $v {lmap a $ra b $rb {expr {max($a, $b)}}}]
+		    }
+		    set have [::uscal::liberty::table_values [lindex [::uscal::liberty::find_groups $u $tab] 0]]
+		    if {$have ne $want} {
+			lappend bad "$n $rel->$pin $sense $tab"
+		    }
+		}
+	    }
+	}
+	set bad
+    } -result {}
+
+    # Reference proof: per cell and arc class, the median error against
+    # the twins' shipped tables within the variant's bound
+    # (reference::bound), or a class's wider bound with its FIGURES.md row.
+    foreach cl [::uscal::reference::classes [lindex [lsearch -inline -index 0 \
+	    [dict get $res comparisons] $variant] 2]] {
+	set name "[dict get $cl cell] [dict get $cl table]"
+	set b [::uscal::reference::bound $variant]
+	if {[dict exists $wideBound $variant $name]} {
+	    set b [dict get $wideBound $variant $name]
+	}
 	test char-3-$variant-[string map {" " _} $name] \
-	    "$variant $name: median error against the twin within the bound" -body {
-	    set m [dict get $t median]
-	    set b [::uscal::reference::bound $variant]
-	    if {$m > $b} {
+	    "$variant $name: median error against the twin within [expr {$b * 100}] %" -body {
+	    set m [dict get $cl median]
+	    if {![::uscal::reference::within $m $b]} {
 		format "median %.1f %% > %.0f %%" [expr {$m * 100}] [expr {$b * 100}]
 	    } else {
 		format within
@@ -97,16 +145,19 @@ foreach variant {plain extracted} {
     }
 }
 
-test char-3.9 {plain netlists are nowhere slower than the extracted layouts} -body {
-    set cond [::uscal::kit::conditions $kit tt_025C_1v80]
-    ::uscal::reference::against_layout $charLib(plain) $charLib(extracted) \
-	[dict get $cond time_scale]
+test char-3.9 {plain netlists against the twins' layouts: each table's median parasitic share within [0, limit]} -body {
+    lmap v [::uscal::reference::against_layout $charLib(plain) $charLib(extracted)] {
+	format "%s %s %s: %s, share %.1f %%" [dict get $v cell] [dict get $v arc] \
+	    [dict get $v table] [dict get $v side] [expr {[dict get $v share] * 100}]
+    }
 } -result {}
 
-test char-4.1 {report.md has the reference tables and histograms of both variants} -body {
+test char-4.1 {report.md: verdicts, histograms per cell and arc class, and per arc, of both variants} -body {
     set md [::uscal::util::readfile [dict get $res report]]
     list [regexp {Reference proof: plain} $md] [regexp {Reference proof: extracted} $md] \
-	[regexp -all {Error histogram} $md]
-} -result {1 1 2}
+	[regexp -all {Error histogram per cell and arc class} $md] \
+	[regexp -all -line {^\| usc_a22oi_1 \| rise_transition \| 4 \| } $md] \
+	[regexp -all -line {^\| usc_xor2_1 \| cell_fall \|( \d+ \|){8}$} $md]
+} -result {1 1 2 2 2}
 
 cleanupTests

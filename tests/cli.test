@@ -71,8 +71,8 @@ test cli-3.1 {a simulation whose output never switches fails naming cell, arc an
     ::uscal::util::writefile [file join $cells usc_inv_1.sp] $text
     set out [file join $d out]
     ::uscal::util::writefile [file join $out uscal_sky130A_tt_025C_1v80.lib] "earlier\n"
-    lassign [uscal char --variants plain --celldir $cells --out $out] rc msg
-    list $rc [regexp {cell usc_inv_1 arc A->Y point 0 \(input_net_transition [0-9.]+, load [0-9.]+\): measure \w+ failed} $msg] \
+    lassign [uscal char --variants plain --cells usc_inv_1 --celldir $cells --out $out] rc msg
+    list $rc [regexp {cell usc_inv_1 arc A->Y \(negative\) point 0 \(input_net_transition [0-9.]+, load [0-9.]+\): measure \w+ failed} $msg] \
 	[::uscal::util::readfile [file join $out uscal_sky130A_tt_025C_1v80.lib]]
 } -result [list 1 1 "earlier\n"]
 

@@ -42,6 +42,30 @@ proc ::uscal::test::char {} {
     return $charres
 }
 
+# ::uscal::test::cells --
+#
+#	The default cells of the shared run as cell dictionaries (name ->
+#	cell), with the netlists of a variant: plain (cells/sky130A) or
+#	extracted (the twins' layouts, as the shared run extracted them).
+
+proc ::uscal::test::cells {variant} {
+    variable cellsOf
+    if {![info exists cellsOf($variant)]} {
+	set kit [::uscal::kit::load sky130A]
+	set cs [lmap n [dict get $kit default_cells] {
+	    ::uscal::cells::load [::uscal::cells::path sky130A $n]
+	}]
+	if {$variant eq "extracted"} {
+	    set cs [::uscal::char::Extracted $kit $cs]
+	}
+	set cellsOf($variant) {}
+	foreach c $cs {
+	    dict set cellsOf($variant) [dict get $c name] $c
+	}
+    }
+    return $cellsOf($variant)
+}
+
 # ::uscal::test::dir --  a fresh folder under the test output.
 
 proc ::uscal::test::dir {name} {

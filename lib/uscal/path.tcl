@@ -1,149 +1,230 @@
 # path.tcl --
 #
-#	A path of library cells in series, from port "in" to port "out":
-#	the same path as a transistor-level ngspice deck and as a Verilog
-#	netlist for OpenSTA, so that the two delays can be compared.  A path
-#	is a list of stages, each an arc dictionary of arcs.tcl (cell,
-#	related, pin, timing_sense, side); stage k drives stage k+1.
+#	A small circuit of library cells between port "in" and port "out":
+#	the same circuit as a transistor-level ngspice deck and as a Verilog
+#	netlist for OpenSTA, so that the two delays can be compared.
+#
+#	A circuit is a dictionary {name insts}, insts a list of {inst cell
+#	conns}, conns a dictionary pin -> net: "in", "out", an internal net
+#	name, or a constant 1'b0 / 1'b1.  A path of cells in series is built
+#	from its stages (arc dictionaries of arcs.tcl: cell, related, pin,
+#	side), stage k driving stage k+1, side inputs tied to their levels.
 
 namespace eval ::uscal::path {}
 
-# ::uscal::path::stages --
+# ::uscal::path::stage --
 #
-#	The stages of a path through the first arc of each cell named.
-#	Arguments: cells (cell dictionaries, in path order).
+#	The arc of a cell (see arcs.tcl) with a related pin and a `when'
+#	("" takes the first sensitising state).  Errors name cell and arc.
 
-proc ::uscal::path::stages {cells} {
-    lmap cell $cells {
-	lindex [::uscal::arcs::of_cell $cell] 0
+proc ::uscal::path::stage {cell related {when ""}} {
+    foreach a [::uscal::arcs::of_cell $cell] {
+	if {[dict get $a related] eq $related
+		&& ($when eq "" || [dict get $a when] eq $when)} {
+	    return $a
+	}
     }
+    return -code error "path: cell [dict get $cell name] has no arc from\
+	$related[expr {$when eq {} ? {} : " when $when"}]"
 }
 
-# Nodes --
+# ::uscal::path::chain --
 #
-#	Node names around n stages: in, n1, ..., n(n-1), out.
+#	The circuit of stages in series: nets in, n1, ..., out.
 
-proc ::uscal::path::Nodes {n} {
-    set nodes [list in]
+proc ::uscal::path::chain {name stages} {
+    set n [llength $stages]
+    set nets [list in]
     for {set k 1} {$k < $n} {incr k} {
-	lappend nodes n$k
+	lappend nets n$k
     }
-    lappend nodes out
+    lappend nets out
+    set insts {}
+    set k 0
+    foreach st $stages {
+	set conns [dict create [dict get $st related] [lindex $nets $k] \
+	    [dict get $st pin] [lindex $nets $k+1]]
+	dict for {pin v} [dict get $st side] {
+	    dict set conns $pin 1'b$v
+	}
+	lappend insts [list u$k [dict get $st cell] $conns]
+	incr k
+    }
+    dict create name $name insts $insts
+}
+
+# ::uscal::path::describe --  one line naming the circuit's instances.
+
+proc ::uscal::path::describe {circuit} {
+    join [lmap i [dict get $circuit insts] {
+	lassign $i inst cell conns
+	format "%s %s (%s)" $inst $cell [join [lmap {p n} $conns {format %s=%s $p $n}] " "]
+    }] ", "
 }
 
 # ::uscal::path::verilog --
 #
-#	The path's Verilog netlist (templates/path.v).  Side inputs are tied
-#	with 1'b0 and 1'b1.
+#	The circuit's Verilog netlist (templates/path.v), top module name
+#	the circuit's name.
 
-proc ::uscal::path::verilog {top stages} {
-    set nodes [Nodes [llength $stages]]
-    set wires [lmap n [lrange $nodes 1 end-1] {format "  wire %s;" $n}]
+proc ::uscal::path::verilog {circuit} {
+    set wires {}
     set insts {}
-    set k 0
-    foreach st $stages {
-	set conns [list ".[dict get $st related]([lindex $nodes $k])" \
-	    ".[dict get $st pin]([lindex $nodes $k+1])"]
-	dict for {pin v} [dict get $st side] {
-	    lappend conns ".$pin\(1'b$v)"
+    foreach i [dict get $circuit insts] {
+	lassign $i inst cell conns
+	set c {}
+	dict for {pin net} $conns {
+	    lappend c ".$pin\($net)"
+	    if {$net ni {in out} && ![string match 1'b* $net] && $net ni $wires} {
+		lappend wires $net
+	    }
 	}
-	lappend insts "  [dict get $st cell] u$k ([join $conns {, }]);"
-	incr k
+	lappend insts "  $cell $inst ([join $c {, }]);"
     }
     ::uscal::util::fill [::uscal::util::template path.v] [dict create \
-	DESCRIPTION [Describe $stages] TOP $top \
-	WIRES [join $wires \n] INSTANCES [join $insts \n]] path.v
+	DESCRIPTION [describe $circuit] TOP [dict get $circuit name] \
+	WIRES [join [lmap w $wires {format "  wire %s;" $w}] \n] \
+	INSTANCES [join $insts \n]] path.v
 }
 
-proc ::uscal::path::Describe {stages} {
-    join [lmap st $stages {
-	format "%s %s->%s" [dict get $st cell] [dict get $st related] [dict get $st pin]
-    }] ", "
+# ::uscal::path::response --
+#
+#	The output level for a low and a high input, from the cells'
+#	functions evaluated in order of the instances (each instance's
+#	inputs driven by the port, constants or earlier instances).
+#	Results: {out_for_0 out_for_1}.  Errors: an instance that reads a
+#	net nothing drove yet, naming it.
+
+proc ::uscal::path::response {circuit cells} {
+    lmap vin {0 1} {
+	set nets [dict create in $vin 1'b0 0 1'b1 1]
+	foreach i [dict get $circuit insts] {
+	    lassign $i inst cell conns
+	    set c [dict get $cells $cell]
+	    set state {}
+	    foreach p [::uscal::arcs::inputs $c] {
+		set net [dict get $conns $p]
+		if {![dict exists $nets $net]} {
+		    return -code error "path [dict get $circuit name]: $inst\
+			reads net $net before anything drives it"
+		}
+		dict set state $p [dict get $nets $net]
+	    }
+	    dict for {pin p} [dict get $c pins] {
+		if {[dict exists $p function] && [dict exists $conns $pin]} {
+		    dict set nets [dict get $conns $pin] [::uscal::function::value \
+			[::uscal::function::compile [dict get $p function] {}] $state]
+		}
+	    }
+	}
+	dict get $nets out
+    }
 }
 
 # ::uscal::path::spice --
 #
-#	The path's ngspice deck (templates/path.sp).  Arguments: kit,
-#	conditions, cells (dictionary name -> cell dictionary), stages, input
-#	slew and output load in library units.
+#	The circuit's ngspice deck (templates/path.sp, path_point.sp).
+#	Arguments: kit, conditions, cells (dictionary name -> cell
+#	dictionary), circuit, and a list of points {slew load} (input slew
+#	and output load in library units), each two transients: the input
+#	rises at t0 from the circuit's DC state with it low, then falls from
+#	the DC state with it high; each window allows every instance the
+#	kit's settle time at its grid's largest load.
 
-proc ::uscal::path::spice {kit cond cells stages slew load} {
-    set vdd [dict get $cond vdd]
-    set nodes [Nodes [llength $stages]]
+proc ::uscal::path::spice {kit cond cells circuit points} {
+    set vdd [::uscal::deck::volts $cond vdd]
     set insts {}
-    set sides {}
     set netlists {}
-    set inverting 0
-    set k 0
-    foreach st $stages {
-	set cell [dict get $cells [dict get $st cell]]
-	if {[dict get $cell netlist] ni $netlists} {
-	    lappend netlists [dict get $cell netlist]
+    foreach i [dict get $circuit insts] {
+	lassign $i inst cell conns
+	set c [dict get $cells $cell]
+	if {[dict get $c netlist] ni $netlists} {
+	    lappend netlists [dict get $c netlist]
 	}
-	set conn {}
-	foreach p [dict get $cell ports] {
-	    if {[dict exists $cell pg_pins $p]} {
-		lappend conn [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
-	    } elseif {$p eq [dict get $st related]} {
-		lappend conn n_[lindex $nodes $k]
-	    } elseif {$p eq [dict get $st pin]} {
-		lappend conn n_[lindex $nodes $k+1]
-	    } elseif {[dict exists $st side $p]} {
-		lappend conn [expr {[dict get $st side $p] ? "vdd" : "0"}]
+	set nodes {}
+	foreach p [dict get $c ports] {
+	    if {[dict exists $c pg_pins $p]} {
+		lappend nodes [::uscal::cells::supply_node [dict get $c pg_pins $p]]
+	    } elseif {[dict exists $conns $p]} {
+		switch -- [set net [dict get $conns $p]] {
+		    1'b0 { lappend nodes 0 }
+		    1'b1 { lappend nodes vdd }
+		    default { lappend nodes n_$net }
+		}
 	    } else {
-		lappend conn n_u${k}_$p
+		lappend nodes n_${inst}_$p
 	    }
 	}
-	lappend insts "Xu$k [join $conn] [dict get $st cell]"
-	if {[dict get $st timing_sense] eq "negative_unate"} {
-	    set inverting [expr {!$inverting}]
-	} elseif {[dict get $st timing_sense] ne "positive_unate"} {
-	    return -code error "path [Describe $stages]: stage $k is\
-		[dict get $st timing_sense]; only unate stages are timed"
-	}
-	incr k
+	lappend insts "X$inst [join $nodes] $cell"
     }
-    set ramp [::uscal::deck::ramp $cond $slew]
-    set cl [expr {$load * [dict get $cond cap_scale]}]
-    set tedge [expr {[llength $stages] * [::uscal::deck::edge_time $kit $ramp $cl]}]
+    lassign [response $circuit $cells] lo hi
+    if {$lo == $hi} {
+	return -code error "path [dict get $circuit name]: out does not follow in"
+    }
     set t0 $::uscal::deck::t0
-    set v [::uscal::deck::common $kit $cond [dict get $cells [dict get [lindex $stages 0] cell]]]
+    set v [::uscal::deck::common $kit $cond [dict get $cells [lindex [dict get $circuit insts] 0 1]]]
     dict unset v CELL
     dict unset v NETLIST
-    dict set v DESCRIPTION [Describe $stages]
-    dict set v NETLISTS [join [lmap n $netlists {string trim $n}] \n\n]
+    dict set v DESCRIPTION [describe $circuit]
+    dict set v NETLISTS [join [lmap x $netlists {string trim $x}] \n\n]
     dict set v T0 $t0
-    dict set v RAMP [format %.6e $ramp]
-    dict set v PW [format %.6e [expr {$tedge - $ramp}]]
-    dict set v PERIOD [format %.6e [expr {4 * $tedge}]]
-    dict set v SIDES ""
     dict set v INSTANCES [join $insts \n]
-    dict set v CL [format %.6e $cl]
-    dict set v TSTEP [dict get $kit time_step]
-    dict set v TSTOP [format %.6e [expr {2 * $t0 + 2 * $tedge}]]
-    dict set v VIN_R [expr {[dict get $cond in_rise] * $vdd}]
-    dict set v VIN_F [expr {[dict get $cond in_fall] * $vdd}]
-    dict set v OUT_R [expr {$inverting ? "fall" : "rise"}]
-    dict set v OUT_F [expr {$inverting ? "rise" : "fall"}]
-    foreach e {R F} {
-	set th [expr {[dict get $v OUT_$e] eq "rise" ? "out_rise" : "out_fall"}]
-	dict set v VOUT_$e [expr {[dict get $cond $th] * $vdd}]
+    set tpl [::uscal::util::template path_point.sp]
+    set n [llength [dict get $circuit insts]]
+    set blocks {}
+    set i 0
+    foreach pt $points {
+	lassign $pt slew load
+	set rr [::uscal::deck::ramp $cond $slew rise]
+	set rf [::uscal::deck::ramp $cond $slew fall]
+	set tedge [expr {2 * max($rr, $rf) + $n * ([dict get $kit settle_base]
+	    + [dict get $kit settle_at_max_load])}]
+	set p [dict create I $i SLEW $slew LOAD $load VDD $vdd T0 $t0 \
+	    RAMP_R [format %.6e $rr] RAMP_F [format %.6e $rf] \
+	    PW [format %.6e [expr {2 * ($t0 + $tedge)}]] \
+	    PERIOD [format %.6e [expr {4 * ($t0 + $tedge)}]] \
+	    CL [format %.6e [expr {$load * [dict get $cond cap_scale]}]] \
+	    TSTEP [format %.3e [::uscal::deck::time_step $kit [expr {min($rr, $rf)}] 0]] \
+	    TSTOP [format %.6e [expr {$t0 + $tedge}]] \
+	    VIN_R [::uscal::deck::volts $cond in_rise] \
+	    VIN_F [::uscal::deck::volts $cond in_fall] \
+	    OUT_R [expr {$hi ? "rise" : "fall"}] \
+	    OUT_F [expr {$hi ? "fall" : "rise"}]]
+	foreach e {R F} {
+	    set th [expr {[dict get $p OUT_$e] eq "rise" ? "out_rise" : "out_fall"}]
+	    dict set p VOUT_$e [::uscal::deck::volts $cond $th]
+	}
+	lappend blocks [::uscal::util::fill $tpl $p path_point.sp]
+	incr i
     }
+    dict set v POINTS [join $blocks \n]
     ::uscal::util::fill [::uscal::util::template path.sp] $v path.sp
 }
 
 # ::uscal::path::delays --
 #
-#	The delays that a path deck's run printed, in library time units:
-#	a dictionary rise|fall (the input's edge) -> delay.
+#	The delays that a path deck's run printed for its point i, in
+#	library time units: a dictionary rise|fall (the input's edge) ->
+#	delay.
 
-proc ::uscal::path::delays {cond text where} {
+proc ::uscal::path::delays {cond text i where} {
     set res [::uscal::measure::parse $text]
-    if {![dict exists $res 0]} {
-	return -code error "$where: ngspice printed no result"
+    if {![dict exists $res $i]} {
+	return -code error "$where: ngspice printed no result for point $i"
     }
     set ts [dict get $cond time_scale]
     dict create \
-	rise [expr {[::uscal::measure::value $res 0 delay_r $where] / $ts}] \
-	fall [expr {[::uscal::measure::value $res 0 delay_f $where] / $ts}]
+	rise [expr {[::uscal::measure::value $res $i delay_r $where] / $ts}] \
+	fall [expr {[::uscal::measure::value $res $i delay_f $where] / $ts}]
+}
+
+# ::uscal::path::within --
+#
+#	The gate of a path delay from STA against ngspice: |sta - spice|
+#	within 10 % of spice (the statement's bound over whole timed
+#	paths).  Results: {pass relative_error}.
+
+proc ::uscal::path::within {sta spice} {
+    set e [expr {($sta - $spice) / abs($spice)}]
+    list [expr {abs($e) <= 0.10}] $e
 }

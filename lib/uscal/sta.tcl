@@ -50,28 +50,41 @@ proc ::uscal::sta::read_check {workdir libs} {
 
 # ::uscal::sta::path_delay --
 #
-#	OpenSTA's arrival at the output of a path netlist (ports in, out) for
-#	a rising and a falling input.  Results: a dictionary rise|fall ->
-#	arrival in seconds.  Errors: any problem line, or an edge
-#	with no path, naming the netlist.
+#	OpenSTA's arrivals at the output of a circuit netlist (ports in,
+#	out) after a rising and a falling input, in the max and the min
+#	analysis.  Arguments: run folder, Liberty files, netlist, top
+#	module, input slew and output load (library units), and options
+#	(dictionary): sdf_in (annotate this SDF first), sdf_out (write the
+#	design's SDF there).  Results: a dictionary max|min -> rise|fall ->
+#	arrival in seconds, and text -> OpenSTA's printed reports.  Errors: any problem line, or an edge with no
+#	path, naming the netlist.
 
-proc ::uscal::sta::path_delay {workdir libs netlist top slew load} {
-    lassign [run $workdir path_delay.tcl [dict create uscal_libs $libs \
-	uscal_netlist $netlist uscal_top $top uscal_slew $slew \
-	uscal_load $load]] out problems
+proc ::uscal::sta::path_delay {workdir libs netlist top slew load {opts {}}} {
+    set vars [dict create uscal_libs $libs uscal_netlist $netlist \
+	uscal_top $top uscal_slew $slew uscal_load $load]
+    foreach {k v} {sdf_in uscal_sdf_in sdf_out uscal_sdf_out} {
+	if {[dict exists $opts $k]} {
+	    dict set vars $v [dict get $opts $k]
+	}
+    }
+    lassign [run $workdir path_delay.tcl $vars] out problems
     if {[llength $problems]} {
 	return -code error -errorcode {USCAL STA PROBLEM} \
 	    "sta on $netlist: [join $problems "; "]"
     }
     set res {}
-    foreach {- edge arrival} [regexp -all -inline -line {^@@arrival (rise|fall) (\S+)$} $out] {
-	dict set res $edge $arrival
+    foreach {- an edge arrival} [regexp -all -inline -line \
+	    {^@@arrival (max|min) (rise|fall) (\S+)$} $out] {
+	dict set res $an $edge $arrival
     }
-    foreach edge {rise fall} {
-	if {![dict exists $res $edge]} {
-	    return -code error -errorcode {USCAL STA NOPATH} \
-		"sta on $netlist: no path from a $edge at in to out"
+    foreach an {max min} {
+	foreach edge {rise fall} {
+	    if {![dict exists $res $an $edge]} {
+		return -code error -errorcode {USCAL STA NOPATH} \
+		    "sta on $netlist: no $an path from a $edge at in to out"
+	    }
 	}
     }
+    dict set res text $out
     return $res
 }

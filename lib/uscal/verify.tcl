@@ -1,15 +1,21 @@
 # verify.tcl --
 #
 #	Playback: a written Liberty checked against the transistor netlists
-#	in ngspice, arc by arc.  Each timing group is simulated as its own
-#	timing_sense claims (the output rises after a rising input for
-#	positive_unate, falls for negative_unate) at the corners and centre
-#	of its grid, and judged on values:
+#	in ngspice, timing group by timing group.  Each group is simulated as
+#	it claims: its related pin toggles, the side inputs stand at the
+#	levels its `when' names (a conditional group) or at every sensitising
+#	state of the claimed sense (the unconditional group, whose tables
+#	must be the largest over those states), and the output is measured
+#	as its timing_sense says (rising after a rising input for
+#	positive_unate, falling for negative_unate), at the corners and
+#	centre of its grid.  Judged on values:
 #	  - the output level at the end of each input edge against the level
 #	    the claimed sense implies (tolerance: the kit's settle_tolerance
 #	    of the supply);
-#	  - each table's value against the simulated one (tolerance: 5 % or
-#	    2 ps, whichever is larger, the statement's bound for direct runs).
+#	  - each table's value against the simulated one -- for the
+#	    unconditional group the largest over its states -- (tolerance:
+#	    5 % or 2 ps, whichever is larger, the statement's bound for
+#	    direct runs).
 
 namespace eval ::uscal::verify {
     variable rel_tol 0.05
@@ -20,9 +26,10 @@ namespace eval ::uscal::verify {
 #
 #	Arguments: kit, corner name, library tree, cells (dictionary name ->
 #	cell dictionary of cells.tcl), work folder, ngspice processes at
-#	once.  Results: a list of checks, each a dictionary: cell, arc
-#	("A->Y"), what (level_rise, level_fall or a table name), point
-#	({slew load}), liberty, spice, tolerance, pass (0/1).
+#	once.  One ngspice process per cell.  Results: a list of checks,
+#	each a dictionary: cell, arc (its name with sense and when), what
+#	(level_rise_input, level_fall_input or a table name), point ({slew
+#	load}), liberty, spice, tolerance, pass (0/1).
 
 proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
     set cond [::uscal::kit::conditions $kit $cname]
@@ -35,41 +42,107 @@ proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
 	}
 	set cell [dict get $cells $name]
 	set derived [::uscal::arcs::of_cell $cell]
+	# The arcs to simulate (each once) and, per group, which of them.
+	set arcs {}
+	set grids {}
+	set groups {}
 	foreach {pin rel t} [::uscal::liberty::timing_groups $cg] {
-	    set arc [LibertyArc $name $pin $rel $t $derived]
 	    set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
-	    set slews [Pick [::uscal::liberty::table_index $tab 1]]
-	    set loads [Pick [::uscal::liberty::table_index $tab 2]]
-	    lassign [::uscal::deck::delay $kit $cond $cell $arc $slews $loads] deck points
-	    set id "verify.$name.[dict get $arc related].[dict get $arc pin]"
-	    lappend joblist [dict create id $id deck $deck]
-	    lappend plan [list $id $arc $t $points]
+	    set grid [list [Pick [::uscal::liberty::table_index $tab 1]] \
+		[Pick [::uscal::liberty::table_index $tab 2]]]
+	    set members {}
+	    foreach a [Claimed $name $pin $rel $t $derived] {
+		set k [lsearch -exact $arcs $a]
+		if {$k < 0} {
+		    set k [llength $arcs]
+		    lappend arcs $a
+		    lappend grids $grid
+		}
+		lappend members $k
+	    }
+	    lappend groups [list $t $members]
 	}
+	lassign [::uscal::deck::cell $kit $cond $cell $arcs $grids] deck points
+	set id "verify.$name"
+	lappend joblist [dict create id $id deck $deck]
+	lappend plan [list $id $name $arcs $groups $points]
     }
     set out [::uscal::runner::run_all $kit $workdir $joblist $jobs]
     set checks {}
     foreach p $plan {
-	lassign $p id arc t points
-	lappend checks {*}[Judge $cond $kit $arc $t $points [dict get $out $id]]
+	lassign $p id name arcs groups points
+	set res [::uscal::measure::parse [dict get $out $id]]
+	foreach g $groups {
+	    lassign $g t members
+	    lappend checks {*}[Judge $cond $kit $name $arcs $t $members $points $res]
+	}
     }
     return $checks
 }
 
-# LibertyArc --
+# Claimed --
 #
-#	The arc a timing group claims: related pin and sense from the
-#	Liberty, side inputs from the cell's function.
+#	The arcs a timing group claims, as arcs.tcl dictionaries: related
+#	pin and sense from the Liberty; side levels from its `when', or, for
+#	a group without one, every sensitising state of the cell's function
+#	for that pin, related pin and sense (every sensitising state, with
+#	the claimed sense, when the function shows none of that sense).
 
-proc ::uscal::verify::LibertyArc {name pin rel t derived} {
+proc ::uscal::verify::Claimed {name pin rel t derived} {
     set sense [::uscal::liberty::attr_value $t timing_sense]
+    set when [::uscal::liberty::attr_value $t when {}]
+    set mine {}
     foreach a $derived {
 	if {[dict get $a related] eq $rel && [dict get $a pin] eq $pin} {
-	    dict set a timing_sense $sense
-	    return $a
+	    lappend mine $a
 	}
     }
-    return -code error "playback: cell $name arc $rel->$pin is not in the\
-	netlist's function"
+    if {![llength $mine]} {
+	return -code error "playback: cell $name arc $rel->$pin is not in the\
+	    netlist's function"
+    }
+    if {$when ne ""} {
+	set side [WhenState $name $rel $pin $when [dict keys [dict get [lindex $mine 0] side]]]
+	set a [lindex $mine 0]
+	dict set a side $side
+	dict set a when [::uscal::arcs::when $side]
+	dict set a sdf_cond [::uscal::arcs::sdf_cond $side]
+	dict set a timing_sense $sense
+	return [list $a]
+    }
+    set same [lmap a $mine {
+	expr {[dict get $a timing_sense] eq $sense ? $a : [continue]}
+    }]
+    if {[llength $same]} {
+	return $same
+    }
+    lmap a $mine {dict set a timing_sense $sense}
+}
+
+# WhenState --
+#
+#	The side levels a `when' names: a conjunction of pins and negated
+#	pins ("A2&!B1&!B2"), which must name every side input once.  Errors
+#	name cell and arc.
+
+proc ::uscal::verify::WhenState {name rel pin when sides} {
+    set state {}
+    foreach term [split [string map {" " ""} $when] &] {
+	if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $term -> neg p]} {
+	    return -code error "playback: cell $name arc $rel->$pin: when\
+		\"$when\" is not a conjunction of pin levels"
+	}
+	dict set state $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    if {[lsort [dict keys $state]] ne [lsort $sides]} {
+	return -code error "playback: cell $name arc $rel->$pin: when\
+	    \"$when\" does not name the side inputs [join $sides {, }]"
+    }
+    set out {}
+    foreach s $sides {
+	dict set out $s [dict get $state $s]
+    }
+    return $out
 }
 
 # Pick -- first, middle and last index values.
@@ -79,43 +152,89 @@ proc ::uscal::verify::Pick {index} {
 	[lindex $index [expr {[llength $index] / 2}]] [lindex $index end]]
 }
 
-# Judge --
+# ::uscal::verify::within --
 #
-#	The checks of one arc from its deck's output.
+#	The gate of a table value against a simulated one (both in library
+#	time units; ts the time unit in seconds): |liberty - spice| within
+#	5 % of spice or 2 ps, whichever is larger.  Results: {pass tolerance}.
 
-proc ::uscal::verify::Judge {cond kit arc t points text} {
+proc ::uscal::verify::within {liberty spice ts} {
     variable rel_tol
     variable abs_tol
-    set res [::uscal::measure::parse $text]
+    set tol [expr {max($rel_tol * abs($spice), $abs_tol / $ts)}]
+    list [expr {abs($liberty - $spice) <= $tol}] $tol
+}
+
+# ::uscal::verify::level_ok --
+#
+#	The gate of an output level (V) against the rail a sense implies:
+#	within the kit's settle_tolerance of vdd.  Results: {pass tolerance}.
+
+proc ::uscal::verify::level_ok {kit vdd level want} {
+    set tol [expr {[dict get $kit settle_tolerance] * $vdd}]
+    list [expr {abs($level - $want) <= $tol}] $tol
+}
+
+# Judge --
+#
+#	The checks of one timing group from its cell deck's parsed output:
+#	the levels of every member arc, and each table against the largest
+#	simulated value over the members.
+
+proc ::uscal::verify::Judge {cond kit name arcs t members points res} {
     set vdd [dict get $cond vdd]
     set ts [dict get $cond time_scale]
-    set ltol [expr {[dict get $kit settle_tolerance] * $vdd}]
-    set neg [expr {[dict get $arc timing_sense] eq "negative_unate"}]
-    set arcname "[dict get $arc related]->[dict get $arc pin]"
-    set base [dict create cell [dict get $arc cell] arc $arcname]
+    set rel [::uscal::liberty::attr_value $t related_pin]
+    set sense [::uscal::liberty::attr_value $t timing_sense]
+    set when [::uscal::liberty::attr_value $t when {}]
+    set arcname "[dict get [lindex $arcs [lindex $members 0]] related]->[dict get [lindex $arcs [lindex $members 0]] pin]\
+	($sense[expr {$when eq {} ? {} : " when $when"}])"
+    set base [dict create cell $name arc $arcname]
     set checks {}
-    foreach p $points {
-	lassign $p i slew load
-	set where "cell [dict get $arc cell] arc $arcname point $i"
-	foreach e {r f} out [expr {$neg ? {fall rise} : {rise fall}}] {
-	    set level [::uscal::measure::value $res $i level_$e $where]
-	    set want [expr {$out eq "rise" ? $vdd : 0.0}]
-	    lappend checks [dict merge $base [dict create \
-		what level_[expr {$e eq "r" ? "rise" : "fall"}]_input \
-		point [list $slew $load] liberty $want spice $level \
-		tolerance $ltol pass [expr {abs($level - $want) <= $ltol}]]]
-	    set sim [dict create cell_$out \
-		[expr {[::uscal::measure::value $res $i delay_$e $where] / $ts}] \
-		${out}_transition [expr {abs([::uscal::measure::value $res $i trans_$e $where])
-		    / $ts / [dict get $cond derate]}]]
-	    dict for {tab v} $sim {
-		set lv [Lookup $t $tab $slew $load]
-		set tol [expr {max($rel_tol * abs($v), $abs_tol / $ts)}]
-		lappend checks [dict merge $base [dict create what $tab \
-		    point [list $slew $load] liberty $lv spice $v \
-		    tolerance $tol pass [expr {abs($lv - $v) <= $tol}]]]
+    set sims {}
+    foreach k $members {
+	set arc [lindex $arcs $k]
+	set neg [expr {[dict get $arc timing_sense] eq "negative_unate"}]
+	foreach p [lsearch -all -inline -index 1 -integer $points $k] {
+	    lassign $p i - slew load
+	    set where "cell $name arc [::uscal::arcs::name $arc] point $i"
+	    foreach e {r f} out [expr {$neg ? {fall rise} : {rise fall}}] {
+		set level [::uscal::measure::value $res $i level_$e $where]
+		set want [expr {$out eq "rise" ? $vdd : 0.0}]
+		lassign [level_ok $kit $vdd $level $want] pass tol
+		lappend checks [dict merge $base [dict create \
+		    what level_[expr {$e eq "r" ? "rise" : "fall"}]_input \
+		    point [list $slew $load] liberty $want spice $level \
+		    tolerance $tol pass $pass]]
+		# An output that never makes the claimed edge has no delay: the
+		# table's value is then judged against none, and fails.
+		set d none
+		set tr none
+		if {![catch {::uscal::measure::value $res $i delay_$e $where} v]} {
+		    set d [expr {$v / $ts}]
+		}
+		if {![catch {::uscal::measure::value $res $i trans_$e $where} v]} {
+		    set tr [expr {abs($v) / $ts / [dict get $cond derate]}]
+		}
+		dict lappend sims [list cell_$out $slew $load] $d
+		dict lappend sims [list ${out}_transition $slew $load] $tr
 	    }
 	}
+    }
+    dict for {key vs} $sims {
+	lassign $key tab slew load
+	set lv [Lookup $t $tab $slew $load]
+	if {"none" in $vs} {
+	    lappend checks [dict merge $base [dict create what $tab \
+		point [list $slew $load] liberty $lv spice "no edge" \
+		tolerance {} pass 0]]
+	    continue
+	}
+	set v [::uscal::util::max $vs]
+	lassign [within $lv $v $ts] pass tol
+	lappend checks [dict merge $base [dict create what $tab \
+	    point [list $slew $load] liberty $lv spice $v \
+	    tolerance $tol pass $pass]]
     }
     return $checks
 }
@@ -151,10 +270,16 @@ proc ::uscal::verify::failures {checks} {
     set out {}
     foreach c $checks {
 	if {![dict get $c pass]} {
-	    lappend out [format "cell %s arc %s %s at %s: liberty %.5g, ngspice %.5g, tolerance %.3g" \
-		[dict get $c cell] [dict get $c arc] [dict get $c what] \
-		[dict get $c point] [dict get $c liberty] [dict get $c spice] \
-		[dict get $c tolerance]]
+	    if {[string is double -strict [dict get $c spice]]} {
+		lappend out [format "cell %s arc %s %s at %s: liberty %.5g, ngspice %.5g, tolerance %.3g" \
+		    [dict get $c cell] [dict get $c arc] [dict get $c what] \
+		    [dict get $c point] [dict get $c liberty] [dict get $c spice] \
+		    [dict get $c tolerance]]
+	    } else {
+		lappend out [format "cell %s arc %s %s at %s: liberty %.5g, ngspice: %s" \
+		    [dict get $c cell] [dict get $c arc] [dict get $c what] \
+		    [dict get $c point] [dict get $c liberty] [dict get $c spice]]
+	    }
 	}
     }
     return $out

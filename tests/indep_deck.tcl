@@ -1,0 +1,200 @@
+# indep_deck.tcl --
+#
+#	Checks that a hand-written deck of the independent check says what
+#	its instance table ("*|" rows, see indep_check.tcl) says.  Every row
+#	has two instances, <id>_r and <id>_f: in each the related input's
+#	source ramps linearly from its DC level at 0.1 ns (0 -> 1.8 V in _r,
+#	1.8 V -> 0 in _f), 0-100 % in slew / 0.6 (20-80 % thresholds,
+#	slew_derate_from_library 1); the instance ties the related input to
+#	that source, the output to its own load of the row's value, the side
+#	inputs to vdd or 0 as the row's side levels (which agree with its
+#	`when'), the supplies to vdd and 0; its measures are the ones the
+#	row's sense needs.  Also the deck's supply, temperature, includes,
+#	thread count and stop time.  Nothing is generated here: the deck is
+#	only read.
+
+namespace eval ::uscal::indep {
+    # The decks' timeline (s): the input edge's start, the end.
+    variable t1 1e-10
+    variable tend 1.01e-08
+    # Literal numbers must equal what the row implies to this fraction
+    # (they are written with 10 significant digits).
+    variable exact 1e-6
+}
+
+# ::uscal::indep::lint --
+#
+#	Arguments: the deck's text, a name for messages (its file), the
+#	plain cell (cells::load: ports and pins).  Results: a list of
+#	problems, each naming the deck and line or instance (empty when the
+#	deck agrees with its table).  Errors: a malformed table (rows).
+
+proc ::uscal::indep::lint {text name cell} {
+    variable t1
+    variable tend
+    set rows [rows $name $text]
+    # Lines by their first word, in lower case with single spaces.
+    set lines {}
+    set n 0
+    foreach line [split $text \n] {
+	incr n
+	set l [string tolower [join [regexp -all -inline {\S+} $line] " "]]
+	if {$l eq "" || [string index $l 0] eq "*"} {
+	    continue
+	}
+	dict lappend lines [lindex $l 0] [list $n $l]
+    }
+    set problems {}
+    if {[string first "\{\{" $text] >= 0} {
+	lappend problems "$name: template marks \"\{\{\" in the deck"
+    }
+    foreach want [list {.include "models.sp"} {.include "cell.sp"} \
+	    {.include "cell_x.sp"} {.temp 25} {vvdd vdd 0 1.8} \
+	    {set num_threads=1}] {
+	if {[lsearch -exact -index 1 [Lines $lines [lindex $want 0]] $want] < 0} {
+	    lappend problems "$name: no line \"$want\""
+	}
+    }
+    set tran [lindex [Lines $lines tran] 0 1]
+    if {[llength $tran] != 3 || ![Same [lindex $tran 2] $tend]} {
+	lappend problems "$name: the transient must stop at $tend s (\"$tran\")"
+    }
+    set inputs [::uscal::arcs::inputs $cell]
+    set cname [dict get $cell name]
+    foreach row $rows {
+	set id [dict get $row id]
+	set where "$name:[dict get $row line]: instance $id"
+	set rel [dict get $row related]
+	set out [dict get $row pin]
+	# The side levels cover the other inputs and agree with the when.
+	set want [lsearch -all -inline -not -exact $inputs $rel]
+	if {[lsort [dict keys [dict get $row side]]] ne [lsort $want]} {
+	    lappend problems "$where: side levels for\
+		[join [dict keys [dict get $row side]] ,], the cell's other\
+		inputs are [join $want ,]"
+	}
+	foreach term [expr {[dict get $row when] eq "" ? {} : [split [dict get $row when] &]}] {
+	    set v [expr {[string index $term 0] ne "!"}]
+	    set p [string trimleft $term !]
+	    if {![dict exists $row side $p] || [dict get $row side $p] != $v} {
+		lappend problems "$where: when term $term disagrees with the side levels"
+	    }
+	}
+	set ramp [expr {[dict get $row slew] * 1e-9 / 0.6}]
+	set neg [expr {[dict get $row sense] eq "negative_unate"}]
+	set meas [Lines $lines .meas]
+	set sub [string tolower $cname][expr {[dict get $row variant] eq "plain" ? "" : "_x"}]
+	foreach e {r f} ie {rise fall} oe [expr {$neg ? {fall rise} : {rise fall}}] \
+		levels {{0 1.8} {1.8 0}} {
+	    set i ${id}_$e
+	    # The source.
+	    set src [One $lines vin_$i $where problems]
+	    if {$src ne "" && ![Pwl $src $i $ramp {*}$levels]} {
+		lappend problems "$where: source \"$src\" is not [join $levels " -> "] V\
+		    from $t1 s in [format %.10g $ramp] s"
+	    }
+	    # The instance.
+	    set nodes {}
+	    foreach p [dict get $cell ports] {
+		if {[dict exists $cell pg_pins $p]} {
+		    lappend nodes [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
+		} elseif {$p eq $rel} {
+		    lappend nodes in_$i
+		} elseif {$p eq $out} {
+		    lappend nodes out_$i
+		} elseif {[dict exists $row side $p]} {
+		    lappend nodes [expr {[dict get $row side $p] ? "vdd" : "0"}]
+		} else {
+		    lappend nodes ?
+		}
+	    }
+	    set x [One $lines x$i $where problems]
+	    if {$x ne "" && $x ne "x$i [join $nodes] $sub"} {
+		lappend problems "$where: instance \"$x\", expected \"x$i [join $nodes] $sub\""
+	    }
+	    set c [One $lines cl_$i $where problems]
+	    set f [expr {[dict get $row load] * 1e-12}]
+	    if {$c ne "" && (![regexp "^cl_$i out_$i 0 (\\S+)\$" $c -> v]
+		    || ![Numbers $v $f])} {
+		lappend problems "$where: load \"$c\", expected [format %.10g $f] F on out_$i"
+	    }
+	    # The measures.
+	    lassign [expr {$oe eq "rise" ? {0.36 1.44} : {1.44 0.36}}] a b
+	    foreach m [list \
+		".meas tran d_$i trig v(in_$i) val=0.9 $ie=1 targ v(out_$i) val=0.9 $oe=1" \
+		".meas tran t_$i trig v(out_$i) val=$a $oe=1 targ v(out_$i) val=$b $oe=1"] {
+		if {[llength [lsearch -all -exact -index 1 $meas $m]] != 1} {
+		    lappend problems "$where: needs once \"$m\""
+		}
+	    }
+	    set m ".meas tran q_$i integ i(vin_$i) from=[format %.10g $t1] to=[format %.10g $tend]"
+	    set found [llength [lsearch -all -exact -index 1 $meas $m]]
+	    if {$found != ([dict get $row cap] eq "yes")} {
+		lappend problems "$where: \"$m\" [expr {$found ? "found $found times" : "missing"}],\
+		    cap [dict get $row cap]"
+	    }
+	}
+    }
+    return $problems
+}
+
+# Lines --  the {line text} pairs whose first word is word.
+
+proc ::uscal::indep::Lines {lines word} {
+    expr {[dict exists $lines $word] ? [dict get $lines $word] : {}}
+}
+
+# One --
+#
+#	The text of the only line whose first word is word, or "" with a
+#	problem added (none, or more than one).
+
+proc ::uscal::indep::One {lines word where pvar} {
+    upvar 1 $pvar problems
+    set l [Lines $lines $word]
+    if {[llength $l] != 1} {
+	lappend problems "$where: [llength $l] lines \"$word ...\", expected one"
+	return ""
+    }
+    lindex $l 0 1
+}
+
+# Pwl --
+#
+#	1 when a source line is "vin_I in_I 0 pwl(0 V0 T1 V0 A V1)" with
+#	A - T1 equal to ramp (Same).
+
+proc ::uscal::indep::Pwl {src i ramp v0 v1} {
+    variable t1
+    if {![regexp "^vin_$i in_$i 0 pwl\\((.*)\\)\$" $src -> pts]} {
+	return 0
+    }
+    set p [regexp -all -inline {\S+} $pts]
+    if {![Numbers [lreplace $p 4 4] [list 0 $v0 $t1 $v0 $v1]]
+	    || ![string is double -strict [lindex $p 4]]} {
+	return 0
+    }
+    Same [expr {[lindex $p 4] - $t1}] $ramp
+}
+
+# Numbers --  1 when the words of s are numbers equal to want (Same).
+
+proc ::uscal::indep::Numbers {s want} {
+    set got [regexp -all -inline {\S+} $s]
+    if {[llength $got] != [llength $want]} {
+	return 0
+    }
+    foreach g $got w $want {
+	if {![string is double -strict $g] || ![Same $g $w]} {
+	    return 0
+	}
+    }
+    return 1
+}
+
+# Same --  1 when a and b agree to the fraction exact (or both are 0).
+
+proc ::uscal::indep::Same {a b} {
+    variable exact
+    expr {[string is double -strict $a] && abs($a - $b) <= $exact * max(abs($a), abs($b))}
+}

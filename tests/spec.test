@@ -1,0 +1,243 @@
+# spec.test --
+#
+#	What the project writes that a spec fixes, against the spec's own
+#	values.  The spec of a corner is the kit's shipped Liberty header
+#	(units, thresholds, slew derate, nominal and operating conditions,
+#	voltage map, default limits), read here by a reader of its own (the
+#	regular expressions below, not the project's Liberty parser), and
+#	the statement (the grid a cell is characterised on bounds its
+#	limits).  Checked: every library the shared run wrote, the values
+#	the decks use (kit::conditions) and a deck's own text.  Each planted
+#	fault of the issue -- capacitive_load_unit pF -> fF, operating
+#	voltage 1.6, VPWR voltage_map 1.6, max_capacitance set to the
+#	smallest load -- is a case that must fail.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set res [::uscal::test::char]
+set kit [::uscal::kit::load sky130A]
+set cname tt_025C_1v80
+set shippedFile [dict get [::uscal::kit::corner $kit $cname] liberty]
+
+namespace eval ::spec {
+    # Header attributes whose value the written library must carry as the
+    # shipped header has it.
+    variable simple {
+	delay_model time_unit voltage_unit current_unit leakage_power_unit
+	pulling_resistance_unit default_max_transition
+	input_threshold_pct_rise input_threshold_pct_fall
+	output_threshold_pct_rise output_threshold_pct_fall
+	slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+	slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+	slew_derate_from_library nom_process nom_temperature nom_voltage
+	default_operating_conditions
+    }
+}
+
+# ::spec::Header --
+#	The header of a Liberty text (before its first cell group), read with
+#	regular expressions: a dictionary of simple attributes (name ->
+#	value, quotes removed), capacitive_load_unit -> {number unit},
+#	voltage_map -> {name value ...}, operating_conditions -> name ->
+#	{attribute value ...}.
+proc ::spec::Header {text} {
+    regexp -indices {\n\s*cell\s*\(} $text m
+    set head [string range $text 0 [lindex $m 0]]
+    set h {}
+    foreach {- name value} [regexp -all -inline -line \
+	    {^\s*([a-z_]+)\s*:\s*"?([^";]*?)"?\s*;\s*$} $head] {
+	if {![dict exists $h $name]} {
+	    dict set h $name [string trim $value]
+	}
+    }
+    regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)} $head -> n u
+    dict set h capacitive_load_unit [list $n [string tolower $u]]
+    set vm {}
+    foreach {- name v} [regexp -all -inline \
+	    {voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([0-9.eE+-]+)\s*\)} $head] {
+	dict set vm $name $v
+    }
+    dict set h voltage_map $vm
+    dict set h operating_conditions {}
+    foreach {- name body} [regexp -all -inline \
+	    {operating_conditions\s*\(\s*"?(\w+)"?\s*\)\s*\{([^\}]*)\}} $head] {
+	set oc {}
+	foreach {- a v} [regexp -all -inline -line {^\s*(\w+)\s*:\s*"?([^";]*?)"?\s*;} $body] {
+	    dict set oc $a $v
+	}
+	dict set h operating_conditions $name $oc
+    }
+    return $h
+}
+
+# ::spec::Same --  two attribute values equal: as numbers where both are.
+proc ::spec::Same {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+	return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-12)}]
+    }
+    string equal -nocase $a $b
+}
+
+# ::spec::Problems --
+#	Every spec value of a written library (its text) against the shipped
+#	header (its text) and against its own characterised grid.  Results:
+#	a list of problems, each naming the attribute (and cell and pin).
+proc ::spec::Problems {ours shipped} {
+    variable simple
+    set o [Header $ours]
+    set s [Header $shipped]
+    set out {}
+    foreach a $simple {
+	if {![dict exists $o $a]} {
+	    lappend out "$a: missing"
+	} elseif {![Same [dict get $o $a] [dict get $s $a]]} {
+	    lappend out "$a: [dict get $o $a], the shipped header [dict get $s $a]"
+	}
+    }
+    lassign [dict get $o capacitive_load_unit] on ou
+    lassign [dict get $s capacitive_load_unit] sn su
+    if {$ou ne $su || ![Same $on $sn]} {
+	lappend out "capacitive_load_unit: $on $ou, the shipped header $sn $su"
+    }
+    # Operating conditions: the default one, with the shipped values.
+    set def [dict get $s default_operating_conditions]
+    if {![dict exists $o operating_conditions $def]} {
+	lappend out "operating_conditions $def: missing"
+    } else {
+	dict for {a v} [dict get $s operating_conditions $def] {
+	    set w [expr {[dict exists $o operating_conditions $def $a]
+		? [dict get $o operating_conditions $def $a] : "(missing)"}]
+	    if {![Same $w $v]} {
+		lappend out "operating_conditions $def $a: $w, the shipped header $v"
+	    }
+	}
+    }
+    # voltage_map of every pg_pin our cells use, as the shipped header.
+    set used [lsort -unique [regexp -all -inline {pg_pin\s*\(\s*"?\w+"?\s*\)} $ours]]
+    foreach u $used {
+	regexp {\(\s*"?(\w+)"?\s*\)} $u -> pg
+	if {![dict exists $o voltage_map $pg]} {
+	    lappend out "voltage_map $pg: missing"
+	} elseif {![Same [dict get $o voltage_map $pg] [dict get $s voltage_map $pg]]} {
+	    lappend out "voltage_map $pg: [dict get $o voltage_map $pg], the shipped\
+		header [dict get $s voltage_map $pg]"
+	}
+    }
+    # Limits: an output's max_capacitance is the largest load, an input's
+    # max_transition the largest slew, its arcs were characterised at.
+    set lib [::uscal::liberty::parse_string $ours]
+    foreach c [::uscal::liberty::find_groups $lib cell] {
+	set cn [::uscal::liberty::node_name $c]
+	set loads {}
+	set slews {}
+	foreach {pin rel t} [::uscal::liberty::timing_groups $c] {
+	    foreach tab [::uscal::liberty::find_groups $t cell_rise] {
+		dict lappend loads $pin {*}[::uscal::liberty::table_index $tab 2]
+		dict lappend slews $rel {*}[::uscal::liberty::table_index $tab 1]
+	    }
+	}
+	foreach p [::uscal::liberty::find_groups $c pin] {
+	    set pn [::uscal::liberty::node_name $p]
+	    foreach {attr idx} [list max_capacitance $loads max_transition $slews] {
+		if {![dict exists $idx $pn]} {
+		    continue
+		}
+		set want [::uscal::util::max [dict get $idx $pn]]
+		set have [::uscal::liberty::attr_value $p $attr (missing)]
+		if {![Same $have $want]} {
+		    lappend out "cell $cn pin $pn $attr: $have, characterised up to $want"
+		}
+	    }
+	}
+    }
+    return $out
+}
+
+set shipped [::uscal::util::readfile $shippedFile]
+foreach variant {plain extracted} {
+    set ourText($variant) [::uscal::util::readfile [dict get $res $variant]]
+    test spec-1.1-$variant "$variant library: units, thresholds, derate, conditions, voltage map and limits as the spec" -body {
+	::spec::Problems $ourText($variant) $shipped
+    } -result {}
+}
+
+test spec-1.2 {the reader sees what it checks: the shipped header's own values} -body {
+    set h [::spec::Header $shipped]
+    list [dict get $h time_unit] [dict get $h capacitive_load_unit] \
+	[dict get $h voltage_map VPWR] [dict get $h operating_conditions tt_025C_1v80 voltage] \
+	[dict get $h slew_lower_threshold_pct_rise]
+} -result {1ns {1.0000000000 pf} 1.8000000000 1.8000000000 20.000000000}
+
+# The planted faults of the issue, each in a copy of the plain library
+# (a regular expression, one line, and its replacement).
+foreach {name from to want} {
+    cap-unit-fF {capacitive_load_unit\(1\.0000000000, "pf"\)} {capacitive_load_unit(1.0000000000, "ff")}
+	{capacitive_load_unit: 1.0000000000 ff, the shipped header 1.0000000000 pf}
+    op-voltage {^(\s+)voltage : 1\.8000000000;} {\1voltage : 1.6;}
+	{operating_conditions tt_025C_1v80 voltage: 1.6, the shipped header 1.8000000000}
+    vpwr-map {voltage_map\("VPWR", 1\.8000000000\)} {voltage_map("VPWR", 1.6)}
+	{voltage_map VPWR: 1.6, the shipped header 1.8000000000}
+    time-unit {time_unit : "1ns";} {time_unit : "1ps";}
+	{time_unit: 1ps, the shipped header 1ns}
+    threshold {slew_upper_threshold_pct_rise : 80\.0+;} {slew_upper_threshold_pct_rise : 80.01;}
+	{slew_upper_threshold_pct_rise: 80.01, the shipped header 80.00000000}
+} {
+    test spec-2-$name "planted fault $name fails the spec check" -body {
+	if {![regsub -line $from $ourText(plain) $to text]} {
+	    error "the edit did not apply: $from"
+	}
+	::spec::Problems $text $shipped
+    } -result [list $want]
+}
+
+test spec-2-max-capacitance {planted fault: max_capacitance set to the smallest load fails} -body {
+    # usc_inv_1's output: its grid's loads run from 0.0005 to 0.181284.
+    set text [regsub {max_capacitance : 0\.181284;} $ourText(plain) {max_capacitance : 0.0005;}]
+    if {$text eq $ourText(plain)} {
+	error "the edit did not apply"
+    }
+    ::spec::Problems $text $shipped
+} -result {{cell usc_inv_1 pin Y max_capacitance: 0.0005, characterised up to 0.181284}}
+
+# The values the decks use: kit::conditions against the shipped header,
+# read by this file's own reader.
+test spec-3.1 {kit::conditions: supply, temperature, thresholds, derate and unit scales as the shipped header} -body {
+    set h [::spec::Header $shipped]
+    set c [::uscal::kit::conditions $kit $cname]
+    set bad {}
+    foreach {key want} [list \
+	    vdd [dict get $h nom_voltage] \
+	    vdd [dict get $h operating_conditions tt_025C_1v80 voltage] \
+	    temp [dict get $h nom_temperature] \
+	    derate [dict get $h slew_derate_from_library] \
+	    in_rise [expr {[dict get $h input_threshold_pct_rise] / 100.0}] \
+	    in_fall [expr {[dict get $h input_threshold_pct_fall] / 100.0}] \
+	    out_rise [expr {[dict get $h output_threshold_pct_rise] / 100.0}] \
+	    out_fall [expr {[dict get $h output_threshold_pct_fall] / 100.0}] \
+	    lo_rise [expr {[dict get $h slew_lower_threshold_pct_rise] / 100.0}] \
+	    lo_fall [expr {[dict get $h slew_lower_threshold_pct_fall] / 100.0}] \
+	    hi_rise [expr {[dict get $h slew_upper_threshold_pct_rise] / 100.0}] \
+	    hi_fall [expr {[dict get $h slew_upper_threshold_pct_fall] / 100.0}] \
+	    time_scale 1e-9 cap_scale 1e-12] {
+	if {![::spec::Same [dict get $c $key] $want]} {
+	    lappend bad "$key [dict get $c $key], want $want"
+	}
+    }
+    set bad
+} -result {}
+
+test spec-3.2 {a deck as made: supply, temperature and the meas thresholds of the header} -body {
+    set cell [::uscal::cells::load [::uscal::cells::path sky130A usc_nand2_2]]
+    set c [::uscal::kit::conditions $kit $cname]
+    set arcs [::uscal::arcs::of_cell $cell]
+    lassign [::uscal::deck::cell $kit $c $cell [lrange $arcs 0 0] {{{0.0531329} {0.0041970}}}] deck
+    list [regexp -line {^\.temp 25\.0*$} $deck] [regexp -line {^\.param vdd=1\.8\d*$} $deck] \
+	[regexp {meas tran delay_r trig v\(n_A\) val=0\.9 rise=1 targ v\(n_Y\) val=0\.9 fall=1} $deck] \
+	[regexp {meas tran trans_r trig v\(n_Y\) val=1\.44 fall=1 targ v\(n_Y\) val=0\.36 fall=1} $deck] \
+	[regexp {meas tran trans_f trig v\(n_Y\) val=0\.36 rise=1 targ v\(n_Y\) val=1\.44 rise=1} $deck] \
+	[regexp {alter @vin_a\[pulse\] = \[ 0 1\.8 50e-12 8\.85548\d*e-11 8\.85548\d*e-11 } $deck] \
+	[regexp {alter @vin_b\[pulse\] = \[ 1\.8 1\.8 } $deck] \
+	[regexp {alter cload_y = 4\.197\d*e-15} $deck]
+} -result {1 1 1 1 1 1 1 1}
+
+cleanupTests

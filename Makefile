@@ -3,8 +3,10 @@
 #               typical corner into build/
 #   make check  run the tests (ends with "N passed, N failed")
 # Both first install what is missing (.ci/deps).
+# Measurements behind the README's choices (not part of the two commands):
+#   make stimulus  linear ramp against a driver stage -> reports/stimulus.md
 
-.PHONY: all char check deps clean
+.PHONY: all char check deps clean stimulus
 
 all: char
 
@@ -16,6 +18,9 @@ char: deps
 
 check: deps
 	tclsh tests/all.tcl
+
+stimulus: deps
+	tclsh reports/stimulus.tcl
 
 clean:
 	rm -rf build

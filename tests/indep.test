@@ -79,8 +79,9 @@ test indep-1.15 {deck check: a capacitance window shorter than the deck's fails}
 # --- 2. run the decks and compare with every written library ---------
 
 set indepJobs {}
-set indepX [::uscal::char::Extracted $kit [lmap n $indepCells {set indepCell($n)}]]
-foreach n $indepCells x $indepX {
+set indepX [::uscal::test::cells extracted]
+foreach n $indepCells {
+    set x [dict get $indepX $n]
     lappend indepJobs [dict create id $n deck $indepDeck($n) files [dict create \
 	models.sp [::uscal::indep::model_line] \
 	cell.sp [dict get $indepCell($n) netlist] \

@@ -1,5 +1,5 @@
 * USCAL delay and transition deck (templates/cell_arcs.sp)
-* cell {{CELL}}, corner {{CORNER}}: {{NARCS}} arcs, {{NPOINTS}} grid points
+* cell {{CELL}}, corners {{CORNER}}: {{NARCS}} arcs, {{NPOINTS}} grid points in all
 *
 * Each input pin has a source of its own and each output a load; every
 * grid point of every arc sets them with `alter' (templates/input_point.sp,
@@ -28,6 +28,8 @@ Xdut {{PORTS}} {{CELL}}
 set num_threads=1
 save {{SAVES}}
 {{POINTS}}
+* ngspice's own transient time, summed over this process's points
+rusage trantime
 echo "@@done"
 .endc
 .end

@@ -76,4 +76,27 @@ test cli-3.1 {a simulation whose output never switches fails naming cell, arc an
 	[::uscal::util::readfile [file join $out uscal_sky130A_tt_025C_1v80.lib]]
 } -result [list 1 1 "earlier\n"]
 
+# Progress and launcher through the command, each run with a cache of
+# its own so that ngspice runs: the launcher script of tests/cases/runner
+# records its calls and runs them.
+proc ::cliRun {name args} {
+    set d [::uscal::test::dir cli-$name]
+    set rec [file join $d record.txt]
+    set cmd [list env USCAL_CACHE=[file join $d cache] USCAL_RUNNER_RECORD=$rec \
+	tclsh $::uscal char --cells usc_inv_1 --variants plain {*}$args \
+	--out [file join $d out]]
+    set rc [catch {exec {*}$cmd 2>@1} out]
+    set calls [expr {[file exists $rec] ? [split [string trim [::uscal::util::readfile $rec]] \n] : {}}]
+    list $rc [regexp -all -line {^uscal: ngspice 1/1 processes, 49/49 points \(usc_inv_1\.tt\.plain\)$} $out] \
+	[llength $calls] [regexp {^ngspice -b deck\.sp} [lindex $calls 0]]
+}
+
+test cli-4.1 {--launcher goes before the ngspice command line; one progress line per finished process} -body {
+    ::cliRun launcher --launcher [file join $::uscal::test::cases runner launcher.sh]
+} -result {0 1 1 1}
+
+test cli-4.2 {--quiet silences the progress lines (options in another order)} -body {
+    ::cliRun quiet --quiet --launcher [file join $::uscal::test::cases runner launcher.sh]
+} -result {0 0 1 1}
+
 cleanupTests

@@ -42,6 +42,36 @@ proc ::uscal::test::char {} {
     return $charres
 }
 
+# ::uscal::test::corners --
+#
+#	The shared run at other corners, made on first call: a fixed sample
+#	of three shipped corners other than the typical one (one each of
+#	tt, ff and ss) and one off-grid corner (tt at 1.47 V and 63 C), two
+#	cells, plain and extracted, in one char run (the tt process covers
+#	both tt corners).  Results: as char::run.
+
+namespace eval ::uscal::test {
+    variable sampleCorners {tt_100C_1v80 ff_n40C_1v95 ss_100C_1v60}
+    variable sampleCells {usc_inv_1 usc_nand2_2}
+    variable offgrid {process tt vdd 1.47 temp 63}
+}
+
+proc ::uscal::test::corners {} {
+    variable out
+    variable jobs
+    variable cornersres
+    variable sampleCorners
+    variable sampleCells
+    variable offgrid
+    if {![info exists cornersres]} {
+	set cornersres [::uscal::char::run [dict merge [dict create kit sky130A \
+	    corners $sampleCorners cells $sampleCells \
+	    out [file join $out corners] jobs $jobs \
+	    variants {plain extracted} celldir {}] $offgrid]]
+    }
+    return $cornersres
+}
+
 # ::uscal::test::cells --
 #
 #	The default cells of the shared run as cell dictionaries (name ->

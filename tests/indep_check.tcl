@@ -8,9 +8,10 @@
 #	Each deck carries a table of its instances in lines starting "*|":
 #	    id related pin sense when side variant k slew(ns) load(pF) cap
 #	(when "-" for none; side the levels the other inputs are tied to,
-#	"A2=1,B1=0" or "-"; variant plain or extracted; k the grid position;
-#	cap yes where the instance also measures the related pin's
-#	capacitance).  The deck's measures are d_<id>_r/f (delay), t_<id>_r/f
+#	"A2=1,B1=0" or "-"; variant plain or extracted; k the grid position,
+#	k for the point (index_1[k], index_2[k]) or i,j for (index_1[i],
+#	index_2[j]); cap yes where the instance also measures the related
+#	pin's capacitance).  The deck's measures are d_<id>_r/f (delay), t_<id>_r/f
 #	(transition) for the related input's rising (r) and falling (f)
 #	edge, and q_<id>_r/f (charge over that edge) where cap is yes.
 #
@@ -34,9 +35,10 @@ unset ::uscal::indep::f
 # ::uscal::indep::rows --
 #
 #	The instance table of a deck file (or, given, of its text).  Results: a list of dictionaries
-#	{id related pin sense when side variant k slew load cap line}, side
-#	a dictionary pin -> 0/1, line the row's line number.  Errors: a
-#	malformed row, naming file and line; a deck without rows.
+#	{id related pin sense when side variant k k1 k2 slew load cap line},
+#	side a dictionary pin -> 0/1, k1 and k2 the positions in index_1 and
+#	index_2 (both k for a single k), line the row's line number.
+#	Errors: a malformed row, naming file and line; a deck without rows.
 
 proc ::uscal::indep::rows {file {text {}}} {
     if {$text eq {}} {
@@ -61,15 +63,21 @@ proc ::uscal::indep::rows {file {text {}}} {
 	    }
 	    dict set side $p $v
 	}
+	if {[regexp {^(\d+),(\d+)$} $k -> k1 k2]} {
+	} elseif {[string is integer -strict $k]} {
+	    lassign [list $k $k] k1 k2
+	} else {
+	    set k1 {}
+	}
 	if {[llength $w] != 11 || $sense ni {positive_unate negative_unate}
-		|| $variant ni {plain extracted} || ![string is integer -strict $k]
+		|| $variant ni {plain extracted} || $k1 eq {}
 		|| ![string is double -strict $slew] || ![string is double -strict $load]
 		|| $cap ni {yes no}} {
 	    return -code error "$file:$n: bad instance row \"$line\""
 	}
 	lappend out [dict create id $id related $rel pin $pin sense $sense \
 	    when [expr {$when eq "-" ? "" : $when}] side $side variant $variant \
-	    k $k slew $slew load $load cap $cap line $n]
+	    k $k k1 $k1 k2 $k2 slew $slew load $load cap $cap line $n]
     }
     if {![llength $out]} {
 	return -code error "$file: no instance rows (\"*| ...\")"
@@ -176,10 +184,9 @@ proc ::uscal::indep::compare {lib cell variant rows values} {
 	    continue
 	}
 	set id [dict get $row id]
-	set k [dict get $row k]
 	set arc "$cell [arc_name $row]"
-	set where "$arc at (index_1\[$k\] [dict get $row slew] ns,\
-	    index_2\[$k\] [dict get $row load] pF), $variant"
+	set where "$arc at (index_1\[[dict get $row k1]\] [dict get $row slew] ns,\
+	    index_2\[[dict get $row k2]\] [dict get $row load] pF), $variant"
 	set m [expr {[dict exists $values $id] ? [dict get $values $id] : {}}]
 	set g [::uscal::liberty::timing_match $cg [dict get $row pin] \
 	    [dict get $row related] [dict get $row sense] [dict get $row when]]
@@ -238,24 +245,24 @@ proc ::uscal::indep::compare {lib cell variant rows values} {
 # TableAt --
 #
 #	The value of table t of a timing group at a row's grid point: the
-#	table's index_1[k] and index_2[k] must be the row's slew and load.
+#	table's index_1[k1] and index_2[k2] must be the row's slew and load.
 
 proc ::uscal::indep::TableAt {g t row} {
     set tab [lindex [::uscal::liberty::find_groups $g $t] 0]
     if {$tab eq ""} {
 	return -code error "no $t table"
     }
-    set k [dict get $row k]
     foreach n {1 2} key {slew load} {
+	set k [dict get $row k$n]
 	set x [lindex [::uscal::liberty::table_index $tab $n] $k]
 	set want [dict get $row $key]
 	if {$x eq "" || abs($x - $want) > 1e-6 * $want} {
 	    return -code error "index_$n\[$k\] is \"$x\", the deck measured $want"
 	}
     }
-    set v [lindex [::uscal::liberty::table_values $tab] $k $k]
+    set v [lindex [::uscal::liberty::table_values $tab] [dict get $row k1] [dict get $row k2]]
     if {$v eq ""} {
-	return -code error "no value at \[$k\]\[$k\]"
+	return -code error "no value at \[[dict get $row k1]\]\[[dict get $row k2]\]"
     }
     return $v
 }

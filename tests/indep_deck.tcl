@@ -3,8 +3,9 @@
 #	Checks that a hand-written deck of the independent check says what
 #	its instance table ("*|" rows, see indep_check.tcl) says.  Every row
 #	has two instances, <id>_r and <id>_f: in each the related input's
-#	source ramps linearly from its DC level at 0.1 ns (0 -> 1.8 V in _r,
-#	1.8 V -> 0 in _f), 0-100 % in slew / 0.6 (20-80 % thresholds,
+#	source ramps linearly from its DC level at 0.1 ns (0 -> vdd in _r,
+#	vdd -> 0 in _f; vdd 1.8 V unless the caller names another corner's),
+#	0-100 % in slew / 0.6 (20-80 % thresholds,
 #	slew_derate_from_library 1); the instance ties the related input to
 #	that source, the output to its own load of the row's value, the side
 #	inputs to vdd or 0 as the row's side levels (which agree with its
@@ -20,18 +21,30 @@ namespace eval ::uscal::indep {
     # Literal numbers must equal what the row implies to this fraction
     # (they are written with 10 significant digits).
     variable exact 1e-6
+    # The corner the decks are written for, unless lint is told another:
+    # supply (V), temperature (C) and the lines that load models and
+    # netlists (compared in lower case).
+    variable conds {vdd 1.8 temp 25 loads {{.include "models.sp"}
+	{.include "cell.sp"} {.include "cell_x.sp"}}}
 }
 
 # ::uscal::indep::lint --
 #
 #	Arguments: the deck's text, a name for messages (its file), the
-#	plain cell (cells::load: ports and pins).  Results: a list of
-#	problems, each naming the deck and line or instance (empty when the
-#	deck agrees with its table).  Errors: a malformed table (rows).
+#	plain cell (cells::load: ports and pins), optionally the corner as a
+#	dictionary over the keys of conds (vdd, temp, loads; missing keys
+#	from conds).  Results: a list of problems, each naming the deck and
+#	line or instance (empty when the deck agrees with its table); the
+#	deck must set its temperature and supply once each, literally, with
+#	no .option temp or alter to change them.  Errors: a malformed table
+#	(rows).
 
-proc ::uscal::indep::lint {text name cell} {
+proc ::uscal::indep::lint {text name cell {corner {}}} {
     variable t1
     variable tend
+    variable conds
+    set corner [dict merge $conds $corner]
+    set vdd [dict get $corner vdd]
     set rows [rows $name $text]
     # Lines by their first word, in lower case with single spaces.
     set lines {}
@@ -48,11 +61,25 @@ proc ::uscal::indep::lint {text name cell} {
     if {[string first "\{\{" $text] >= 0} {
 	lappend problems "$name: template marks \"\{\{\" in the deck"
     }
-    foreach want [list {.include "models.sp"} {.include "cell.sp"} \
-	    {.include "cell_x.sp"} {.temp 25} {vvdd vdd 0 1.8} \
-	    {set num_threads=1}] {
+    foreach want [concat [dict get $corner loads] [list \
+	    [format ".temp %g" [dict get $corner temp]] \
+	    [format "vvdd vdd 0 %g" $vdd] {set num_threads=1}]] {
+	set want [string tolower $want]
 	if {[lsearch -exact -index 1 [Lines $lines [lindex $want 0]] $want] < 0} {
 	    lappend problems "$name: no line \"$want\""
+	}
+    }
+    foreach word {.temp vvdd} {
+	if {[llength [Lines $lines $word]] > 1} {
+	    lappend problems "$name: [llength [Lines $lines $word]] lines\
+		\"$word ...\", expected one"
+	}
+    }
+    foreach word {.option .options option alter altermod} {
+	foreach l [Lines $lines $word] {
+	    if {$word in {alter altermod} || [regexp {\m(temp|tnom)\s*=} [lindex $l 1]]} {
+		lappend problems "$name:[lindex $l 0]: \"[lindex $l 1]\" changes the corner"
+	    }
 	}
     }
     set tran [lindex [Lines $lines tran] 0 1]
@@ -85,7 +112,7 @@ proc ::uscal::indep::lint {text name cell} {
 	set meas [Lines $lines .meas]
 	set sub [string tolower $cname][expr {[dict get $row variant] eq "plain" ? "" : "_x"}]
 	foreach e {r f} ie {rise fall} oe [expr {$neg ? {fall rise} : {rise fall}}] \
-		levels {{0 1.8} {1.8 0}} {
+		levels [list [list 0 $vdd] [list $vdd 0]] {
 	    set i ${id}_$e
 	    # The source.
 	    set src [One $lines vin_$i $where problems]
@@ -118,10 +145,14 @@ proc ::uscal::indep::lint {text name cell} {
 		    || ![Numbers $v $f])} {
 		lappend problems "$where: load \"$c\", expected [format %.10g $f] F on out_$i"
 	    }
-	    # The measures.
-	    lassign [expr {$oe eq "rise" ? {0.36 1.44} : {1.44 0.36}}] a b
+	    # The measures: 50 % for the delay, 20 % and 80 % for the
+	    # transition.
+	    set lo [format %g [expr {0.2 * $vdd}]]
+	    set hi [format %g [expr {0.8 * $vdd}]]
+	    set mid [format %g [expr {0.5 * $vdd}]]
+	    lassign [expr {$oe eq "rise" ? [list $lo $hi] : [list $hi $lo]}] a b
 	    foreach m [list \
-		".meas tran d_$i trig v(in_$i) val=0.9 $ie=1 targ v(out_$i) val=0.9 $oe=1" \
+		".meas tran d_$i trig v(in_$i) val=$mid $ie=1 targ v(out_$i) val=$mid $oe=1" \
 		".meas tran t_$i trig v(out_$i) val=$a $oe=1 targ v(out_$i) val=$b $oe=1"] {
 		if {[llength [lsearch -all -exact -index 1 $meas $m]] != 1} {
 		    lappend problems "$where: needs once \"$m\""

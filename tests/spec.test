@@ -19,139 +19,7 @@ set kit [::uscal::kit::load sky130A]
 set cname tt_025C_1v80
 set shippedFile [dict get [::uscal::kit::corner $kit $cname] liberty]
 
-namespace eval ::spec {
-    # Header attributes whose value the written library must carry as the
-    # shipped header has it.
-    variable simple {
-	delay_model time_unit voltage_unit current_unit leakage_power_unit
-	pulling_resistance_unit default_max_transition
-	input_threshold_pct_rise input_threshold_pct_fall
-	output_threshold_pct_rise output_threshold_pct_fall
-	slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
-	slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-	slew_derate_from_library nom_process nom_temperature nom_voltage
-	default_operating_conditions
-    }
-}
-
-# ::spec::Header --
-#	The header of a Liberty text (before its first cell group), read with
-#	regular expressions: a dictionary of simple attributes (name ->
-#	value, quotes removed), capacitive_load_unit -> {number unit},
-#	voltage_map -> {name value ...}, operating_conditions -> name ->
-#	{attribute value ...}.
-proc ::spec::Header {text} {
-    regexp -indices {\n\s*cell\s*\(} $text m
-    set head [string range $text 0 [lindex $m 0]]
-    set h {}
-    foreach {- name value} [regexp -all -inline -line \
-	    {^\s*([a-z_]+)\s*:\s*"?([^";]*?)"?\s*;\s*$} $head] {
-	if {![dict exists $h $name]} {
-	    dict set h $name [string trim $value]
-	}
-    }
-    regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)} $head -> n u
-    dict set h capacitive_load_unit [list $n [string tolower $u]]
-    set vm {}
-    foreach {- name v} [regexp -all -inline \
-	    {voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([0-9.eE+-]+)\s*\)} $head] {
-	dict set vm $name $v
-    }
-    dict set h voltage_map $vm
-    dict set h operating_conditions {}
-    foreach {- name body} [regexp -all -inline \
-	    {operating_conditions\s*\(\s*"?(\w+)"?\s*\)\s*\{([^\}]*)\}} $head] {
-	set oc {}
-	foreach {- a v} [regexp -all -inline -line {^\s*(\w+)\s*:\s*"?([^";]*?)"?\s*;} $body] {
-	    dict set oc $a $v
-	}
-	dict set h operating_conditions $name $oc
-    }
-    return $h
-}
-
-# ::spec::Same --  two attribute values equal: as numbers where both are.
-proc ::spec::Same {a b} {
-    if {[string is double -strict $a] && [string is double -strict $b]} {
-	return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-12)}]
-    }
-    string equal -nocase $a $b
-}
-
-# ::spec::Problems --
-#	Every spec value of a written library (its text) against the shipped
-#	header (its text) and against its own characterised grid.  Results:
-#	a list of problems, each naming the attribute (and cell and pin).
-proc ::spec::Problems {ours shipped} {
-    variable simple
-    set o [Header $ours]
-    set s [Header $shipped]
-    set out {}
-    foreach a $simple {
-	if {![dict exists $o $a]} {
-	    lappend out "$a: missing"
-	} elseif {![Same [dict get $o $a] [dict get $s $a]]} {
-	    lappend out "$a: [dict get $o $a], the shipped header [dict get $s $a]"
-	}
-    }
-    lassign [dict get $o capacitive_load_unit] on ou
-    lassign [dict get $s capacitive_load_unit] sn su
-    if {$ou ne $su || ![Same $on $sn]} {
-	lappend out "capacitive_load_unit: $on $ou, the shipped header $sn $su"
-    }
-    # Operating conditions: the default one, with the shipped values.
-    set def [dict get $s default_operating_conditions]
-    if {![dict exists $o operating_conditions $def]} {
-	lappend out "operating_conditions $def: missing"
-    } else {
-	dict for {a v} [dict get $s operating_conditions $def] {
-	    set w [expr {[dict exists $o operating_conditions $def $a]
-		? [dict get $o operating_conditions $def $a] : "(missing)"}]
-	    if {![Same $w $v]} {
-		lappend out "operating_conditions $def $a: $w, the shipped header $v"
-	    }
-	}
-    }
-    # voltage_map of every pg_pin our cells use, as the shipped header.
-    set used [lsort -unique [regexp -all -inline {pg_pin\s*\(\s*"?\w+"?\s*\)} $ours]]
-    foreach u $used {
-	regexp {\(\s*"?(\w+)"?\s*\)} $u -> pg
-	if {![dict exists $o voltage_map $pg]} {
-	    lappend out "voltage_map $pg: missing"
-	} elseif {![Same [dict get $o voltage_map $pg] [dict get $s voltage_map $pg]]} {
-	    lappend out "voltage_map $pg: [dict get $o voltage_map $pg], the shipped\
-		header [dict get $s voltage_map $pg]"
-	}
-    }
-    # Limits: an output's max_capacitance is the largest load, an input's
-    # max_transition the largest slew, its arcs were characterised at.
-    set lib [::uscal::liberty::parse_string $ours]
-    foreach c [::uscal::liberty::find_groups $lib cell] {
-	set cn [::uscal::liberty::node_name $c]
-	set loads {}
-	set slews {}
-	foreach {pin rel t} [::uscal::liberty::timing_groups $c] {
-	    foreach tab [::uscal::liberty::find_groups $t cell_rise] {
-		dict lappend loads $pin {*}[::uscal::liberty::table_index $tab 2]
-		dict lappend slews $rel {*}[::uscal::liberty::table_index $tab 1]
-	    }
-	}
-	foreach p [::uscal::liberty::find_groups $c pin] {
-	    set pn [::uscal::liberty::node_name $p]
-	    foreach {attr idx} [list max_capacitance $loads max_transition $slews] {
-		if {![dict exists $idx $pn]} {
-		    continue
-		}
-		set want [::uscal::util::max [dict get $idx $pn]]
-		set have [::uscal::liberty::attr_value $p $attr (missing)]
-		if {![Same $have $want]} {
-		    lappend out "cell $cn pin $pn $attr: $have, characterised up to $want"
-		}
-	    }
-	}
-    }
-    return $out
-}
+source [file join [file dirname [file normalize [info script]]] spec_check.tcl]
 
 set shipped [::uscal::util::readfile $shippedFile]
 foreach variant {plain extracted} {

@@ -43,11 +43,26 @@
 #	extraction and extresist, so that the same layout gives the same
 #	weights to the last digit.
 #
+#	Style: the tech file's extract section has one style, ngspice, in
+#	variants (),(orig),(si),(hrhc),(lrhc),(hrlc),(lrlc).  The magicrc
+#	selects none, so Magic extracts in the first, ngspice(): nominal
+#	resistances and capacitances, as (orig) (other device definitions)
+#	and (si) (SI units).  The others change only the sheet and contact
+#	resistances (hr: high, lr: low; the substrate's is the same in all)
+#	and the capacitances per area, perimeter and sidewall (hc: high, lc:
+#	low; the totals of inv_1 and nand2_2 order so, tests/
+#	extract_style.test).  A style given in uscal_style is set before
+#	anything is extracted (unless already in force) and checked to have
+#	taken (Magic only prints a warning for a style it does not know and
+#	goes on in the old one).
+#
 #	Run by ::uscal::extract::cell as
 #	    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc run.tcl
 #	where run.tcl sets uscal_cell (the layout's cell name), uscal_mag (its
-#	.mag file, from the kit's twin_layout) and uscal_rundir (the run
-#	folder, outside the repository) and then sources this file.
+#	.mag file, from the kit's twin_layout), uscal_rundir (the run
+#	folder, outside the repository) and uscal_style (an extraction
+#	style, or "" for the one the magicrc leaves) and then sources this
+#	file.
 #	Written to $uscal_rundir: $uscal_cell.ext (the extraction),
 #	$uscal_cell.res.ext (the resistor networks) and $uscal_cell.spice;
 #	any error is written to $uscal_rundir/error.txt, since Magic's exit
@@ -94,15 +109,29 @@ proc uscal_sort_caps {file} {
 #	cell	name of the layout, e.g. sky130_fd_sc_hd__inv_1
 #	mag	its layout file
 #	rundir	folder for the .ext, .res.ext and .spice files
+#	style	optional extraction style, e.g. ngspice(hrhc); "" keeps the
+#		current one
 #
 # Results:
 #	Writes $rundir/$cell.spice (ngspice format, units of microns as the
 #	kit's models expect under their `.option scale=1.0u').
 #
 # Errors:
-#	No layout file for the cell, or a layout with no ports.
+#	A style Magic does not know (naming it, the cell and the styles
+#	there are), no layout file for the cell, or a layout with no ports.
 
-proc uscal_extract {cell mag rundir} {
+proc uscal_extract {cell mag rundir {style {}}} {
+    # Setting a style reloads the extract section, after which extresist
+    # numbers some nodes (<net>.t<i>) otherwise: the style already in
+    # force is left as it is, so that ngspice() gives the same netlist as
+    # no style.
+    if {$style ne {} && [extract list style] ne $style} {
+	extract style $style
+	if {[extract list style] ne $style} {
+	    error "cell $cell: Magic knows no extraction style \"$style\"\
+		(styles: [extract listall style])"
+	}
+    }
     if {![file readable $mag]} {
 	# Magic's load would silently create an empty cell.
 	error "cell $cell: no layout $mag"
@@ -136,7 +165,10 @@ proc uscal_extract {cell mag rundir} {
     }
 }
 
-if {[catch {uscal_extract $uscal_cell $uscal_mag $uscal_rundir} uscal_msg]} {
+if {![info exists uscal_style]} {
+    set uscal_style {}
+}
+if {[catch {uscal_extract $uscal_cell $uscal_mag $uscal_rundir $uscal_style} uscal_msg]} {
     set uscal_f [open [file join $uscal_rundir error.txt] w]
     puts $uscal_f $uscal_msg
     close $uscal_f

@@ -23,9 +23,34 @@ twin_lef    {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
 device_prefix sky130_fd_pr__
 magicrc     {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
 
-# corner NAME MODEL_SECTION SHIPPED_LIBERTY
-corner tt_025C_1v80 tt \
-    {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}
+# Every corner for which the kit ships an hd NLDM Liberty:
+#     corner NAME MODEL_SECTION SHIPPED_LIBERTY
+# The model section is the process of the name (tests/kit.test checks
+# it); supply and temperature are read from the file's header.
+set lib {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__}
+corner ff_100C_1v65 ff ${lib}ff_100C_1v65.lib
+corner ff_100C_1v95 ff ${lib}ff_100C_1v95.lib
+corner ff_n40C_1v56 ff ${lib}ff_n40C_1v56.lib
+corner ff_n40C_1v65 ff ${lib}ff_n40C_1v65.lib
+corner ff_n40C_1v76 ff ${lib}ff_n40C_1v76.lib
+corner ff_n40C_1v95 ff ${lib}ff_n40C_1v95.lib
+corner ss_100C_1v40 ss ${lib}ss_100C_1v40.lib
+corner ss_100C_1v60 ss ${lib}ss_100C_1v60.lib
+corner ss_n40C_1v28 ss ${lib}ss_n40C_1v28.lib
+corner ss_n40C_1v35 ss ${lib}ss_n40C_1v35.lib
+corner ss_n40C_1v40 ss ${lib}ss_n40C_1v40.lib
+corner ss_n40C_1v44 ss ${lib}ss_n40C_1v44.lib
+corner ss_n40C_1v60 ss ${lib}ss_n40C_1v60.lib
+corner ss_n40C_1v76 ss ${lib}ss_n40C_1v76.lib
+corner tt_025C_1v80 tt ${lib}tt_025C_1v80.lib
+corner tt_100C_1v80 tt ${lib}tt_100C_1v80.lib
+
+# Magic's extraction style for the extracted netlists at each model
+# section: high R and C with ss, low with ff, nominal with tt.
+#     rc_style MODEL_SECTION MAGIC_EXTRACT_STYLE
+rc_style tt ngspice()
+rc_style ff ngspice(lrlc)
+rc_style ss ngspice(hrhc)
 
 default_corner tt_025C_1v80
 default_cells  {usc_inv_1 usc_inv_4 usc_nand2_2 usc_a22oi_1 usc_mux2i_1 usc_xor2_1}
@@ -33,11 +58,16 @@ default_cells  {usc_inv_1 usc_inv_4 usc_nand2_2 usc_a22oi_1 usc_mux2i_1 usc_xor2
 # Stimulus: input ramps are linear; every edge lasts long enough for the
 # output to settle: 2 ramps + settle_base + settle_at_max_load * (load /
 # the largest load of the arc's grid).  The run checks that it did
-# (settle_tolerance of the supply).  The transient's step is a fiftieth
+# (settle_tolerance of the supply); where it did not, the edge is run
+# again with a window whose settle time is settle_growth times longer,
+# at most settle_retries times (the slow corners: ss at -40 C and 1.28 V
+# needs about 16 times tt's window at the largest loads).  The transient's step is a fiftieth
 # of the ramp, within time_step and time_step_max (s).
 settle_base        0.5e-9
 settle_at_max_load 6e-9
 settle_tolerance   0.02
+settle_retries     2
+settle_growth      4
 time_step          0.5e-12
 time_step_max      2e-12
 # Pin capacitance: charge drawn from the input source over one edge, at

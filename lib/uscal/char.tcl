@@ -3,7 +3,8 @@
 #	Characterisation: from cell netlists to a Liberty library tree.
 #	For each cell, every arc of its function (every related input and
 #	every sensitising state of the others) is simulated over the twin's
-#	NLDM grid, in one ngspice process per cell and corner; the related
+#	NLDM grid, in one ngspice process per cell and model section, which
+#	covers every corner of that section the run asks for; the related
 #	pin's capacitance is taken from the same runs, and the library
 #	header is carried from the corner's shipped Liberty.
 
@@ -44,53 +45,113 @@ proc ::uscal::char::grid {kit cname cell arc} {
 	[::uscal::liberty::table_index $tab 1] [::uscal::liberty::table_index $tab 2]
 }
 
-# ::uscal::char::cells --
+# ::uscal::char::jobs --
 #
-#	Characterises cells at one corner: one ngspice process per cell
-#	covers all its arcs (deck::cell).  Arguments: kit dictionary, corner
-#	name, list of cell dictionaries (cells.tcl), a work folder for the
-#	run folders, and the number of ngspice processes at once.  Results:
-#	a dictionary cell name -> {cell C arcs {{arc A tables T grid
-#	{template slews loads}} ...} caps {pin {rise fall}}}, arcs in the
-#	order of arcs::of_cell.
+#	The ngspice jobs of cells at corners: one job per cell and model
+#	section covers all its arcs at every corner of that section
+#	(deck::corners), so the models load once per process.  Arguments:
+#	kit dictionary, corner names, cell dictionaries (cells.tcl), a tag
+#	for the job ids (the variant) and the most corners one process
+#	takes (0: all of its section; more processes of fewer corners
+#	shorten a run that has more job slots than processes).  Results:
+#	{joblist plan}: joblist for runner::run_all (ids
+#	<cell>.<section>[.<n>].<tag>, with their point counts), plan for
+#	char::collect.
 
-proc ::uscal::char::cells {kit cname cells workdir jobs} {
-    set cond [::uscal::kit::conditions $kit $cname]
+proc ::uscal::char::jobs {kit cnames cells tag {per 0}} {
+    set sections {}
+    foreach cn $cnames {
+	set section [dict get [::uscal::kit::corner $kit $cn] section]
+	if {$per > 0 && [dict exists $sections $section]
+		&& [llength [dict get $sections $section]] >= $per} {
+	    # A section of more corners than a process takes: the next
+	    # process's share is named section.1, section.2 ...
+	    set n 1
+	    while {[dict exists $sections $section.$n]
+		   && [llength [dict get $sections $section.$n]] >= $per} {
+		incr n
+	    }
+	    set section $section.$n
+	}
+	dict lappend sections $section $cn
+    }
     set joblist {}
     set plan {}
-    foreach cell $cells {
-	set name [dict get $cell name]
-	set arcs [::uscal::arcs::of_cell $cell]
-	set grids [lmap arc $arcs {grid $kit $cname $cell $arc}]
-	lassign [::uscal::deck::cell $kit $cond $cell $arcs \
-	    [lmap g $grids {lrange $g 1 2}]] deck points
-	set id "$name.$cname"
-	lappend joblist [dict create id $id deck $deck]
-	lappend plan [list $cell $id $arcs $grids $points]
+    dict for {section group} $sections {
+	set conds [lmap cn $group {::uscal::kit::conditions $kit $cn}]
+	foreach cell $cells {
+	    set name [dict get $cell name]
+	    set arcs [::uscal::arcs::of_cell $cell]
+	    set gridsets [lmap cn $group {
+		lmap arc $arcs {grid $kit $cn $cell $arc}
+	    }]
+	    set corners [lmap cond $conds gs $gridsets {
+		list $cond [lmap g $gs {lrange $g 1 2}]
+	    }]
+	    lassign [::uscal::deck::corners $kit $corners $cell $arcs] deck points
+	    set id "$name.$section.$tag"
+	    lappend joblist [dict create id $id deck $deck points [llength $points]]
+	    lappend plan [list $cell $id $arcs $group $conds $gridsets $points]
+	}
     }
-    set out [::uscal::runner::run_all $kit $workdir $joblist $jobs]
+    list $joblist $plan
+}
+
+# ::uscal::char::collect --
+#
+#	Tables from the runs of char::jobs.  Arguments: kit, the plan, the
+#	runs' output (id -> text).  Results: a dictionary corner -> cell name
+#	-> {cell C arcs {{arc A tables T grid {template slews loads}} ...}
+#	caps {pin {rise fall}}}, arcs in the order of arcs::of_cell.
+#	Errors: a failed measure, naming cell, arc and point (measure.tcl).
+
+proc ::uscal::char::collect {kit plan out} {
     set result {}
     foreach p $plan {
-	lassign $p cell id arcs grids points
+	lassign $p cell id arcs group conds gridsets points
 	set res [::uscal::measure::parse [dict get $out $id]]
-	set done {}
-	set caps {}
-	set k 0
-	foreach arc $arcs grid $grids {
-	    lassign $grid tpl slews loads
-	    set mine [lsearch -all -inline -index 1 -integer $points $k]
-	    set tables [::uscal::measure::arc_tables $cond $kit $arc $mine \
-		$slews $loads $res]
-	    lappend done [dict create arc $arc tables $tables grid $grid]
-	    if {![dict exists $caps [dict get $arc related]]} {
-		dict set caps [dict get $arc related] [::uscal::measure::pin_cap \
-		    $cond $arc [CapPoint $kit $mine] $res]
+	set c 0
+	foreach cn $group cond $conds grids $gridsets {
+	    set done {}
+	    set caps {}
+	    set k 0
+	    foreach arc $arcs grid $grids {
+		lassign $grid tpl slews loads
+		set mine {}
+		foreach pt $points {
+		    if {[lindex $pt 1] == $k && [lindex $pt 4] == $c} {
+			lappend mine $pt
+		    }
+		}
+		set tables [::uscal::measure::arc_tables $cond $kit $arc $mine \
+		    $slews $loads $res]
+		lappend done [dict create arc $arc tables $tables grid $grid]
+		if {![dict exists $caps [dict get $arc related]]} {
+		    dict set caps [dict get $arc related] [::uscal::measure::pin_cap \
+			$cond $arc [CapPoint $kit $mine] $res]
+		}
+		incr k
 	    }
-	    incr k
+	    dict set result $cn [dict get $cell name] \
+		[dict create cell $cell arcs $done caps $caps]
+	    incr c
 	}
-	dict set result [dict get $cell name] [dict create cell $cell arcs $done caps $caps]
     }
     return $result
+}
+
+# ::uscal::char::cells --
+#
+#	Characterises cells at one corner (char::jobs, char::collect).
+#	Arguments: kit dictionary, corner name, cell dictionaries, a work
+#	folder for the run folders, and the number of ngspice processes at
+#	once.  Results: a dictionary cell name -> {cell arcs caps} as
+#	char::collect gives it for the corner.
+
+proc ::uscal::char::cells {kit cname cells workdir jobs} {
+    lassign [jobs $kit [list $cname] $cells plain] joblist plan
+    set out [::uscal::runner::run_all $kit $workdir $joblist $jobs]
+    dict get [collect $kit $plan $out] $cname
 }
 
 # CapPoint --
@@ -110,90 +171,3 @@ proc ::uscal::char::CapPoint {kit points} {
     lindex $best 0
 }
 
-# ::uscal::char::run --
-#
-#	The char command: characterises cells of a kit at a corner, for each
-#	variant (plain: the project's netlists; extracted: the twins' layout
-#	extracted with Magic), writes one Liberty per variant and report.md
-#	into out.  Options (dictionary): kit corner cells out jobs variants
-#	celldir.  Results: a dictionary variant -> Liberty file, plus report.
-
-proc ::uscal::char::run {opts} {
-    set t0 [clock milliseconds]
-    set kit [::uscal::kit::load [dict get $opts kit]]
-    set cname [dict get $opts corner]
-    if {$cname eq {}} {
-	set cname [dict get $kit default_corner]
-    }
-    ::uscal::kit::corner $kit $cname
-    set names [dict get $opts cells]
-    if {![llength $names]} {
-	set names [dict get $kit default_cells]
-    }
-    set out [file normalize [dict get $opts out]]
-    file mkdir $out
-    set work [file join $out runs]
-    set cells [lmap n $names {
-	if {[dict get $opts celldir] ne {}} {
-	    set f [file join [dict get $opts celldir] $n.sp]
-	} else {
-	    set f [::uscal::cells::path [dict get $kit name] $n]
-	}
-	::uscal::cells::load $f $n
-    }]
-    set started0 $::uscal::runner::started
-    set points 0
-    set result {}
-    set variants {}
-    foreach variant [dict get $opts variants] {
-	switch -- $variant {
-	    plain { set vcells $cells }
-	    extracted { set vcells [Extracted $kit $cells] }
-	    default {
-		return -code error "unknown variant \"$variant\" (plain, extracted)"
-	    }
-	}
-	set res [cells $kit $cname $vcells $work [dict get $opts jobs]]
-	dict for {n r} $res {
-	    foreach a [dict get $r arcs] {
-		lassign [dict get $a grid] - s l
-		incr points [expr {[llength $s] * [llength $l]}]
-	    }
-	}
-	set libname uscal_[dict get $kit name]_$cname
-	if {$variant ne "plain"} {
-	    append libname _$variant
-	}
-	set lib [::uscal::libbuild::library $libname $kit $cname $res]
-	set file [file join $out $libname.lib]
-	::uscal::liberty::write_file $lib $file
-	dict set result $variant $file
-	lappend variants [list $variant $file \
-	    [::uscal::reference::compare $kit $cname $lib] \
-	    [::uscal::reference::bound $variant]]
-    }
-    set report [::uscal::report::char [dict create kit [dict get $kit name] \
-	corner $cname cells [join $names ", "] jobs [dict get $opts jobs] \
-	runs [expr {$::uscal::runner::started - $started0}] points $points \
-	seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] \
-	variants $variants]]
-    dict set result report [::uscal::util::writefile [file join $out report.md] $report]
-    dict set result comparisons $variants
-    return $result
-}
-
-# Extracted --
-#
-#	The cells with their netlists replaced by the extraction of their
-#	twins' layouts, made afresh in a folder beside the run cache,
-#	outside the repository.
-
-proc ::uscal::char::Extracted {kit cells} {
-    lmap cell $cells {
-	set dir [file join [::uscal::runner::cache_dir] extract \
-	    [dict get $kit name] [dict get $cell name]]
-	set f [::uscal::extract::cell [dict get $kit dir] [dict get $cell twin] \
-	    [dict get $cell name] $dir [dict get $cell ports]]
-	::uscal::cells::with_netlist $cell [::uscal::util::readfile $f] $f
-    }
-}

@@ -8,7 +8,8 @@
 #	One deck covers every arc of a cell (templates/cell_arcs.sp): the
 #	kit's models load once per cell and corner, and each grid point of
 #	each arc is one transient of its .control loop
-#	(templates/delay_point.sp).
+#	(templates/delay_point.sp).  A deck may cover several corners of
+#	one model section (deck::corners).
 
 namespace eval ::uscal::deck {
     # Start of the first input edge, in seconds.
@@ -100,16 +101,41 @@ proc ::uscal::deck::ramp {cond slew {edge rise}} {
 
 # ::uscal::deck::cell --
 #
-#	The deck of all arcs of one cell.  Arguments: kit, conditions (see
-#	kit::conditions), cell, its arcs (arcs.tcl) and, for each arc in the
-#	same order, its grid {slews loads} in library units.  Results:
-#	{deck points} where points is a list of {i k slew load}: the
-#	point's number in the deck, the arc's index and its index values.  For a negative_unate arc the output falls on the
-#	related input's rising edge.
+#	The deck of all arcs of one cell at one corner.  Arguments: kit,
+#	conditions (see kit::conditions), cell, its arcs (arcs.tcl) and, for
+#	each arc in the same order, its grid {slews loads} in library units.
+#	Results: {deck points} as deck::corners gives them for one corner.
 
 proc ::uscal::deck::cell {kit cond cell arcs grids} {
+    corners $kit [list [list $cond $grids]] $cell $arcs
+}
+
+# ::uscal::deck::corners --
+#
+#	The deck of all arcs of one cell at several corners of one model
+#	section: the models load once, the first corner's supply and
+#	temperature are the netlist's, and each further corner sets its own
+#	in the .control loop (templates/corner_switch.sp) before its points.
+#	Arguments: kit, a list of {conditions grids} (grids: per arc {slews
+#	loads} in library units, as for deck::cell), cell, arcs.  Results:
+#	{deck points} where points is a list of {i k slew load c}: the
+#	point's number in the deck, the arc's index, its index values and
+#	the corner's index in the list.  For a negative_unate arc the
+#	output falls on the related input's rising edge.
+#	Errors: corners of different model sections.
+
+proc ::uscal::deck::corners {kit corners cell arcs} {
     variable t0
-    set vdd [volts $cond vdd]
+    set cond [lindex $corners 0 0]
+    set section [dict get [::uscal::kit::corner $kit [dict get $cond corner]] section]
+    foreach c $corners {
+	set s [dict get [::uscal::kit::corner $kit [dict get [lindex $c 0] corner]] section]
+	if {$s ne $section} {
+	    return -code error "cell [dict get $cell name]: corners\
+		[dict get $cond corner] and [dict get [lindex $c 0] corner] need\
+		model sections $section and $s: one deck loads one section"
+	}
+    }
     set inputs [::uscal::arcs::inputs $cell]
     set outputs {}
     dict for {pin p} [dict get $cell pins] {
@@ -118,6 +144,7 @@ proc ::uscal::deck::cell {kit cond cell arcs grids} {
 	}
     }
     set v [common $kit $cond $cell]
+    dict set v CORNER [join [lmap c $corners {dict get [lindex $c 0] corner}] ", "]
     dict set v T0 $t0
     dict set v PORTS [ports $cell]
     dict set v RAMP_SCALE [format %.6g [expr {[ramp $cond 1.0] / [dict get $cond time_scale]}]]
@@ -132,25 +159,39 @@ proc ::uscal::deck::cell {kit cond cell arcs grids} {
     dict set v SAVES [join [concat [lmap p [concat $inputs $outputs] {format v(n_%s) $p}] \
 	[lmap p $inputs {format i(Vin_%s) $p}]]]
     set tpl [::uscal::util::template delay_point.sp]
+    set switch [::uscal::util::template corner_switch.sp]
     set blocks {}
     set points {}
     set i 0
-    set k 0
-    foreach arc $arcs grid $grids {
-	lassign $grid slews loads
-	set maxload [expr {[lindex $loads end] * [dict get $cond cap_scale]}]
-	foreach slew $slews {
-	    foreach load $loads {
-		set p [Point $kit $cond $arc $slew $load $maxload]
-		dict set p I $i
-		dict set p ALTERS_R [Alters $arc $inputs $outputs $vdd $p rise]
-		dict set p ALTERS_F [Alters $arc $inputs $outputs $vdd $p fall]
-		lappend blocks [::uscal::util::fill $tpl $p delay_point.sp]
-		lappend points [list $i $k $slew $load]
-		incr i
-	    }
+    set c 0
+    foreach corner $corners {
+	lassign $corner cond grids
+	set vdd [volts $cond vdd]
+	if {$c > 0} {
+	    lappend blocks [::uscal::util::fill $switch [dict create \
+		CORNER [dict get $cond corner] TEMP [dict get $cond temp] \
+		VDD $vdd] corner_switch.sp]
 	}
-	incr k
+	set k 0
+	foreach arc $arcs grid $grids {
+	    lassign $grid slews loads
+	    set maxload [expr {[lindex $loads end] * [dict get $cond cap_scale]}]
+	    foreach slew $slews {
+		foreach load $loads {
+		    set p [Point $kit $cond $arc $slew $load $maxload]
+		    dict set p I $i
+		    dict set p ALTERS_R [Alters $arc $inputs $outputs $vdd $p rise]
+		    dict set p ALTERS_F [Alters $arc $inputs $outputs $vdd $p fall]
+		    dict set p EDGE_R [Edge $kit $cond $p R]
+		    dict set p EDGE_F [Edge $kit $cond $p F]
+		    lappend blocks [::uscal::util::fill $tpl $p delay_point.sp]
+		    lappend points [list $i $k $slew $load $c]
+		    incr i
+		}
+	    }
+	    incr k
+	}
+	incr c
     }
     dict set v NARCS [llength $arcs]
     dict set v NPOINTS $i
@@ -183,13 +224,14 @@ proc ::uscal::deck::Alters {arc inputs outputs vdd p edge} {
 	    return -code error "cell [dict get $arc cell] arc\
 		[::uscal::arcs::name $arc]: input $pin has no level"
 	}
-	# The pulse never returns within the window: its width and period
-	# are twice and four times the window.
+	# The pulse never returns within the longest window: its width and
+	# period are twice and four times that window.
+	set last [lindex [dict get $p WINDOWS] end 1]
 	lappend lines [string trim [::uscal::util::fill $itpl [dict create \
 	    PIN [string tolower $pin] V1 $v1 V2 $v2 T0 [dict get $p T0] \
 	    TR [dict get $p $first] TF [dict get $p $second] \
-	    PW [format %.6e [expr {2 * [dict get $p TSTOP]}]] \
-	    PERIOD [format %.6e [expr {4 * [dict get $p TSTOP]}]]] input_point.sp]]
+	    PW [format %.6e [expr {2 * $last}]] \
+	    PERIOD [format %.6e [expr {4 * $last}]]] input_point.sp]]
     }
     foreach pin $outputs {
 	lappend lines [string trim [::uscal::util::fill $ltpl [dict create \
@@ -200,10 +242,13 @@ proc ::uscal::deck::Alters {arc inputs outputs vdd p edge} {
 
 # Point --
 #
-#	The values of one grid point's block of delay_point.sp (but I and
-#	the alters): ramps, load, edge window (TEND: t0 plus two ramps and
-#	the settle time; the transient runs 10 ps past it), step, thresholds
-#	and the edge the output makes after each input edge.
+#	The values of one grid point's block of delay_point.sp (but I, the
+#	alters and the edges): ramps, load, edge windows, step, thresholds
+#	and the edge the output makes after each input edge.  The first
+#	window (TEND: t0 plus two ramps and the settle time; the transient
+#	runs 10 ps past it) is followed by the kit's settle_retries longer
+#	ones, each settle_growth times the settle time of the one before:
+#	WINDOWS is a list of {tend tstop}.
 
 proc ::uscal::deck::Point {kit cond arc slew load maxload} {
     variable t0
@@ -211,14 +256,19 @@ proc ::uscal::deck::Point {kit cond arc slew load maxload} {
     set ramp [expr {max([ramp $cond $slew rise], [ramp $cond $slew fall])}]
     set cl [expr {$load * [dict get $cond cap_scale]}]
     set tedge [edge_time $kit $ramp $cl $maxload]
+    set settle [expr {$tedge - 2 * $ramp}]
+    set windows {}
+    for {set k 0} {$k <= [dict get $kit settle_retries]} {incr k} {
+	set tend [expr {$t0 + 2 * $ramp + $settle * [dict get $kit settle_growth] ** $k}]
+	lappend windows [list [format %.6e $tend] [format %.6e [expr {$tend + 10e-12}]]]
+    }
     set p [dict create ARC [::uscal::arcs::name $arc] SLEW $slew LOAD $load \
 	RAMP_R [format %.6e [ramp $cond $slew rise]] \
 	RAMP_F [format %.6e [ramp $cond $slew fall]] CL [format %.6e $cl] \
-	TEND [format %.6e [expr {$t0 + $tedge}]] \
-	TSTOP [format %.6e [expr {$t0 + $tedge + 10e-12}]] \
+	WINDOWS $windows \
 	TSTEP [format %.3e [time_step $kit \
 	    [expr {min([ramp $cond $slew rise], [ramp $cond $slew fall])}] \
-	    [expr {$tedge - 2 * $ramp}]]] \
+	    $settle]] \
 	T0 $t0 RELATED [dict get $arc related] OUT [dict get $arc pin] \
 	VIN_R [volts $cond in_rise] \
 	VIN_F [volts $cond in_fall]]
@@ -237,4 +287,42 @@ proc ::uscal::deck::Point {kit cond arc slew load maxload} {
 	}
     }
     return $p
+}
+
+# Edge --
+#
+#	The transients and measures of one input edge (R: the related input
+#	rises, F: it falls) of a point: its first window
+#	(templates/delay_window.sp) and, nested in an ngspice `if' on the
+#	output's level at that window's end (templates/delay_retry.sp), each
+#	longer window, whose measures replace the earlier ones.  The level is
+#	checked again in Tcl (measure::settled) after the last window.
+
+proc ::uscal::deck::Edge {kit cond p e} {
+    set wtpl [::uscal::util::template delay_window.sp]
+    set rtpl [::uscal::util::template delay_retry.sp]
+    set out [dict get $p OUT_$e]
+    set vdd [dict get $cond vdd]
+    set v [dict create E [string tolower $e] TSTEP [dict get $p TSTEP] \
+	T0 [dict get $p T0] RELATED [dict get $p RELATED] OUT [dict get $p OUT] \
+	VIN [dict get $p VIN_$e] IN_EDGE [expr {$e eq "R" ? "rise" : "fall"}] \
+	VOUT [dict get $p VOUT_$e] OUT_EDGE $out \
+	VSLEW1 [dict get $p VSLEW1_$e] VSLEW2 [dict get $p VSLEW2_$e] \
+	VFINAL [expr {$out eq "rise" ? [volts $cond vdd] : 0}] \
+	TOL [format %.6g [expr {[dict get $kit settle_tolerance] * $vdd}]] \
+	GROWTH [dict get $kit settle_growth]]
+    set text ""
+    set k [llength [dict get $p WINDOWS]]
+    foreach w [lreverse [dict get $p WINDOWS]] {
+	incr k -1
+	lassign $w tend tstop
+	set win [string trimright [::uscal::util::fill $wtpl \
+	    [dict merge $v [dict create K $k TEND $tend TSTOP $tstop]] delay_window.sp]]
+	if {$text ne ""} {
+	    append win \n [string trimright [::uscal::util::fill $rtpl \
+		[dict merge $v [dict create WINDOW $text]] delay_retry.sp]]
+	}
+	set text $win
+    }
+    return $text
 }

@@ -18,6 +18,12 @@
 #	port connects there; checked by port_nodes), and the capacitors are
 #	those of the .ext, written once and placed on the network
 #	(extract_rc.tcl, sourced at the end of this file, says why and how).
+#
+#	The resistances and capacitances per unit are those of a Magic
+#	extraction style of the kit's tech file (the kit's rc_style of a
+#	model section, e.g. sky130A's ngspice(hrhc) with ss); the netlist's
+#	header names the style when one was asked for (extract_style.tcl,
+#	sourced at the end of this file, reads it and checks the .ext's).
 
 namespace eval ::uscal::extract {
     namespace export cell
@@ -36,6 +42,10 @@ namespace eval ::uscal::extract {
 #	outdir	run folder, outside the repository; created if absent
 #	ports	optional port order; by default the ports of the project's
 #		own netlist cells/<kit>/<newname>.sp
+#	style	optional Magic extraction style of the kit's tech file,
+#		e.g. ngspice(hrhc) (the kit's rc_style of a model section);
+#		"" (the default) extracts in the style Magic's rc file
+#		leaves, and writes the netlist as before
 #
 # Results:
 #	The path of outdir/<newname>.spice: one .subckt <newname> with the
@@ -45,8 +55,10 @@ namespace eval ::uscal::extract {
 #	diffusion).  With resistance: the resistor networks, every port a
 #	node at its labels and reaching a device through them.  Resistors
 #	and capacitors are written in a fixed order, so that the same
-#	layout gives the same text.  Magic's log is outdir/magic.log, its
-#	extraction outdir/<twin>.ext (and <twin>.res.ext).
+#	layout gives the same text.  With a style, the header comment names
+#	it ("* Magic extraction style <style>").  Magic's log is
+#	outdir/magic.log, its extraction outdir/<twin>.ext (and
+#	<twin>.res.ext).
 #
 # Errors:
 #	Unknown kit, no extraction template, a kit without twin_cdl, Magic
@@ -55,9 +67,10 @@ namespace eval ::uscal::extract {
 #	device through the resistors, a transistor that matches no CDL
 #	device of the twin (or devices that disagree on sa, sb, sd) or no
 #	device of the .ext file, a layout whose diffusion cannot be
-#	measured: each names the cell.
+#	measured, a style Magic does not know or a .ext file written in
+#	another style than the one asked for: each names the cell.
 
-proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}}} {
+proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}} {style {}}} {
     set what "extract $twin as $newname"
     set kitname [file tail $kitdir]
     if {[catch {::uscal::kit::load $kitname} kit]} {
@@ -100,6 +113,7 @@ proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}}} {
 	[list set uscal_cell $twin] \
 	[list set uscal_mag $mag] \
 	[list set uscal_rundir $outdir] \
+	[list set uscal_style $style] \
 	[list source [file normalize $template]]] \n]\n
     set log [file join $outdir magic.log]
     set cmd [list magic -dnull -noconsole -rcfile [dict get $kit magicrc] $run]
@@ -108,12 +122,17 @@ proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}}} {
     } msg]
     set errfile [file join $outdir error.txt]
     if {[file exists $errfile]} {
-	return -code error -errorcode {USCAL EXTRACT MAGIC} \
-	    "$what: Magic: [string trim [::uscal::util::readfile $errfile]]"
+	set err [string trim [::uscal::util::readfile $errfile]]
+	set code [expr {[string match "*extraction style*" $err]
+			? {USCAL EXTRACT STYLE} : {USCAL EXTRACT MAGIC}}]
+	return -code error -errorcode $code "$what: Magic: $err"
     }
     if {$status || ![file exists $raw]} {
 	return -code error -errorcode {USCAL EXTRACT MAGIC} \
 	    "$what: Magic wrote no netlist ($msg; see $log)"
+    }
+    if {$style ne {} && [set prob [style_problem $ext $style]] ne {}} {
+	return -code error -errorcode {USCAL EXTRACT STYLE} "$what: $prob"
     }
     set out [file join $outdir $newname.spice]
     set text [::uscal::util::readfile $raw]
@@ -127,7 +146,7 @@ proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}}} {
 	    return -code error -errorcode {USCAL EXTRACT RC} "$what: $caps"
 	}
     }
-    set text [Rename $text $raw $twin $newname $ports $caps]
+    set text [Rename $text $raw $twin $newname $ports $caps $style]
     if {[file exists $res]} {
 	dict for {p k} [reach $text] {
 	    if {!$k} {
@@ -155,6 +174,8 @@ proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}}} {
 #	ports	the port order wanted
 #	caps	optional: capacitors "node node value" to write instead of
 #		the text's own C lines
+#	style	optional: the Magic extraction style, named in the header
+#		when not ""
 #
 # Results:
 #	The new text: a comment header, the renamed subcircuit, its devices
@@ -169,7 +190,7 @@ proc ::uscal::extract::cell {kitdir twin newname outdir {ports {}}} {
 #	No .subckt <twin>; a wanted port the layout lacks, or a layout port
 #	not wanted (naming file, line and port).
 
-proc ::uscal::extract::Rename {text file twin newname ports {caps {}}} {
+proc ::uscal::extract::Rename {text file twin newname ports {caps {}} {style {}}} {
     # Join continuation lines, keeping the number of each logical line.
     set lines {}
     set n 0
@@ -181,8 +202,11 @@ proc ::uscal::extract::Rename {text file twin newname ports {caps {}}} {
 	    lappend lines [list $n $line]
 	}
     }
-    set out [list "* $newname -- extracted from the layout of $twin" \
-		 "* (ports in the order of the project's netlist)"]
+    set out [list "* $newname -- extracted from the layout of $twin"]
+    if {$style ne {}} {
+	lappend out "* Magic extraction style $style"
+    }
+    lappend out "* (ports in the order of the project's netlist)"
     set found 0;		# 0 before, 1 inside, 2 after the subcircuit
     set own [expr {![llength $caps]}]
     set res {}
@@ -298,3 +322,4 @@ proc ::uscal::extract::reach {text} {
 }
 
 source [file join [file dirname [info script]] extract_rc.tcl]
+source [file join [file dirname [info script]] extract_style.tcl]

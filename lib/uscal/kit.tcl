@@ -30,8 +30,8 @@ proc ::uscal::kit::names {} {
 #
 #	Reads a kit description.  Results:
 #	a dictionary with keys name, dir, models, spiceinit, corners (name ->
-#	{section liberty}), default_corner, default_cells and the stimulus
-#	settings.  Errors: an unknown kit, naming the kits there are; a kit
+#	{section liberty}), rc_styles (model section -> Magic extraction
+#	style), default_corner, default_cells and the stimulus settings.  Errors: an unknown kit, naming the kits there are; a kit
 #	file that fails, naming the file; PDK_ROOT unset.
 
 proc ::uscal::kit::load {name} {
@@ -44,15 +44,16 @@ proc ::uscal::kit::load {name} {
 	return -code error -errorcode {USCAL KIT NOPDK} \
 	    "kit $name: PDK_ROOT is not set"
     }
-    set kit [dict create name $name dir [file dirname $file] corners {}]
+    set kit [dict create name $name dir [file dirname $file] corners {} rc_styles {}]
     set i [interp create -safe]
     try {
 	foreach key {description models spiceinit twin_prefix twin_layout
 	    twin_cdl twin_lef device_prefix magicrc default_corner default_cells settle_base settle_at_max_load
-	    settle_tolerance time_step time_step_max cap_slew cap_load} {
+	    settle_tolerance settle_retries settle_growth time_step time_step_max cap_slew cap_load} {
 	    interp alias $i $key {} ::uscal::kit::Set kit $key
 	}
 	interp alias $i corner {} ::uscal::kit::Corner kit
+	interp alias $i rc_style {} ::uscal::kit::RcStyle kit
 	$i eval [::uscal::util::readfile $file]
     } on error {msg} {
 	return -code error -errorcode {USCAL KIT FILE} "$file: $msg"
@@ -67,7 +68,7 @@ proc ::uscal::kit::load {name} {
     return $kit
 }
 
-# Set, Corner --
+# Set, Corner, RcStyle --
 #
 #	The commands of a kit file; paths have $PDK_ROOT expanded.
 
@@ -80,6 +81,11 @@ proc ::uscal::kit::Corner {var name section liberty} {
     upvar 1 $var kit
     dict set kit corners $name [dict create section $section \
 	liberty [Expand $liberty]]
+}
+
+proc ::uscal::kit::RcStyle {var section style} {
+    upvar 1 $var kit
+    dict set kit rc_styles $section $style
 }
 
 proc ::uscal::kit::Expand {value} {
@@ -170,7 +176,9 @@ proc ::uscal::kit::twin_cell {kit cname twin} {
 # ::uscal::kit::conditions --
 #
 #	What a corner's header says that a deck needs: vdd, temp, the delay
-#	and slew thresholds as fractions, slew_derate and the units.  An
+#	and slew thresholds as fractions, slew_derate and the units.  For a
+#	corner off the kit's grid (corner::offgrid) vdd and temp are its own
+#	and the rest is read from its nearest shipped corner's header.  An
 #	attribute the header lacks is an error naming the file.
 
 proc ::uscal::kit::conditions {kit cname} {
@@ -193,6 +201,14 @@ proc ::uscal::kit::conditions {kit cname} {
 	    set v [expr {$v / 100.0}]
 	}
 	dict set c $key $v
+    }
+    # A corner the kit ships no Liberty for (corner.tcl) has its own
+    # supply and temperature; the rest is its nearest shipped corner's.
+    set corner [corner $kit $cname]
+    foreach key {vdd temp} {
+	if {[dict exists $corner $key]} {
+	    dict set c $key [dict get $corner $key]
+	}
     }
     dict set c time_scale [UnitScale [dict get $c time_unit] s $path]
     set cap [Complex $lib capacitive_load_unit]

@@ -19,14 +19,7 @@ namespace eval ::uscal::libbuild {}
 #	Results: the library group.
 
 proc ::uscal::libbuild::library {name kit cname results} {
-    set head [::uscal::kit::header $kit $cname]
-    set body {}
-    foreach n [::uscal::liberty::children $head] {
-	if {[::uscal::liberty::node_type $n] in $::uscal::char::header_attrs} {
-	    lappend body $n
-	}
-    }
-    # voltage_map of every supply the cells use, as the header has it.
+    # voltage_map of every supply the cells use.
     set used {}
     dict for {cn r} $results {
 	dict for {pg type} [dict get $r cell pg_pins] {
@@ -35,19 +28,7 @@ proc ::uscal::libbuild::library {name kit cname results} {
 	    }
 	}
     }
-    foreach n [::uscal::liberty::children $head] {
-	if {[::uscal::liberty::node_kind $n] eq "complex"
-		&& [::uscal::liberty::node_type $n] eq "voltage_map"
-		&& [lindex [::uscal::liberty::node_args $n] 0] in $used} {
-	    lappend body $n
-	}
-    }
-    foreach pg $used {
-	if {![HasVoltage $body $pg]} {
-	    return -code error "[dict get [::uscal::kit::corner $kit $cname] liberty]:\
-		no voltage_map for $pg"
-	}
-    }
+    set body [header $kit $cname $used]
     set templates {}
     dict for {cn r} $results {
 	foreach a [dict get $r arcs] {
@@ -67,6 +48,84 @@ proc ::uscal::libbuild::library {name kit cname results} {
 	lappend body [Cell $kit $r]
     }
     list group library [list $name] $body
+}
+
+# ::uscal::libbuild::header --
+#
+#	The header of a corner's library: the attributes of
+#	char::header_attrs as the corner's shipped header has them (an
+#	off-grid corner's own conditions put in, OwnConditions) and the
+#	voltage_map of each supply in used.  Arguments: kit, corner name,
+#	supply names.  Results: a list of nodes.  Errors: a supply the
+#	header has no voltage_map for, naming the file.
+
+proc ::uscal::libbuild::header {kit cname used} {
+    set nodes [OwnConditions $kit $cname \
+	[::uscal::liberty::children [::uscal::kit::header $kit $cname]]]
+    set body {}
+    foreach n $nodes {
+	if {[::uscal::liberty::node_type $n] in $::uscal::char::header_attrs} {
+	    lappend body $n
+	}
+    }
+    foreach n $nodes {
+	if {[::uscal::liberty::node_kind $n] eq "complex"
+		&& [::uscal::liberty::node_type $n] eq "voltage_map"
+		&& [lindex [::uscal::liberty::node_args $n] 0] in $used} {
+	    lappend body $n
+	}
+    }
+    foreach pg $used {
+	if {![HasVoltage $body $pg]} {
+	    return -code error "[dict get [::uscal::kit::corner $kit $cname] liberty]:\
+		no voltage_map for $pg"
+	}
+    }
+    return $body
+}
+
+# OwnConditions --
+#
+#	The header nodes of a corner.  A shipped corner's are its file's; an
+#	off-grid corner (corner::offgrid) takes its nearest shipped corner's
+#	and puts its own supply and temperature into nom_voltage,
+#	nom_temperature, the operating_conditions group (named as the
+#	corner), default_operating_conditions and every voltage_map entry at
+#	the nearest corner's supply.
+
+proc ::uscal::libbuild::OwnConditions {kit cname nodes} {
+    set c [::uscal::kit::corner $kit $cname]
+    if {![dict exists $c nearest]} {
+	return $nodes
+    }
+    set near [::uscal::kit::conditions $kit [dict get $c nearest]]
+    set vdd [Num [dict get $c vdd]]
+    set temp [Num [dict get $c temp]]
+    lmap n $nodes {
+	lassign $n kind type args
+	switch -- $kind,$type {
+	    attr,nom_voltage { list attr nom_voltage $vdd }
+	    attr,nom_temperature { list attr nom_temperature $temp }
+	    attr,default_operating_conditions { list attr $type $cname }
+	    group,operating_conditions {
+		list group $type [list $cname] [lmap k [lindex $n 3] {
+		    switch -- [lindex $k 1] {
+			voltage { list attr voltage $vdd }
+			temperature { list attr temperature $temp }
+			default { set k }
+		    }
+		}]
+	    }
+	    complex,voltage_map {
+		lassign $args pg v
+		if {abs($v - [dict get $near vdd]) < 1e-9} {
+		    set v $vdd
+		}
+		list complex voltage_map [list $pg $v]
+	    }
+	    default { set n }
+	}
+    }
 }
 
 proc ::uscal::libbuild::HasVoltage {body pg} {

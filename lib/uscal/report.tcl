@@ -7,10 +7,13 @@ namespace eval ::uscal::report {}
 
 # ::uscal::report::char --
 #
-#	Arguments: a dictionary with keys kit, corner, cells, jobs, runs
-#	(ngspice processes started), points (grid points simulated), seconds,
-#	and variants: a list of {name library_file comparison bound}, where
-#	comparison is the result of reference::compare.  Results: Markdown.
+#	Arguments: a dictionary with keys kit, corner (the corners' names),
+#	cells, jobs, runs (ngspice processes started), points (grid points
+#	simulated), seconds, corners (a line per corner, optional) and
+#	variants: a list of {name library_file comparison bound ?corner?},
+#	where comparison is the result of reference::compare (empty for a
+#	corner with no shipped tables).  Results: Markdown, one reference
+#	section per corner and variant.
 
 proc ::uscal::report::char {info} {
     set md "# USCAL characterisation report\n\n"
@@ -20,10 +23,21 @@ proc ::uscal::report::char {info} {
 	seconds "wall time (s)"} {
 	append md "| $label | [dict get $info $k] |\n"
     }
+    if {[dict exists $info corners]} {
+	append md "\nCorners:\n\n"
+	foreach line [dict get $info corners] {
+	    append md "- $line\n"
+	}
+    }
     foreach v [dict get $info variants] {
-	lassign $v name file cmp bound
+	lassign $v name file cmp bound corner
+	set title [expr {$corner eq "" ? "" : ", corner $corner"}]
+	append md "\n## Reference proof: $name netlist$title ([file tail $file])\n\n"
+	if {![llength $cmp]} {
+	    append md "The kit ships no Liberty at this corner: no reference tables.\n"
+	    continue
+	}
 	set classes [::uscal::reference::classes $cmp]
-	append md "\n## Reference proof: $name netlist ([file tail $file])\n\n"
 	append md "Relative error of each table point against the twin's table in the\
 	    kit's shipped Liberty at the same corner and grid (unconditional\
 	    groups; the twins have no conditional ones); bound on the median\

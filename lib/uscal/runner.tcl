@@ -2,11 +2,18 @@
 #
 #	Runs ngspice decks in batch mode.  Each run has a folder of its own
 #	(deck.sp, .spiceinit, ngspice.out); at most N ngspice processes run at
-#	once.  The output of a run that ended well is cached under the
-#	SHA-256 of its deck text, so a deck seen before is not simulated
-#	again.  The cache folder is $USCAL_CACHE, else ~/.cache/uscal.
-
-package require sha256
+#	once, each behind an optional launcher (srun, sem ...).  The output of
+#	a run that ended well is cached under a SHA-256 key that covers the
+#	deck, the files written beside it, the kit's .spiceinit and the files
+#	it loads, every model file the deck loads (.lib and .include, followed
+#	to the end) and the ngspice build, so a changed kit or simulator never
+#	reuses a stale result.  Cache entries are written under a temporary
+#	name and renamed, so runs sharing a cache never see half an entry.
+#	The cache folder is $USCAL_CACHE, else ~/.cache/uscal.
+#
+#	Settings: ::uscal::runner::quiet, ::uscal::runner::launcher (see
+#	configure).  The key is made in runner_key.tcl, sourced at the end
+#	of this file.
 
 namespace eval ::uscal::runner {
     variable running 0
@@ -14,9 +21,54 @@ namespace eval ::uscal::runner {
     array set done {}
     # Processes started by this interpreter, for the report.
     variable started 0
+    # 1: no progress lines on stderr.
+    variable quiet 0
+    # Command words put before every ngspice command line.
+    variable launcher {}
+    # Progress of the run_all call under way: {n total points npoints}.
+    variable progress {}
+    variable serial 0
+}
+
+# ::uscal::runner::configure --
+#
+#	Sets runner options: -quiet bool (no progress lines), -launcher
+#	cmdlist (put before every ngspice command line; {} for none).
+#	Results: the options as now set.  Errors: an unknown option, a value
+#	missing or not a boolean or a list.
+
+proc ::uscal::runner::configure {args} {
+    variable quiet
+    variable launcher
+    if {[llength $args] % 2} {
+	return -code error "runner::configure: option without value in \"$args\""
+    }
+    foreach {opt val} $args {
+	switch -- $opt {
+	    -quiet {
+		if {![string is boolean -strict $val]} {
+		    return -code error "runner::configure -quiet: not a boolean: \"$val\""
+		}
+		set quiet [expr {$val ? 1 : 0}]
+	    }
+	    -launcher {
+		if {[catch {llength $val}]} {
+		    return -code error "runner::configure -launcher: not a list: \"$val\""
+		}
+		set launcher $val
+	    }
+	    default {
+		return -code error "runner::configure: unknown option \"$opt\"\
+		    (options: -quiet, -launcher)"
+	    }
+	}
+    }
+    list -quiet $quiet -launcher $launcher
 }
 
 # ::uscal::runner::cache_dir --
+#
+#	The cache folder: $USCAL_CACHE, else ~/.cache/uscal.
 
 proc ::uscal::runner::cache_dir {} {
     if {[info exists ::env(USCAL_CACHE)] && $::env(USCAL_CACHE) ne ""} {
@@ -26,50 +78,66 @@ proc ::uscal::runner::cache_dir {} {
 }
 
 # ::uscal::runner::hash --
+#
+#	SHA-256 (hex) of a text, by sha256sum.
 
-proc ::uscal::runner::hash {deck} {
-    ::sha2::sha256 -hex -- $deck
+proc ::uscal::runner::hash {text} {
+    lindex [exec sha256sum << $text] 0
 }
 
 # ::uscal::runner::run_all --
 #
-#	Runs a list of jobs, each a dictionary {id deck ?files?}, in folders
-#	under workdir, with at most jobs processes at once; files maps the
-#	name of a file the deck includes to its text, written beside the
-#	deck and hashed with it.  The kit gives the .spiceinit.  Results: a
-#	dictionary id -> ngspice output text.
-#	Errors: a run that did not reach the deck's end ("@@done"), naming
-#	the job and its folder; the other runs still finish and are cached.
+#	Runs a list of jobs, each a dictionary {id deck ?files? ?points?}, in
+#	folders under workdir, with at most jobs processes at once; files
+#	maps the name of a file the deck includes to its text, written beside
+#	the deck and hashed with it; points (the number of grid points the
+#	deck covers) counts in the progress lines, which leave points out
+#	when no job gives them.  The kit gives the
+#	.spiceinit.  Results: a dictionary id -> ngspice output text, in the
+#	order of joblist.
+#	Errors, before any run: a file the deck, a file it loads or the
+#	.spiceinit names that does not exist, naming the job and the file.
+#	After the runs: a run that did not reach the deck's end ("@@done"),
+#	naming the job and its folder; the other runs still finish and are
+#	cached.
 
 proc ::uscal::runner::run_all {kit workdir joblist jobs} {
     variable running
     variable done
     variable started
+    variable quiet
+    variable progress
     array unset done
+    set keys [keys $kit $joblist]
     set out {}
     set queue {}
-    foreach job $joblist {
+    set npoints 0
+    set ncached 0
+    foreach job $joblist h $keys {
 	set id [dict get $job id]
-	set deck [dict get $job deck]
 	set files [expr {[dict exists $job files] ? [dict get $job files] : {}}]
-	set key $deck
-	foreach name [lsort [dict keys $files]] {
-	    append key \n@@file $name \n [dict get $files $name]
-	}
-	set h [hash $key]
 	set cached [file join [cache_dir] [string range $h 0 1] $h.out]
-	if {[file exists $cached]} {
-	    dict set out $id [::uscal::util::readfile $cached]
+	if {![catch {::uscal::util::readfile $cached} text] && [Whole $text]} {
+	    dict set out $id $text
+	    incr ncached
 	    continue
 	}
 	set dir [file join $workdir [string map {/ _ " " _} $id]-[string range $h 0 11]]
 	file mkdir $dir
-	::uscal::util::writefile [file join $dir deck.sp] $deck
+	::uscal::util::writefile [file join $dir deck.sp] [dict get $job deck]
 	dict for {name text} $files {
 	    ::uscal::util::writefile [file join $dir $name] $text
 	}
 	file copy -force [dict get $kit spiceinit] [file join $dir .spiceinit]
-	lappend queue [list $id $dir $cached]
+	set pts [expr {[dict exists $job points] ? [dict get $job points] : 0}]
+	incr npoints $pts
+	lappend queue [list $id $dir $cached $pts]
+    }
+    set progress [list 0 [llength $queue] 0 $npoints]
+    if {[llength $queue] && !$quiet} {
+	set what [expr {$npoints ? ", $npoints points" : ""}]
+	puts stderr "uscal: ngspice [llength $queue] processes$what\
+	    to run ($ncached of [llength $joblist] jobs cached)"
     }
     set failed {}
     while {[llength $queue] || $running} {
@@ -80,12 +148,17 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	}
 	vwait ::uscal::runner::running
     }
-    foreach {id result} [array get done] {
-	lassign $result ok dir text cached
+    set res {}
+    foreach job $joblist {
+	set id [dict get $job id]
+	if {[dict exists $out $id]} {
+	    dict set res $id [dict get $out $id]
+	    continue
+	}
+	lassign $done($id) ok dir text cached
 	if {$ok} {
-	    file mkdir [file dirname $cached]
-	    ::uscal::util::writefile $cached $text
-	    dict set out $id $text
+	    Store $cached $text
+	    dict set res $id $text
 	} else {
 	    lappend failed "$id (run folder $dir): [Tail $text]"
 	}
@@ -94,25 +167,71 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	return -code error -errorcode {USCAL NGSPICE FAILED} \
 	    "ngspice failed: [join $failed "\n"]"
     }
-    return $out
+    return $res
+}
+
+# Whole --
+#
+#	Whether an output text reached the deck's end ("@@done").
+
+proc ::uscal::runner::Whole {text} {
+    regexp -line {^@@done} $text
+}
+
+# Store --
+#
+#	Writes an output text to its cache file: under a name of this
+#	process's own in the same folder, then renamed, so a reader (or a
+#	second run writing the same entry) sees a whole file or none.
+
+proc ::uscal::runner::Store {cached text} {
+    variable serial
+    set dir [file dirname $cached]
+    file mkdir $dir
+    set tmp [file join $dir .[file tail $cached].[pid].[incr serial]]
+    try {
+	set f [open $tmp w]
+	try {
+	    puts -nonewline $f $text
+	} finally {
+	    close $f
+	}
+	file rename -force $tmp $cached
+    } on error {msg opts} {
+	file delete $tmp
+	return -options $opts $msg
+    }
 }
 
 # Start --
 #
-#	Starts one ngspice process in its folder; Finish is called at EOF.
+#	Starts one ngspice process in its folder, behind the launcher;
+#	Finish is called at EOF.
 
-proc ::uscal::runner::Start {id dir cached} {
+proc ::uscal::runner::Start {id dir cached pts} {
     variable running
+    variable launcher
     incr running
-    set cmd [list sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.out 2>&1} sh $dir]
+    # The shell stays until ngspice ends (no exec): the pipe's end of
+    # file is the process's end, so the event loop never waits on a
+    # process still running.
+    set cmd [list sh -c {cd "$1" && shift && "$@" > ngspice.out 2>&1; echo "exit $?"} \
+	sh $dir {*}$launcher ngspice -b deck.sp]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::uscal::runner::Finish $chan $id $dir $cached]
+    fileevent $chan readable [list ::uscal::runner::Finish $chan $id $dir $cached $pts]
 }
 
-proc ::uscal::runner::Finish {chan id dir cached} {
+# Finish --
+#
+#	Notes a process's end (its output reaching "@@done" or not) and
+#	prints the progress line.
+
+proc ::uscal::runner::Finish {chan id dir cached pts} {
     variable running
     variable done
+    variable progress
+    variable quiet
     read $chan
     if {![eof $chan]} {
 	return
@@ -121,8 +240,15 @@ proc ::uscal::runner::Finish {chan id dir cached} {
     catch {close $chan}
     set text ""
     catch {set text [::uscal::util::readfile [file join $dir ngspice.out]]}
-    set ok [regexp -line {^@@done} $text]
+    set ok [Whole $text]
     set done($id) [list $ok $dir $text $cached]
+    lassign $progress n total p np
+    set progress [list [incr n] $total [incr p $pts] $np]
+    if {!$quiet} {
+	set what [expr {$np ? ", $p/$np points" : ""}]
+	puts stderr "uscal: ngspice $n/$total processes$what\
+	    ($id[expr {$ok ? "" : ", failed"}])"
+    }
     incr running -1
 }
 
@@ -133,3 +259,5 @@ proc ::uscal::runner::Finish {chan id dir cached} {
 proc ::uscal::runner::Tail {text} {
     join [lrange [split [string trim $text] \n] end-5 end] "\n    "
 }
+
+source [file join [file dirname [info script]] runner_key.tcl]

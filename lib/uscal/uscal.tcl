@@ -10,6 +10,7 @@
 #	                    (lint_names, lint_cell, lint_table, lint_arcs,
 #	                    lint_sdf .tcl)
 #	    kit.tcl         process kits and their shipped headers
+#	    corner.tcl      corners: shipped, lists, off-grid supply and temperature
 #	    twin.tcl        what is read from the twins' views: CDL, LEF, Magic
 #	    twin_stress.tcl netlists against their twin's CDL: stress, compare
 #	    twin_magic.tcl  the Magic view, .ext file and tech file of a twin
@@ -20,13 +21,16 @@
 #	    function.tcl    Liberty function syntax: parse, value, truth table
 #	    arcs.tcl        timing arcs and timing groups from Liberty functions
 #	    deck.tcl        ngspice decks from templates/
-#	    runner.tcl      ngspice processes, run folders, cache
+#	    runner.tcl      ngspice processes, run folders, cache, progress,
+#	                    launcher (runner_key.tcl: the cache key)
 #	    measure.tcl     .measure results into tables
-#	    char.tcl        characterisation of cells at a corner
+#	    char.tcl        characterisation of cells at corners
+#	    char_run.tcl    the char command: corners, variants, files, report
 #	    libbuild.tcl    the Liberty tree of characterised cells
 #	    reference.tcl   errors against the twins' shipped tables; layout check
 #	    extract.tcl     layout extraction of the twins with Magic
-#	                    (extract_rc.tcl: the resistance network)
+#	                    (extract_rc.tcl: the resistance network;
+#	                    extract_style.tcl: the RC style of a netlist)
 #	    verify.tcl      playback of a Liberty against ngspice
 #	    sta.tcl         OpenSTA runs: reading checks and path delays
 #	    path.tcl        a circuit of cells: netlists for ngspice and STA
@@ -42,10 +46,10 @@ namespace eval ::uscal {
 }
 
 foreach ::uscal::f {
-    util.tcl liberty.tcl lint.tcl kit.tcl twin.tcl twin_stress.tcl
+    util.tcl liberty.tcl lint.tcl kit.tcl corner.tcl twin.tcl twin_stress.tcl
     twin_magic.tcl twin_geometry.tcl twin_extracted.tcl cells.tcl
     schematic.tcl function.tcl arcs.tcl deck.tcl runner.tcl measure.tcl
-    char.tcl libbuild.tcl reference.tcl extract.tcl verify.tcl sta.tcl
+    char.tcl char_run.tcl libbuild.tcl reference.tcl extract.tcl verify.tcl sta.tcl
     path.tcl synth.tcl report.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::f]

@@ -1,0 +1,187 @@
+# char_run.tcl --
+#
+#	The char command: cells of a kit at one or more corners (shipped, or
+#	a process at any supply and temperature inside the kit's span), in
+#	one or both variants (plain: the project's netlists; extracted: the
+#	twins' layouts extracted with Magic in the model section's RC
+#	style), one Liberty per corner and variant, and report.md with one
+#	reference table per corner.  Every input is checked before anything
+#	is written.
+
+namespace eval ::uscal::char {}
+
+# ::uscal::char::run --
+#
+#	Options (dictionary): kit, corner, corners (list), process, vdd,
+#	temp, cells (list), out, jobs, variants (list), celldir and,
+#	optional, per_process (the most corners one ngspice process takes;
+#	0 or none: every corner of its model section).  Results: a
+#	dictionary with report (report.md's path), libraries (corner ->
+#	variant -> file), comparisons (a list of {variant file comparison
+#	bound corner}; comparison empty for an off-grid corner, which has no
+#	shipped tables) and, for a run of one corner, variant -> file.
+#	Errors: an unknown kit, corner, process, variant or cell, or a
+#	supply or temperature outside the kit's span, before anything is
+#	written; a failed ngspice run or measure, naming the cell and arc.
+
+proc ::uscal::char::run {opts} {
+    set t0 [clock milliseconds]
+    set kit [::uscal::kit::load [dict get $opts kit]]
+    lassign [::uscal::corner::resolve $kit $opts] kit cnames
+    set names [dict get $opts cells]
+    if {![llength $names]} {
+	set names [dict get $kit default_cells]
+    }
+    set per 0
+    if {[dict exists $opts per_process]} {
+	set per [dict get $opts per_process]
+	if {![string is integer -strict $per] || $per < 0} {
+	    return -code error "--corners-per-process: \"$per\" is not a count\
+		(0: every corner of a model section in one process)"
+	}
+    }
+    foreach variant [dict get $opts variants] {
+	if {$variant ni {plain extracted}} {
+	    return -code error "unknown variant \"$variant\" (plain, extracted)"
+	}
+    }
+    set cells [lmap n $names {
+	if {[dict exists $opts celldir] && [dict get $opts celldir] ne {}} {
+	    set f [file join [dict get $opts celldir] $n.sp]
+	} else {
+	    set f [::uscal::cells::path [dict get $kit name] $n]
+	}
+	::uscal::cells::load $f $n
+    }]
+    set out [file normalize [dict get $opts out]]
+    set work [file join $out runs]
+    set started0 $::uscal::runner::started
+    # Every variant and model section's jobs go to one run_all, so that
+    # the processes fill the job slots together.
+    set joblist {}
+    set plans {}
+    foreach variant [dict get $opts variants] {
+	foreach section [Sections $kit $cnames] {
+	    set group {}
+	    foreach cn $cnames {
+		if {[dict get [::uscal::kit::corner $kit $cn] section] eq $section} {
+		    lappend group $cn
+		}
+	    }
+	    if {$variant eq "plain"} {
+		set vcells $cells
+	    } else {
+		set vcells [Extracted $kit $cells $section]
+	    }
+	    lassign [jobs $kit $group $vcells $variant $per] jl plan
+	    lappend joblist {*}$jl
+	    dict lappend plans $variant {*}$plan
+	}
+    }
+    file mkdir $out
+    # Longest first (by grid points), so that the last process to start
+    # is a short one and the slots finish together.
+    set joblist [lsort -decreasing -command ::uscal::char::ByPoints $joblist]
+    set runs [::uscal::runner::run_all $kit $work $joblist [dict get $opts jobs]]
+    set points 0
+    foreach job $joblist {
+	incr points [dict get $job points]
+    }
+    set result [dict create libraries {} comparisons {}]
+    set tables {}
+    foreach variant [dict get $opts variants] {
+	set res [collect $kit [dict get $plans $variant] $runs]
+	foreach cn $cnames {
+	    set libname uscal_[dict get $kit name]_$cn
+	    if {$variant ne "plain"} {
+		append libname _$variant
+	    }
+	    set lib [::uscal::libbuild::library $libname $kit $cn [dict get $res $cn]]
+	    set file [file join $out $libname.lib]
+	    ::uscal::liberty::write_file $lib $file
+	    dict set result libraries $cn $variant $file
+	    set cmp {}
+	    if {[::uscal::corner::shipped $kit $cn]} {
+		set cmp [::uscal::reference::compare $kit $cn $lib]
+	    }
+	    dict lappend result comparisons [list $variant $file $cmp \
+		[::uscal::reference::bound $variant] $cn]
+	}
+    }
+    if {[llength $cnames] == 1} {
+	dict for {variant file} [dict get $result libraries [lindex $cnames 0]] {
+	    dict set result $variant $file
+	}
+    }
+    set report [::uscal::report::char [dict create kit [dict get $kit name] \
+	corner [join $cnames ", "] cells [join $names ", "] jobs [dict get $opts jobs] \
+	runs [expr {$::uscal::runner::started - $started0}] points $points \
+	seconds [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] \
+	variants [dict get $result comparisons] \
+	corners [lmap cn $cnames {CornerLine $kit $cn}]]]
+    dict set result report [::uscal::util::writefile [file join $out report.md] $report]
+    return $result
+}
+
+# ByPoints --  lsort -command comparing two jobs by their point counts.
+
+proc ::uscal::char::ByPoints {a b} {
+    expr {[dict get $a points] - [dict get $b points]}
+}
+
+# Sections --  the model sections of the corners, in their order.
+
+proc ::uscal::char::Sections {kit cnames} {
+    set out {}
+    foreach cn $cnames {
+	set s [dict get [::uscal::kit::corner $kit $cn] section]
+	if {$s ni $out} {
+	    lappend out $s
+	}
+    }
+    return $out
+}
+
+# CornerLine --
+#
+#	A corner as the report lists it: name, section, supply, temperature
+#	and where its header and grids come from.
+
+proc ::uscal::char::CornerLine {kit cn} {
+    set c [::uscal::kit::corner $kit $cn]
+    set cond [::uscal::kit::conditions $kit $cn]
+    set from [expr {[dict exists $c nearest]
+	? "off the kit's grid; header and grids of [dict get $c nearest]"
+	: "shipped: [file tail [dict get $c liberty]]"}]
+    format "%s: model section %s, %g V, %g C, RC style %s (%s)" $cn \
+	[dict get $c section] [dict get $cond vdd] [dict get $cond temp] \
+	[RcStyle $kit [dict get $c section]] $from
+}
+
+# RcStyle --  the kit's Magic extraction style for a model section.
+
+proc ::uscal::char::RcStyle {kit section} {
+    if {![dict exists $kit rc_styles $section]} {
+	return -code error "kit [dict get $kit name]: no rc_style for model\
+	    section $section"
+    }
+    dict get $kit rc_styles $section
+}
+
+# Extracted --
+#
+#	The cells with their netlists replaced by the extraction of their
+#	twins' layouts in the model section's RC style, made afresh in a
+#	folder beside the run cache, outside the repository.
+
+proc ::uscal::char::Extracted {kit cells {section tt}} {
+    set style [RcStyle $kit $section]
+    set sdir [string map {( _ ) {} " " _} $style]
+    lmap cell $cells {
+	set dir [file join [::uscal::runner::cache_dir] extract \
+	    [dict get $kit name] $sdir [dict get $cell name]]
+	set f [::uscal::extract::cell [dict get $kit dir] [dict get $cell twin] \
+	    [dict get $cell name] $dir [dict get $cell ports] $style]
+	::uscal::cells::with_netlist $cell [::uscal::util::readfile $f] $f
+    }
+}

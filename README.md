@@ -17,6 +17,12 @@ is missing (tclsh 8.6, tcllib, ngspice, Yosys, Magic) and checks that
 OpenSTA (`sta`) is on `PATH` and `PDK_ROOT` is set.  CI (`.ci/run`) prints
 `FIGURES.md` and then runs `make check` with an empty ngspice cache.
 
+Measurements behind the README's choices, not part of the two commands:
+`make corners` (the reference proof at all 16 shipped corners,
+`build/corners.md`, summary in `reports/corners.md`), `make bench`
+(wall time against the floor of the ngspice work, below) and `make
+stimulus` (`reports/stimulus.md`).
+
 `make` characterises the six combinational cells of the statement's set
 (`usc_inv_1`, `usc_inv_4`, `usc_nand2_2`, `usc_a22oi_1`, `usc_mux2i_1`,
 `usc_xor2_1`) and writes into `build/`:
@@ -37,13 +43,25 @@ and prints the verdict table of the reference proof.
 
     bin/uscal help
     bin/uscal char --kit sky130A --corner tt_025C_1v80 --cells usc_inv_1,usc_nand2_2 --out DIR [--jobs N] [--variants plain,extracted]
+    bin/uscal char --corners ss_100C_1v60,ff_n40C_1v95 ...      # one Liberty per corner
+    bin/uscal char --process tt --vdd 1.47 --temp 63 ...        # a corner the kit ships no Liberty for
     bin/uscal lint FILE.lib ...
     bin/uscal roundtrip FILE.lib [--out FILE]
     bin/uscal subset FILE.lib --cells a,b --out FILE
     bin/uscal merge A.lib B.lib --out FILE
 
-Every subcommand takes `--help`.  ngspice results are cached under the
-SHA-256 of the deck text in `$USCAL_CACHE` (default `~/.cache/uscal`).
+Every subcommand takes `--help`; options come in any order.  `char`
+prints one line on standard error per finished ngspice process (points
+done / total, processes done / total; `--quiet` silences it), and
+`--launcher CMD` puts CMD before every ngspice command line (`srun -n1
+-c1` inside a SLURM allocation, GNU parallel's `sem`): the run folders
+and the cache stay the same.  ngspice results are cached in
+`$USCAL_CACHE` (default `~/.cache/uscal`) under a SHA-256 of the deck
+text, the contents of every model and init file it loads (`.lib`
+sections and `.include`s followed to the end, the `.spiceinit` and the
+OSDI modules it names) and the ngspice version, so a changed kit or
+simulator is never answered from the cache; entries are written under a
+temporary name and renamed, so runs sharing a cache lose nothing.
 
 ## Layout
 
@@ -84,17 +102,139 @@ played back against the kit's CDL of each twin (read at run time,
 ## Models
 
 The kit's documented ngspice entry, `libs.tech/ngspice/sky130.lib.spice`
-with its `spinit`, section `tt`.  It loads in 17.5 s (the `combined`
-entry in 4.7 s), so each ngspice process covers every arc of one cell and
-variant.  Measured with hand-written decks on the extracted `usc_inv_1`
-(issue 5's measurement; median error against the shipped tables,
-cell_rise / cell_fall / rise_transition / fall_transition):
+with its `spinit`, in the section the corner's process names (`tt`,
+`ff`, `ss`).  It loads in 17.5 s (the `combined` entry in 4.7 s), so
+each ngspice process covers every arc of one cell and variant, at every
+corner of one model section the run asks for.  Measured with hand-written
+decks on the extracted `usc_inv_1` (issue 5's measurement, nominal RC,
+the CDL's stress parameters on every device; median error against the
+shipped tables, cell_rise / cell_fall / rise_transition /
+fall_transition):
 
 | models, device parameters | tt_025C_1v80 | ff_n40C_1v95 | ss_100C_1v60 |
 |---|---|---|---|
 | `combined`, no stress parameters | 25.8 / 3.9 / 29.6 / 3.2 % | | |
 | `combined`, CDL stress parameters | 9.6 / 2.6 / 13.2 / 1.7 % | 18.4 / 8.2 / 31.3 / 2.3 % | 1.9 / 15.2 / 2.7 / 13.5 % |
 | documented entry, CDL stress parameters | 2.0 / 7.7 / 0.9 / 6.3 % | 1.5 / 8.5 / 1.9 / 5.4 % | 9.4 / 6.6 / 8.9 / 9.9 % |
+
+What the project writes (`make corners`, below) differs from that
+measurement in its extracted netlists: each device's stress parameters
+from the layout and the wiring's resistance (see the extracted variant),
+and the RC style of the corner.  Its figures per corner are below.
+
+## Corners
+
+`kits/sky130A/kit.tcl` lists every corner for which the kit ships an hd
+NLDM Liberty (16: six ff, eight ss, two tt), each with its model section
+and its file; supply, temperature, thresholds, slew derate, units and
+operating conditions are read from that file's header
+(`tests/kit.test` checks that each corner's section is its name's
+process, that the entry defines it, and that the name is its header's
+supply and temperature).
+
+- **Several corners in one run** (`--corners a,b,c`): one Liberty per
+  corner and variant, `report.md` with one reference table per corner.
+  One ngspice process per cell, variant and model section loops over
+  that section's corners: between corners the `.control` block sets
+  `option temp` and the supply's `alter` (`templates/corner_switch.sp`).
+  Measured on `usc_inv_1` at ss: a delay after `option temp=100` is the
+  same to the last printed digit as with `.temp 100` in a fresh
+  process, and after `alter vvdd dc=1.6` the same as a deck written at
+  1.6 V.  `--corners-per-process N` splits a section's corners over
+  processes of at most N (more job slots than processes).
+- **Any supply and temperature** inside the span of the shipped corners
+  (1.28 to 1.95 V, -40 to 100 C): `--process tt --vdd 1.47 --temp 63`
+  characterises `tt_063C_1v47`, named in the kit's pattern.  Its header
+  is its nearest shipped corner's of the same process (distance scaled
+  by the span; here `tt_100C_1v80`): thresholds, derate, units and the
+  index grids; `nom_voltage`, `nom_temperature`, the
+  `operating_conditions` group, `default_operating_conditions` and the
+  `voltage_map` entries of the supply are its own.  A point outside the
+  span, an unknown process or a corner the kit lacks is an error naming
+  the span, before anything is written.
+- **RC style**: the extracted netlists are Magic's `ngspice(hrhc)`
+  extraction for ss, `ngspice(lrlc)` for ff and the nominal `ngspice()`
+  for tt (`rc_style` in `kit.tcl`).  Against nominal, on inv_1 and
+  nand2_2, hrhc has 1.19 times the resistance and 1.17 to 1.19 times
+  the capacitance, lrlc 0.82 and 0.88 to 0.89 times
+  (`tests/extract_style.test`).
+- **Slow corners**: at ss, -40 C and 1.28 V an output takes up to about
+  16 times as long to settle as at tt.  An edge whose output is not
+  within 2 % of its rail at the end of its window is run again, inside
+  the same ngspice loop, with a window whose settle time is 4 times
+  longer, at most twice (`templates/delay_retry.sp`); only the last
+  window's measures count, and the level is checked once more in Tcl.
+
+### Where the model entry holds (`make corners`)
+
+`make corners` characterises the six default cells, plain and
+extracted, at all 16 corners and compares each library with its
+corner's shipped tables (`reports/corners.md` holds the summary,
+`build/corners.md` every cell and class).  Largest median over the six
+cells, extracted variant, in %:
+
+| corner | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| ff_100C_1v65 | 24.2 | 6.4 | 24.0 | 6.6 |
+| ff_100C_1v95 | 21.5 | 7.4 | 20.9 | 6.7 |
+| ff_n40C_1v56 | 26.1 | 4.5 | 30.5 | 5.5 |
+| ff_n40C_1v65 | 25.3 | 5.1 | 28.9 | 5.6 |
+| ff_n40C_1v76 | 24.2 | 5.9 | 27.0 | 5.8 |
+| ff_n40C_1v95 | 22.5 | 6.7 | 24.6 | 5.7 |
+| ss_100C_1v40 | 16.7 | 4.3 | 17.8 | 3.4 |
+| ss_100C_1v60 | 16.7 | 4.9 | 18.5 | 4.2 |
+| ss_n40C_1v28 | 13.7 | 6.0 | 15.0 | 6.5 |
+| ss_n40C_1v35 | 15.3 | 4.8 | 18.2 | 4.8 |
+| ss_n40C_1v40 | 15.3 | 4.7 | 18.3 | 4.9 |
+| ss_n40C_1v44 | 12.8 | 5.2 | 14.1 | 6.5 |
+| ss_n40C_1v60 | 15.7 | 6.0 | 18.7 | 7.7 |
+| ss_n40C_1v76 | 15.8 | 7.2 | 19.3 | 11.1 |
+| tt_025C_1v80 | 9.2 | 2.5 | 9.4 | 2.8 |
+| tt_100C_1v80 | 8.9 | 3.4 | 8.8 | 3.2 |
+
+Where it does not hold (FIGURES.md row 13):
+
+- **Extracted rising outputs at ss** are slow: signed cell_rise medians
+  +4.8 to +16.7 % over the six cells, against +2.2 to +9.2 % at tt.
+  `usc_inv_1` misses 10 % at all eight ss corners (16.7 % cell_rise and
+  18.5 % rise_transition at ss_100C_1v60, worst 19.3 %), `xor2_1` and
+  `a22oi_1` at some.  The ss section moves each plain cell's rising
+  delay 1.4 to 5.9 points slower against the shipped tables than tt
+  does (ss_100C_1v60), and the hrhc extraction adds more than the
+  nominal one.  CI holds this class (ss, extracted, cell_rise and
+  rise_transition) at 20 %, the largest median measured, and every
+  other class at the statement's bound.
+- **Extracted `usc_a22oi_1` rising outputs at ff** miss by 20.9 to
+  30.5 %: its plain rising delay is 24 % fast at tt but only 7 to 9 %
+  fast at ff, a move of 15 to 17 points where the other cells move by 0
+  to 7: measured against the same model, the shipped ff tables of
+  `sky130_fd_sc_hd__a22oi_1` are some 16 % faster than its tt tables.
+- **Plain rising transitions at the lowest ss supplies** (1.28 to
+  1.44 V, -40 C) miss 25 %: up to 44.6 % (`mux2i_1`, ss_n40C_1v28); the
+  plain netlists lack the layout's parasitics and are 17 to 25 % fast
+  on most rising outputs at every corner, and miss 25 % by a little at
+  two more: `xor2_1` cell_rise at ff_100C_1v95 and ff_n40C_1v95 (26.6
+  and 25.2 %), `a22oi_1` rise_transition at tt_100C_1v80 (25.5 %).
+- Falling outputs hold 10 % (extracted) at every corner for every cell
+  but one median, 11.1 % (`mux2i_1` fall_transition, ss_n40C_1v76).
+
+### Speed (`make bench`)
+
+`make bench` times `char` on the six default cells (plain netlists,
+empty cache, 2 ngspice processes at once) at one ss corner and at four
+ss corners in one run, against the floor of the ngspice work: the
+transient time ngspice reports (`rusage trantime`) summed over the
+processes, plus one model load per process, divided by the processes at
+once.  Measured:
+
+| run | wall | processes | transient | floor | wall / floor |
+|---|---|---|---|---|---|
+| one corner (ss_100C_1v60) | 150.4 s | 6 | 238.1 s | 144.5 s | 1.04 |
+| four corners, one run | 622.1 s | 6 | 1153.1 s | 602.1 s | 1.03 |
+
+The model load (start and ss section) measured 8.5 s in that run; four
+corners take 4.14 times the wall of one, since the points are four
+times as many and the load is paid once per process either way.
 
 ## The extracted variant
 
@@ -124,8 +264,9 @@ contact): without them every pull-up was too fast.
 For every output and every related input, every state of the other
 inputs in which the output follows the related input is an arc
 (`arcs.tcl`): three per input of `a22oi_1`, both senses of each input of
-`xor2_1` and of `mux2i_1`'s select.  One ngspice process per cell and
-variant builds the circuit once and loops over every arc and grid point
+`xor2_1` and of `mux2i_1`'s select.  One ngspice process per cell,
+variant and model section builds the circuit once and loops over every
+corner, arc and grid point
 in a `.control` block, setting the sources and the load with `alter`
 (no `reset`, which re-builds the circuit: 0.16 s a point).  Each grid
 point is two transients: the related input rises, from the circuit's DC
@@ -141,8 +282,9 @@ the ramp or of that settle time, from 0.5 ps to 2 ps (results changed by
 at most 0.2 ps at finer steps).  Delays are measured at the header's
 input and output thresholds, transitions between its slew thresholds
 divided by `slew_derate_from_library`.  An output that has not settled
-within 2 % of the rail at the end of its edge, or a measure that fails,
-is an error naming cell, arc and point.  The index values are those of
+within 2 % of the rail at the end of its edge is run again with a
+longer window (twice at most, see Corners); one that still has not, or
+a measure that fails, is an error naming cell, arc and point.  The index values are those of
 the twin's table in the shipped Liberty; the pin capacitance is the
 charge the input source delivers over an edge.
 
@@ -185,7 +327,25 @@ Every library written gets every check (`tests/`):
   cannot show;
 - the header, units, operating conditions, voltage map and limits
   against the shipped header, read by a reader of the test's own
-  (`spec.test`), and the values the decks use;
+  (`spec.test`), and the values the decks use; the header the project
+  writes for each of the 16 shipped corners against its file, and an
+  off-grid corner's against the values asked for (`spec_corners.test`);
+- the kit's corners against its shipped files (`kit.test`), corner
+  names, the span and bad input (`corner.test`);
+- a fixed sample of three shipped corners (tt_100C_1v80, ff_n40C_1v95,
+  ss_100C_1v60) and the off-grid tt_063C_1v47, inv_1 and nand2_2, plain
+  and extracted, in one run (`char_corners.test`): lint, round trip,
+  the reference proof per corner and class, the RC style of each
+  section's extraction;
+- hand-written decks at the off-grid corner (literal `.temp 63`, 1.47 V,
+  section `tt`) within 3 % or 1 ps at three grid points, failing when
+  the temperature or supply is another corner's (`indep_corner.test`);
+- OpenSTA reads every corner's library with no warning and times one
+  path slower at ss than at ff by more than 10 %, ss > tt > ff
+  (`sta_corners.test`);
+- the cache key (a changed byte of a model file is a miss), runs
+  sharing a cache, progress lines and the launcher (`runner_key.test`, `runner_jobs.test`,
+  `cli.test`);
 - the reference proof per cell and arc class (`char.test`): median
   within 25 % (plain) and 10 % (extracted), or a FIGURES.md row;
 - playback against the transistor netlists, and of the plain library

@@ -208,13 +208,7 @@ proc ::uscal::indep::compare {lib cell variant rows values} {
 		lappend failures "$where: $t: $v"
 		continue
 	    }
-	    set ref [dict get $m $t]
-	    set bad [within time $ref $v]
-	    if {$bad ne ""} {
-		lappend failures [format "%s: %s library %.6g ns, deck %.6g ns: %s" \
-		    $where $t $v $ref $bad]
-	    }
-	    Worst worst $t $ref $v $where
+	    Check failures worst time $t [dict get $m $t] $v $where $where
 	}
 	foreach t {rise_capacitance fall_capacitance} {
 	    if {[dict get $row cap] ne "yes"} {
@@ -224,19 +218,15 @@ proc ::uscal::indep::compare {lib cell variant rows values} {
 		lappend failures "$where: $t: the deck gave no value"
 		continue
 	    }
+	    set pin "$cell pin [dict get $row related]"
 	    set pins [::uscal::liberty::find_groups $cg pin [dict get $row related]]
 	    set v [::uscal::liberty::attr_value [lindex $pins 0] $t {}]
 	    if {![llength $pins] || ![string is double -strict $v]} {
-		lappend failures "$cell pin [dict get $row related]: no $t"
+		lappend failures "$pin: no $t"
 		continue
 	    }
-	    set ref [dict get $m $t]
-	    set bad [within cap $ref $v]
-	    if {$bad ne ""} {
-		lappend failures [format "%s pin %s (at instance %s, %s): %s library %.6g pF, deck %.6g pF: %s" \
-		    $cell [dict get $row related] $id $variant $t $v $ref $bad]
-	    }
-	    Worst worst $t $ref $v "$cell pin [dict get $row related], $variant"
+	    Check failures worst cap $t [dict get $m $t] $v \
+		"$pin (at instance $id, $variant)" "$pin, $variant"
 	}
     }
     list $failures $worst
@@ -287,16 +277,25 @@ proc ::uscal::indep::Groups {cg pin related} {
     return "$related->$pin: [join $out {, }]"
 }
 
-# Worst --
+# Check --
 #
-#	Keeps, in the dictionary named wvar, the largest relative error of
-#	table t: {rel abs where} (abs in the value's unit).
+#	Compares the library's value v of table (or capacitance) t with the
+#	deck's ref (within, kind time or cap): a miss is added to the list
+#	named fvar as "<where>: <t> library <v> <unit>, deck <ref> <unit>:
+#	<by how much>"; the dictionary named wvar keeps t's largest relative
+#	error, {rel abs wwhere} (abs in the value's unit).
 
-proc ::uscal::indep::Worst {wvar t ref v where} {
-    upvar 1 $wvar worst
+proc ::uscal::indep::Check {fvar wvar kind t ref v where wwhere} {
+    upvar 1 $fvar failures $wvar worst
+    set bad [within $kind $ref $v]
+    if {$bad ne ""} {
+	set unit [dict get {time ns cap pF} $kind]
+	lappend failures [format "%s: %s library %.6g %s, deck %.6g %s: %s" \
+	    $where $t $v $unit $ref $unit $bad]
+    }
     set rel [expr {($v - $ref) / abs($ref)}]
     if {![dict exists $worst $t] || abs($rel) > abs([lindex [dict get $worst $t] 0])} {
-	dict set worst $t [list $rel [expr {$v - $ref}] $where]
+	dict set worst $t [list $rel [expr {$v - $ref}] $wwhere]
     }
 }
 

@@ -196,8 +196,8 @@ proc ::runner_test::inplace {path text} {
     close $f
 }
 
-test runner-5.2 {a cache entry is written under a temporary name of this process in its folder, then renamed} -body {
-    ::runner_test::atomic ::uscal::runner::Store store
+test runner-5.2 {a cache entry is written under a temporary name of this process in its folder, then renamed (util::writefile, the runner's writer)} -body {
+    ::runner_test::atomic ::uscal::util::writefile store
 } -result 1
 
 test runner-5.3 {the check of 5.2 fails on a writer that writes the entry in place} -body {

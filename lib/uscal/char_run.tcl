@@ -58,16 +58,14 @@ proc ::uscal::char::run {opts} {
     set started0 $::uscal::runner::started
     # Every variant and model section's jobs go to one run_all, so that
     # the processes fill the job slots together.
+    set groups {}
+    foreach cn $cnames {
+	dict lappend groups [dict get [::uscal::kit::corner $kit $cn] section] $cn
+    }
     set joblist {}
     set plans {}
     foreach variant [dict get $opts variants] {
-	foreach section [Sections $kit $cnames] {
-	    set group {}
-	    foreach cn $cnames {
-		if {[dict get [::uscal::kit::corner $kit $cn] section] eq $section} {
-		    lappend group $cn
-		}
-	    }
+	dict for {section group} $groups {
 	    if {$variant eq "plain"} {
 		set vcells $cells
 	    } else {
@@ -127,19 +125,6 @@ proc ::uscal::char::run {opts} {
 
 proc ::uscal::char::ByPoints {a b} {
     expr {[dict get $a points] - [dict get $b points]}
-}
-
-# Sections --  the model sections of the corners, in their order.
-
-proc ::uscal::char::Sections {kit cnames} {
-    set out {}
-    foreach cn $cnames {
-	set s [dict get [::uscal::kit::corner $kit $cn] section]
-	if {$s ni $out} {
-	    lappend out $s
-	}
-    }
-    return $out
 }
 
 # CornerLine --

@@ -31,8 +31,9 @@ proc ::uscal::kit::names {} {
 #	Reads a kit description.  Results:
 #	a dictionary with keys name, dir, models, spiceinit, corners (name ->
 #	{section liberty}), rc_styles (model section -> Magic extraction
-#	style), default_corner, default_cells and the stimulus settings.  Errors: an unknown kit, naming the kits there are; a kit
-#	file that fails, naming the file; PDK_ROOT unset.
+#	style), default_corner, default_cells and the stimulus settings.
+#	Errors: an unknown kit, naming the kits there are; a kit file that
+#	fails, naming the file; PDK_ROOT unset.
 
 proc ::uscal::kit::load {name} {
     set file [file join $::uscal::root kits $name kit.tcl]

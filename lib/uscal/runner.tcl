@@ -8,7 +8,8 @@
 #	it loads, every model file the deck loads (.lib and .include, followed
 #	to the end) and the ngspice build, so a changed kit or simulator never
 #	reuses a stale result.  Cache entries are written under a temporary
-#	name and renamed, so runs sharing a cache never see half an entry.
+#	name and renamed (util::writefile), so runs sharing a cache never see
+#	half an entry.
 #	The cache folder is $USCAL_CACHE, else ~/.cache/uscal.
 #
 #	Settings: ::uscal::runner::quiet, ::uscal::runner::launcher (see
@@ -27,7 +28,6 @@ namespace eval ::uscal::runner {
     variable launcher {}
     # Progress of the run_all call under way: {n total points npoints}.
     variable progress {}
-    variable serial 0
 }
 
 # ::uscal::runner::configure --
@@ -157,7 +157,7 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	}
 	lassign $done($id) ok dir text cached
 	if {$ok} {
-	    Store $cached $text
+	    ::uscal::util::writefile $cached $text
 	    dict set res $id $text
 	} else {
 	    lappend failed "$id (run folder $dir): [Tail $text]"
@@ -176,31 +176,6 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 
 proc ::uscal::runner::Whole {text} {
     regexp -line {^@@done} $text
-}
-
-# Store --
-#
-#	Writes an output text to its cache file: under a name of this
-#	process's own in the same folder, then renamed, so a reader (or a
-#	second run writing the same entry) sees a whole file or none.
-
-proc ::uscal::runner::Store {cached text} {
-    variable serial
-    set dir [file dirname $cached]
-    file mkdir $dir
-    set tmp [file join $dir .[file tail $cached].[pid].[incr serial]]
-    try {
-	set f [open $tmp w]
-	try {
-	    puts -nonewline $f $text
-	} finally {
-	    close $f
-	}
-	file rename -force $tmp $cached
-    } on error {msg opts} {
-	file delete $tmp
-	return -options $opts $msg
-    }
 }
 
 # Start --

@@ -105,3 +105,38 @@ proc ::uscal::test::dir {name} {
     file mkdir $d
     return $d
 }
+
+# ::uscal::test::scaleproof --
+#
+#	The shared hold-out proof of scale, made on first call: two cells,
+#	plain netlists, process tt, at two (V, T) points drawn with the
+#	proof's seed (scaleproof::points) and at tt_063C_1v47, the off-grid
+#	corner whose hand-written decks the independent check runs (chosen
+#	for issue 6, before scale existed).  Each point gets a scale run
+#	with the defaults and a direct char run.  Results: as
+#	scaleproof::run.
+
+namespace eval ::uscal::test {
+    variable scaleCells {usc_inv_1 usc_nand2_2}
+    variable scaleSeed 2027
+    variable scaleHeld 2
+    variable scaleExtra {1.47 63}
+}
+
+proc ::uscal::test::scaleproof {} {
+    variable out
+    variable jobs
+    variable scaleres
+    variable scaleCells
+    variable scaleSeed
+    variable scaleHeld
+    variable scaleExtra
+    if {![info exists scaleres]} {
+	set kit [::uscal::kit::load sky130A]
+	set pts [::uscal::scaleproof::points $kit tt $scaleHeld $scaleSeed]
+	lappend pts $scaleExtra
+	set scaleres [::uscal::scaleproof::run [dict create kit sky130A process tt \
+	    cells $scaleCells variants plain jobs $jobs] $pts [file join $out scale]]
+    }
+    return $scaleres
+}

@@ -37,6 +37,15 @@
 #	    synth.tcl       Yosys mapping onto a written library
 #	                    (synth_size.tcl: drive sizing and areas)
 #	    report.tcl      report.md
+#	    design.tcl      Latin hypercubes and the unit cube (scale)
+#	    linsolve.tcl    small dense linear solves
+#	    mls.tcl         the moving-least-squares predictor
+#	    crossval.tcl    leave-one-out cross-validation
+#	    resample.tcl    the next experiment's region (eq. 10)
+#	    scale.tcl       the sequential experiment over (V, T)
+#	    scale_run.tcl   the scale command (scale_report.tcl: scale.md)
+#	    holdout.tcl     a predicted library against a direct one
+#	    scale_proof.tcl the hold-out proof of scale
 
 package require Tcl 8.6
 
@@ -50,7 +59,8 @@ foreach ::uscal::f {
     twin_magic.tcl twin_geometry.tcl twin_extracted.tcl cells.tcl
     schematic.tcl function.tcl arcs.tcl deck.tcl runner.tcl measure.tcl
     char.tcl char_run.tcl libbuild.tcl reference.tcl extract.tcl verify.tcl sta.tcl
-    path.tcl synth.tcl report.tcl
+    path.tcl synth.tcl report.tcl design.tcl linsolve.tcl mls.tcl crossval.tcl
+    resample.tcl scale.tcl scale_run.tcl scale_report.tcl holdout.tcl scale_proof.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::f]
 }

@@ -1,0 +1,160 @@
+# holdout.tcl --
+#
+#	Two libraries of the same cells at the same corner compared entry
+#	by entry: a predicted one (scale) against one characterised
+#	directly (char).  Every table of every timing group -- conditional
+#	ones too -- and every pin capacitance is compared point by point
+#	on the same grid; an error is given in units of the statement's
+#	bound, |predicted - direct| / max(5 % |direct|, 2 ps) for delay and
+#	transition, |predicted - direct| / (5 % |direct|) for capacitance,
+#	so that 1 is the bound itself.
+
+namespace eval ::uscal::holdout {
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+    variable rel 0.05
+    # The absolute floor, in seconds.
+    variable floor 2e-12
+}
+
+# ::uscal::holdout::compare --
+#
+#	Arguments: predicted and direct library trees, the library time
+#	unit in seconds (kit::conditions' time_scale).  Results: a list of
+#	dictionaries, one per table or capacitance: cell, pin, related,
+#	sense, when, table (or rise_capacitance ...), worst (in units of
+#	the bound), at ({i j predicted direct} of the worst point), points.
+#	Errors: a cell, pin, group or table of the direct library that the
+#	predicted one lacks, or a grid that differs, naming where.
+
+proc ::uscal::holdout::compare {pred direct time_scale} {
+    variable tables
+    variable rel
+    variable floor
+    set fl [expr {$floor / $time_scale}]
+    set out {}
+    foreach dcell [::uscal::liberty::find_groups $direct cell] {
+	set name [::uscal::liberty::node_name $dcell]
+	set pcell [Cell $pred $name]
+	foreach dpin [::uscal::liberty::find_groups $dcell pin] {
+	    set pname [::uscal::liberty::node_name $dpin]
+	    foreach cap {capacitance rise_capacitance fall_capacitance} {
+		set d [::uscal::liberty::attr_value $dpin $cap {}]
+		if {$d eq ""} {
+		    continue
+		}
+		set ppin [Pin $pcell $name $pname]
+		set p [::uscal::liberty::attr_value $ppin $cap {}]
+		if {$p eq ""} {
+		    return -code error "cell $name pin $pname: predicted library has no $cap"
+		}
+		lappend out [dict create cell $name pin $pname related {} sense {} \
+		    when {} table $cap points 1 at [list 0 0 $p $d] \
+		    worst [::uscal::crossval::units $p $d $rel 0.0]]
+	    }
+	}
+	foreach {pin related t} [::uscal::liberty::timing_groups $dcell] {
+	    set sense [::uscal::liberty::attr_value $t timing_sense {}]
+	    set when [::uscal::liberty::attr_value $t when {}]
+	    set where "cell $name arc $related->$pin ($sense[expr {$when eq "" ? "" : ", when $when"}])"
+	    set pt [::uscal::liberty::timing_match $pcell $pin $related $sense $when]
+	    if {$pt eq {}} {
+		return -code error "$where: predicted library has no such timing group"
+	    }
+	    foreach tab $tables {
+		set dt [lindex [::uscal::liberty::find_groups $t $tab] 0]
+		if {$dt eq {}} {
+		    continue
+		}
+		set ptab [lindex [::uscal::liberty::find_groups $pt $tab] 0]
+		if {$ptab eq {}} {
+		    return -code error "$where: predicted library has no $tab"
+		}
+		lappend out [dict merge [dict create cell $name pin $pin related $related \
+		    sense $sense when $when table $tab] [Table $ptab $dt $fl "$where $tab"]]
+	    }
+	}
+    }
+    return $out
+}
+
+# Cell, Pin --  a cell or pin group of the predicted library, or an error.
+
+proc ::uscal::holdout::Cell {lib name} {
+    foreach c [::uscal::liberty::find_groups $lib cell] {
+	if {[::uscal::liberty::node_name $c] eq $name} {
+	    return $c
+	}
+    }
+    return -code error "cell $name: not in the predicted library"
+}
+
+proc ::uscal::holdout::Pin {cell cname pname} {
+    foreach p [::uscal::liberty::find_groups $cell pin] {
+	if {[::uscal::liberty::node_name $p] eq $pname} {
+	    return $p
+	}
+    }
+    return -code error "cell $cname pin $pname: not in the predicted library"
+}
+
+# Table --
+#
+#	The worst point of a predicted table against the direct one.
+#	Results: a dictionary worst, at, points.
+
+proc ::uscal::holdout::Table {ptab dtab fl where} {
+    variable rel
+    foreach k {1 2} {
+	set a [::uscal::liberty::table_index $ptab $k]
+	set b [::uscal::liberty::table_index $dtab $k]
+	if {[llength $a] != [llength $b]} {
+	    return -code error "$where: index_$k of [llength $a] points, the direct one's [llength $b]"
+	}
+	foreach x $a y $b {
+	    if {abs($x - $y) > 1e-6 * max(abs($y), 1e-12)} {
+		return -code error "$where: index_$k $x differs from the direct one's $y"
+	    }
+	}
+    }
+    set worst -1
+    set at {}
+    set n 0
+    set i 0
+    foreach rp [::uscal::liberty::table_values $ptab] rd [::uscal::liberty::table_values $dtab] {
+	set j 0
+	foreach p $rp d $rd {
+	    set u [::uscal::crossval::units $p $d $rel $fl]
+	    if {$u > $worst} {
+		set worst $u
+		set at [list $i $j $p $d]
+	    }
+	    incr n
+	    incr j
+	}
+	incr i
+    }
+    dict create worst $worst at $at points $n
+}
+
+# ::uscal::holdout::worst --
+#
+#	The worst entry of a comparison, optionally of the tables named
+#	(default: every delay and transition table).  Results: the entry's
+#	dictionary, or {} for none.
+
+proc ::uscal::holdout::worst {cmp {tabs {}}} {
+    variable tables
+    if {![llength $tabs]} {
+	set tabs $tables
+    }
+    set best {}
+    foreach e $cmp {
+	if {[dict get $e table] ni $tabs} {
+	    continue
+	}
+	if {$best eq {} || [dict get $e worst] > [dict get $best worst]} {
+	    set best $e
+	}
+    }
+    return $best
+}

@@ -1,0 +1,105 @@
+# scale_proof.tcl --
+#
+#	The hold-out proof of scale: (V, T) points inside the span of the
+#	kit's shipped corners, drawn with a fixed seed, each predicted by
+#	scale and characterised directly by char at the same corner, and
+#	every entry of the two libraries compared (holdout::compare).  A
+#	hold-out point that a sample of its scale run used is an error:
+#	the proof is at points the fit never saw.
+
+namespace eval ::uscal::scaleproof {}
+
+# ::uscal::scaleproof::points --
+#
+#	n hold-out points of a process: supply uniform over the span,
+#	rounded to 10 mV, temperature uniform, rounded to 1 C, from Park
+#	and Miller's generator and the seed (design::uniform).  A point on
+#	a shipped corner is drawn again.  Results: a list of {vdd temp}.
+
+proc ::uscal::scaleproof::points {kit process n seed} {
+    set span [::uscal::corner::span $kit]
+    set st [::uscal::design::rng $seed]
+    set out {}
+    while {[llength $out] < $n} {
+	set v [expr {round(100 * ([dict get $span vmin] + [::uscal::design::uniform st]
+	    * ([dict get $span vmax] - [dict get $span vmin]))) / 100.0}]
+	set t [expr {round([dict get $span tmin] + [::uscal::design::uniform st]
+	    * ([dict get $span tmax] - [dict get $span tmin])) * 1.0}]
+	set name [::uscal::corner::name $process $v $t]
+	if {[dict exists $kit corners $name] || [list $v $t] in $out} {
+	    continue
+	}
+	lappend out [list $v $t]
+    }
+    return $out
+}
+
+# ::uscal::scaleproof::run --
+#
+#	Arguments: options for scale::run (kit, process, cells, variants,
+#	jobs and the fit's), the hold-out points ({vdd temp} each), an
+#	output folder.  Each point gets scale (DIR/scale-<corner>) and char
+#	(DIR/direct-<corner>).  Results: a list, per point, of a dictionary
+#	corner, vdd, temp, scale (scale::run's result), direct (char::run's
+#	libraries: variant -> file), cmp (variant -> holdout::compare).
+#	Errors: a point that a sample used; those of scale and char.
+
+proc ::uscal::scaleproof::run {opts pts dir} {
+    set out {}
+    foreach p $pts {
+	lassign $p v t
+	set o [dict merge $opts [dict create vdd $v temp $t]]
+	set cn [::uscal::corner::name [dict get $opts process] $v $t]
+	dict set o out [file join $dir scale-$cn]
+	set s [::uscal::scale::run $o]
+	foreach smp [dict get $s samples] {
+	    lassign $smp sn sv st
+	    if {abs($sv - $v) < 1e-9 && abs($st - $t) < 1e-9} {
+		return -code error "hold-out point $v V, $t C is sample $sn of its scale run"
+	    }
+	}
+	set c [::uscal::char::run [dict create kit [dict get $opts kit] \
+	    process [dict get $opts process] vdd $v temp $t \
+	    cells [dict get $opts cells] out [file join $dir direct-$cn] \
+	    jobs [dict get $opts jobs] variants [dict get $opts variants] celldir {}]]
+	set kit [::uscal::kit::load [dict get $opts kit]]
+	lassign [::uscal::corner::offgrid $kit [dict get $opts process] $v $t] kit
+	set ts [dict get [::uscal::kit::conditions $kit [dict get $s corner]] time_scale]
+	set cmp {}
+	foreach variant [dict get $opts variants] {
+	    dict set cmp $variant [::uscal::holdout::compare \
+		[::uscal::liberty::parse_file [dict get $s libraries $variant]] \
+		[::uscal::liberty::parse_file [dict get $c libraries [dict get $s corner] $variant]] \
+		$ts]
+	}
+	lappend out [dict create corner [dict get $s corner] vdd $v temp $t scale $s \
+	    direct [dict get $c libraries [dict get $s corner]] cmp $cmp]
+    }
+    return $out
+}
+
+# ::uscal::scaleproof::report --
+#
+#	Markdown of a proof: per point the simulations, then the worst error
+#	per cell and table kind (report::holdout), and the worst of all.
+
+proc ::uscal::scaleproof::report {proof} {
+    set md "| hold-out corner | V | T (C) | sample corners | simulations | worst delay/transition (x bound) | worst capacitance (x bound) |\n"
+    append md "|---|---|---|---|---|---|---|\n"
+    set rows {}
+    foreach p $proof {
+	set s [dict get $p scale]
+	set wt 0.0
+	set wc 0.0
+	dict for {variant cmp} [dict get $p cmp] {
+	    set wt [expr {max($wt, [dict get [::uscal::holdout::worst $cmp] worst])}]
+	    set wc [expr {max($wc, [dict get [::uscal::holdout::worst $cmp \
+		{capacitance rise_capacitance fall_capacitance}] worst])}]
+	    lappend rows [list [dict get $p corner] $variant $cmp]
+	}
+	append md [format "| %s | %g | %g | %d | %d | %.3f | %.3f |\n" [dict get $p corner] \
+	    [dict get $p vdd] [dict get $p temp] [llength [dict get $s samples]] \
+	    [dict get $s sims] $wt $wc]
+    }
+    append md "\n[::uscal::report::holdout $rows]"
+}

@@ -1,0 +1,420 @@
+# scale.test --
+#
+#	The scale command against direct ngspice runs (common.tcl's shared
+#	proof, ::uscal::test::scaleproof): usc_inv_1 and usc_nand2_2, plain
+#	netlists, process tt, at two (V, T) points drawn with a fixed seed
+#	and at tt_063C_1v47, each predicted by scale with its defaults and
+#	characterised directly by char.
+#	  - the hold-out proof: every entry of every table (conditional
+#	    groups too) within 5 % or 2 ps, whichever is larger, and every
+#	    capacitance within 5 %; the gate just past and inside its limit;
+#	  - the scaled libraries pass lint and the round trip, OpenSTA reads
+#	    them with no warning, their headers are the target's;
+#	  - hand-written decks at tt_063C_1v47 agree with the scaled library
+#	    within the bound; a library predicted with supply and temperature
+#	    swapped in the query, or with every value doubled, fails;
+#	  - planted fault: a non-square table's axes transposed, caught by a
+#	    value outside the bound on its arc;
+#	  - OpenSTA times a path of four cells on the scaled library within
+#	    10 % of one ngspice transient of the transistor netlists at the
+#	    target corner;
+#	  - scale.md; bad input.
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] indep_check.tcl]
+source [file join [file dirname [file normalize [info script]]] indep_corner.tcl]
+
+namespace eval ::scaleTest {
+    variable kit [::uscal::kit::load sky130A]
+    variable tables {cell_rise cell_fall rise_transition fall_transition}
+    variable caps {capacitance rise_capacitance fall_capacitance}
+    variable proof {}
+    if {[catch {::uscal::test::scaleproof} proof]} {
+	variable err $proof
+	set proof {}
+    }
+}
+
+# ::scaleTest::point --
+#	The proof's entry of a corner name.  Errors: the proof run's own
+#	error, or a corner it lacks.
+proc ::scaleTest::point {cn} {
+    variable proof
+    variable err
+    if {[info exists err]} {
+	return -code error "the scale proof failed: $err"
+    }
+    foreach p $proof {
+	if {[dict get $p corner] eq $cn} {
+	    return $p
+	}
+    }
+    return -code error "the scale proof has no corner $cn"
+}
+
+# ::scaleTest::verdict --
+#	"within" when a worst error (units of the bound) is at most 1, else
+#	the entry printed.
+proc ::scaleTest::verdict {e} {
+    if {$e eq {}} {
+	return "no entry"
+    }
+    if {[dict get $e worst] <= 1.0} {
+	return within
+    }
+    lassign [dict get $e at] i j p d
+    format "%s %s->%s (%s%s) %s at (%d, %d): scaled %.6g, direct %.6g, %.2f x the bound" \
+	[dict get $e cell] [dict get $e related] [dict get $e pin] [dict get $e sense] \
+	[expr {[dict get $e when] eq "" ? "" : ", when [dict get $e when]"}] \
+	[dict get $e table] $i $j $p $d [dict get $e worst]
+}
+
+namespace eval ::scaleTest {
+    variable kitPts [::uscal::scaleproof::points $kit tt $::uscal::test::scaleHeld \
+	$::uscal::test::scaleSeed]
+    variable corners [lmap p [concat $kitPts [list $::uscal::test::scaleExtra]] {
+	::uscal::corner::name tt {*}$p
+    }]
+}
+
+# --- 1. the hold-out points ---------------------------------------------------
+
+test scale-1.1 {the hold-out points: the seed's draw and tt_063C_1v47, inside the span, each a target of its own scale run} -body {
+    set span [::uscal::corner::span $::scaleTest::kit]
+    set out {}
+    foreach cn $::scaleTest::corners {
+	set p [::scaleTest::point $cn]
+	lappend out [expr {[dict get $p vdd] >= [dict get $span vmin] && [dict get $p vdd] <= [dict get $span vmax]
+	    && [dict get $p temp] >= [dict get $span tmin] && [dict get $p temp] <= [dict get $span tmax]}]
+    }
+    list [llength $::scaleTest::corners] [lindex $::scaleTest::corners end] $out
+} -result {3 tt_063C_1v47 {1 1 1}}
+
+test scale-1.2 {no hold-out point is a sample of its scale run, nor within 1 mV and 0.1 C of one} -body {
+    set bad {}
+    foreach cn $::scaleTest::corners {
+	set p [::scaleTest::point $cn]
+	foreach s [dict get $p scale samples] {
+	    lassign $s sn v t
+	    if {abs($v - [dict get $p vdd]) < 0.001 && abs($t - [dict get $p temp]) < 0.1} {
+		lappend bad "$cn: sample $sn"
+	    }
+	}
+    }
+    set bad
+} -result {}
+
+# --- 2. the proof -----------------------------------------------------------
+
+foreach ::scaleTest::cn $::scaleTest::corners {
+    foreach ::scaleTest::tab [concat $::scaleTest::tables capacitance] {
+	test scale-2-$::scaleTest::cn-$::scaleTest::tab "$::scaleTest::cn: every\
+		$::scaleTest::tab entry of the scaled library within the bound of the\
+		direct one ([expr {$::scaleTest::tab eq "capacitance" ? "5 %" : "5 % or 2 ps"}])" \
+	    -body [format {
+		set p [::scaleTest::point %1$s]
+		set cmp [dict get $p cmp plain]
+		set tabs [expr {"%2$s" eq "capacitance" ? $::scaleTest::caps : "%2$s"}]
+		set e [::uscal::holdout::worst $cmp $tabs]
+		set n 0
+		foreach x $cmp {
+		    if {[dict get $x table] in $tabs} {
+			incr n
+		    }
+		}
+		puts [format "scale proof %%s %%s: worst %%.3f x the bound over %%d entries" \
+		    %1$s %2$s [dict get $e worst] $n]
+		::scaleTest::verdict $e
+	    } $::scaleTest::cn $::scaleTest::tab] -result within
+    }
+}
+
+test scale-2.1 {the proof covers every timing group the direct library has, four tables each: inv_1 one, nand2_2 two} -body {
+    set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
+    set by {}
+    foreach e [dict get $p cmp plain] {
+	if {[dict get $e table] in $::scaleTest::tables} {
+	    dict incr by [dict get $e cell]
+	}
+    }
+    set by
+} -result {usc_inv_1 4 usc_nand2_2 8}
+
+# ::scaleTest::nudged --
+#	The worst error of a copy of the direct library at a corner with one
+#	entry moved by f times the bound, against the direct library.
+proc ::scaleTest::nudged {cn match tab i j f} {
+    set p [point $cn]
+    set direct [::uscal::liberty::parse_file [dict get $p direct plain]]
+    set g [::uscal::liberty::timing_match [::uscal::liberty::cell $direct [dict get $match cell]] \
+	Y [dict get $match related] [dict get $match sense] {}]
+    set d [lindex [::uscal::liberty::table_values [lindex [::uscal::liberty::find_groups $g $tab] 0]] $i $j]
+    set v [expr {$d + $f * max(0.05 * abs($d), 0.002)}]
+    set copy [::uscal::indep::set_value $direct $match $tab $i $j [format %.12g $v]]
+    set cmp [::uscal::holdout::compare $copy $direct 1e-9]
+    format %.3f [dict get [::uscal::holdout::worst $cmp] worst]
+}
+
+test scale-2.2 {the gate: an entry moved 1.01 x the bound either way fails, 0.99 x passes; where 5 % governs and where 2 ps does} -body {
+    set cn [lindex $::scaleTest::corners 0]
+    set m [dict create cell usc_inv_1 related A sense negative_unate when {}]
+    set out {}
+    # cell_rise at the largest slew and load: 5 % governs; rise_transition
+    # at the smallest: 2 ps governs.
+    foreach {tab i j} {cell_rise 6 6 rise_transition 0 0} {
+	foreach fac {1.01 -1.01 0.99 -0.99} {
+	    set w [::scaleTest::nudged $cn $m $tab $i $j $fac]
+	    lappend out [expr {$w > 1.0 ? "fail" : "pass"}]
+	}
+    }
+    set out
+} -result {fail fail pass pass fail fail pass pass}
+
+# --- 3. the scaled libraries ----------------------------------------------------
+
+foreach ::scaleTest::cn $::scaleTest::corners {
+    test scale-3.1-$::scaleTest::cn "$::scaleTest::cn: the scaled library is named as the kit's corners, passes lint and the round trip" -body [format {
+	set lf [dict get [::scaleTest::point %1$s] scale libraries plain]
+	set lib [::uscal::liberty::parse_file $lf]
+	list [file tail $lf] [::uscal::lint::check $lib $lf] \
+	    [expr {[::uscal::liberty::normalise $lib] eq [::uscal::liberty::normalise \
+		[::uscal::liberty::parse_string [::uscal::liberty::write $lib]]]}]
+    } $::scaleTest::cn] -result [list uscal_sky130A_$::scaleTest::cn.lib {} 1]
+
+    test scale-3.2-$::scaleTest::cn "$::scaleTest::cn: the header is the target's, as char writes it" -body [format {
+	set p [::scaleTest::point %1$s]
+	set s [::uscal::liberty::parse_file [dict get $p scale libraries plain]]
+	set d [::uscal::liberty::parse_file [dict get $p direct plain]]
+	set bad {}
+	foreach a {nom_voltage nom_temperature default_operating_conditions time_unit
+	    capacitive_load_unit slew_derate_from_library input_threshold_pct_rise
+	    slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall} {
+	    if {[::uscal::liberty::attr_value $s $a {}] ne [::uscal::liberty::attr_value $d $a {}]} {
+		lappend bad $a
+	    }
+	}
+	list [::uscal::liberty::attr_value $s nom_voltage] \
+	    [::uscal::liberty::attr_value $s nom_temperature] $bad
+    } $::scaleTest::cn] -result [list [format %g [dict get [::scaleTest::point $::scaleTest::cn] vdd]] \
+	[format %g [dict get [::scaleTest::point $::scaleTest::cn] temp]] {}]
+}
+
+test scale-3.3 {OpenSTA reads every scaled library with no warning or error} -body {
+    ::uscal::sta::read_check [::uscal::test::dir scale-sta-read] [lmap cn $::scaleTest::corners {
+	dict get [::scaleTest::point $cn] scale libraries plain
+    }]
+} -result {}
+
+test scale-3.4 {scale.md: the target, the design, per iteration and arc the LOO error, the simulations} -body {
+    set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
+    set md [::uscal::util::readfile [dict get $p scale report]]
+    set s [dict get $p scale]
+    list [regexp {\| target corner \| tt_\S+ \(} $md] \
+	[regexp "\\| simulations \\| [dict get $s sims] \\(" $md] \
+	[expr {[regexp -all -line {^\| \d+ \| \d+ \| \d+ \| \d+ \| \d+ \| plain \| usc_} $md]
+	       == 3 * [llength [dict get $s history]]}] \
+	[expr {[regexp -all -line {^\| tt_\S+ \| [0-9.]+ \| -?[0-9.]+ \| \d+ \|$} $md]
+	       == [llength [dict get $s samples]]}]
+} -result {1 1 1 1}
+
+# --- 4. independent decks at tt_063C_1v47 ------------------------------------
+
+::uscal::indepc::setup
+::uscal::indepc::run
+
+# ::scaleTest::indep --
+#	The worst error (units of the bound: 5 % or 2 ps) of a library
+#	against the hand-written decks at tt_063C_1v47, over both cells,
+#	three points and four tables, and the count over 1.
+proc ::scaleTest::indep {lib} {
+    set worst 0.0
+    set over 0
+    foreach n $::uscal::indepc::cells {
+	foreach m [::uscal::indepc::misses $lib $n $::uscal::indepc::rows($n) \
+		$::uscal::indepc::values(corner.$n)] {
+	    lassign $m id t v ref
+	    set u [::uscal::crossval::units $v $ref 0.05 0.002]
+	    set worst [expr {max($worst, $u)}]
+	    if {$u > 1.0} {
+		incr over
+	    }
+	}
+    }
+    list [format %.3f $worst] $over
+}
+
+# ::scaleTest::swapped --
+#	The library at tt_063C_1v47 predicted with the target's scaled
+#	supply and temperature swapped in the query.
+proc ::scaleTest::swapped {} {
+    set s [dict get [point tt_063C_1v47] scale]
+    set fit [dict get $s fit]
+    set kit [dict get $fit kit]
+    set cond [::uscal::kit::conditions $kit tt_063C_1v47]
+    set z [::uscal::design::to_unit [list [dict get $cond vdd] [dict get $cond temp]] \
+	[dict get $fit spans]]
+    set pred [::uscal::scale::predict [dict get $fit pts] [dict get $fit vs] [dict get $fit resp] \
+	[dict get $fit opts] [lreverse $z] [dict get $cond vdd]]
+    ::uscal::libbuild::library swapped $kit tt_063C_1v47 \
+	[::uscal::scale::results [dict get $fit data] plain [dict get $fit first] $pred]
+}
+
+test scale-4.1 {hand-written decks at tt_063C_1v47 agree with the scaled library within the bound at 3 points x 4 tables} -body {
+    set lib [::uscal::liberty::parse_file [dict get [::scaleTest::point tt_063C_1v47] scale libraries plain]]
+    set r [::scaleTest::indep $lib]
+    puts "scaled library at tt_063C_1v47 against the hand decks: worst [lindex $r 0] x the bound"
+    lindex $r 1
+} -result 0
+
+test scale-4.2 {the check fails on a library predicted with supply and temperature swapped in the query} -body {
+    set r [::scaleTest::indep [::scaleTest::swapped]]
+    puts "swapped query: worst [lindex $r 0] x the bound"
+    expr {[lindex $r 1] > 0}
+} -result 1
+
+test scale-4.3 {the check fails on the scaled library with every value doubled} -body {
+    set lib [::uscal::liberty::parse_file [dict get [::scaleTest::point tt_063C_1v47] scale libraries plain]]
+    set r [::scaleTest::indep [::uscal::indep::scale $lib 2.0]]
+    expr {[lindex $r 1] > 0}
+} -result 1
+
+# --- 5. planted fault: a non-square table's axes transposed ----------------------
+
+# ::scaleTest::nonsquare --
+#	A library with every table of one arc cut to the slews at rows keep
+#	(5 slews x 7 loads); with transpose 1, each values table filled by
+#	reading the 5 x 7 values column by column into rows of 7 -- the
+#	writing bug of a scale that swaps the axes.
+proc ::scaleTest::nonsquare {lib match keep transpose} {
+    dict set match table timing
+    ::uscal::indep::edit $lib $match [list ::scaleTest::Cut $keep $transpose]
+}
+proc ::scaleTest::Cut {keep transpose node ctx} {
+    set kids {}
+    foreach t [lindex $node 3] {
+	if {[lindex $t 0] eq "group" && [lindex $t 1] in $::scaleTest::tables} {
+	    set rows [lmap k $keep {lindex [::uscal::liberty::table_values $t] $k}]
+	    set i1 [lmap k $keep {lindex [::uscal::liberty::table_index $t 1] $k}]
+	    if {$transpose} {
+		set flat {}
+		for {set j 0} {$j < [llength [lindex $rows 0]]} {incr j} {
+		    foreach r $rows {
+			lappend flat [lindex $r $j]
+		    }
+		}
+		set n [llength [lindex $rows 0]]
+		set rows {}
+		for {set k 0} {$k < [llength $flat]} {incr k $n} {
+		    lappend rows [lrange $flat $k [expr {$k + $n - 1}]]
+		}
+	    }
+	    set tk {}
+	    foreach c [lindex $t 3] {
+		switch -- [lindex $c 1] {
+		    index_1 { lset c 2 [list [join $i1 ", "]] }
+		    values { lset c 2 [lmap r $rows {join $r ", "}] }
+		}
+		lappend tk $c
+	    }
+	    lset t 3 $tk
+	}
+	lappend kids $t
+    }
+    lset node 3 $kids
+}
+
+test scale-5.1 {planted fault: a 5 x 7 table of usc_nand2_2 A->Y with its axes transposed is caught by a value outside the bound on that arc; untransposed it passes} -body {
+    set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
+    set s [::uscal::liberty::parse_file [dict get $p scale libraries plain]]
+    set d [::uscal::liberty::parse_file [dict get $p direct plain]]
+    set m [dict create cell usc_nand2_2 related A sense negative_unate when {}]
+    set keep {0 1 3 5 6}
+    set dcut [::scaleTest::nonsquare $d $m $keep 0]
+    set out {}
+    foreach tr {0 1} {
+	set cmp [::uscal::holdout::compare [::scaleTest::nonsquare $s $m $keep $tr] $dcut 1e-9]
+	set arc {}
+	foreach e $cmp {
+	    if {[dict get $e cell] eq "usc_nand2_2" && [dict get $e related] eq "A"
+		    && [dict get $e when] eq "" && [dict get $e table] eq "cell_rise"} {
+		set arc $e
+	    }
+	}
+	set w [::uscal::holdout::worst $cmp]
+	lappend out [expr {[dict get $arc worst] > 1.0}] \
+	    [expr {[dict get $w worst] > 1.0 ? "[dict get $w cell] [dict get $w related]->[dict get $w pin] [dict get $w when]" : "within"}]
+    }
+    set out
+} -result {0 within 1 {usc_nand2_2 A->Y }}
+
+# --- 6. a path on the scaled library against ngspice ---------------------------
+
+namespace eval ::scaleTest {
+    variable cells [::uscal::test::cells plain]
+    variable path [::uscal::path::chain invnand [list \
+	[::uscal::path::stage [dict get $cells usc_inv_1] A] \
+	[::uscal::path::stage [dict get $cells usc_nand2_2] A] \
+	[::uscal::path::stage [dict get $cells usc_inv_1] A] \
+	[::uscal::path::stage [dict get $cells usc_nand2_2] B]]]
+    variable pathPoints {{0.0230506 0.0013351} {0.122474 0.0095206} {0.650743 0.0678883}}
+}
+
+test scale-6.1 {OpenSTA on the scaled library times inv_1 -> nand2_2 -> inv_1 -> nand2_2 within 10 % of ngspice at every hold-out corner} -body {
+    set bad {}
+    foreach cn $::scaleTest::corners {
+	set p [::scaleTest::point $cn]
+	set fit [dict get $p scale fit]
+	set kit [dict get $fit kit]
+	set cond [::uscal::kit::conditions $kit $cn]
+	set ts [dict get $cond time_scale]
+	set d [::uscal::test::dir scale-path-$cn]
+	set v [file join $d invnand.v]
+	::uscal::util::writefile $v [::uscal::path::verilog $::scaleTest::path]
+	set deck [::uscal::path::spice $kit $cond $::scaleTest::cells $::scaleTest::path \
+	    $::scaleTest::pathPoints]
+	set out [::uscal::runner::run_all $kit [file join $d runs] \
+	    [list [dict create id invnand deck $deck]] 1]
+	set i 0
+	foreach pt $::scaleTest::pathPoints {
+	    lassign $pt slew load
+	    set sta [::uscal::sta::path_delay [file join $d sta$i] \
+		[list [dict get $p scale libraries plain]] $v invnand $slew $load]
+	    set spice [::uscal::path::delays $cond [dict get $out invnand] $i invnand]
+	    foreach edge {rise fall} {
+		set s [expr {[dict get $sta max $edge] / $ts}]
+		lassign [::uscal::path::within $s [dict get $spice $edge]] pass e
+		puts [format "scaled path %s %s input %s: STA %.4f ns, ngspice %.4f ns, %+.2f %%" \
+		    $cn $pt $edge $s [dict get $spice $edge] [expr {$e * 100}]]
+		if {!$pass} {
+		    lappend bad [format "%s %s %s: %+.1f %%" $cn $pt $edge [expr {$e * 100}]]
+		}
+	    }
+	    incr i
+	}
+    }
+    set bad
+} -result {}
+
+# --- 7. bad input -----------------------------------------------------------
+
+test scale-7.1 {a target outside the span, an unknown process, a missing --temp, an unknown kit: clear errors, nothing written} -body {
+    set d [file join [::uscal::test::dir scale-bad] out]
+    set out {}
+    foreach {o} {
+	{kit sky130A process tt vdd 2.5 temp 25}
+	{kit sky130A process tt vdd 1.5 temp 125}
+	{kit sky130A process xx vdd 1.5 temp 25}
+	{kit sky130A process tt vdd 1.5 temp {}}
+	{kit nokit process tt vdd 1.5 temp 25}
+	{kit sky130A process tt vdd 1.5 temp 25 order 5}
+	{kit sky130A process tt vdd 1.5 temp 25 transform cube}
+	{kit sky130A process tt vdd 1.5 temp 25 initial 3 box 1 edge 0}
+    } {
+	set r [catch {::uscal::scale::run [dict merge [dict create cells usc_inv_1 out $d jobs 1 \
+	    variants plain] $o]} msg]
+	lappend out $r [lindex [split $msg \n] 0]
+    }
+    lappend out [file exists $d]
+} -result {1 {kit sky130A: supply 2.5 V is outside the span of the shipped corners (1.28 to 1.95 V, -40 to 100 C)} 1 {kit sky130A: temperature 125 C is outside the span of the shipped corners (1.28 to 1.95 V, -40 to 100 C)} 1 {kit sky130A: no process "xx" (processes: ff, ss, tt)} 1 {scale needs --process, --vdd and --temp (span of kit sky130A: 1.28 to 1.95 V, -40 to 100 C)} 1 {unknown kit "nokit": no kits/nokit/kit.tcl (kits: sky130A)} 1 {--order: 5 (0, 1, 2 or 3)} 1 {scale: unknown transform "cube" (raw, vdd)} 1 {scale: --initial 3 is fewer than the 4 points of the box corners and edges} 0}
+
+cleanupTests

@@ -20,8 +20,14 @@ OpenSTA (`sta`) is on `PATH` and `PDK_ROOT` is set.  CI (`.ci/run`) prints
 Measurements behind the README's choices, not part of the two commands:
 `make corners` (the reference proof at all 16 shipped corners,
 `build/corners.md`, summary in `reports/corners.md`), `make bench`
-(wall time against the floor of the ngspice work, below) and `make
-stimulus` (`reports/stimulus.md`).
+(wall time against the floor of the ngspice work, and the fit's
+leave-one-out pass beside one sample corner's simulation, below), `make
+stimulus` (`reports/stimulus.md`), `make scale-proof` (the hold-out proof
+of `scale` on the six default cells, `build/scale-proof.md`, summary in
+`reports/scale_proof.md`) and `make scale-design` (the designs `scale`
+was chosen from, `build/scale-design.md`, summary in
+`reports/scale_design.md`).  `make scale` scales the default cells to
+tt at 1.47 V and 63 C into `build/scale/`.
 
 `make` characterises the six combinational cells of the statement's set
 (`usc_inv_1`, `usc_inv_4`, `usc_nand2_2`, `usc_a22oi_1`, `usc_mux2i_1`,
@@ -45,6 +51,7 @@ and prints the verdict table of the reference proof.
     bin/uscal char --kit sky130A --corner tt_025C_1v80 --cells usc_inv_1,usc_nand2_2 --out DIR [--jobs N] [--variants plain,extracted]
     bin/uscal char --corners ss_100C_1v60,ff_n40C_1v95 ...      # one Liberty per corner
     bin/uscal char --process tt --vdd 1.47 --temp 63 ...        # a corner the kit ships no Liberty for
+    bin/uscal scale --process tt --vdd 1.47 --temp 63 --cells usc_inv_1,usc_nand2_2 --out DIR [--jobs N]
     bin/uscal lint FILE.lib ...
     bin/uscal roundtrip FILE.lib [--out FILE]
     bin/uscal subset FILE.lib --cells a,b --out FILE

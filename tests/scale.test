@@ -217,6 +217,13 @@ test scale-3.4 {scale.md: the target, the design, per iteration and arc the LOO 
 	       == [llength [dict get $s samples]]}]
 } -result {1 1 1 1}
 
+test scale-3.5 {scale.md of a proven target carries its hold-out error per cell and table} -body {
+    set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
+    set md [::uscal::util::readfile [dict get $p scale report]]
+    list [regexp {## Hold-out proof} $md] \
+	[regexp -all -line "^\\| [dict get $p corner] \\| plain \\| usc_" $md]
+} -result {1 14}
+
 # --- 4. independent decks at tt_063C_1v47 ------------------------------------
 
 ::uscal::indepc::setup
@@ -416,5 +423,12 @@ test scale-7.1 {a target outside the span, an unknown process, a missing --temp,
     }
     lappend out [file exists $d]
 } -result {1 {kit sky130A: supply 2.5 V is outside the span of the shipped corners (1.28 to 1.95 V, -40 to 100 C)} 1 {kit sky130A: temperature 125 C is outside the span of the shipped corners (1.28 to 1.95 V, -40 to 100 C)} 1 {kit sky130A: no process "xx" (processes: ff, ss, tt)} 1 {scale needs --process, --vdd and --temp (span of kit sky130A: 1.28 to 1.95 V, -40 to 100 C)} 1 {unknown kit "nokit": no kits/nokit/kit.tcl (kits: sky130A)} 1 {--order: 5 (0, 1, 2 or 3)} 1 {scale: unknown transform "cube" (raw, vdd)} 1 {scale: --initial 3 is fewer than the 4 points of the box corners and edges} 0}
+
+test scale-7.2 {bin/uscal scale: a target outside the span exits 1 naming the span, options in any order, nothing written} -body {
+    set d [file join [::uscal::test::dir scale-cli] out]
+    set r [catch {exec tclsh [file join $::uscal::root bin uscal] scale --out $d --temp 20 \
+	--vdd 2.5 --process tt --cells usc_inv_1} msg]
+    list $r [lindex [split $msg \n] 0] [file exists $d]
+} -result {1 {uscal scale: kit sky130A: supply 2.5 V is outside the span of the shipped corners (1.28 to 1.95 V, -40 to 100 C)} 0}
 
 cleanupTests

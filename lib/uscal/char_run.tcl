@@ -40,19 +40,7 @@ proc ::uscal::char::run {opts} {
 		(0: every corner of a model section in one process)"
 	}
     }
-    foreach variant [dict get $opts variants] {
-	if {$variant ni {plain extracted}} {
-	    return -code error "unknown variant \"$variant\" (plain, extracted)"
-	}
-    }
-    set cells [lmap n $names {
-	if {[dict exists $opts celldir] && [dict get $opts celldir] ne {}} {
-	    set f [file join [dict get $opts celldir] $n.sp]
-	} else {
-	    set f [::uscal::cells::path [dict get $kit name] $n]
-	}
-	::uscal::cells::load $f $n
-    }]
+    set cells [Inputs $kit $names $opts]
     set out [file normalize [dict get $opts out]]
     set work [file join $out runs]
     set started0 $::uscal::runner::started
@@ -119,6 +107,30 @@ proc ::uscal::char::run {opts} {
 	corners [lmap cn $cnames {CornerLine $kit $cn}]]]
     dict set result report [::uscal::util::writefile [file join $out report.md] $report]
     return $result
+}
+
+# ::uscal::char::Inputs --
+#
+#	The cells a run asks for, after checking its variants: the netlists
+#	of the named cells from the options' celldir, else the kit's cell
+#	folder.  Arguments: kit, cell names, the run's options (variants,
+#	celldir).  Results: cell dictionaries.  Errors: an unknown variant,
+#	a cell without a netlist (cells::load).
+
+proc ::uscal::char::Inputs {kit names opts} {
+    foreach variant [dict get $opts variants] {
+	if {$variant ni {plain extracted}} {
+	    return -code error "unknown variant \"$variant\" (plain, extracted)"
+	}
+    }
+    lmap n $names {
+	if {[dict exists $opts celldir] && [dict get $opts celldir] ne {}} {
+	    set f [file join [dict get $opts celldir] $n.sp]
+	} else {
+	    set f [::uscal::cells::path [dict get $kit name] $n]
+	}
+	::uscal::cells::load $f $n
+    }
 }
 
 # ByPoints --  lsort -command comparing two jobs by their point counts.

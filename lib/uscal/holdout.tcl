@@ -104,18 +104,7 @@ proc ::uscal::holdout::Pin {cell cname pname} {
 
 proc ::uscal::holdout::Table {ptab dtab fl where} {
     variable rel
-    foreach k {1 2} {
-	set a [::uscal::liberty::table_index $ptab $k]
-	set b [::uscal::liberty::table_index $dtab $k]
-	if {[llength $a] != [llength $b]} {
-	    return -code error "$where: index_$k of [llength $a] points, the direct one's [llength $b]"
-	}
-	foreach x $a y $b {
-	    if {abs($x - $y) > 1e-6 * max(abs($y), 1e-12)} {
-		return -code error "$where: index_$k $x differs from the direct one's $y"
-	    }
-	}
-    }
+    ::uscal::reference::same_grid $ptab $dtab $where "the direct one's"
     set worst -1
     set at {}
     set n 0

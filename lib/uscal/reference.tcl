@@ -131,18 +131,7 @@ proc ::uscal::reference::Tables {t tt tab where} {
 #	Point-wise relative errors of two tables on the same grid.
 
 proc ::uscal::reference::Errors {ours ref where} {
-    foreach k {1 2} {
-	set a [::uscal::liberty::table_index $ours $k]
-	set b [::uscal::liberty::table_index $ref $k]
-	if {[llength $a] != [llength $b]} {
-	    return -code error "$where: index_$k has [llength $a] points, the twin's [llength $b]"
-	}
-	foreach x $a y $b {
-	    if {abs($x - $y) > 1e-6 * max(abs($y), 1e-12)} {
-		return -code error "$where: index_$k $x differs from the twin's $y"
-	    }
-	}
-    }
+    same_grid $ours $ref $where "the twin's"
     set errs {}
     foreach ro [::uscal::liberty::table_values $ours] rr [::uscal::liberty::table_values $ref] {
 	foreach o $ro r $rr {
@@ -150,6 +139,28 @@ proc ::uscal::reference::Errors {ours ref where} {
 	}
     }
     return $errs
+}
+
+# ::uscal::reference::same_grid --
+#
+#	Checks that two tables have the same index_1 and index_2 (to 1e-6
+#	relative).  Arguments: the two table groups, where (for errors) and
+#	whose the second is ("the twin's").  Errors: a count or a value that
+#	differs, naming where.
+
+proc ::uscal::reference::same_grid {ours ref where whose} {
+    foreach k {1 2} {
+	set a [::uscal::liberty::table_index $ours $k]
+	set b [::uscal::liberty::table_index $ref $k]
+	if {[llength $a] != [llength $b]} {
+	    return -code error "$where: index_$k has [llength $a] points, $whose [llength $b]"
+	}
+	foreach x $a y $b {
+	    if {abs($x - $y) > 1e-6 * max(abs($y), 1e-12)} {
+		return -code error "$where: index_$k $x differs from $whose $y"
+	    }
+	}
+    }
 }
 
 # ::uscal::reference::histogram --

@@ -72,6 +72,16 @@ proc ::uscal::scaleproof::run {opts pts dir} {
 		[::uscal::liberty::parse_file [dict get $c libraries [dict get $s corner] $variant]] \
 		$ts]
 	}
+	# The hold-out error goes into the scale run's own report too.
+	set rows [lmap variant [dict keys $cmp] {
+	    list [dict get $s corner] $variant [dict get $cmp $variant]
+	}]
+	::uscal::util::writefile [dict get $s report] \
+	    "[::uscal::util::readfile [dict get $s report]]\n## Hold-out proof\n\nThe scaled\
+	    library against [file tail [dict get $c libraries [dict get $s corner] \
+	    [lindex [dict get $opts variants] 0]]], characterised directly by char at the\
+	    same corner: worst error per cell and table, in units of the bound (5 % or\
+	    2 ps; capacitance 5 %).\n\n[::uscal::report::holdout $rows]"
 	lappend out [dict create corner [dict get $s corner] vdd $v temp $t scale $s \
 	    direct [dict get $c libraries [dict get $s corner]] cmp $cmp]
     }

@@ -82,19 +82,7 @@ proc ::uscal::scale::run {opts} {
 	set names [dict get $kit default_cells]
     }
     set variants [dict get $o variants]
-    foreach variant $variants {
-	if {$variant ni {plain extracted}} {
-	    return -code error "unknown variant \"$variant\" (plain, extracted)"
-	}
-    }
-    set cells [lmap n $names {
-	if {[dict exists $o celldir] && [dict get $o celldir] ne {}} {
-	    set f [file join [dict get $o celldir] $n.sp]
-	} else {
-	    set f [::uscal::cells::path [dict get $kit name] $n]
-	}
-	::uscal::cells::load $f $n
-    }]
+    set cells [::uscal::char::Inputs $kit $names $o]
     set cellsets {}
     foreach variant $variants {
 	dict set cellsets $variant [expr {$variant eq "plain" ? $cells
@@ -103,6 +91,8 @@ proc ::uscal::scale::run {opts} {
     set cond [::uscal::kit::conditions $kit $target]
     set spans [space $kit]
     set zt [::uscal::design::to_unit [list [dict get $cond vdd] [dict get $cond temp]] $spans]
+    set new [initial [dict get $o initial] [dict get $o box] [dict get $o edge] \
+	[dict get $o seed] [dict get $o tries]]
     set out [file normalize [dict get $o out]]
     set work [file join $out runs]
     file mkdir $out
@@ -114,8 +104,6 @@ proc ::uscal::scale::run {opts} {
     set history {}
     set sims 0
     set percorner 0
-    set new [initial [dict get $o initial] [dict get $o box] [dict get $o edge] \
-	[dict get $o seed] [dict get $o tries]]
     set iter 0
     while 1 {
 	set cnames {}

@@ -324,6 +324,98 @@ the unconditional `IOPATH` first and the `COND` ones after it, and since
 `read_sdf` applies an unconditional `IOPATH` to every arc of the pin, the
 conditional values must come last to survive a write and read.
 
+## Scale: a corner from few runs
+
+    bin/uscal scale --process tt --vdd 1.47 --temp 63 --cells ... --out DIR
+
+writes `DIR/uscal_sky130A_tt_063C_1v47.lib`, the same library `char`
+writes at that off-grid corner (header, every timing group with its
+`when`, every table, every pin capacitance; plain netlists by default,
+`--variants plain,extracted` for both), but predicted from a sequential
+experiment over supply and temperature, and `DIR/scale.md`: the samples,
+and per iteration and arc the simulation count and the leave-one-out
+error (median, worst, entries over the threshold).  Neither is a pass
+mark.  A target outside the span of the shipped corners, an unknown
+process or a bad option is an error before anything runs or is written.
+The method is the first reference document's (sections 3, 4.1 and 4.2),
+one file per concern: `design.tcl` (Latin hypercubes, the unit cube),
+`mls.tcl` (the predictor), `crossval.tcl` (leave-one-out),
+`resample.tcl` (eq. 10), `scale.tcl` and `scale_run.tcl` (the
+experiment and the command).
+
+**The design.**  The statement's design space is (input slew, output
+load, supply, temperature), each scaled by the length of its feasible
+region: the span of the kit's shipped corners in supply and temperature
+(1.28 to 1.95 V, -40 to 100 C), the target's table index span in slew
+and load.  A Liberty table is only ever queried on its grid, so every
+sample's slew and load coordinates are the grid's index values: the
+4-D design is the table's 7 x 7 grid crossed with a design in the
+(V, T) plane, and each (V, T) sample corner carries all 49 (slew, load)
+points of every arc -- one transient per input edge, giving the four
+tables at once -- in one ngspice process with the other corners of its
+batch (six per process, one model load).  The (V, T) design is a
+maximin Latin hypercube (50 draws of seed 1, the one whose closest two
+points are farthest apart) of 16 points inside the span, plus its four
+corners and a 1-D Latin hypercube of four points along each of its four
+edges (36 corners): the fit never extrapolates to a query near an edge.
+A sample corner takes the target's header and grid, so every sample is
+on the target's grid.
+
+**The predictor** is moving least squares (eq. 7 to 9): at the target,
+each table entry is the constant term of the polynomial, centred on the
+target, that minimises the squared errors at that entry's samples
+weighted by `exp(-alpha d^2)/d^2`, d the scaled (V, T) distance.  The
+weight grows without bound at a sample, so the fit is exact there
+(tested to 1e-9).  The basis is the full cubic in (V, T) (`--order 3`,
+10 terms), `--alpha 5`; the values are fitted as they are (`--transform
+raw`).  The fit is linear in the sampled values, so one solve at the
+target gives one coefficient per sample for every entry of every table.
+
+**Leave-one-out and resampling.**  After each batch every table entry
+is predicted at every sample corner from the other corners alone, and
+its error is taken in units of the bound, |predicted - simulated| /
+max(5 % |simulated|, 2 ps).  A corner any of whose entries is over
+`--loo-threshold` (1) is flagged; around each flagged corner, worst
+first, a new corner is drawn (`--resample-n 1`) from a Latin hypercube
+in the largest square inside the ball of radius half its smallest
+scaled distance to another corner (eq. 10), clipped to the span.  The
+iterations stop when no corner is flagged, at `--max-iter` (3) or at
+`--max-sims` (simulations counted as (slew, load, V, T) points).
+
+**Why this design** (`make scale-design`, `reports/scale_design.md`):
+SCALE_DESIGN_TABLE
+
+A Latin hypercube alone leaves the edges of the span to extrapolation,
+and the near-zero delays there (`cell_fall` at 1.5 ns slew and the
+smallest load crosses zero near 1.8 V) are held by the 2 ps floor; a
+quadratic basis bends too little for the supply's effect at 1.28 V.
+Leave-one-out resampling from a thin start gathers corners where LOO
+flags them and stops with LOO under the threshold while corners it
+never saw miss by several times the bound, as the issue's prototype
+found; from the 36-corner start it adds one to four corners and
+SCALE_SEQ_CLAIM
+
+**The proof** (`tests/scale.test`, in CI): usc_inv_1 and usc_nand2_2,
+plain, at two (V, T) points drawn with seed 2027 (tt_048C_1v29,
+tt_056C_1v69) and at tt_063C_1v47 (the off-grid corner of issue 6,
+whose hand-written decks the independent check runs), each scaled with
+the defaults and characterised directly by `char`:
+SCALE_CI_TABLE
+
+`make scale-proof` runs the same on the six default cells at three
+points of the same seed (`reports/scale_proof.md`):
+SCALE_PROOF_TABLE
+
+**Budget against direct characterisation.**  SCALE_BUDGET
+
+**Linear solves in Tcl.**  `make bench` times, in one run, one sample
+corner's ngspice run (usc_inv_1 and usc_nand2_2, one process, empty
+cache), one full leave-one-out pass of the predictor at 500 samples of
+a 4-D design (quadratic basis, 500 fits of 499 samples) and the LOO
+pass of scale's own design: SCALE_BENCH.  Scale's fits cost a fraction of
+a percent of its simulations, so the solves stay in Tcl and no C
+extension is built.
+
 ## Checks
 
 Every library written gets every check (`tests/`):
@@ -371,6 +463,22 @@ Every library written gets every check (`tests/`):
   cell, the result is proven equivalent to the RTL, and `stat -liberty`
   reports the cells' areas (`yosys.test`);
 - planted faults, each caught by a value on its arc (`faults.test`);
+- the method of `scale` on hand-made point sets (`scale_method.test`):
+  the Latin hypercube's strata, MLS exact at every sample and
+  reproducing its basis, the paper's weights, leave-one-out never using
+  the sample left out (a duplicated sample has LOO error 0), the radius,
+  inscribed hypercube and clipping of eq. 10 in 2-D and 4-D, the bound's
+  units just past and inside 1;
+- the hold-out proof of `scale` (`scale.test`): every table entry within
+  5 % or 2 ps and every capacitance within 5 % of `char` at three
+  corners no sample used; the scaled libraries pass lint, the round
+  trip and OpenSTA's reading, with the target's header; hand-written
+  decks at tt_063C_1v47 within the bound, failing on a library predicted
+  with supply and temperature swapped in the query or doubled; the
+  planted fault of a 5 x 7 table with its axes transposed, caught by a
+  value on its arc; a path of four cells timed by OpenSTA on the scaled
+  library within 10 % of ngspice at each corner; bad targets and
+  options;
 - every gate just past its limit on each side (`gates.test`, and the
   lint, merge and independent-deck tests).
 

@@ -291,7 +291,9 @@ test scale-4.3 {the check fails on the scaled library with every value doubled} 
 #	A library with every table of one arc cut to the slews at rows keep
 #	(5 slews x 7 loads); with transpose 1, each values table filled by
 #	reading the 5 x 7 values column by column into rows of 7 -- the
-#	writing bug of a scale that swaps the axes.
+#	writing bug of a scale that swaps the axes.  Cutting the scaled 7 x 7
+#	table is scaling on the 5 x 7 grid: each entry's fit uses that
+#	entry's samples alone, so the kept rows are what a 5 x 7 run gives.
 proc ::scaleTest::nonsquare {lib match keep transpose} {
     dict set match table timing
     ::uscal::indep::edit $lib $match [list ::scaleTest::Cut $keep $transpose]

@@ -383,7 +383,21 @@ iterations stop when no corner is flagged, at `--max-iter` (3) or at
 `--max-sims` (simulations counted as (slew, load, V, T) points).
 
 **Why this design** (`make scale-design`, `reports/scale_design.md`):
-SCALE_DESIGN_TABLE
+worst error over the entries of every table of usc_inv_1 and
+usc_nand2_2 at 50 hold-out corners (a 7 x 6 grid over the span less its
+box corners, and 12 random ones), in units of the bound, the worst of
+three seeds; "inside": the 32 corners strictly inside the span.
+
+| (V, T) design | basis | corners | worst, all | worst, inside |
+|---|---|---|---|---|
+| Latin hypercube 12 + box corners, one-shot | quadratic | 16 | 8.42 | 2.36 |
+| the same, LOO resampling | quadratic | 29 to 35 | 4.25 | 1.62 |
+| Latin hypercube 32 + box corners, one-shot | cubic | 36 | 2.25 | 0.66 |
+| the same, LOO resampling | cubic | 37 to 42 | 1.88 | 0.67 |
+| Latin hypercube 16 + box corners + 4 per edge, one-shot | cubic | 36 | 0.88 | 0.88 |
+| the same, LOO resampling (the defaults) | cubic | 37 to 40 | **0.66** | 0.66 |
+| Latin hypercube 20 + box corners + 4 per edge, one-shot | cubic | 40 | 1.22 | 1.22 |
+
 
 A Latin hypercube alone leaves the edges of the span to extrapolation,
 and the near-zero delays there (`cell_fall` at 1.5 ns slew and the
@@ -393,26 +407,68 @@ Leave-one-out resampling from a thin start gathers corners where LOO
 flags them and stops with LOO under the threshold while corners it
 never saw miss by several times the bound, as the issue's prototype
 found; from the 36-corner start it adds one to four corners and
-SCALE_SEQ_CLAIM
+lowers the worst of three seeds from 0.88 to 0.66 of the bound, where
+the same number of corners placed at once (40, one-shot) reaches 1.22:
+from a start that covers the span, resampling buys what more one-shot
+corners do not.  From a thin start (16 corners) it does not: 29 to 35
+corners end with LOO under the threshold and 4.25 times the bound at
+corners it never saw.
 
 **The proof** (`tests/scale.test`, in CI): usc_inv_1 and usc_nand2_2,
 plain, at two (V, T) points drawn with seed 2027 (tt_048C_1v29,
 tt_056C_1v69) and at tt_063C_1v47 (the off-grid corner of issue 6,
 whose hand-written decks the independent check runs), each scaled with
 the defaults and characterised directly by `char`:
-SCALE_CI_TABLE
+39 sample corners (5733 simulations: 39 x 147 grid points) for each of
+the two grids (tt_025C_1v80's for the first two points, tt_100C_1v80's
+for the third); LOO flagged 3 corners of 36, then none.  Worst error in
+units of the bound, over every entry of the table kind and every timing
+group:
+
+| hold-out corner | cell_rise | cell_fall | rise_transition | fall_transition | capacitance |
+|---|---|---|---|---|---|
+| tt_048C_1v29 | 0.029 | 0.031 | 0.093 | 0.060 | 0.002 |
+| tt_056C_1v69 | 0.090 | 0.252 | 0.122 | 0.069 | 0.019 |
+| tt_063C_1v47 | 0.068 | 0.074 | 0.100 | 0.074 | 0.008 |
+
+The hand-written decks at tt_063C_1v47 agree with the scaled library to
+0.043 of the bound; predicted with supply and temperature swapped in the
+query, the library misses them by 7.6 times.  OpenSTA on the scaled
+library times the four-cell path inv_1 -> nand2_2 -> inv_1 -> nand2_2
+within -4.3 to +2.0 % of one ngspice transient at the three corners.
 
 `make scale-proof` runs the same on the six default cells at three
 points of the same seed (`reports/scale_proof.md`):
-SCALE_PROOF_TABLE
+40 sample corners (50960 simulations), worst error per cell over its
+four tables, in units of the bound:
 
-**Budget against direct characterisation.**  SCALE_BUDGET
+| cell | tt_048C_1v29 | tt_056C_1v69 | tt_076C_1v90 |
+|---|---|---|---|
+| usc_inv_1 | 0.092 | 0.249 | 0.206 |
+| usc_inv_4 | 0.086 | 0.297 | 0.221 |
+| usc_nand2_2 | 0.071 | 0.227 | 0.199 |
+| usc_a22oi_1 | 0.077 | 0.241 | 0.200 |
+| usc_mux2i_1 | 0.075 | 0.142 | 0.201 |
+| usc_xor2_1 | 0.072 | 0.152 | 0.157 |
+
+Capacitances within 0.019 of their 5 % bound.
+
+**Budget against direct characterisation.**  A scale run simulates 37 to 40 (V, T)
+corners of the whole grid: what `char` spends on 37 to 40 corners of the
+same cells.  It pays where a flow needs more corners of one process than
+that from one fit (every further target is a fit, no simulation), or
+corners not known in advance; for one target corner, direct
+characterisation is 40 times cheaper.  At the statement's bound over
+the whole span, "few runs" means about 40 corners' worth: the designs
+of 16 corners miss by 2 to 8 times the bound (table above).
 
 **Linear solves in Tcl.**  `make bench` times, in one run, one sample
 corner's ngspice run (usc_inv_1 and usc_nand2_2, one process, empty
 cache), one full leave-one-out pass of the predictor at 500 samples of
 a 4-D design (quadratic basis, 500 fits of 499 samples) and the LOO
-pass of scale's own design: SCALE_BENCH.  Scale's fits cost a fraction of
+pass of scale's own design: the 500-sample pass takes 13.5 s, 0.34 of one corner's
+ngspice run (39.4 s, 147 points, model load included); scale's own pass
+(36 corners, 588 table entries, cubic basis) 0.15 s, 0.004 of it.  Scale's fits cost a fraction of
 a percent of its simulations, so the solves stay in Tcl and no C
 extension is built.
 

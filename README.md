@@ -324,7 +324,7 @@ the unconditional `IOPATH` first and the `COND` ones after it, and since
 `read_sdf` applies an unconditional `IOPATH` to every arc of the pin, the
 conditional values must come last to survive a write and read.
 
-## Scale: a corner from few runs
+## Scale: a corner predicted from sampled corners
 
     bin/uscal scale --process tt --vdd 1.47 --temp 63 --cells ... --out DIR
 
@@ -451,7 +451,9 @@ four tables, in units of the bound:
 | usc_mux2i_1 | 0.075 | 0.142 | 0.201 |
 | usc_xor2_1 | 0.072 | 0.152 | 0.157 |
 
-Capacitances within 0.019 of their 5 % bound.
+Capacitances within 0.019 times their 5 % bound.  Proven so far: the
+plain netlists at process tt; `--process ff|ss` and `--variants
+extracted` run the same way but no test holds them to the bound yet.
 
 **Budget against direct characterisation.**  A scale run simulates 37 to 40 (V, T)
 corners of the whole grid: what `char` spends on 37 to 40 corners of the

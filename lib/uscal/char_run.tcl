@@ -65,16 +65,8 @@ proc ::uscal::char::run {opts} {
 	}
     }
     file mkdir $out
-    # Longest first (by grid points), so that the last process to start
-    # is a short one and the slots finish together.
-    set joblist [lsort -decreasing -command ::uscal::char::ByPoints $joblist]
-    set runs [::uscal::runner::run_all $kit $work $joblist [dict get $opts jobs]]
-    set points 0
-    foreach job $joblist {
-	incr points [dict get $job points]
-    }
+    lassign [execute $kit $work $joblist [dict get $opts jobs]] runs points
     set result [dict create libraries {} comparisons {}]
-    set tables {}
     foreach variant [dict get $opts variants] {
 	set res [collect $kit [dict get $plans $variant] $runs]
 	foreach cn $cnames {
@@ -131,6 +123,23 @@ proc ::uscal::char::Inputs {kit names opts} {
 	}
 	::uscal::cells::load $f $n
     }
+}
+
+# ::uscal::char::execute --
+#
+#	Runs jobs (char::jobs') longest first, by grid points, so that the
+#	last process to start is a short one and the slots finish together.
+#	Arguments: kit, work folder, joblist, job slots.  Results: {runs
+#	points}: runner::run_all's output and the grid points of all the
+#	jobs, cached ones included.  Errors: those of run_all.
+
+proc ::uscal::char::execute {kit work joblist jobs} {
+    set joblist [lsort -decreasing -command ::uscal::char::ByPoints $joblist]
+    set points 0
+    foreach job $joblist {
+	incr points [dict get $job points]
+    }
+    list [::uscal::runner::run_all $kit $work $joblist $jobs] $points
 }
 
 # ByPoints --  lsort -command comparing two jobs by their point counts.

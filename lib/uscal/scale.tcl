@@ -37,7 +37,6 @@ namespace eval ::uscal::scale {
     # The bound that LOO errors are measured in: 5 % or 2 ps.
     variable rel 0.05
     variable floor 2e-12
-    variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
 # ::uscal::scale::transform --
@@ -150,12 +149,7 @@ proc ::uscal::scale::simulate {kit cnames cellsets work jobs per} {
 	lappend joblist {*}$jl
 	dict set plans $variant $plan
     }
-    set joblist [lsort -decreasing -command ::uscal::char::ByPoints $joblist]
-    set runs [::uscal::runner::run_all $kit $work $joblist $jobs]
-    set points 0
-    foreach job $joblist {
-	incr points [dict get $job points]
-    }
+    lassign [::uscal::char::execute $kit $work $joblist $jobs] runs points
     set data {}
     dict for {variant plan} $plans {
 	dict set data $variant [::uscal::char::collect $kit $plan $runs]

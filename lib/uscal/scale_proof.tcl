@@ -62,9 +62,8 @@ proc ::uscal::scaleproof::run {opts pts dir} {
 	    process [dict get $opts process] vdd $v temp $t \
 	    cells [dict get $opts cells] out [file join $dir direct-$cn] \
 	    jobs [dict get $opts jobs] variants [dict get $opts variants] celldir {}]]
-	set kit [::uscal::kit::load [dict get $opts kit]]
-	lassign [::uscal::corner::offgrid $kit [dict get $opts process] $v $t] kit
-	set ts [dict get [::uscal::kit::conditions $kit [dict get $s corner]] time_scale]
+	set ts [dict get [::uscal::kit::conditions [dict get $s fit kit] [dict get $s corner]] \
+	    time_scale]
 	set cmp {}
 	foreach variant [dict get $opts variants] {
 	    dict set cmp $variant [::uscal::holdout::compare \

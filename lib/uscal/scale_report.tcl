@@ -58,17 +58,11 @@ proc ::uscal::report::scale {kit target cond names variants o r} {
 	    append md [format "| %d | %d | %d | %d | %d | %s | %s | %s | %.3f | %.3f | %d |\n" \
 		[dict get $h iteration] [dict get $h corners] [dict get $h new] \
 		[dict get $h sims] [dict get $h flagged] $variant $cell \
-		[ArcName $kit $cell $k] $med $worst $over]
+		[::uscal::arcs::name [dict get [lindex [dict get $r fit data $variant \
+		    [dict get $r fit first] $cell arcs] $k] arc]] $med $worst $over]
 	}
     }
     return $md
-}
-
-# ArcName --  the name of a cell's k-th arc.
-
-proc ::uscal::report::ArcName {kit cell k} {
-    set c [::uscal::cells::load [::uscal::cells::path [dict get $kit name] $cell]]
-    ::uscal::arcs::name [lindex [::uscal::arcs::of_cell $c] $k]
 }
 
 # ::uscal::report::holdout --

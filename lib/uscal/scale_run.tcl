@@ -20,15 +20,10 @@ namespace eval ::uscal::scale {}
 proc ::uscal::scale::options {opts} {
     variable defaults
     set o [dict merge $defaults $opts]
-    foreach key {initial tries max_iter resample_n per_process} {
+    foreach {key least} {initial 1 tries 1 resample_n 1 per_process 1
+	max_iter 0 seed 0 max_sims 0 order 0 edge 0} {
 	set v [dict get $o $key]
-	if {![string is integer -strict $v] || $v < ($key in {max_iter} ? 0 : 1)} {
-	    return -code error "--[string map {_ -} $key]: \"$v\" is not a count"
-	}
-    }
-    foreach key {seed max_sims order edge} {
-	set v [dict get $o $key]
-	if {![string is integer -strict $v] || $v < 0} {
+	if {![string is integer -strict $v] || $v < $least} {
 	    return -code error "--[string map {_ -} $key]: \"$v\" is not a count"
 	}
     }
@@ -64,7 +59,6 @@ proc ::uscal::scale::options {opts} {
 #	measure, naming cell, arc and point; a singular fit.
 
 proc ::uscal::scale::run {opts} {
-    variable tables
     set t0 [clock milliseconds]
     set o [options $opts]
     set kit [::uscal::kit::load [dict get $o kit]]

@@ -10,6 +10,12 @@
 * state with it high; each side input stays at its level.  Input ramps are
 * linear, 0-100 % over {{RAMP_SCALE}} times the table's
 * input_net_transition.
+*
+* Copies: {{COPIES}}.  Each netlist of the cell (plain, extracted ...)
+* is a copy of its own, its subcircuit named with the copy's suffix when
+* there are several, with its own sources, loads, nodes and measures
+* (their names end in the suffix); every copy sees the same edges in the
+* same transients, so the models load once for all of them.
 .lib "{{MODEL_LIB}}" {{MODEL_SECTION}}
 .temp {{TEMP}}
 .param vdd={{VDD}}
@@ -22,7 +28,7 @@ Vvdd vdd 0 {vdd}
 * load on every output
 {{LOADS}}
 
-Xdut {{PORTS}} {{CELL}}
+{{INSTANCES}}
 
 .control
 set num_threads=1

@@ -1,1 +1,1 @@
-Cload_{{PIN}} n_{{PIN}} 0 1f
+Cload_{{PIN}}{{SFX}} n_{{PIN}}{{SFX}} 0 1f

@@ -1,1 +1,1 @@
-alter @vin_{{PIN}}[pulse] = [ {{V1}} {{V2}} {{T0}} {{TR}} {{TF}} {{PW}} {{PERIOD}} ]
+alter @vin_{{PIN}}{{SFX}}[pulse] = [ {{V1}} {{V2}} {{T0}} {{TR}} {{TF}} {{PW}} {{PERIOD}} ]

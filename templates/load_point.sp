@@ -1,1 +1,1 @@
-alter cload_{{PIN}} = {{CL}}
+alter cload_{{PIN}}{{SFX}} = {{CL}}

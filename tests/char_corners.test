@@ -143,15 +143,14 @@ test char-corners-2.2 {the proof tells corners apart: ff tables under the ss cor
     }
 } -result {0 0 0 0 0 0 0 0}
 
-# The corner-RC pairs: the extracted netlists of each model section are
-# made in the kit's style for it, which is the spec's.
+# The corner-RC pairs: the extracted netlists the corners run simulated
+# for each model section are made in the kit's style for it, which is
+# the spec's.
 foreach {section style} {tt ngspice() ff ngspice(lrlc) ss ngspice(hrhc)} {
     test char-corners-3-$section "extracted netlists for model section $section: Magic style $style" -body {
-	set cells [lmap n $::uscal::test::sampleCells {
-	    ::uscal::cells::load [::uscal::cells::path sky130A $n]
-	}]
-	lmap c [::uscal::char::Extracted $::charCorners::kit $cells $section] {
-	    ::uscal::extract::style_of [dict get $c netlist]
+	set nets [dict get $::charCorners::res netlists extracted $section]
+	lmap n $::uscal::test::sampleCells {
+	    ::uscal::extract::style_of [dict get $nets $n netlist]
 	}
     } -result [list $style $style]
 }

@@ -20,6 +20,73 @@ proc uscal {args} {
     list 0 $out
 }
 
+# The commands that run ngspice start together, in the background, and
+# each test below waits for its own: ::cliBg::start runs bin/uscal with
+# the arguments, ::cliBg::wait gives {exit-code output} as uscal does.
+namespace eval ::cliBg {
+    variable out
+    variable rc
+}
+proc ::cliBg::start {name env args} {
+    set chan [open |[list env {*}$env tclsh $::uscal {*}$args 2>@1] r]
+    fconfigure $chan -blocking 0
+    fileevent $chan readable [list ::cliBg::Read $name $chan]
+}
+proc ::cliBg::Read {name chan} {
+    variable out
+    variable rc
+    append out($name) [read $chan]
+    if {[eof $chan]} {
+	fconfigure $chan -blocking 1
+	set rc($name) [expr {[catch {close $chan} - opts]
+	    ? [lindex [dict get $opts -errorcode] end] : 0}]
+    }
+}
+proc ::cliBg::wait {name} {
+    variable out
+    variable rc
+    while {![info exists rc($name)]} {
+	vwait ::cliBg::rc($name)
+    }
+    list $rc($name) [string trimright $out($name) \n]
+}
+
+# A simulation whose output never switches: the pull-down's gate on
+# ground, Y never falls.  An earlier library in the output folder.
+namespace eval ::cliBg {
+    variable nosim [::uscal::test::dir cli-nosim]
+    set cells [file join $nosim cells]
+    file mkdir $cells
+    set text [::uscal::util::readfile [::uscal::cells::path sky130A usc_inv_1]]
+    regsub {XMN0 Y A VGND} $text {XMN0 Y VGND VGND} text
+    ::uscal::util::writefile [file join $cells usc_inv_1.sp] $text
+    ::uscal::util::writefile [file join $nosim out uscal_sky130A_tt_025C_1v80.lib] "earlier\n"
+    start nosim {} char --variants plain --cells usc_inv_1 --celldir $cells \
+	--out [file join $nosim out]
+    unset cells text
+}
+
+# Progress and launcher through the command, each run with a cache of
+# its own so that ngspice runs: the launcher script of tests/cases/runner
+# records its calls and runs them.
+proc ::cliBg::launch {name args} {
+    set d [::uscal::test::dir cli-$name]
+    start $name [list USCAL_CACHE=[file join $d cache] \
+	USCAL_RUNNER_RECORD=[file join $d record.txt]] \
+	char --cells usc_inv_1 --variants plain {*}$args --out [file join $d out]
+}
+proc ::cliRun {name} {
+    lassign [::cliBg::wait $name] rc out
+    set rec [file join $::uscal::test::out cli-$name record.txt]
+    set calls [expr {[file exists $rec] ? [split [string trim [::uscal::util::readfile $rec]] \n] : {}}]
+    list [expr {$rc != 0}] \
+	[regexp -all -line {^uscal: ngspice 1/1 processes, 49/49 points \(usc_inv_1\.tt\.plain\)$} $out] \
+	[llength $calls] [regexp {^ngspice -b deck\.sp} [lindex $calls 0]]
+}
+::cliBg::launch launcher --launcher [file join $::uscal::test::cases runner launcher.sh]
+::cliBg::launch quiet --quiet --launcher [file join $::uscal::test::cases runner launcher.sh]
+
+
 test cli-1.1 {help lists the subcommands} -body {
     lassign [uscal help] rc out
     list $rc [regexp {char} $out] [regexp {lint} $out] [regexp {roundtrip} $out] \
@@ -62,41 +129,17 @@ test cli-2.4 {lint names the defect and exits 1} -body {
 } -result {1 1}
 
 test cli-3.1 {a simulation whose output never switches fails naming cell, arc and point; earlier output is kept} -body {
-    set d [::uscal::test::dir cli-nosim]
-    set cells [file join $d cells]
-    file mkdir $cells
-    # The pull-down's gate on ground: Y never falls.
-    set text [::uscal::util::readfile [::uscal::cells::path sky130A usc_inv_1]]
-    regsub {XMN0 Y A VGND} $text {XMN0 Y VGND VGND} text
-    ::uscal::util::writefile [file join $cells usc_inv_1.sp] $text
-    set out [file join $d out]
-    ::uscal::util::writefile [file join $out uscal_sky130A_tt_025C_1v80.lib] "earlier\n"
-    lassign [uscal char --variants plain --cells usc_inv_1 --celldir $cells --out $out] rc msg
+    lassign [::cliBg::wait nosim] rc msg
     list $rc [regexp {cell usc_inv_1 arc A->Y \(negative\) point 0 \(input_net_transition [0-9.]+, load [0-9.]+\): measure \w+ failed} $msg] \
-	[::uscal::util::readfile [file join $out uscal_sky130A_tt_025C_1v80.lib]]
+	[::uscal::util::readfile [file join $::cliBg::nosim out uscal_sky130A_tt_025C_1v80.lib]]
 } -result [list 1 1 "earlier\n"]
 
-# Progress and launcher through the command, each run with a cache of
-# its own so that ngspice runs: the launcher script of tests/cases/runner
-# records its calls and runs them.
-proc ::cliRun {name args} {
-    set d [::uscal::test::dir cli-$name]
-    set rec [file join $d record.txt]
-    set cmd [list env USCAL_CACHE=[file join $d cache] USCAL_RUNNER_RECORD=$rec \
-	tclsh $::uscal char --cells usc_inv_1 --variants plain {*}$args \
-	--out [file join $d out]]
-    set rc [catch {exec {*}$cmd 2>@1} out]
-    set calls [expr {[file exists $rec] ? [split [string trim [::uscal::util::readfile $rec]] \n] : {}}]
-    list $rc [regexp -all -line {^uscal: ngspice 1/1 processes, 49/49 points \(usc_inv_1\.tt\.plain\)$} $out] \
-	[llength $calls] [regexp {^ngspice -b deck\.sp} [lindex $calls 0]]
-}
-
 test cli-4.1 {--launcher goes before the ngspice command line; one progress line per finished process} -body {
-    ::cliRun launcher --launcher [file join $::uscal::test::cases runner launcher.sh]
+    ::cliRun launcher
 } -result {0 1 1 1}
 
 test cli-4.2 {--quiet silences the progress lines (options in another order)} -body {
-    ::cliRun quiet --quiet --launcher [file join $::uscal::test::cases runner launcher.sh]
+    ::cliRun quiet
 } -result {0 0 1 1}
 
 cleanupTests

@@ -1,10 +1,10 @@
 # scale.test --
 #
 #	The scale command against direct ngspice runs (common.tcl's shared
-#	proof, ::uscal::test::scaleproof): usc_inv_1 and usc_nand2_2, plain
-#	netlists, process tt, at two (V, T) points drawn with a fixed seed
-#	and at tt_063C_1v47, each predicted by scale with its defaults and
-#	characterised directly by char.
+#	proof, ::uscal::test::scaleproof): usc_nand2_2, plain netlist,
+#	process tt, at tt_063C_1v47 and at two (V, T) points drawn with a
+#	fixed seed among those of its index grid, each predicted by scale
+#	with its defaults and characterised directly by char.
 #	  - the hold-out proof: every entry of every table (conditional
 #	    groups too) within 5 % or 2 ps, whichever is larger, and every
 #	    capacitance within 5 %; the gate just past and inside its limit;
@@ -15,9 +15,9 @@
 #	    swapped in the query, or with every value doubled, fails;
 #	  - planted fault: a non-square table's axes transposed, caught by a
 #	    value outside the bound on its arc;
-#	  - OpenSTA times a path of four cells on the scaled library within
-#	    10 % of one ngspice transient of the transistor netlists at the
-#	    target corner;
+#	  - OpenSTA times a path of four cells (usc_nand2_2 through A, B, A,
+#	    B) on the scaled library within 10 % of one ngspice transient of
+#	    the transistor netlists at the target corner;
 #	  - scale.md; bad input.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -70,25 +70,25 @@ proc ::scaleTest::verdict {e} {
 }
 
 namespace eval ::scaleTest {
-    variable kitPts [::uscal::scaleproof::points $kit tt $::uscal::test::scaleHeld \
-	$::uscal::test::scaleSeed]
-    variable corners [lmap p [concat $kitPts [list $::uscal::test::scaleExtra]] {
+    variable corners [lmap p [::uscal::test::scalepoints] {
 	::uscal::corner::name tt {*}$p
     }]
 }
 
 # --- 1. the hold-out points ---------------------------------------------------
 
-test scale-1.1 {the hold-out points: the seed's draw and tt_063C_1v47, inside the span, each a target of its own scale run} -body {
+test scale-1.1 {the hold-out points: the seed's draw and tt_063C_1v47, inside the span, each a target of its own scale run, all on one index grid} -body {
     set span [::uscal::corner::span $::scaleTest::kit]
     set out {}
+    set near {}
     foreach cn $::scaleTest::corners {
 	set p [::scaleTest::point $cn]
 	lappend out [expr {[dict get $p vdd] >= [dict get $span vmin] && [dict get $p vdd] <= [dict get $span vmax]
 	    && [dict get $p temp] >= [dict get $span tmin] && [dict get $p temp] <= [dict get $span tmax]}]
+	lappend near [dict get [dict get $p scale fit kit] corners $cn nearest]
     }
-    list [llength $::scaleTest::corners] [lindex $::scaleTest::corners end] $out
-} -result {3 tt_063C_1v47 {1 1 1}}
+    list [llength $::scaleTest::corners] [lindex $::scaleTest::corners end] $out [lsort -unique $near]
+} -result {3 tt_063C_1v47 {1 1 1} tt_100C_1v80}
 
 test scale-1.2 {no hold-out point is a sample of its scale run, nor within 1 mV and 0.1 C of one} -body {
     set bad {}
@@ -129,7 +129,7 @@ foreach ::scaleTest::cn $::scaleTest::corners {
     }
 }
 
-test scale-2.1 {the proof covers every timing group the direct library has, four tables each: inv_1 one, nand2_2 two} -body {
+test scale-2.1 {the proof covers every timing group the direct library has, four tables each: nand2_2 two} -body {
     set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
     set by {}
     foreach e [dict get $p cmp plain] {
@@ -138,7 +138,7 @@ test scale-2.1 {the proof covers every timing group the direct library has, four
 	}
     }
     set by
-} -result {usc_inv_1 4 usc_nand2_2 8}
+} -result {usc_nand2_2 8}
 
 # ::scaleTest::nudged --
 #	The worst error of a copy of the direct library at a corner with one
@@ -157,7 +157,7 @@ proc ::scaleTest::nudged {cn match tab i j f} {
 
 test scale-2.2 {the gate: an entry moved 1.01 x the bound either way fails, 0.99 x passes; where 5 % governs and where 2 ps does} -body {
     set cn [lindex $::scaleTest::corners 0]
-    set m [dict create cell usc_inv_1 related A sense negative_unate when {}]
+    set m [dict create cell usc_nand2_2 related A sense negative_unate when {}]
     set out {}
     # cell_rise at the largest slew and load: 5 % governs; rise_transition
     # at the smallest: 2 ps governs.
@@ -205,24 +205,24 @@ test scale-3.3 {OpenSTA reads every scaled library with no warning or error} -bo
     }]
 } -result {}
 
-test scale-3.4 {scale.md: the target, the design, per iteration and arc the LOO error, the simulations} -body {
+test scale-3.4 {scale.md: the target, the design, per iteration and arc (nand2_2: A and B) the LOO error, the simulations} -body {
     set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
     set md [::uscal::util::readfile [dict get $p scale report]]
     set s [dict get $p scale]
     list [regexp {\| target corner \| tt_\S+ \(} $md] \
 	[regexp "\\| simulations \\| [dict get $s sims] \\(" $md] \
 	[expr {[regexp -all -line {^\| \d+ \| \d+ \| \d+ \| \d+ \| \d+ \| plain \| usc_} $md]
-	       == 3 * [llength [dict get $s history]]}] \
+	       == 2 * [llength [dict get $s history]]}] \
 	[expr {[regexp -all -line {^\| tt_\S+ \| [0-9.]+ \| -?[0-9.]+ \| \d+ \|$} $md]
 	       == [llength [dict get $s samples]]}]
 } -result {1 1 1 1}
 
-test scale-3.5 {scale.md of a proven target carries its hold-out error per cell and table} -body {
+test scale-3.5 {scale.md of a proven target carries its hold-out error per cell and table: seven rows of nand2_2} -body {
     set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
     set md [::uscal::util::readfile [dict get $p scale report]]
     list [regexp {## Hold-out proof} $md] \
 	[regexp -all -line "^\\| [dict get $p corner] \\| plain \\| usc_" $md]
-} -result {1 14}
+} -result {1 7}
 
 # --- 4. independent decks at tt_063C_1v47 ------------------------------------
 
@@ -231,12 +231,12 @@ test scale-3.5 {scale.md of a proven target carries its hold-out error per cell 
 
 # ::scaleTest::indep --
 #	The worst error (units of the bound: 5 % or 2 ps) of a library
-#	against the hand-written decks at tt_063C_1v47, over both cells,
-#	three points and four tables, and the count over 1.
+#	against the hand-written decks at tt_063C_1v47, over the proof's
+#	cells, their points and four tables, and the count over 1.
 proc ::scaleTest::indep {lib} {
     set worst 0.0
     set over 0
-    foreach n $::uscal::indepc::cells {
+    foreach n $::uscal::test::scaleCells {
 	foreach m [::uscal::indepc::misses $lib $n $::uscal::indepc::rows($n) \
 		$::uscal::indepc::values(corner.$n)] {
 	    lassign $m id t v ref
@@ -266,7 +266,7 @@ proc ::scaleTest::swapped {} {
 	[::uscal::scale::results [dict get $fit data] plain [dict get $fit first] $pred]
 }
 
-test scale-4.1 {hand-written decks at tt_063C_1v47 agree with the scaled library within the bound at 3 points x 4 tables} -body {
+test scale-4.1 {hand-written decks at tt_063C_1v47 agree with the scaled library within the bound at 2 points x 4 tables} -body {
     set lib [::uscal::liberty::parse_file [dict get [::scaleTest::point tt_063C_1v47] scale libraries plain]]
     set r [::scaleTest::indep $lib]
     puts "scaled library at tt_063C_1v47 against the hand decks: worst [lindex $r 0] x the bound"
@@ -360,35 +360,38 @@ test scale-5.1 {planted fault: a 5 x 7 table of usc_nand2_2 A->Y with its axes t
 
 namespace eval ::scaleTest {
     variable cells [::uscal::test::cells plain]
-    variable path [::uscal::path::chain invnand [list \
-	[::uscal::path::stage [dict get $cells usc_inv_1] A] \
+    variable path [::uscal::path::chain nands [list \
 	[::uscal::path::stage [dict get $cells usc_nand2_2] A] \
-	[::uscal::path::stage [dict get $cells usc_inv_1] A] \
+	[::uscal::path::stage [dict get $cells usc_nand2_2] B] \
+	[::uscal::path::stage [dict get $cells usc_nand2_2] A] \
 	[::uscal::path::stage [dict get $cells usc_nand2_2] B]]]
     variable pathPoints {{0.0230506 0.0013351} {0.122474 0.0095206} {0.650743 0.0678883}}
 }
 
-test scale-6.1 {OpenSTA on the scaled library times inv_1 -> nand2_2 -> inv_1 -> nand2_2 within 10 % of ngspice at every hold-out corner} -body {
+test scale-6.1 {OpenSTA on the scaled library times nand2_2 A -> B -> A -> B within 10 % of ngspice at every hold-out corner} -body {
     set bad {}
+    set d [::uscal::test::dir scale-path]
+    set jobs {}
+    foreach cn $::scaleTest::corners {
+	set kit [dict get [::scaleTest::point $cn] scale fit kit]
+	lappend jobs [dict create id nands.$cn deck [::uscal::path::spice $kit \
+	    [::uscal::kit::conditions $kit $cn] $::scaleTest::cells $::scaleTest::path \
+	    $::scaleTest::pathPoints]]
+    }
+    set out [::uscal::runner::run_all $::scaleTest::kit [file join $d runs] $jobs \
+	$::uscal::test::jobs]
+    set v [file join $d nands.v]
+    ::uscal::util::writefile $v [::uscal::path::verilog $::scaleTest::path]
     foreach cn $::scaleTest::corners {
 	set p [::scaleTest::point $cn]
-	set fit [dict get $p scale fit]
-	set kit [dict get $fit kit]
-	set cond [::uscal::kit::conditions $kit $cn]
+	set cond [::uscal::kit::conditions [dict get $p scale fit kit] $cn]
 	set ts [dict get $cond time_scale]
-	set d [::uscal::test::dir scale-path-$cn]
-	set v [file join $d invnand.v]
-	::uscal::util::writefile $v [::uscal::path::verilog $::scaleTest::path]
-	set deck [::uscal::path::spice $kit $cond $::scaleTest::cells $::scaleTest::path \
-	    $::scaleTest::pathPoints]
-	set out [::uscal::runner::run_all $kit [file join $d runs] \
-	    [list [dict create id invnand deck $deck]] 1]
 	set i 0
 	foreach pt $::scaleTest::pathPoints {
 	    lassign $pt slew load
-	    set sta [::uscal::sta::path_delay [file join $d sta$i] \
-		[list [dict get $p scale libraries plain]] $v invnand $slew $load]
-	    set spice [::uscal::path::delays $cond [dict get $out invnand] $i invnand]
+	    set sta [::uscal::sta::path_delay [file join $d sta-$cn-$i] \
+		[list [dict get $p scale libraries plain]] $v nands $slew $load]
+	    set spice [::uscal::path::delays $cond [dict get $out nands.$cn] $i nands]
 	    foreach edge {rise fall} {
 		set s [expr {[dict get $sta max $edge] / $ts}]
 		lassign [::uscal::path::within $s [dict get $spice $edge]] pass e

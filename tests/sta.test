@@ -60,25 +60,48 @@ set recon [dict create name recon insts {
 set pathPoints {{0.0230506 0.0013351} {0.122474 0.0095206} {0.650743 0.0678883}}
 set reconPoints {{0.0230506 0.0013351} {0.0531329 0.0035653} {0.122474 0.0095206}}
 
+# The ngspice runs of both circuits on both variants' netlists, in one
+# run_all, so that they share the job slots.  A failed run leaves its
+# message for the tests that read it.
+namespace eval ::sta_test {
+    variable runs {}
+    variable runError {}
+    set jobs {}
+    foreach {name circuit points} [list path4 $::path4 $::pathPoints recon $::recon $::reconPoints] {
+	foreach variant {plain extracted} {
+	    lappend jobs [dict create id $name.$variant deck [::uscal::path::spice $::kit \
+		$::cond [::uscal::test::cells $variant] $circuit $points]]
+	}
+    }
+    if {[catch {::uscal::runner::run_all $::kit [file join [::uscal::test::dir sta-runs] runs] \
+	    $jobs $::uscal::test::jobs} runs]} {
+	set runError $runs
+	set runs {}
+    }
+    unset jobs
+}
+
 # ::sta_test::compare --
 #	STA against ngspice for a circuit on a library at its points.
 #	Results: a list of {point edge analysis sta spice error pass}.
-namespace eval ::sta_test {}
 proc ::sta_test::compare {name circuit variant points pick} {
     global res kit cond ts
+    variable runs
+    variable runError
+    if {$runError ne ""} {
+	return -code error $runError
+    }
     set d [::uscal::test::dir sta-$name-$variant]
     set v [file join $d $name.v]
     ::uscal::util::writefile $v [::uscal::path::verilog $circuit]
-    set deck [::uscal::path::spice $kit $cond [::uscal::test::cells $variant] $circuit $points]
-    set out [::uscal::runner::run_all $kit [file join $d runs] \
-	[list [dict create id $name deck $deck]] 1]
+    set out [dict get $runs $name.$variant]
     set rows {}
     set i 0
     foreach pt $points {
 	lassign $pt slew load
 	set sta [::uscal::sta::path_delay [file join $d sta$i] \
 	    [list [dict get $res $variant]] $v $name $slew $load]
-	set spice [::uscal::path::delays $cond [dict get $out $name] $i $name]
+	set spice [::uscal::path::delays $cond $out $i $name]
 	foreach {edge an} $pick {
 	    set s [expr {[dict get $sta $an $edge] / $ts}]
 	    lassign [::uscal::path::within $s [dict get $spice $edge]] pass e

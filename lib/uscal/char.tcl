@@ -59,6 +59,22 @@ proc ::uscal::char::grid {kit cname cell arc} {
 #	char::collect.
 
 proc ::uscal::char::jobs {kit cnames cells tag {per 0}} {
+    lassign [variant_jobs $kit $cnames [dict create $tag $cells] $per] joblist plans
+    list $joblist [dict get $plans $tag]
+}
+
+# ::uscal::char::variant_jobs --
+#
+#	As char::jobs, for netlist variants of the same cells: one job per
+#	cell and model section covers every variant, each netlist a copy of
+#	its own in the deck (deck::copies), so that the models load once
+#	for all of them.  Arguments: kit, corner names, a dictionary variant
+#	-> cell dictionaries (the same cells in the same order for each),
+#	the most corners a process takes.  Results: {joblist plans}: job ids
+#	<cell>.<section>[.<n>].<variant>[+<variant> ...], plans variant ->
+#	plan for char::collect.  Errors: variants of different cells.
+
+proc ::uscal::char::variant_jobs {kit cnames byvariant {per 0}} {
     set sections {}
     foreach cn $cnames {
 	set section [dict get [::uscal::kit::corner $kit $cn] section]
@@ -75,12 +91,25 @@ proc ::uscal::char::jobs {kit cnames cells tag {per 0}} {
 	}
 	dict lappend sections $section $cn
     }
+    set variants [dict keys $byvariant]
+    set tag [join $variants +]
     set joblist {}
-    set plan {}
+    set plans {}
     dict for {section group} $sections {
 	set conds [lmap cn $group {::uscal::kit::conditions $kit $cn}]
-	foreach cell $cells {
+	set k 0
+	foreach cell [dict get $byvariant [lindex $variants 0]] {
 	    set name [dict get $cell name]
+	    set each {}
+	    foreach variant $variants {
+		set c [lindex [dict get $byvariant $variant] $k]
+		if {$c eq {} || [dict get $c name] ne $name} {
+		    return -code error "variant $variant has no cell $name in the place\
+			variant [lindex $variants 0] has it"
+		}
+		dict set each $variant $c
+	    }
+	    incr k
 	    set arcs [::uscal::arcs::of_cell $cell]
 	    set gridsets [lmap cn $group {
 		lmap arc $arcs {grid $kit $cn $cell $arc}
@@ -88,13 +117,18 @@ proc ::uscal::char::jobs {kit cnames cells tag {per 0}} {
 	    set corners [lmap cond $conds gs $gridsets {
 		list $cond [lmap g $gs {lrange $g 1 2}]
 	    }]
-	    lassign [::uscal::deck::corners $kit $corners $cell $arcs] deck points
+	    set copies [::uscal::deck::copies $each]
+	    lassign [::uscal::deck::corners $kit $corners $cell $arcs $copies] deck points
 	    set id "$name.$section.$tag"
-	    lappend joblist [dict create id $id deck $deck points [llength $points]]
-	    lappend plan [list $cell $id $arcs $group $conds $gridsets $points]
+	    lappend joblist [dict create id $id deck $deck points \
+		[expr {[llength $points] * [llength $variants]}]]
+	    foreach variant $variants cp $copies {
+		dict lappend plans $variant [list [dict get $each $variant] $id $arcs $group \
+		    $conds $gridsets $points [lindex $cp 0]]
+	    }
 	}
     }
-    list $joblist $plan
+    list $joblist $plans
 }
 
 # ::uscal::char::collect --
@@ -108,8 +142,8 @@ proc ::uscal::char::jobs {kit cnames cells tag {per 0}} {
 proc ::uscal::char::collect {kit plan out} {
     set result {}
     foreach p $plan {
-	lassign $p cell id arcs group conds gridsets points
-	set res [::uscal::measure::parse [dict get $out $id]]
+	lassign $p cell id arcs group conds gridsets points sfx
+	set res [::uscal::measure::copy [::uscal::measure::parse [dict get $out $id]] $sfx]
 	set c 0
 	foreach cn $group cond $conds grids $gridsets {
 	    set done {}

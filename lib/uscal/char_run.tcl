@@ -23,6 +23,10 @@ namespace eval ::uscal::char {}
 #	Errors: an unknown kit, corner, process, variant or cell, or a
 #	supply or temperature outside the kit's span, before anything is
 #	written; a failed ngspice run or measure, naming the cell and arc.
+#	The result also holds netlists: variant -> model section -> cell
+#	name -> the cell dictionary (cells.tcl) whose netlist the runs
+#	simulated (for extracted, the extraction in the section's RC
+#	style).
 
 proc ::uscal::char::run {opts} {
     set t0 [clock milliseconds]
@@ -50,23 +54,33 @@ proc ::uscal::char::run {opts} {
     foreach cn $cnames {
 	dict lappend groups [dict get [::uscal::kit::corner $kit $cn] section] $cn
     }
+    # One process per cell and model section runs every variant's
+    # netlist (char::variant_jobs).
     set joblist {}
     set plans {}
-    foreach variant [dict get $opts variants] {
-	dict for {section group} $groups {
+    set netlists {}
+    dict for {section group} $groups {
+	set byvariant {}
+	foreach variant [dict get $opts variants] {
 	    if {$variant eq "plain"} {
 		set vcells $cells
 	    } else {
 		set vcells [Extracted $kit $cells $section]
 	    }
-	    lassign [jobs $kit $group $vcells $variant $per] jl plan
-	    lappend joblist {*}$jl
+	    foreach c $vcells {
+		dict set netlists $variant $section [dict get $c name] $c
+	    }
+	    dict set byvariant $variant $vcells
+	}
+	lassign [variant_jobs $kit $group $byvariant $per] jl pl
+	lappend joblist {*}$jl
+	dict for {variant plan} $pl {
 	    dict lappend plans $variant {*}$plan
 	}
     }
     file mkdir $out
     lassign [execute $kit $work $joblist [dict get $opts jobs]] runs points
-    set result [dict create libraries {} comparisons {}]
+    set result [dict create libraries {} comparisons {} netlists $netlists]
     foreach variant [dict get $opts variants] {
 	set res [collect $kit [dict get $plans $variant] $runs]
 	foreach cn $cnames {
@@ -177,17 +191,25 @@ proc ::uscal::char::RcStyle {kit section} {
 # Extracted --
 #
 #	The cells with their netlists replaced by the extraction of their
-#	twins' layouts in the model section's RC style, made afresh in a
-#	folder beside the run cache, outside the repository.
+#	twins' layouts in the model section's RC style, made afresh, once
+#	per process, in a folder beside the run cache, outside the
+#	repository: a later call for the same kit, style, twin, cell name
+#	and ports gets the same netlist without running Magic again.
 
 proc ::uscal::char::Extracted {kit cells {section tt}} {
+    variable extracted
     set style [RcStyle $kit $section]
     set sdir [string map {( _ ) {} " " _} $style]
     lmap cell $cells {
-	set dir [file join [::uscal::runner::cache_dir] extract \
-	    [dict get $kit name] $sdir [dict get $cell name]]
-	set f [::uscal::extract::cell [dict get $kit dir] [dict get $cell twin] \
-	    [dict get $cell name] $dir [dict get $cell ports] $style]
-	::uscal::cells::with_netlist $cell [::uscal::util::readfile $f] $f
+	set key [list [dict get $kit dir] $style [dict get $cell twin] \
+	    [dict get $cell name] [dict get $cell ports]]
+	if {![info exists extracted] || ![dict exists $extracted $key]} {
+	    set dir [file join [::uscal::runner::cache_dir] extract \
+		[dict get $kit name] $sdir [dict get $cell name]]
+	    set f [::uscal::extract::cell [dict get $kit dir] [dict get $cell twin] \
+		[dict get $cell name] $dir [dict get $cell ports] $style]
+	    dict set extracted $key [list [::uscal::util::readfile $f] $f]
+	}
+	::uscal::cells::with_netlist $cell {*}[dict get $extracted $key]
     }
 }

@@ -69,6 +69,25 @@ proc ::uscal::corner::name {process vdd temp} {
     return ${process}_${tname}C_[string map {. v} $v]
 }
 
+# ::uscal::corner::parse --
+#
+#	The process, supply and temperature a corner name of the kit's
+#	pattern (corner::name) spells: tt_063C_1v47 -> {tt 1.47 63},
+#	ss_n40C_1v60 -> {ss 1.6 -40}, tt_063p5C_1v47 -> {tt 1.47 63.5}.
+#	Results: {process vdd temp}, or {} for a name of another form.
+
+proc ::uscal::corner::parse {name} {
+    if {![regexp {^([a-z]+)_(n?)(\d+)(?:p(\d+))?C_(\d+)v(\d+)$} $name - \
+	    p neg t frac vi vf]} {
+	return {}
+    }
+    set temp [expr {[scan $t %d] + ($frac eq "" ? 0.0 : double("0.$frac"))}]
+    if {$neg ne ""} {
+	set temp [expr {-$temp}]
+    }
+    list $p [expr {double("[scan $vi %d].$vf")}] [expr {$temp == int($temp) ? int($temp) : $temp}]
+}
+
 # ::uscal::corner::offgrid --
 #
 #	Resolves a process with a supply and temperature.  Arguments: kit
@@ -134,9 +153,10 @@ proc ::uscal::corner::shipped {kit name} {
 #	The corners a run asks for.  Arguments: kit dictionary and an
 #	options dictionary with keys corner, corners (a list), process, vdd,
 #	temp (any may be empty).  Results: {kit names}.  --corners and
-#	--corner name shipped corners (or an off-grid name already added);
-#	--process with --vdd and --temp adds one off-grid corner; with none
-#	of them, the kit's default corner.
+#	--corner name shipped corners, or off-grid corners by a name of the
+#	kit's pattern (tt_063C_1v47: corner::parse); --process with --vdd
+#	and --temp adds one off-grid corner; with none of them, the kit's
+#	default corner.
 #	Errors: a corner name the kit lacks (naming its corners and span),
 #	--vdd or --temp without --process and the other, and those of
 #	offgrid.
@@ -165,6 +185,13 @@ proc ::uscal::corner::resolve {kit opts} {
     }
     set out {}
     foreach n $names {
+	if {![dict exists $kit corners $n] && [set pvt [parse $n]] ne {}} {
+	    try {
+		lassign [offgrid $kit {*}$pvt] kit n
+	    } trap USCAL {msg opts} {
+		return -code error -errorcode [dict get $opts -errorcode] "corner $n: $msg"
+	    }
+	}
 	if {![dict exists $kit corners $n]} {
 	    return -code error -errorcode {USCAL KIT CORNER} \
 		"kit [dict get $kit name]: no corner \"$n\" (corners:\

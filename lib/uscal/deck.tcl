@@ -47,18 +47,67 @@ proc ::uscal::deck::volts {cond key} {
 # ::uscal::deck::ports --
 #
 #	The instance's node list in .subckt order: pg_pins on their supply,
-#	signal pins on n_<pin>.
+#	signal pins on n_<pin><sfx> (sfx: a copy's suffix, see
+#	deck::corners).
 
-proc ::uscal::deck::ports {cell} {
+proc ::uscal::deck::ports {cell {sfx {}}} {
     set nodes {}
     foreach p [dict get $cell ports] {
 	if {[dict exists $cell pg_pins $p]} {
 	    lappend nodes [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
 	} else {
-	    lappend nodes n_$p
+	    lappend nodes n_$p$sfx
 	}
     }
     join $nodes " "
+}
+
+# ::uscal::deck::copies --
+#
+#	The copies of a deck for netlist variants of one cell: a list of
+#	{sfx cell}, in the dictionary's order, sfx "_<variant>" in lower
+#	case with every character but letters and digits made "_" (a
+#	number added where two variants would get the same), from a
+#	dictionary variant -> cell dictionary; a single variant gets the
+#	suffix "", so that its deck is the one-copy deck.
+
+proc ::uscal::deck::copies {byvariant} {
+    if {[dict size $byvariant] == 1} {
+	return [list [list {} [lindex [dict values $byvariant] 0]]]
+    }
+    set out {}
+    set used {}
+    dict for {variant cell} $byvariant {
+	set sfx _[regsub -all {[^a-z0-9]} [string tolower $variant] _]
+	set base $sfx
+	set n 1
+	while {$sfx in $used} {
+	    set sfx $base[incr n]
+	}
+	lappend used $sfx
+	lappend out [list $sfx $cell]
+    }
+    return $out
+}
+
+# Netlist --
+#
+#	A copy's netlist text: the cell's own for suffix "", else with its
+#	subcircuit renamed <cell><sfx> (.subckt and .ends lines).  Errors:
+#	a netlist without the cell's .subckt line.
+
+proc ::uscal::deck::Netlist {cell sfx} {
+    set text [string trim [dict get $cell netlist]]
+    if {$sfx eq ""} {
+	return $text
+    }
+    set name [dict get $cell name]
+    if {![regsub -nocase -line "^(\\s*\\.subckt\\s+)${name}(?=\\s)" $text "\\1$name$sfx" text]} {
+	return -code error "cell $name: no .subckt $name in its netlist\
+	    ([expr {[dict exists $cell file] ? [dict get $cell file] : "copy $sfx"}])"
+    }
+    regsub -nocase -line "^(\\s*\\.ends\\s+)${name}\\s*\$" $text "\\1$name$sfx" text
+    return $text
 }
 
 # ::uscal::deck::edge_time --
@@ -103,11 +152,12 @@ proc ::uscal::deck::ramp {cond slew {edge rise}} {
 #
 #	The deck of all arcs of one cell at one corner.  Arguments: kit,
 #	conditions (see kit::conditions), cell, its arcs (arcs.tcl) and, for
-#	each arc in the same order, its grid {slews loads} in library units.
-#	Results: {deck points} as deck::corners gives them for one corner.
+#	each arc in the same order, its grid {slews loads} in library units;
+#	optional, the copies (deck::corners).  Results: {deck points} as
+#	deck::corners gives them for one corner.
 
-proc ::uscal::deck::cell {kit cond cell arcs grids} {
-    corners $kit [list [list $cond $grids]] $cell $arcs
+proc ::uscal::deck::cell {kit cond cell arcs grids {copies {}}} {
+    corners $kit [list [list $cond $grids]] $cell $arcs $copies
 }
 
 # ::uscal::deck::corners --
@@ -117,15 +167,30 @@ proc ::uscal::deck::cell {kit cond cell arcs grids} {
 #	temperature are the netlist's, and each further corner sets its own
 #	in the .control loop (templates/corner_switch.sp) before its points.
 #	Arguments: kit, a list of {conditions grids} (grids: per arc {slews
-#	loads} in library units, as for deck::cell), cell, arcs.  Results:
-#	{deck points} where points is a list of {i k slew load c}: the
-#	point's number in the deck, the arc's index, its index values and
-#	the corner's index in the list.  For a negative_unate arc the
-#	output falls on the related input's rising edge.
-#	Errors: corners of different model sections.
+#	loads} in library units, as for deck::cell), cell, arcs and,
+#	optional, the copies: a list of {sfx cell} (deck::copies), netlists
+#	of the same cell (the same name, pins and function) each simulated
+#	as a copy of its own, its nodes, sources and measures named with its
+#	suffix; none: the cell alone, suffix "".  Results: {deck points}
+#	where points is a list of {i k slew load c}: the point's number in
+#	the deck, the arc's index, its index values and the corner's index
+#	in the list.  For a negative_unate arc the output falls on the
+#	related input's rising edge.
+#	Errors: corners of different model sections; a copy of another
+#	cell or without its .subckt.
 
-proc ::uscal::deck::corners {kit corners cell arcs} {
+proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
     variable t0
+    if {![llength $copies]} {
+	set copies [list [list {} $cell]]
+    }
+    foreach cp $copies {
+	lassign $cp sfx c
+	if {[dict get $c name] ne [dict get $cell name] || [dict get $c ports] ne [dict get $cell ports]} {
+	    return -code error "cell [dict get $cell name]: copy $sfx is [dict get $c name]\
+		with ports [dict get $c ports]"
+	}
+    }
     set cond [lindex $corners 0 0]
     set section [dict get [::uscal::kit::corner $kit [dict get $cond corner]] section]
     foreach c $corners {
@@ -144,20 +209,38 @@ proc ::uscal::deck::corners {kit corners cell arcs} {
 	}
     }
     set v [common $kit $cond $cell]
+    set sfxs [lmap cp $copies {lindex $cp 0}]
+    dict set v NETLIST [join [lmap cp $copies {Netlist [lindex $cp 1] [lindex $cp 0]}] \n\n]
+    dict set v COPIES [expr {[llength $copies] == 1 ? "one, the cell's netlist"
+	: [join [lmap cp $copies {
+	    set c [lindex $cp 1]
+	    format "%s (%s)" [lindex $cp 0] \
+		[expr {[dict exists $c file] ? [file tail [dict get $c file]] : "netlist"}]
+	}] ", "]}]
     dict set v CORNER [join [lmap c $corners {dict get [lindex $c 0] corner}] ", "]
     dict set v T0 $t0
-    dict set v PORTS [ports $cell]
+    dict set v INSTANCES [join [lmap sfx $sfxs {
+	format "Xdut%s %s %s%s" $sfx [ports $cell $sfx] [dict get $cell name] $sfx
+    }] \n]
     dict set v RAMP_SCALE [format %.6g [expr {[ramp $cond 1.0] / [dict get $cond time_scale]}]]
     set itpl [::uscal::util::template cell_input.sp]
-    dict set v INPUTS [string trim [join [lmap p $inputs {
-	::uscal::util::fill $itpl [dict create PIN $p T0 $t0] cell_input.sp
-    }] ""]]
     set ltpl [::uscal::util::template cell_load.sp]
-    dict set v LOADS [string trim [join [lmap p $outputs {
-	::uscal::util::fill $ltpl [dict create PIN $p] cell_load.sp
-    }] ""]]
-    dict set v SAVES [join [concat [lmap p [concat $inputs $outputs] {format v(n_%s) $p}] \
-	[lmap p $inputs {format i(Vin_%s) $p}]]]
+    set ins {}
+    set lds {}
+    set saves {}
+    foreach sfx $sfxs {
+	foreach p $inputs {
+	    append ins [::uscal::util::fill $itpl [dict create PIN $p SFX $sfx T0 $t0] cell_input.sp]
+	}
+	foreach p $outputs {
+	    append lds [::uscal::util::fill $ltpl [dict create PIN $p SFX $sfx] cell_load.sp]
+	}
+	lappend saves {*}[lmap p [concat $inputs $outputs] {format v(n_%s%s) $p $sfx}] \
+	    {*}[lmap p $inputs {format i(Vin_%s%s) $p $sfx}]
+    }
+    dict set v INPUTS [string trim $ins]
+    dict set v LOADS [string trim $lds]
+    dict set v SAVES [join $saves]
     set tpl [::uscal::util::template delay_point.sp]
     set switch [::uscal::util::template corner_switch.sp]
     set blocks {}
@@ -180,10 +263,14 @@ proc ::uscal::deck::corners {kit corners cell arcs} {
 		foreach load $loads {
 		    set p [Point $kit $cond $arc $slew $load $maxload]
 		    dict set p I $i
-		    dict set p ALTERS_R [Alters $arc $inputs $outputs $vdd $p rise]
-		    dict set p ALTERS_F [Alters $arc $inputs $outputs $vdd $p fall]
-		    dict set p EDGE_R [Edge $kit $cond $p R]
-		    dict set p EDGE_F [Edge $kit $cond $p F]
+		    dict set p ALTERS_R [join [lmap sfx $sfxs {
+			Alters $arc $inputs $outputs $vdd $p rise $sfx
+		    }] \n]
+		    dict set p ALTERS_F [join [lmap sfx $sfxs {
+			Alters $arc $inputs $outputs $vdd $p fall $sfx
+		    }] \n]
+		    dict set p EDGE_R [Edge $kit $cond $p R $sfxs]
+		    dict set p EDGE_F [Edge $kit $cond $p F $sfxs]
 		    lappend blocks [::uscal::util::fill $tpl $p delay_point.sp]
 		    lappend points [list $i $k $slew $load $c]
 		    incr i
@@ -207,9 +294,9 @@ proc ::uscal::deck::corners {kit corners cell arcs} {
 #	to 0 (fall), each side input at its level throughout -- and every
 #	output's load.  Each edge is one transient from the DC state before
 #	it.  Arguments: arc, input and output pins, vdd, the point's values
-#	(Point), the edge.
+#	(Point), the edge, the copy's suffix.
 
-proc ::uscal::deck::Alters {arc inputs outputs vdd p edge} {
+proc ::uscal::deck::Alters {arc inputs outputs vdd p edge {sfx {}}} {
     set itpl [::uscal::util::template input_point.sp]
     set ltpl [::uscal::util::template load_point.sp]
     lassign [expr {$edge eq "rise" ? [list RAMP_R RAMP_F] : [list RAMP_F RAMP_R]}] first second
@@ -228,14 +315,14 @@ proc ::uscal::deck::Alters {arc inputs outputs vdd p edge} {
 	# period are twice and four times that window.
 	set last [lindex [dict get $p WINDOWS] end 1]
 	lappend lines [string trim [::uscal::util::fill $itpl [dict create \
-	    PIN [string tolower $pin] V1 $v1 V2 $v2 T0 [dict get $p T0] \
+	    PIN [string tolower $pin] SFX $sfx V1 $v1 V2 $v2 T0 [dict get $p T0] \
 	    TR [dict get $p $first] TF [dict get $p $second] \
 	    PW [format %.6e [expr {2 * $last}]] \
 	    PERIOD [format %.6e [expr {4 * $last}]]] input_point.sp]]
     }
     foreach pin $outputs {
 	lappend lines [string trim [::uscal::util::fill $ltpl [dict create \
-	    PIN [string tolower $pin] CL [dict get $p CL]] load_point.sp]]
+	    PIN [string tolower $pin] SFX $sfx CL [dict get $p CL]] load_point.sp]]
     }
     join $lines \n
 }
@@ -293,13 +380,17 @@ proc ::uscal::deck::Point {kit cond arc slew load maxload} {
 #
 #	The transients and measures of one input edge (R: the related input
 #	rises, F: it falls) of a point: its first window
-#	(templates/delay_window.sp) and, nested in an ngspice `if' on the
-#	output's level at that window's end (templates/delay_retry.sp), each
-#	longer window, whose measures replace the earlier ones.  The level is
-#	checked again in Tcl (measure::settled) after the last window.
+#	(templates/delay_window.sp, each copy's measures delay_measure.sp)
+#	and, nested in an ngspice `if' on the outputs' levels at that
+#	window's end (templates/delay_retry.sp: any copy's output off its
+#	rail), each longer window, whose measures replace the earlier ones.
+#	The level is checked again in Tcl (measure::settled) after the last
+#	window.  Arguments: kit, conditions, the point's values, the edge,
+#	the copies' suffixes.
 
-proc ::uscal::deck::Edge {kit cond p e} {
+proc ::uscal::deck::Edge {kit cond p e {sfxs {{}}}} {
     set wtpl [::uscal::util::template delay_window.sp]
+    set mtpl [::uscal::util::template delay_measure.sp]
     set rtpl [::uscal::util::template delay_retry.sp]
     set out [dict get $p OUT_$e]
     set vdd [dict get $cond vdd]
@@ -311,13 +402,19 @@ proc ::uscal::deck::Edge {kit cond p e} {
 	VFINAL [expr {$out eq "rise" ? [volts $cond vdd] : 0}] \
 	TOL [format %.6g [expr {[dict get $kit settle_tolerance] * $vdd}]] \
 	GROWTH [dict get $kit settle_growth]]
+    dict set v UNSETTLED [join [lmap sfx $sfxs {
+	format "abs(level_%s%s - %s) gt %s" [dict get $v E] $sfx [dict get $v VFINAL] [dict get $v TOL]
+    }] " | "]
     set text ""
     set k [llength [dict get $p WINDOWS]]
     foreach w [lreverse [dict get $p WINDOWS]] {
 	incr k -1
 	lassign $w tend tstop
-	set win [string trimright [::uscal::util::fill $wtpl \
-	    [dict merge $v [dict create K $k TEND $tend TSTOP $tstop]] delay_window.sp]]
+	set wv [dict merge $v [dict create K $k TEND $tend TSTOP $tstop]]
+	dict set wv MEASURES [string trimright [join [lmap sfx $sfxs {
+	    ::uscal::util::fill $mtpl [dict merge $wv [dict create SFX $sfx]] delay_measure.sp
+	}] ""]]
+	set win [string trimright [::uscal::util::fill $wtpl $wv delay_window.sp]]
 	if {$text ne ""} {
 	    append win \n [string trimright [::uscal::util::fill $rtpl \
 		[dict merge $v [dict create WINDOW $text]] delay_retry.sp]]

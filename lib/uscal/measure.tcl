@@ -15,6 +15,11 @@ namespace eval ::uscal::measure {}
 #	dictionary I -> {values {name value ...} failures {lines}}.
 
 proc ::uscal::measure::parse {text} {
+    # The copies of one deck parse the same text: the last one is kept.
+    variable last
+    if {[info exists last] && [lindex $last 0] eq $text} {
+	return [lindex $last 1]
+    }
     set out {}
     set i {}
     foreach line [split $text \n] {
@@ -34,7 +39,33 @@ proc ::uscal::measure::parse {text} {
 	    }
 	}
     }
+    set last [list $text $out]
     return $out
+}
+
+# ::uscal::measure::copy --
+#
+#	One copy's results of a deck of several (deck::corners): of every
+#	point, the values whose names end in the copy's suffix, named
+#	without it, and every failure line (ngspice does not say whose).
+#	Arguments: parse's dictionary, the suffix ("" for a deck of one
+#	copy: the results as they are).  Results: as parse's.
+
+proc ::uscal::measure::copy {res sfx} {
+    if {$sfx eq ""} {
+	return $res
+    }
+    set n [string length $sfx]
+    set sfx [string tolower $sfx]
+    dict map {i r} $res {
+	set values {}
+	dict for {name v} [dict get $r values] {
+	    if {[string tolower [string range $name end-[expr {$n - 1}] end]] eq $sfx} {
+		dict set values [string range $name 0 end-$n] $v
+	    }
+	}
+	dict set r values $values
+    }
 }
 
 # ::uscal::measure::value --

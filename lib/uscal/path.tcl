@@ -128,8 +128,9 @@ proc ::uscal::path::response {circuit cells} {
 #	dictionary), circuit, and a list of points {slew load} (input slew
 #	and output load in library units), each two transients: the input
 #	rises at t0 from the circuit's DC state with it low, then falls from
-#	the DC state with it high; each window allows every instance the
-#	kit's settle time at its grid's largest load.
+#	the DC state with it high; each window is two input ramps and, for
+#	every instance in turn, the settle time its load is given
+#	(path::Settle).
 
 proc ::uscal::path::spice {kit cond cells circuit points} {
     set vdd [::uscal::deck::volts $cond vdd]
@@ -170,15 +171,14 @@ proc ::uscal::path::spice {kit cond cells circuit points} {
     dict set v T0 $t0
     dict set v INSTANCES [join $insts \n]
     set tpl [::uscal::util::template path_point.sp]
-    set n [llength [dict get $circuit insts]]
     set blocks {}
     set i 0
     foreach pt $points {
 	lassign $pt slew load
 	set rr [::uscal::deck::ramp $cond $slew rise]
 	set rf [::uscal::deck::ramp $cond $slew fall]
-	set tedge [expr {2 * max($rr, $rf) + $n * ([dict get $kit settle_base]
-	    + [dict get $kit settle_at_max_load])}]
+	set tedge [expr {2 * max($rr, $rf)
+	    + [Settle $kit $cond $cells $circuit [expr {$load * [dict get $cond cap_scale]}]]}]
 	set p [dict create I $i SLEW $slew LOAD $load VDD $vdd T0 $t0 \
 	    RAMP_R [format %.6e $rr] RAMP_F [format %.6e $rf] \
 	    PW [format %.6e [expr {2 * ($t0 + $tedge)}]] \
@@ -199,6 +199,56 @@ proc ::uscal::path::spice {kit cond cells circuit points} {
     }
     dict set v POINTS [join $blocks \n]
     ::uscal::util::fill [::uscal::util::template path.sp] $v path.sp
+}
+
+# Settle --
+#
+#	The settle time (s) of a circuit's instances one after the other,
+#	each given what char gives a grid point of its load
+#	(deck::edge_time less the ramps: the kit's settle_base, and its
+#	settle_at_max_load in the share of its grid's largest load that it
+#	drives).  An instance's load is the circuit's output load (F) on
+#	out and, on any net, the capacitance of every input pin it drives,
+#	as the twin's Liberty gives it; its grid, that of the twin's table
+#	of the arc from the input it is driven at.  Errors: as char::grid.
+
+proc ::uscal::path::Settle {kit cond cells circuit outload} {
+    set cname [dict get $cond corner]
+    set scale [dict get $cond cap_scale]
+    set insts [dict get $circuit insts]
+    set total 0.0
+    foreach i $insts {
+	lassign $i inst cname_ conns
+	set c [dict get $cells $cname_]
+	foreach arc [::uscal::arcs::of_cell $c] {
+	    set pin [dict get $arc pin]
+	    if {![dict exists $conns $pin] || ![dict exists $conns [dict get $arc related]]
+		    || [string match 1'b* [dict get $conns [dict get $arc related]]]} {
+		continue
+	    }
+	    set net [dict get $conns $pin]
+	    set load [expr {$net eq "out" ? $outload : 0.0}]
+	    foreach j $insts {
+		lassign $j - jcell jconns
+		set jc [dict get $cells $jcell]
+		set twin [::uscal::kit::twin_cell $kit $cname [dict get $jc twin]]
+		foreach q [::uscal::arcs::inputs $jc] {
+		    if {[dict exists $jconns $q] && [dict get $jconns $q] eq $net} {
+			set cap [::uscal::liberty::attr_value \
+			    [::uscal::liberty::find_path $twin pin $q] capacitance]
+			set load [expr {$load + $cap * $scale}]
+		    }
+		}
+	    }
+	    set maxload [expr {[lindex [::uscal::char::grid $kit $cname $c $arc] 2 end] * $scale}]
+	    set total [expr {$total + [dict get $kit settle_base]
+		+ [dict get $kit settle_at_max_load] * $load / $maxload}]
+	    # One arc per instance: the one from the input the circuit
+	    # drives it at.
+	    break
+	}
+    }
+    return $total
 }
 
 # ::uscal::path::delays --

@@ -22,6 +22,11 @@ namespace eval ::uscal::runner {
     array set done {}
     # Processes started by this interpreter, for the report.
     variable started 0
+    # Since this interpreter began: grid points of the processes run
+    # (cached jobs not counted) and their CPU seconds (user and system,
+    # as the shell that waits for ngspice reports them).
+    variable points_run 0
+    variable cpu 0.0
     # 1: no progress lines on stderr.
     variable quiet 0
     # Command words put before every ngspice command line.
@@ -92,7 +97,8 @@ proc ::uscal::runner::hash {text} {
 #	maps the name of a file the deck includes to its text, written beside
 #	the deck and hashed with it; points (the number of grid points the
 #	deck covers) counts in the progress lines, which leave points out
-#	when no job gives them.  The kit gives the
+#	when no job gives them.  Jobs of the same key (the same deck and
+#	files) run once, and each gets the output.  The kit gives the
 #	.spiceinit.  Results: a dictionary id -> ngspice output text, in the
 #	order of joblist.
 #	Errors, before any run: a file the deck, a file it loads or the
@@ -113,6 +119,9 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
     set queue {}
     set npoints 0
     set ncached 0
+    # Jobs of the same key run once: key -> the first such job's id.
+    set first {}
+    set same {}
     foreach job $joblist h $keys {
 	set id [dict get $job id]
 	set files [expr {[dict exists $job files] ? [dict get $job files] : {}}]
@@ -122,6 +131,11 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	    incr ncached
 	    continue
 	}
+	if {[dict exists $first $h]} {
+	    dict set same $id [dict get $first $h]
+	    continue
+	}
+	dict set first $h $id
 	set dir [file join $workdir [string map {/ _ " " _} $id]-[string range $h 0 11]]
 	file mkdir $dir
 	::uscal::util::writefile [file join $dir deck.sp] [dict get $job deck]
@@ -153,6 +167,13 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	set id [dict get $job id]
 	if {[dict exists $out $id]} {
 	    dict set res $id [dict get $out $id]
+	    continue
+	}
+	if {[dict exists $same $id]} {
+	    lassign $done([dict get $same $id]) ok dir text cached
+	    if {$ok} {
+		dict set res $id $text
+	    }
 	    continue
 	}
 	lassign $done($id) ok dir text cached
@@ -190,7 +211,9 @@ proc ::uscal::runner::Start {id dir cached pts} {
     # The shell stays until ngspice ends (no exec): the pipe's end of
     # file is the process's end, so the event loop never waits on a
     # process still running.
-    set cmd [list sh -c {cd "$1" && shift && "$@" > ngspice.out 2>&1; echo "exit $?"} \
+    # After ngspice ends the shell prints its exit status and, by times,
+    # the CPU time of its children: ngspice's own.
+    set cmd [list sh -c {cd "$1" && shift && "$@" > ngspice.out 2>&1; echo "exit $?"; times} \
 	sh $dir {*}$launcher ngspice -b deck.sp]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
@@ -207,12 +230,18 @@ proc ::uscal::runner::Finish {chan id dir cached pts} {
     variable done
     variable progress
     variable quiet
-    read $chan
+    variable points_run
+    variable cpu
+    variable tail
+    append tail($chan) [read $chan]
     if {![eof $chan]} {
 	return
     }
     fconfigure $chan -blocking 1
     catch {close $chan}
+    set cpu [expr {$cpu + [ChildCpu $tail($chan)]}]
+    unset tail($chan)
+    incr points_run $pts
     set text ""
     catch {set text [::uscal::util::readfile [file join $dir ngspice.out]]}
     set ok [Whole $text]
@@ -225,6 +254,37 @@ proc ::uscal::runner::Finish {chan id dir cached pts} {
 	    ($id[expr {$ok ? "" : ", failed"}])"
     }
     incr running -1
+}
+
+# ChildCpu --
+#
+#	The CPU seconds (user + system) of the children of the shell that
+#	ran ngspice: the last line of its "times" output, e.g.
+#	"0m1.230000s 0m0.040000s"; 0 when there is none.
+
+proc ::uscal::runner::ChildCpu {text} {
+    set s 0.0
+    set last [lindex [split [string trim $text] \n] end]
+    foreach f [split $last] {
+	if {[regexp {^(\d+)m([\d.]+)s$} $f - m sec]} {
+	    set s [expr {$s + 60 * $m + $sec}]
+	}
+    }
+    return $s
+}
+
+# ::uscal::runner::counters --
+#
+#	What this interpreter's ngspice processes have cost so far.
+#	Results: a dictionary {processes N points P cpu S}: processes
+#	started, grid points of the jobs they ran (cached jobs not counted)
+#	and their CPU seconds.
+
+proc ::uscal::runner::counters {} {
+    variable started
+    variable points_run
+    variable cpu
+    dict create processes $started points $points_run cpu $cpu
 }
 
 # Tail --

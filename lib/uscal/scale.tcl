@@ -32,7 +32,7 @@ namespace eval ::uscal::scale {
     # Options and their defaults (scale_run.tcl checks them).
     variable defaults {
 	initial 36 box 1 edge 4 seed 1 tries 50 order 3 alpha 5 transform raw
-	loo_threshold 1.0 max_iter 3 max_sims 0 resample_n 1 per_process 6
+	loo_threshold 1.0 max_iter 3 max_sims 0 resample_n 1 per_process 0
     }
     # The bound that LOO errors are measured in: 5 % or 2 ps.
     variable rel 0.05
@@ -135,20 +135,23 @@ proc ::uscal::scale::sample_corner {kit process target u spans} {
 #
 #	Runs every cell of every variant at new sample corners.  Arguments:
 #	kit, corner names (one model section), cells per variant (variant ->
-#	cell dictionaries), work folder, job slots, corners per process.
+#	cell dictionaries; one process runs every variant of a cell,
+#	char::variant_jobs), work folder, job slots, corners per process (0:
+#	as few as fill the job slots, so that each process pays its model
+#	load for as many corners as it can).
 #	Results: {data points}: variant -> corner -> cell name -> {cell arcs
 #	caps} (char::collect), and the simulations run (grid points, one
 #	per (slew, load, V, T)).  Errors: a failed run or measure, naming
 #	cell, arc and point.
 
 proc ::uscal::scale::simulate {kit cnames cellsets work jobs per} {
-    set joblist {}
-    set plans {}
-    dict for {variant cells} $cellsets {
-	lassign [::uscal::char::jobs $kit $cnames $cells $variant $per] jl plan
-	lappend joblist {*}$jl
-	dict set plans $variant $plan
+    if {$per == 0} {
+	# Every variant of a cell shares its processes.
+	set ncells [llength [lindex [dict values $cellsets] 0]]
+	set procs [expr {max(1, ($jobs + $ncells - 1) / max(1, $ncells))}]
+	set per [expr {max(1, ([llength $cnames] + $procs - 1) / $procs)}]
     }
+    lassign [::uscal::char::variant_jobs $kit $cnames $cellsets $per] joblist plans
     lassign [::uscal::char::execute $kit $work $joblist $jobs] runs points
     set data {}
     dict for {variant plan} $plans {

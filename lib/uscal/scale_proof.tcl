@@ -14,9 +14,12 @@ namespace eval ::uscal::scaleproof {}
 #	n hold-out points of a process: supply uniform over the span,
 #	rounded to 10 mV, temperature uniform, rounded to 1 C, from Park
 #	and Miller's generator and the seed (design::uniform).  A point on
-#	a shipped corner is drawn again.  Results: a list of {vdd temp}.
+#	a shipped corner is drawn again; so is, when near names a shipped
+#	corner, a point whose header and index grids come from another one
+#	(corner::offgrid's nearest), so that every point shares one grid
+#	and one scale experiment.  Results: a list of {vdd temp}.
 
-proc ::uscal::scaleproof::points {kit process n seed} {
+proc ::uscal::scaleproof::points {kit process n seed {near {}}} {
     set span [::uscal::corner::span $kit]
     set st [::uscal::design::rng $seed]
     set out {}
@@ -29,6 +32,12 @@ proc ::uscal::scaleproof::points {kit process n seed} {
 	if {[dict exists $kit corners $name] || [list $v $t] in $out} {
 	    continue
 	}
+	if {$near ne {}} {
+	    lassign [::uscal::corner::offgrid $kit $process $v $t] k
+	    if {[dict get $k corners $name nearest] ne $near} {
+		continue
+	    }
+	}
 	lappend out [list $v $t]
     }
     return $out
@@ -38,14 +47,16 @@ proc ::uscal::scaleproof::points {kit process n seed} {
 #
 #	Arguments: options for scale::run (kit, process, cells, variants,
 #	jobs and the fit's), the hold-out points ({vdd temp} each), an
-#	output folder.  Each point gets scale (DIR/scale-<corner>) and char
-#	(DIR/direct-<corner>).  Results: a list, per point, of a dictionary
-#	corner, vdd, temp, scale (scale::run's result), direct (char::run's
+#	output folder.  Each point gets scale (DIR/scale-<corner>; points
+#	that share an index grid share the samples, through the run
+#	cache); one char run (DIR/direct) characterises every point
+#	directly.  Results: a list, per point, of a dictionary corner,
+#	vdd, temp, scale (scale::run's result), direct (char::run's
 #	libraries: variant -> file), cmp (variant -> holdout::compare).
 #	Errors: a point that a sample used; those of scale and char.
 
 proc ::uscal::scaleproof::run {opts pts dir} {
-    set out {}
+    set scaled {}
     foreach p $pts {
 	lassign $p v t
 	set o [dict merge $opts [dict create vdd $v temp $t]]
@@ -58,18 +69,23 @@ proc ::uscal::scaleproof::run {opts pts dir} {
 		return -code error "hold-out point $v V, $t C is sample $sn of its scale run"
 	    }
 	}
-	set c [::uscal::char::run [dict create kit [dict get $opts kit] \
-	    process [dict get $opts process] vdd $v temp $t \
-	    cells [dict get $opts cells] out [file join $dir direct-$cn] \
-	    jobs [dict get $opts jobs] variants [dict get $opts variants] celldir {}]]
+	lappend scaled $s
+    }
+    set c [::uscal::char::run [dict create kit [dict get $opts kit] \
+	corners [lmap s $scaled {dict get $s corner}] \
+	cells [dict get $opts cells] out [file join $dir direct] \
+	jobs [dict get $opts jobs] variants [dict get $opts variants] celldir {}]]
+    set out {}
+    foreach p $pts s $scaled {
+	lassign $p v t
 	set ts [dict get [::uscal::kit::conditions [dict get $s fit kit] [dict get $s corner]] \
 	    time_scale]
+	set direct [dict get $c libraries [dict get $s corner]]
 	set cmp {}
 	foreach variant [dict get $opts variants] {
 	    dict set cmp $variant [::uscal::holdout::compare \
 		[::uscal::liberty::parse_file [dict get $s libraries $variant]] \
-		[::uscal::liberty::parse_file [dict get $c libraries [dict get $s corner] $variant]] \
-		$ts]
+		[::uscal::liberty::parse_file [dict get $direct $variant]] $ts]
 	}
 	# The hold-out error goes into the scale run's own report too.
 	set rows [lmap variant [dict keys $cmp] {
@@ -77,12 +93,11 @@ proc ::uscal::scaleproof::run {opts pts dir} {
 	}]
 	::uscal::util::writefile [dict get $s report] \
 	    "[::uscal::util::readfile [dict get $s report]]\n## Hold-out proof\n\nThe scaled\
-	    library against [file tail [dict get $c libraries [dict get $s corner] \
-	    [lindex [dict get $opts variants] 0]]], characterised directly by char at the\
-	    same corner: worst error per cell and table, in units of the bound (5 % or\
-	    2 ps; capacitance 5 %).\n\n[::uscal::report::holdout $rows]"
+	    library against [file tail [dict get $direct [lindex [dict get $opts variants] 0]]],\
+	    characterised directly by char at the same corner: worst error per cell and\
+	    table, in units of the bound (5 % or 2 ps; capacitance 5 %).\n\n[::uscal::report::holdout $rows]"
 	lappend out [dict create corner [dict get $s corner] vdd $v temp $t scale $s \
-	    direct [dict get $c libraries [dict get $s corner]] cmp $cmp]
+	    direct $direct cmp $cmp]
     }
     return $out
 }

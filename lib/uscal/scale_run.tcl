@@ -20,7 +20,7 @@ namespace eval ::uscal::scale {}
 proc ::uscal::scale::options {opts} {
     variable defaults
     set o [dict merge $defaults $opts]
-    foreach {key least} {initial 1 tries 1 resample_n 1 per_process 1
+    foreach {key least} {initial 1 tries 1 resample_n 1 per_process 0
 	max_iter 0 seed 0 max_sims 0 order 0 edge 0} {
 	set v [dict get $o $key]
 	if {![string is integer -strict $v] || $v < $least} {

@@ -97,3 +97,25 @@ proc ::uscal::util::median {xs} {
 proc ::uscal::util::max {xs} {
     tcl::mathfunc::max {*}$xs
 }
+
+# ::uscal::util::cores --
+#
+#	The cores this process may run on: nproc's count (the CPU affinity
+#	mask, so a run pinned by taskset gets the pinned count), else the
+#	processors /proc/cpuinfo lists, else 1.  The default number of
+#	ngspice processes at once.  Results: a count of at least 1.
+
+proc ::uscal::util::cores {} {
+    variable cores
+    if {[info exists cores]} {
+	return $cores
+    }
+    set n 0
+    if {[catch {exec nproc} n] || ![string is integer -strict $n]} {
+	set n 0
+	catch {
+	    set n [regexp -all -line {^processor\s*:} [readfile /proc/cpuinfo]]
+	}
+    }
+    set cores [expr {max(1, $n)}]
+}

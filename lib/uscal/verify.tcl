@@ -26,52 +26,115 @@ namespace eval ::uscal::verify {
 #
 #	Arguments: kit, corner name, library tree, cells (dictionary name ->
 #	cell dictionary of cells.tcl), work folder, ngspice processes at
-#	once.  One ngspice process per cell.  Results: a list of checks,
-#	each a dictionary: cell, arc (its name with sense and when), what
-#	(level_rise_input, level_fall_input or a table name), point ({slew
-#	load}), liberty, spice, tolerance, pass (0/1).
+#	once.  One ngspice process per cell (verify::plan, runner::run_all,
+#	verify::checks).  Results: a list of checks, each a dictionary:
+#	cell, arc (its name with sense and when), what (level_rise_input,
+#	level_fall_input or a table name), point ({slew load}), liberty,
+#	spice, tolerance, pass (0/1).
 
 proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
+    lassign [plan $kit $cname [list [list one $lib $cells]]] joblist plans
+    checks $kit $cname [dict get $plans one] [::uscal::runner::run_all $kit $workdir $joblist $jobs]
+}
+
+# ::uscal::verify::plan --
+#
+#	The ngspice jobs of one or more playbacks at a corner, so that they
+#	share processes and job slots: a cell's groups that claim the same
+#	arcs on the same grid points in several playbacks are one deck, each
+#	different netlist of the cell a copy of its own in it (deck::copies;
+#	the same netlist is simulated once for all).  Arguments: kit, corner
+#	name, a list of playbacks {tag lib cells}: a tag, a library tree and
+#	its cells (name -> cell dictionary).  Results: {joblist plans}: the
+#	jobs (ids verify.<tags>.<cell>) and, per tag, the plan that
+#	verify::checks takes.  Errors: a cell of a library without a
+#	netlist, a group whose arc the netlist's function lacks.
+
+proc ::uscal::verify::plan {kit cname cases} {
     set cond [::uscal::kit::conditions $kit $cname]
-    set joblist {}
-    set plan {}
-    foreach cg [::uscal::liberty::find_groups $lib cell] {
-	set name [::uscal::liberty::node_name $cg]
-	if {![dict exists $cells $name]} {
-	    return -code error "playback: no netlist for cell $name"
-	}
-	set cell [dict get $cells $name]
-	set derived [::uscal::arcs::of_cell $cell]
-	# The arcs to simulate (each once) and, per group, which of them.
-	set arcs {}
-	set grids {}
-	set groups {}
-	foreach {pin rel t} [::uscal::liberty::timing_groups $cg] {
-	    set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
-	    set grid [list [Pick [::uscal::liberty::table_index $tab 1]] \
-		[Pick [::uscal::liberty::table_index $tab 2]]]
-	    set members {}
-	    foreach a [Claimed $name $pin $rel $t $derived] {
-		set k [lsearch -exact $arcs $a]
-		if {$k < 0} {
-		    set k [llength $arcs]
-		    lappend arcs $a
-		    lappend grids $grid
-		}
-		lappend members $k
+    # {cell arcs grids} -> {tag cell groups} of every playback that
+    # claims them.
+    set units {}
+    foreach case $cases {
+	lassign $case tag lib cells
+	foreach cg [::uscal::liberty::find_groups $lib cell] {
+	    set name [::uscal::liberty::node_name $cg]
+	    if {![dict exists $cells $name]} {
+		return -code error "playback: no netlist for cell $name"
 	    }
-	    lappend groups [list $t $members]
+	    set cell [dict get $cells $name]
+	    set derived [::uscal::arcs::of_cell $cell]
+	    # The arcs to simulate (each once) and, per group, which of them.
+	    set arcs {}
+	    set grids {}
+	    set groups {}
+	    foreach {pin rel t} [::uscal::liberty::timing_groups $cg] {
+		set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
+		set grid [list [Pick [::uscal::liberty::table_index $tab 1]] \
+		    [Pick [::uscal::liberty::table_index $tab 2]]]
+		set members {}
+		foreach a [Claimed $name $pin $rel $t $derived] {
+		    set k [lsearch -exact $arcs $a]
+		    if {$k < 0} {
+			set k [llength $arcs]
+			lappend arcs $a
+			lappend grids $grid
+		    }
+		    lappend members $k
+		}
+		lappend groups [list $t $members]
+	    }
+	    dict lappend units [list $name $arcs $grids] [list $tag $cell $groups]
 	}
-	lassign [::uscal::deck::cell $kit $cond $cell $arcs $grids] deck points
-	set id "verify.$name"
-	lappend joblist [dict create id $id deck $deck]
-	lappend plan [list $id $name $arcs $groups $points]
     }
-    set out [::uscal::runner::run_all $kit $workdir $joblist $jobs]
+    set joblist {}
+    set plans {}
+    dict for {unit members} $units {
+	lassign $unit name arcs grids
+	# One copy per different netlist, named after the first playback
+	# that has it.
+	set byvariant {}
+	set copyOf {}
+	foreach m $members {
+	    lassign $m tag cell
+	    set net [dict get $cell netlist]
+	    if {![dict exists $copyOf $net]} {
+		dict set copyOf $net $tag
+		dict set byvariant $tag $cell
+	    }
+	}
+	set copies [::uscal::deck::copies $byvariant]
+	set sfx {}
+	foreach cp $copies tag [dict keys $byvariant] {
+	    dict set sfx $tag [lindex $cp 0]
+	}
+	lassign [::uscal::deck::cell $kit $cond [lindex $members 0 1] $arcs $grids $copies] \
+	    deck points
+	set id [join [concat verify [join [lmap m $members {lindex $m 0}] +] $name] .]
+	lappend joblist [dict create id $id deck $deck]
+	foreach m $members {
+	    lassign $m tag cell groups
+	    dict lappend plans $tag [list $id $name $arcs $groups $points \
+		[dict get $sfx [dict get $copyOf [dict get $cell netlist]]]]
+	}
+    }
+    list $joblist $plans
+}
+
+# ::uscal::verify::checks --
+#
+#	The checks of a playback from its runs.  Arguments: kit, corner
+#	name, the plan of one playback (verify::plan's, for its tag), the
+#	runs' output (id -> text, as runner::run_all gives it; other ids
+#	may be there).  Results: as verify::playback.  Errors: a measure
+#	that failed, naming cell, arc and point.
+
+proc ::uscal::verify::checks {kit cname plan out} {
+    set cond [::uscal::kit::conditions $kit $cname]
     set checks {}
     foreach p $plan {
-	lassign $p id name arcs groups points
-	set res [::uscal::measure::parse [dict get $out $id]]
+	lassign $p id name arcs groups points sfx
+	set res [::uscal::measure::copy [::uscal::measure::parse [dict get $out $id]] $sfx]
 	foreach g $groups {
 	    lassign $g t members
 	    lappend checks {*}[Judge $cond $kit $name $arcs $t $members $points $res]

@@ -111,8 +111,8 @@ played back against the kit's CDL of each twin (read at run time,
 The kit's documented ngspice entry, `libs.tech/ngspice/sky130.lib.spice`
 with its `spinit`, in the section the corner's process names (`tt`,
 `ff`, `ss`).  It loads in 17.5 s (the `combined` entry in 4.7 s), so
-each ngspice process covers every arc of one cell and variant, at every
-corner of one model section the run asks for.  Measured with hand-written
+each ngspice process covers every arc of one cell, in every variant the
+run asks for, at every corner of one model section.  Measured with hand-written
 decks on the extracted `usc_inv_1` (issue 5's measurement, nominal RC,
 the CDL's stress parameters on every device; median error against the
 shipped tables, cell_rise / cell_fall / rise_transition /
@@ -141,8 +141,8 @@ supply and temperature).
 
 - **Several corners in one run** (`--corners a,b,c`): one Liberty per
   corner and variant, `report.md` with one reference table per corner.
-  One ngspice process per cell, variant and model section loops over
-  that section's corners: between corners the `.control` block sets
+  One ngspice process per cell and model section loops over that
+  section's corners: between corners the `.control` block sets
   `option temp` and the supply's `alter` (`templates/corner_switch.sp`).
   Measured on `usc_inv_1` at ss: a delay after `option temp=100` is the
   same to the last printed digit as with `.temp 100` in a fresh
@@ -271,10 +271,9 @@ contact): without them every pull-up was too fast.
 For every output and every related input, every state of the other
 inputs in which the output follows the related input is an arc
 (`arcs.tcl`): three per input of `a22oi_1`, both senses of each input of
-`xor2_1` and of `mux2i_1`'s select.  One ngspice process per cell,
-variant and model section builds the circuit once and loops over every
-corner, arc and grid point
-in a `.control` block, setting the sources and the load with `alter`
+`xor2_1` and of `mux2i_1`'s select.  One ngspice process per cell and
+model section builds the circuit once and loops over every corner, arc
+and grid point in a `.control` block, setting the sources and the load with `alter`
 (no `reset`, which re-builds the circuit: 0.16 s a point).  Each grid
 point is two transients: the related input rises, from the circuit's DC
 state with it low, and falls, from the DC state with it high; a node
@@ -294,6 +293,17 @@ longer window (twice at most, see Corners); one that still has not, or
 a measure that fails, is an error naming cell, arc and point.  The index values are those of
 the twin's table in the shipped Liberty; the pin capacitance is the
 charge the input source delivers over an edge.
+
+**Variants in one process.**  The variants of a cell (plain and
+extracted netlists; in playback also the twin's schematic) are copies
+side by side in one circuit (`deck::copies`): each its own subcircuit,
+sources, loads and measures, all driven by the same edges in the same
+transients, so a process pays one model load for all of them.  A
+window is run again when any copy's output has not settled.  Against
+one process per variant, on usc_inv_1, usc_nand2_2 and usc_a22oi_1 at
+tt_025C_1v80 (3724 entries per variant), the plain tables moved by at
+most 0.04 ps and the extracted by at most 0.12 ps: the shared time
+steps, far inside every bound.
 
 **The stimulus.**  The linear ramp against the input driven through a
 driver stage (an inverter whose load is bisected per slew and edge until
@@ -353,7 +363,8 @@ sample's slew and load coordinates are the grid's index values: the
 (V, T) plane, and each (V, T) sample corner carries all 49 (slew, load)
 points of every arc -- one transient per input edge, giving the four
 tables at once -- in one ngspice process with the other corners of its
-batch (six per process, one model load).  The (V, T) design is a
+batch (`--corners-per-process`, by default as few processes as fill
+`--jobs`: one model load for many corners).  The (V, T) design is a
 maximin Latin hypercube (50 draws of seed 1, the one whose closest two
 points are farthest apart) of 16 points inside the span, plus its four
 corners and a 1-D Latin hypercube of four points along each of its four

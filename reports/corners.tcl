@@ -152,7 +152,7 @@ proc ::corners::Signed {cl} {
     ::uscal::util::median [dict get $cl errors]
 }
 
-set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
+set jobs [expr {[llength $argv] && [lindex $argv 0] ne "" ? [lindex $argv 0] : [::uscal::util::cores]}]
 lassign [::corners::main $jobs] full sum
 ::uscal::util::writefile [file join $root build corners.md] $full
 puts $sum

@@ -153,4 +153,4 @@ proc ::sdesign::main {jobs} {
     ::uscal::util::writefile [file join $::root build scale-design.md] $md
 }
 
-::sdesign::main [expr {[llength $argv] && [lindex $argv 0] ne "" ? [lindex $argv 0] : 4}]
+::sdesign::main [expr {[llength $argv] && [lindex $argv 0] ne "" ? [lindex $argv 0] : [::uscal::util::cores]}]

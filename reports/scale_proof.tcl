@@ -16,7 +16,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require uscal
 
-set jobs [expr {[llength $argv] > 0 && [lindex $argv 0] ne "" ? [lindex $argv 0] : 4}]
+set jobs [expr {[llength $argv] > 0 && [lindex $argv 0] ne "" ? [lindex $argv 0] : [::uscal::util::cores]}]
 set kit [::uscal::kit::load sky130A]
 set cells [expr {[llength $argv] > 1 ? [split [lindex $argv 1] ,] : [dict get $kit default_cells]}]
 set pts [::uscal::scaleproof::points $kit tt 3 2027]

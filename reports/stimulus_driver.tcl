@@ -138,13 +138,23 @@ proc ::stimulus::cal_deck {kit cond cell plain arc slews tin} {
 	    TARGET [format %.6e [expr {$slew * [dict get $cond time_scale] * [dict get $cond derate]}]] \
 	    CMIN $cmin CMAX [expr {$drv_k * $cmax_per_finger}] STEPS $steps \
 	    CL [format %.6e $cl] \
-	    TSTEP [format %.3e [::uscal::deck::time_step $kit $ramp 0]] \
+	    TSTEP [format %.3e [::stimulus::step $kit $ramp]] \
 	    TSTOP [format %.6e [expr {$::uscal::deck::t0 + $tin + 6 * $ramp}]] \
 	    RELATED [dict get $arc related]]]
 	lappend blocks [::uscal::util::fill $tpl $p driver_cal.sp]
 	incr i
     }
     driver_deck $kit $cond $cell $plain $arc "driver calibration" [join $blocks \n] $tin
+}
+
+# ::stimulus::step --
+#
+#	The driver decks' transient step: a fiftieth of the ramp, from the
+#	kit's time_step to 2 ps (the step of the study's measurement), so
+#	that it resolves the driver's own edge.
+
+proc ::stimulus::step {kit ramp} {
+    expr {min(max($ramp / 50.0, [dict get $kit time_step]), 2e-12)}
 }
 
 # ::stimulus::grid_deck --
@@ -166,11 +176,11 @@ proc ::stimulus::grid_deck {kit cond cell plain arc slews loads cal tin} {
 	foreach load $loads {
 	    set cl [expr {$load * [dict get $cond cap_scale]}]
 	    # A's tail is longer than a ramp's: allow it two ramps.  The
-	    # step resolves A's edge: a fiftieth of the ramp, within the
-	    # kit's bounds (deck::time_step), as in the calibration.
+	    # step resolves A's edge (::stimulus::step), as in the
+	    # calibration.
 	    set tedge [::uscal::deck::edge_time $kit [expr {2 * $ramp}] $cl $maxload]
 	    set tend [expr {$::uscal::deck::t0 + $tin + $tedge}]
-	    set step [::uscal::deck::time_step $kit $ramp 0]
+	    set step [::stimulus::step $kit $ramp]
 	    set p [dict merge $th [dict create I $i SLEW $slew LOAD $load \
 		CD_R [dict get $cal $j cdrv_r] CD_F [dict get $cal $j cdrv_f] \
 		CL [format %.6e $cl] TSTEP [format %.3e $step] \

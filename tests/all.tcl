@@ -16,8 +16,9 @@
 #
 #	Before the closing line it prints the time table (timetable.tcl):
 #	a row per test file and per shared run, and a check that no file
-#	and, in a run of every file, no declared shared run lacks its row.
-#	Exit status 1 on any failure.
+#	and, in a run of every file, no declared shared run lacks its row;
+#	in a run of every file, it checks too that each of the statement's
+#	CI items (ci_items.tcl) ran.  Exit status 1 on any failure.
 #
 #	Usage: tclsh tests/all.tcl ?FILE.test ...?
 
@@ -26,6 +27,9 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here timetable.tcl]
+source [file join $here ci_items.tcl]
+lappend auto_path [file join [file dirname $here] lib]
+package require uscal
 configure -verbose e
 set files [lmap f $argv {file join $here $f}]
 set everyFile [expr {![llength $files]}]
@@ -78,6 +82,14 @@ if {"char" in $wanted || "corners" in $wanted} {
     lappend wanted extraction
 }
 set makes [lmap x $order {expr {$x in $wanted ? $x : [continue]}}]
+# One pool of job slots for every ngspice process of the run, the
+# maker's and the files' (runner.tcl, Acquire): as many as the cores
+# ($USCAL_JOBS where set, as the files' own job count).
+file mkdir [file join $sharedDir slots]
+set f [open [file join $sharedDir slots count] w]
+puts $f [expr {[info exists ::env(USCAL_JOBS)] ? $::env(USCAL_JOBS) : [::uscal::util::cores]}]
+close $f
+set ::env(USCAL_SLOTS) [file join $sharedDir slots]
 if {[llength $makes]} {
     foreach name $makes {
 	close [open [file join $sharedDir $name.wanted] w]
@@ -105,19 +117,24 @@ if {[llength $makes]} {
 
 # cleanupTests, at the end of each file, reports that file's counts to
 # this hook before it resets them.
+# ran: file tail -> tests it ran (files that stopped with an error: 0).
 array set total {Passed 0 Failed 0 Skipped 0 Total 0}
+set ran {}
 proc ::tcltest::cleanupTestsHook {} {
     foreach k {Passed Failed Skipped Total} {
 	incr ::total($k) $::tcltest::numTests($k)
     }
+    dict incr ::ran $::current $::tcltest::numTests(Total)
 }
 set fileErrors {}
 foreach f $files {
-    puts "== [file tail $f]"
-    if {[catch {::uscal::timetable::measure file [file tail $f] \
+    set current [file tail $f]
+    puts "== $current"
+    if {[catch {::uscal::timetable::measure file $current \
 	    [list uplevel #0 [list source $f]]} msg]} {
-	puts "Test file error in [file tail $f]: $msg"
-	lappend fileErrors [file tail $f]
+	puts "Test file error in $current: $msg"
+	lappend fileErrors $current
+	dict set ran $current 0
     }
 }
 # The maker's end, its output, and its rows in the time table.
@@ -150,6 +167,19 @@ if {[llength $missing]} {
     incr total(Failed)
 } else {
     incr total(Passed)
+}
+# The statement's CI items, in a run of every file: each carried by
+# files that ran tests.
+if {$everyFile} {
+    set absent [::uscal::ci::missing $ran]
+    if {[llength $absent]} {
+	puts "CI items not run: [join $absent {; }]"
+	incr total(Failed)
+    } else {
+	puts "CI items run: [expr {[llength $::uscal::ci::items] / 2}] of\
+	    [expr {[llength $::uscal::ci::items] / 2}]"
+	incr total(Passed)
+    }
 }
 set failed [expr {$total(Failed) + $total(Skipped) + [llength $fileErrors]}]
 if {[llength $fileErrors]} {

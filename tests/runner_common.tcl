@@ -46,12 +46,32 @@ proc ::runner_test::run {lib joblist {jobs 1}} {
     set ::env(USCAL_CACHE) [file join [file dirname $lib] cache]
     set before $::uscal::runner::started
     try {
-	set out [::uscal::runner::run_all [kit $lib] \
-	    [file join [file dirname $lib] runs[incr n]] $joblist $jobs]
+	set out [nopool {
+	    ::uscal::runner::run_all [kit $lib] \
+		[file join [file dirname $lib] runs[incr n]] $joblist $jobs
+	}]
     } finally {
 	set ::env(USCAL_CACHE) $saved
     }
     list [expr {$::uscal::runner::started - $before}] $out
+}
+
+# ::runner_test::nopool --
+#
+#	Runs a script in the caller's frame without the test run's pool of
+#	job slots ($USCAL_SLOTS), so that the runner's own job control is
+#	what the tests see; its processes started meanwhile inherit none.
+
+proc ::runner_test::nopool {script} {
+    set saved [expr {[info exists ::env(USCAL_SLOTS)] ? $::env(USCAL_SLOTS) : ""}]
+    unset -nocomplain ::env(USCAL_SLOTS)
+    try {
+	uplevel 1 $script
+    } finally {
+	if {$saved ne ""} {
+	    set ::env(USCAL_SLOTS) $saved
+	}
+    }
 }
 
 # ::runner_test::vout --  v(out) of each output, in order.

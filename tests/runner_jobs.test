@@ -5,7 +5,9 @@
 #	  - progress lines on stderr, silenced by -quiet; a process that
 #	    ends is collected at once, while a longer one still runs;
 #	  - a launcher before every ngspice command line;
-#	  - two processes sharing one cache at once lose and corrupt nothing.
+#	  - two processes sharing one cache at once lose and corrupt nothing;
+#	  - a pool of job slots that processes share: taken, given back,
+#	    taken over from a process that has ended, waited for.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] runner_common.tcl]
@@ -124,10 +126,12 @@ test runner-5.1 {two processes running the same jobs against one cache at once l
     set saved [expr {[info exists ::env(USCAL_CACHE)] ? $::env(USCAL_CACHE) : ""}]
     set ::env(USCAL_CACHE) [file join $top cache]
     try {
-	set chans [lmap w {1 2} {
-	    open |[list [info nameofexecutable] [file join $lib child.tcl] \
-		[file join $::uscal::root lib] $lib [file join $top work$w] \
-		[file join $top out$w] 6 2>@1] r
+	set chans [::runner_test::nopool {
+	    lmap w {1 2} {
+		open |[list [info nameofexecutable] [file join $lib child.tcl] \
+		    [file join $::uscal::root lib] $lib [file join $top work$w] \
+		    [file join $top out$w] 6 2>@1] r
+	    }
 	}]
 	set said [lmap c $chans {
 	    set s [string trim [read $c]]
@@ -203,6 +207,80 @@ test runner-5.2 {a cache entry is written under a temporary name of this process
 test runner-5.3 {the check of 5.2 fails on a writer that writes the entry in place} -body {
     ::runner_test::atomic ::runner_test::inplace inplace
 } -result 0
+
+# --- 6. a pool of job slots shared by processes ($USCAL_SLOTS) -------------
+
+# ::runner_test::pool --  a fresh pool of n slots; its folder.
+proc ::runner_test::pool {name n} {
+    set d [file join [::uscal::test::dir runner-pool-$name] slots]
+    file mkdir $d
+    ::uscal::util::writefile [file join $d count] $n\n
+    return $d
+}
+
+# ::runner_test::withpool --  runs a script in the caller's frame with
+# $USCAL_SLOTS set to a pool folder.
+proc ::runner_test::withpool {dir script} {
+    set saved [expr {[info exists ::env(USCAL_SLOTS)] ? $::env(USCAL_SLOTS) : ""}]
+    set ::env(USCAL_SLOTS) $dir
+    try {
+	uplevel 1 $script
+    } finally {
+	if {$saved eq ""} {
+	    unset ::env(USCAL_SLOTS)
+	} else {
+	    set ::env(USCAL_SLOTS) $saved
+	}
+    }
+}
+
+test runner-6.1 {a pool of two: two slots, then busy; a slot given back is taken again; no pool, no slot} -body {
+    set d [::runner_test::pool two 2]
+    set out [::runner_test::withpool $d {
+	set a [::uscal::runner::Acquire]
+	set b [::uscal::runner::Acquire]
+	set c [::uscal::runner::Acquire]
+	::uscal::runner::Release $a
+	set e [::uscal::runner::Acquire]
+	::uscal::runner::Release $b
+	::uscal::runner::Release $e
+	list [file tail $a] [file tail $b] $c [file tail $e]
+    }]
+    lappend out [::runner_test::nopool {::uscal::runner::Acquire}] \
+	[lsort [glob -nocomplain -tails -directory $d slot.*]]
+} -result {slot.0 slot.1 busy slot.0 {} {}}
+
+test runner-6.2 {a slot whose process has ended is taken over; one of a live process is not} -body {
+    set d [::runner_test::pool stale 2]
+    # The pid of a process that has ended, and this live one's.
+    set gone [exec sh -c {echo $$}]
+    ::uscal::util::writefile [file join $d slot.0] $gone\n
+    ::uscal::util::writefile [file join $d slot.1] [pid]\n
+    set out [::runner_test::withpool $d {
+	list [file tail [set s [::uscal::runner::Acquire]]] [::uscal::runner::Acquire]
+    }]
+    lappend out [string trim [::uscal::util::readfile $s]]
+    file delete $s [file join $d slot.1]
+    expr {$out eq [list slot.0 busy [pid]]}
+} -result 1
+
+test runner-6.3 {every slot of the pool held by another process: the run waits, and runs once one is given back} -body {
+    set lib [::runner_test::lib pooled]
+    set d [::runner_test::pool full 1]
+    ::uscal::util::writefile [file join $d slot.0] [pid]\n
+    after 700 [list file delete [file join $d slot.0]]
+    set r [::runner_test::withpool $d {
+	set saved [expr {[info exists ::env(USCAL_CACHE)] ? $::env(USCAL_CACHE) : ""}]
+	set ::env(USCAL_CACHE) [file join [file dirname $lib] cache]
+	try {
+	    ::uscal::runner::run_all [::runner_test::kit $lib] [file join [file dirname $lib] runs] \
+		[list [::runner_test::job $lib p typ 1 1]] 2
+	} finally {
+	    set ::env(USCAL_CACHE) $saved
+	}
+    }]
+    list [::runner_test::vout $r] [glob -nocomplain -tails -directory $d slot.*]
+} -result {0.5000 {}}
 
 namespace eval ::runner_test {
     ::uscal::runner::configure -quiet $quiet0

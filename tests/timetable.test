@@ -76,8 +76,10 @@ test timetable-2.1 {a nested measure gets its own row and the outer row only the
     set rows [::uscal::timetable::rows]
     lassign [lsearch -inline -index 1 $rows inner] - - inner
     lassign [lsearch -inline -index 1 $rows outer.test] - - outer
-    list $r [lmap x $rows {lrange $x 0 1}] [expr {$inner >= 0.19 && $inner < 0.5}] \
-	[expr {$outer >= 0.11 && $outer < 0.19}] [expr {abs($inner + $outer - $whole) < 0.02}]
+    # Each row has at least its own sleep; counted twice, the inner
+    # sleep would put the sum 0.2 s over the whole.
+    list $r [lmap x $rows {lrange $x 0 1}] [expr {$inner >= 0.2}] \
+	[expr {$outer >= 0.12}] [expr {abs($inner + $outer - $whole) < 0.05}]
 } -cleanup ::ttTest::back -result {inner-result {{shared inner} {file outer.test}} 1 1 1}
 
 test timetable-2.2 {an error inside a measure passes through, with its row added} -setup ::ttTest::aside -body {
@@ -86,7 +88,9 @@ test timetable-2.2 {an error inside a measure passes through, with its row added
 } -cleanup ::ttTest::back -result {1 planted {{file broken.test}}}
 
 test timetable-2.5 {a child's CPU time under leave_out is in no row; the same child outside it is} -setup ::ttTest::aside -body {
-    set burn {set t [clock milliseconds]; while {[clock milliseconds] - $t < 400} {}}
+    # A fixed amount of work (about a second of CPU), however busy the
+    # machine is.
+    set burn {for {set i 0} {$i < 4000000} {incr i} {}}
     ::uscal::timetable::measure file in.test {
 	exec [info nameofexecutable] << $burn
     }
@@ -96,7 +100,7 @@ test timetable-2.5 {a child's CPU time under leave_out is in no row; the same ch
 	}
     }
     lassign [::uscal::timetable::rows] in out
-    list [expr {[lindex $in 3] >= 0.3}] [expr {[lindex $out 3] < 0.1}]
+    list [expr {[lindex $in 3] >= 0.5}] [expr {[lindex $out 3] < 0.1}]
 } -cleanup ::ttTest::back -result {1 1}
 
 test timetable-2.3 {the printed table: a header, a line per row, shared runs first, and a total} -body {

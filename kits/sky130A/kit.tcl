@@ -61,15 +61,19 @@ default_cells  {usc_inv_1 usc_inv_4 usc_nand2_2 usc_a22oi_1 usc_mux2i_1 usc_xor2
 # (settle_tolerance of the supply); where it did not, the edge is run
 # again with a window whose settle time is settle_growth times longer,
 # at most settle_retries times (the slow corners: ss at -40 C and 1.28 V
-# needs about 16 times tt's window at the largest loads).  The transient's step is a fiftieth
-# of the ramp, within time_step and time_step_max (s).
+# needs about 16 times tt's window at the largest loads).  The transient's
+# largest step is the settle time over settle_steps, within time_step
+# and time_step_max (s): 2 ps at the smallest loads, 26 ps at the largest
+# (against 0.5 ps steps: tables within 1.5 ps, 0.17 %, at the largest
+# loads and 0.27 ps at the smallest).
 settle_base        0.5e-9
 settle_at_max_load 6e-9
 settle_tolerance   0.02
 settle_retries     2
 settle_growth      4
+settle_steps       250
 time_step          0.5e-12
-time_step_max      2e-12
+time_step_max      50e-12
 # Pin capacitance: charge drawn from the input source over one edge, at
 # this input_net_transition (ns) and load (pF).
 cap_slew 0.0531329

@@ -125,15 +125,16 @@ proc ::uscal::deck::edge_time {kit ramp load maxload} {
 
 # ::uscal::deck::time_step --
 #
-#	The transient's step (its largest internal step too) for a point: a
-#	fiftieth of the slower of the input ramp and the settle time (s) the
-#	point's load is given (edge_time), within the kit's time_step and
-#	time_step_max.  The settle time stands for the output's edge: both
-#	grow with the load.
+#	The transient's step (its largest internal step too) for a point:
+#	the settle time (s) its load is given (edge_time) over the kit's
+#	settle_steps, within its time_step and time_step_max.  The settle
+#	time stands for the output's edge: both grow with the load, so the
+#	fast edges of small loads get fine steps and the slow ones of large
+#	loads coarser ones.
 
-proc ::uscal::deck::time_step {kit ramp settle} {
-    expr {min(max(max($ramp, $settle) / 50.0, [dict get $kit time_step]),
-	      [dict get $kit time_step_max])}
+proc ::uscal::deck::time_step {kit settle} {
+    expr {min(max($settle / double([dict get $kit settle_steps]),
+		  [dict get $kit time_step]), [dict get $kit time_step_max])}
 }
 
 # ::uscal::deck::ramp --
@@ -353,9 +354,7 @@ proc ::uscal::deck::Point {kit cond arc slew load maxload} {
 	RAMP_R [format %.6e [ramp $cond $slew rise]] \
 	RAMP_F [format %.6e [ramp $cond $slew fall]] CL [format %.6e $cl] \
 	WINDOWS $windows \
-	TSTEP [format %.3e [time_step $kit \
-	    [expr {min([ramp $cond $slew rise], [ramp $cond $slew fall])}] \
-	    $settle]] \
+	TSTEP [format %.3e [time_step $kit $settle]] \
 	T0 $t0 RELATED [dict get $arc related] OUT [dict get $arc pin] \
 	VIN_R [volts $cond in_rise] \
 	VIN_F [volts $cond in_fall]]

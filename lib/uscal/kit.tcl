@@ -50,7 +50,8 @@ proc ::uscal::kit::load {name} {
     try {
 	foreach key {description models spiceinit twin_prefix twin_layout
 	    twin_cdl twin_lef device_prefix magicrc default_corner default_cells settle_base settle_at_max_load
-	    settle_tolerance settle_retries settle_growth time_step time_step_max cap_slew cap_load} {
+	    settle_tolerance settle_retries settle_growth settle_steps time_step time_step_max
+	    cap_slew cap_load} {
 	    interp alias $i $key {} ::uscal::kit::Set kit $key
 	}
 	interp alias $i corner {} ::uscal::kit::Corner kit

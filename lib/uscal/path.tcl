@@ -130,7 +130,9 @@ proc ::uscal::path::response {circuit cells} {
 #	rises at t0 from the circuit's DC state with it low, then falls from
 #	the DC state with it high; each window is two input ramps and, for
 #	every instance in turn, the settle time its load is given
-#	(path::Settle).
+#	(path::Settle), and its step that of a grid point with no load
+#	(deck::time_step of the kit's settle_base): every edge inside is
+#	an instance's, none slower than a lone cell's.
 
 proc ::uscal::path::spice {kit cond cells circuit points} {
     set vdd [::uscal::deck::volts $cond vdd]
@@ -184,7 +186,7 @@ proc ::uscal::path::spice {kit cond cells circuit points} {
 	    PW [format %.6e [expr {2 * ($t0 + $tedge)}]] \
 	    PERIOD [format %.6e [expr {4 * ($t0 + $tedge)}]] \
 	    CL [format %.6e [expr {$load * [dict get $cond cap_scale]}]] \
-	    TSTEP [format %.3e [::uscal::deck::time_step $kit [expr {min($rr, $rf)}] 0]] \
+	    TSTEP [format %.3e [::uscal::deck::time_step $kit [dict get $kit settle_base]]] \
 	    TSTOP [format %.6e [expr {$t0 + $tedge}]] \
 	    VIN_R [::uscal::deck::volts $cond in_rise] \
 	    VIN_F [::uscal::deck::volts $cond in_fall] \

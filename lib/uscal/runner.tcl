@@ -10,7 +10,9 @@
 #	reuses a stale result.  Cache entries are written under a temporary
 #	name and renamed (util::writefile), so runs sharing a cache never see
 #	half an entry.
-#	The cache folder is $USCAL_CACHE, else ~/.cache/uscal.
+#	The cache folder is $USCAL_CACHE, else ~/.cache/uscal.  Where
+#	$USCAL_SLOTS names a pool of job slots, processes that run at once
+#	in this and other interpreters share it (Acquire).
 #
 #	Settings: ::uscal::runner::quiet, ::uscal::runner::launcher (see
 #	configure).  The key is made in runner_key.tcl, sourced at the end
@@ -155,12 +157,24 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
     }
     set failed {}
     while {[llength $queue] || $running} {
+	set waiting 0
 	while {[llength $queue] && $running < max(1, $jobs)} {
+	    if {[set slot [Acquire]] eq "busy"} {
+		set waiting 1
+		break
+	    }
 	    set queue [lassign $queue next]
-	    Start {*}$next
+	    Start {*}$next $slot
 	    incr started
 	}
+	if {$waiting} {
+	    # The pool's other slots are other processes': look again soon.
+	    set poll [after 250 {incr ::uscal::runner::running 0}]
+	}
 	vwait ::uscal::runner::running
+	if {$waiting} {
+	    after cancel $poll
+	}
     }
     set res {}
     foreach job $joblist {
@@ -204,7 +218,7 @@ proc ::uscal::runner::Whole {text} {
 #	Starts one ngspice process in its folder, behind the launcher;
 #	Finish is called at EOF.
 
-proc ::uscal::runner::Start {id dir cached pts} {
+proc ::uscal::runner::Start {id dir cached pts {slot {}}} {
     variable running
     variable launcher
     incr running
@@ -217,7 +231,7 @@ proc ::uscal::runner::Start {id dir cached pts} {
 	sh $dir {*}$launcher ngspice -b deck.sp]
     set chan [open |$cmd r]
     fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::uscal::runner::Finish $chan $id $dir $cached $pts]
+    fileevent $chan readable [list ::uscal::runner::Finish $chan $id $dir $cached $pts $slot]
 }
 
 # Finish --
@@ -225,7 +239,7 @@ proc ::uscal::runner::Start {id dir cached pts} {
 #	Notes a process's end (its output reaching "@@done" or not) and
 #	prints the progress line.
 
-proc ::uscal::runner::Finish {chan id dir cached pts} {
+proc ::uscal::runner::Finish {chan id dir cached pts {slot {}}} {
     variable running
     variable done
     variable progress
@@ -239,6 +253,7 @@ proc ::uscal::runner::Finish {chan id dir cached pts} {
     }
     fconfigure $chan -blocking 1
     catch {close $chan}
+    Release $slot
     set cpu [expr {$cpu + [ChildCpu $tail($chan)]}]
     unset tail($chan)
     incr points_run $pts
@@ -254,6 +269,47 @@ proc ::uscal::runner::Finish {chan id dir cached pts} {
 	    ($id[expr {$ok ? "" : ", failed"}])"
     }
     incr running -1
+}
+
+# Acquire --
+#
+#	A slot of the pool of job slots that processes running at once share
+#	($USCAL_SLOTS: a folder whose file "count" holds the number of
+#	slots; tests/all.tcl makes one for the test run and its maker):
+#	the path of the slot file made (slot.K, created only if absent,
+#	holding this process's pid), or "busy" when every slot is taken;
+#	"" without a pool.  A slot whose process has ended (no /proc/PID)
+#	is taken over.
+
+proc ::uscal::runner::Acquire {} {
+    if {![info exists ::env(USCAL_SLOTS)] || $::env(USCAL_SLOTS) eq ""
+	    || [catch {::uscal::util::readfile [file join $::env(USCAL_SLOTS) count]} n]
+	    || ![string is integer -strict [string trim $n]]} {
+	return {}
+    }
+    for {set k 0} {$k < [string trim $n]} {incr k} {
+	set f [file join $::env(USCAL_SLOTS) slot.$k]
+	if {![catch {open $f {WRONLY CREAT EXCL}} chan]} {
+	    puts $chan [pid]
+	    close $chan
+	    return $f
+	}
+	if {![catch {::uscal::util::readfile $f} owner]
+		&& [string is integer -strict [string trim $owner]]
+		&& ![file exists /proc/[string trim $owner]]} {
+	    file delete $f
+	    incr k -1
+	}
+    }
+    return busy
+}
+
+# Release --  gives a slot of Acquire's back ("" for none).
+
+proc ::uscal::runner::Release {slot} {
+    if {$slot ne ""} {
+	file delete $slot
+    }
 }
 
 # ChildCpu --

@@ -283,9 +283,15 @@ history.  The related input is a linear ramp whose transition between
 the shipped header's slew thresholds, derated by
 `slew_derate_from_library`, is the table's `input_net_transition`; each
 edge lasts two ramps, 0.5 ns and a settle time that grows with the
-load's share of the grid's largest load, and the transient's step is a fiftieth of
-the ramp or of that settle time, from 0.5 ps to 2 ps (results changed by
-at most 0.2 ps at finer steps).  Delays are measured at the header's
+load's share of the grid's largest load, and the transient's largest
+step is a 250th of that settle time (`settle_steps`), 2 ps at the
+smallest loads and 26 ps at the largest: the output's edge grows with
+the load, so fast edges get fine steps and slow ones coarse steps.
+Against 0.5 ps steps everywhere, on usc_nand2_2 and usc_inv_4 (plain,
+tt_025C_1v80, every entry of the four tables), the tables moved by at
+most 0.27 ps at the smallest loads and 1.5 ps (0.17 %) at the largest;
+at most 0.27 of the independent check's 3 % or 1 ps.  The earlier rule,
+2 ps everywhere, was within 0.19 of it and took 1.2 to 1.9 times as long.  Delays are measured at the header's
 input and output thresholds, transitions between its slew thresholds
 divided by `slew_derate_from_library`.  An output that has not settled
 within 2 % of the rail at the end of its edge is run again with a
@@ -425,28 +431,30 @@ corners do not.  From a thin start (16 corners) it does not: 29 to 35
 corners end with LOO under the threshold and 4.25 times the bound at
 corners it never saw.
 
-**The proof** (`tests/scale.test`, in CI): usc_inv_1 and usc_nand2_2,
-plain, at two (V, T) points drawn with seed 2027 (tt_048C_1v29,
-tt_056C_1v69) and at tt_063C_1v47 (the off-grid corner of issue 6,
-whose hand-written decks the independent check runs), each scaled with
-the defaults and characterised directly by `char`:
-39 sample corners (5733 simulations: 39 x 147 grid points) for each of
-the two grids (tt_025C_1v80's for the first two points, tt_100C_1v80's
-for the third); LOO flagged 3 corners of 36, then none.  Worst error in
-units of the bound, over every entry of the table kind and every timing
-group:
+**The proof** (`tests/scale.test`, in CI), on the smallest sample that
+has a cell of several arcs: usc_nand2_2, plain, at tt_063C_1v47 (the
+off-grid corner whose hand-written decks the independent check runs)
+and at two (V, T) points drawn with seed 2027 among those whose header
+and index grids are tt_063C_1v47's, i.e. tt_100C_1v80's
+(`scaleproof::points`: tt_076C_1v90, tt_080C_1v52), so that the three
+targets share one sample set; each scaled with the defaults, and the
+three characterised directly by one `char` run: 39 sample corners (3822
+simulations: 39 x 98 grid points); LOO flagged 3 corners of 36, then
+none.  Worst error in units of the bound, over every entry of the table
+kind and both timing groups:
 
 | hold-out corner | cell_rise | cell_fall | rise_transition | fall_transition | capacitance |
 |---|---|---|---|---|---|
-| tt_048C_1v29 | 0.029 | 0.031 | 0.093 | 0.060 | 0.002 |
-| tt_056C_1v69 | 0.090 | 0.252 | 0.122 | 0.069 | 0.019 |
-| tt_063C_1v47 | 0.068 | 0.074 | 0.100 | 0.074 | 0.008 |
+| tt_076C_1v90 | 0.082 | 0.199 | 0.093 | 0.048 | 0.019 |
+| tt_080C_1v52 | 0.059 | 0.123 | 0.132 | 0.080 | 0.004 |
+| tt_063C_1v47 | 0.068 | 0.074 | 0.100 | 0.074 | 0.005 |
 
-The hand-written decks at tt_063C_1v47 agree with the scaled library to
-0.043 of the bound; predicted with supply and temperature swapped in the
-query, the library misses them by 7.6 times.  OpenSTA on the scaled
-library times the four-cell path inv_1 -> nand2_2 -> inv_1 -> nand2_2
-within -4.3 to +2.0 % of one ngspice transient at the three corners.
+The hand-written deck of usc_nand2_2 at tt_063C_1v47 agrees with the
+scaled library to 0.041 of the bound; predicted with supply and
+temperature swapped in the query, the library misses it by 7.6 times.
+OpenSTA on the scaled library times the four-stage path usc_nand2_2
+A -> B -> A -> B within -3.4 to +2.8 % of one ngspice transient at the
+three corners.
 
 `make scale-proof` runs the same on the six default cells at three
 points of the same seed (`reports/scale_proof.md`):
@@ -549,7 +557,53 @@ Every library written gets every check (`tests/`):
   library within 10 % of ngspice at each corner; bad targets and
   options;
 - every gate just past its limit on each side (`gates.test`, and the
-  lint, merge and independent-deck tests).
+  lint, merge and independent-deck tests);
+- the time table (below) has a row for every test file and shared run:
+  a planted file it misses fails its check (`timetable.test`, and the
+  check at the end of `tests/all.tcl` over the run's own table).
+
+## CI and its time table
+
+`.ci/run` prints `FIGURES.md`, then runs `make check` (`tclsh
+tests/all.tcl`) with an empty ngspice cache, so every model is made
+afresh.  ngspice runs as many processes at once as the cores the run may
+use (`nproc`, so a run pinned to two cores runs two).
+
+**The fixed sample**, characterised once per run and read by every test
+that needs it (`tests/common.tcl`):
+
+| shared run | cells | corners | variants | grid points |
+|---|---|---|---|---|
+| `char` | the six default cells | tt_025C_1v80 | plain, extracted | 2548 (1274 each) |
+| `corners` | usc_inv_1, usc_nand2_2 | tt_100C_1v80, ff_n40C_1v95, ss_100C_1v60, tt_063C_1v47 | plain, extracted | 1176 |
+| `scaleproof` | usc_nand2_2 | 39 sample corners of `scale`, 3 hold-out corners | plain | 4116 (3822 + 294) |
+| `extraction` | the six default cells (tt's RC style); usc_inv_1, usc_nand2_2 (ff's and ss's) | | extracted | Magic only |
+| `faults` | usc_inv_1, usc_nand2_2 | tt_025C_1v80 | plain, schematic | playbacks and two re-characterisations |
+
+Besides these, the tests run their own decks: playback at the corners
+and centre of every grid (one process per cell, the plain, extracted
+and schematic netlists side by side), the hand-written decks
+(`indep.test`, `indep_corner.test`), the timed paths (`sta.test`,
+`scale.test`), the command's own runs (`cli.test`) and the runner's
+small deck.
+
+**How the run is laid out.**  `tests/all.tcl` starts a maker
+(`tests/shared.tcl`) that makes `extraction`, `char`, `corners` and
+`scaleproof`, in that order, while the files that need none of them run
+beside it; the files then run in the order of the last shared run they
+name, and a file waits for a run the maker has not finished.  Files
+that make several runs give them to the runner together (the fault
+runs, the playbacks, the paths), so that they fill the job slots.
+
+**The time table**, printed before the closing line: one row per
+shared run and per test file: wall seconds, CPU seconds (the process's
+and every child's: ngspice, Magic, OpenSTA, Yosys), ngspice processes
+started, grid points simulated and the ngspice processes' own CPU
+seconds.  A shared run's row holds its own cost and the row of the file
+that asked for it the rest, so the CPU column adds up to the run's CPU;
+the maker's rows ran beside the files', so the wall column adds up to
+more than the `elapsed` line under the table.  A file's wall time much
+larger than its CPU is a file that waited for the maker.
 
 ## Packages
 

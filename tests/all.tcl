@@ -101,6 +101,7 @@ if {[llength $makes]} {
 	[file join $sharedDir maker.log] [info nameofexecutable] \
 	[file join $here shared.tcl] $sharedDir {*}$makes] r]
     fconfigure $maker -blocking 0
+    namespace eval ::uscal::test {}
     fileevent $maker readable {
 	read $maker
 	if {[eof $maker]} {

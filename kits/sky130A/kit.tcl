@@ -64,7 +64,7 @@ default_cells  {usc_inv_1 usc_inv_4 usc_nand2_2 usc_a22oi_1 usc_mux2i_1 usc_xor2
 # needs about 16 times tt's window at the largest loads).  The transient's
 # largest step is the settle time over settle_steps, within time_step
 # and time_step_max (s): 2 ps at the smallest loads, 26 ps at the largest
-# (against 0.5 ps steps: tables within 1.5 ps, 0.17 %, at the largest
+# (against 0.5 ps steps: tables within 0.18 %, 2.1 ps, at the largest
 # loads and 0.27 ps at the smallest).
 settle_base        0.5e-9
 settle_at_max_load 6e-9

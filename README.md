@@ -287,11 +287,12 @@ load's share of the grid's largest load, and the transient's largest
 step is a 250th of that settle time (`settle_steps`), 2 ps at the
 smallest loads and 26 ps at the largest: the output's edge grows with
 the load, so fast edges get fine steps and slow ones coarse steps.
-Against 0.5 ps steps everywhere, on usc_nand2_2 and usc_inv_4 (plain,
-tt_025C_1v80, every entry of the four tables), the tables moved by at
-most 0.27 ps at the smallest loads and 1.5 ps (0.17 %) at the largest;
-at most 0.27 of the independent check's 3 % or 1 ps.  The earlier rule,
-2 ps everywhere, was within 0.19 of it and took 1.2 to 1.9 times as long.  Delays are measured at the header's
+Against 0.5 ps steps everywhere, on usc_nand2_2 and usc_inv_4 (plain)
+and usc_a22oi_1 (extracted) at tt_025C_1v80, every entry of the four
+tables, the tables moved by at most 0.27 ps at the smallest loads and
+0.18 % (2.1 ps) at the largest: at most 0.27 of the independent check's
+3 % or 1 ps.  The earlier rule, 2 ps everywhere, was within 0.19 of it
+and took 1.2 to 1.9 times as long.  Delays are measured at the header's
 input and output thresholds, transitions between its slew thresholds
 divided by `slew_derate_from_library`.  An output that has not settled
 within 2 % of the rail at the end of its edge is run again with a

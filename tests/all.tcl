@@ -11,7 +11,9 @@
 #	started first, while the files that need none of them run here;
 #	the files run in the order of the last shared run they name
 #	(none, char, corners, scaleproof), and a file waits for a run the
-#	maker has not finished.  The maker's progress lines are printed
+#	maker has not finished.  Every ngspice process of the run, the
+#	maker's and the files', takes a slot of one pool of as many slots
+#	as the cores (runner.tcl).  The maker's progress lines are printed
 #	after the files' output.
 #
 #	Before the closing line it prints the time table (timetable.tcl):
@@ -20,28 +22,36 @@
 #	in a run of every file, it checks too that each of the statement's
 #	CI items (ci_items.tcl) ran.  Exit status 1 on any failure.
 #
+#	The run's own state lives in namespace ::uscal::all, out of reach
+#	of the test files, which run at the global level.
+#
 #	Usage: tclsh tests/all.tcl ?FILE.test ...?
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here timetable.tcl]
-source [file join $here ci_items.tcl]
-lappend auto_path [file join [file dirname $here] lib]
+namespace eval ::uscal::all {
+    variable here [file dirname [file normalize [info script]]]
+    # The maker's runs, in the order it makes them.
+    variable order {extraction char corners scaleproof}
+    # file tail -> tests it ran (a file that stopped with an error: 0).
+    variable ran {}
+    variable fileErrors {}
+    variable current {}
+    array set total {Passed 0 Failed 0 Skipped 0 Total 0}
+}
+source [file join $::uscal::all::here timetable.tcl]
+source [file join $::uscal::all::here ci_items.tcl]
+lappend auto_path [file join [file dirname $::uscal::all::here] lib]
 package require uscal
 configure -verbose e
-set files [lmap f $argv {file join $here $f}]
-set everyFile [expr {![llength $files]}]
-if {$everyFile} {
-    set files [lsort [glob -directory $here *.test]]
-}
-set t0 [clock milliseconds]
 
-# The shared runs a file names (common.tcl's accessors), in the order
-# the maker makes them.
-set order {extraction char corners scaleproof}
-proc needs {file} {
+# ::uscal::all::needs --
+#
+#	The shared runs a test file names (common.tcl's accessors), in the
+#	maker's order.
+
+proc ::uscal::all::needs {file} {
     set f [open $file]
     set text [read $f]
     close $f
@@ -54,43 +64,53 @@ proc needs {file} {
     }
     return $out
 }
-# A file's level: the place in the maker's order of the last run it
-# names (0: none), by which the files run.
-set levels {}
-set wanted {}
-foreach f $files {
-    set n [needs $f]
-    dict set levels $f [tcl::mathfunc::max 0 {*}[lmap x $n {expr {[lsearch $order $x] + 1}}]]
-    lappend wanted {*}$n
-}
-# (lsort is stable: the files of one level keep their order.)
-set files [lsort -command {apply {{a b} {
-    expr {[dict get $::levels $a] - [dict get $::levels $b]}
-}}} $files]
 
-# The maker: the runs the files need, in the order they are needed.
-if {[info exists ::env(USCAL_TEST_OUT)] && $::env(USCAL_TEST_OUT) ne ""} {
-    set testOut [file normalize $::env(USCAL_TEST_OUT)]
-} else {
-    set testOut [file join [file dirname $here] build test]
+# ::uscal::all::order_files --
+#
+#	The files in the order they run: by the place in the maker's order
+#	of the last shared run each names (none first); lsort is stable, so
+#	the files of one place keep theirs.  Results: {files wanted}, wanted
+#	the shared runs the files name.
+
+proc ::uscal::all::order_files {files} {
+    variable order
+    set level {}
+    set wanted {}
+    foreach f $files {
+	set n [needs $f]
+	dict set level $f [tcl::mathfunc::max 0 {*}[lmap x $n {expr {[lsearch $order $x] + 1}}]]
+	lappend wanted {*}$n
+    }
+    list [lsort -command [list apply {{level a b} {
+	expr {[dict get $level $a] - [dict get $level $b]}
+    }} $level] $files] $wanted
 }
-set sharedDir [file join $testOut shared]
-file delete -force $sharedDir
-file mkdir $sharedDir
-# The extraction first, for the char and corner runs to take.
-if {"char" in $wanted || "corners" in $wanted} {
-    lappend wanted extraction
-}
-set makes [lmap x $order {expr {$x in $wanted ? $x : [continue]}}]
-# One pool of job slots for every ngspice process of the run, the
-# maker's and the files' (runner.tcl, Acquire): as many as the cores
-# ($USCAL_JOBS where set, as the files' own job count).
-file mkdir [file join $sharedDir slots]
-set f [open [file join $sharedDir slots count] w]
-puts $f [expr {[info exists ::env(USCAL_JOBS)] ? $::env(USCAL_JOBS) : [::uscal::util::cores]}]
-close $f
-set ::env(USCAL_SLOTS) [file join $sharedDir slots]
-if {[llength $makes]} {
+
+# ::uscal::all::start_maker --
+#
+#	The pool of job slots, and the maker of the shared runs wanted (the
+#	extraction first when char or corners is).  Results: the runs the
+#	maker makes, in order.
+
+proc ::uscal::all::start_maker {sharedDir wanted} {
+    variable order
+    variable here
+    variable maker
+    file delete -force $sharedDir
+    file mkdir $sharedDir
+    if {"char" in $wanted || "corners" in $wanted} {
+	lappend wanted extraction
+    }
+    set makes [lmap x $order {expr {$x in $wanted ? $x : [continue]}}]
+    # One pool of job slots for every ngspice process of the run: as
+    # many as the cores ($USCAL_JOBS where set, the files' job count).
+    file mkdir [file join $sharedDir slots]
+    ::uscal::util::writefile [file join $sharedDir slots count] \
+	[expr {[info exists ::env(USCAL_JOBS)] ? $::env(USCAL_JOBS) : [::uscal::util::cores]}]\n
+    set ::env(USCAL_SLOTS) [file join $sharedDir slots]
+    if {![llength $makes]} {
+	return {}
+    }
     foreach name $makes {
 	close [open [file join $sharedDir $name.wanted] w]
     }
@@ -102,90 +122,142 @@ if {[llength $makes]} {
 	[file join $here shared.tcl] $sharedDir {*}$makes] r]
     fconfigure $maker -blocking 0
     namespace eval ::uscal::test {}
-    fileevent $maker readable {
-	read $maker
-	if {[eof $maker]} {
-	    # The maker's CPU is in its own rows, not in the file's that
-	    # runs when it ends.
-	    ::uscal::timetable::leave_out {
-		fconfigure $maker -blocking 1
-		catch {close $maker}
-	    }
-	    set ::uscal::test::makerEnded 1
+    fileevent $maker readable ::uscal::all::MakerOutput
+    return $makes
+}
+
+# MakerOutput --  the maker's pipe: at its end, the maker has ended.
+
+proc ::uscal::all::MakerOutput {} {
+    variable maker
+    read $maker
+    if {[eof $maker]} {
+	# The maker's CPU is in its own rows, not in the row of the file
+	# that runs when it ends.
+	::uscal::timetable::leave_out {
+	    fconfigure $maker -blocking 1
+	    catch {close $maker}
+	}
+	set ::uscal::test::makerEnded 1
+    }
+}
+
+# ::uscal::all::finish_maker --
+#
+#	Waits for the maker's end, prints its output and adds its rows to
+#	the time table.
+
+proc ::uscal::all::finish_maker {sharedDir makes} {
+    if {![llength $makes]} {
+	return
+    }
+    while {![info exists ::uscal::test::makerEnded]} {
+	vwait ::uscal::test::makerEnded
+    }
+    puts "\n== shared runs, made beside the test files: [join $makes {, }]"
+    puts -nonewline [::uscal::util::readfile [file join $sharedDir maker.log]]
+    foreach name $makes {
+	if {![catch {::uscal::util::readfile [file join $sharedDir $name.rows]} rows]} {
+	    lappend ::uscal::timetable::rows {*}$rows
+	}
+    }
+}
+
+# ::uscal::all::run_files --  sources each file, measured, counting its tests.
+
+proc ::uscal::all::run_files {files} {
+    variable ran
+    variable fileErrors
+    variable current
+    foreach f $files {
+	set current [file tail $f]
+	puts "== $current"
+	if {[catch {::uscal::timetable::measure file $current \
+		[list uplevel #0 [list source $f]]} msg]} {
+	    puts "Test file error in $current: $msg"
+	    lappend fileErrors $current
+	    dict set ran $current 0
 	}
     }
 }
 
 # cleanupTests, at the end of each file, reports that file's counts to
 # this hook before it resets them.
-# ran: file tail -> tests it ran (files that stopped with an error: 0).
-array set total {Passed 0 Failed 0 Skipped 0 Total 0}
-set ran {}
 proc ::tcltest::cleanupTestsHook {} {
     foreach k {Passed Failed Skipped Total} {
-	incr ::total($k) $::tcltest::numTests($k)
+	incr ::uscal::all::total($k) $::tcltest::numTests($k)
     }
-    dict incr ::ran $::current $::tcltest::numTests(Total)
-}
-set fileErrors {}
-foreach f $files {
-    set current [file tail $f]
-    puts "== $current"
-    if {[catch {::uscal::timetable::measure file $current \
-	    [list uplevel #0 [list source $f]]} msg]} {
-	puts "Test file error in $current: $msg"
-	lappend fileErrors $current
-	dict set ran $current 0
-    }
-}
-# The maker's end, its output, and its rows in the time table.
-if {[llength $makes]} {
-    while {![info exists ::uscal::test::makerEnded]} {
-	vwait ::uscal::test::makerEnded
-    }
-    puts "\n== shared runs, made beside the test files: [join $makes {, }]"
-    puts -nonewline [read [set f [open [file join $sharedDir maker.log]]]]
-    close $f
-    foreach name $makes {
-	if {![catch {open [file join $sharedDir $name.rows]} f]} {
-	    lappend ::uscal::timetable::rows {*}[read $f]
-	    close $f
-	}
-    }
+    dict incr ::uscal::all::ran $::uscal::all::current $::tcltest::numTests(Total)
 }
 
-# The time table, and its check: every file that ran and, when every
-# file ran, every shared run common.tcl declares has its row.
-set rows [::uscal::timetable::rows]
-puts "\n== time table (wall and CPU seconds; CPU counts every child process;\
-    the shared runs' rows are the maker's, beside the files)"
-puts [::uscal::timetable::format_table $rows]
-puts [format "elapsed: %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
-set missing [::uscal::timetable::missing $rows [lmap f $files {file tail $f}] \
-    [expr {$everyFile ? [dict keys $::uscal::timetable::shared] : {}}]]
-if {[llength $missing]} {
-    puts "time table: no row for [join $missing {, }]"
-    incr total(Failed)
-} else {
-    incr total(Passed)
-}
-# The statement's CI items, in a run of every file: each carried by
-# files that ran tests.
-if {$everyFile} {
-    set absent [::uscal::ci::missing $ran]
-    if {[llength $absent]} {
-	puts "CI items not run: [join $absent {; }]"
+# ::uscal::all::verdict --
+#
+#	The time table and the run's own checks (the table's rows; in a
+#	run of every file, the CI items), then the closing line.  Results:
+#	the exit status.
+
+proc ::uscal::all::verdict {files everyFile start} {
+    variable total
+    variable ran
+    variable fileErrors
+    set rows [::uscal::timetable::rows]
+    puts "\n== time table (wall and CPU seconds; CPU counts every child process;\
+	the shared runs' rows are the maker's, beside the files)"
+    puts [::uscal::timetable::format_table $rows]
+    puts [format "elapsed: %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    # Every file that ran and, when every file ran, every shared run
+    # common.tcl declares has its row.
+    set missing [::uscal::timetable::missing $rows [lmap f $files {file tail $f}] \
+	[expr {$everyFile ? [dict keys $::uscal::timetable::shared] : {}}]]
+    if {[llength $missing]} {
+	puts "time table: no row for [join $missing {, }]"
 	incr total(Failed)
     } else {
-	puts "CI items run: [expr {[llength $::uscal::ci::items] / 2}] of\
-	    [expr {[llength $::uscal::ci::items] / 2}]"
 	incr total(Passed)
     }
+    # The statement's CI items, in a run of every file: each carried by
+    # files that ran tests.
+    if {$everyFile} {
+	set absent [::uscal::ci::missing $ran]
+	set n [expr {[llength $::uscal::ci::items] / 2}]
+	if {[llength $absent]} {
+	    puts "CI items not run: [join $absent {; }]"
+	    incr total(Failed)
+	} else {
+	    puts "CI items run: $n of $n"
+	    incr total(Passed)
+	}
+    }
+    set failed [expr {$total(Failed) + $total(Skipped) + [llength $fileErrors]}]
+    if {[llength $fileErrors]} {
+	puts "test files that stopped with an error: [join $fileErrors {, }]"
+    }
+    puts ""
+    puts "$total(Passed) passed, $failed failed"
+    expr {$failed > 0 || $total(Total) == 0}
 }
-set failed [expr {$total(Failed) + $total(Skipped) + [llength $fileErrors]}]
-if {[llength $fileErrors]} {
-    puts "test files that stopped with an error: [join $fileErrors {, }]"
+
+# ::uscal::all::main --  the run: argv the files to run (none: every one).
+
+proc ::uscal::all::main {argv} {
+    variable here
+    set start [clock milliseconds]
+    set files [lmap f $argv {file join $here $f}]
+    set everyFile [expr {![llength $files]}]
+    if {$everyFile} {
+	set files [lsort [glob -directory $here *.test]]
+    }
+    lassign [order_files $files] files wanted
+    if {[info exists ::env(USCAL_TEST_OUT)] && $::env(USCAL_TEST_OUT) ne ""} {
+	set testOut [file normalize $::env(USCAL_TEST_OUT)]
+    } else {
+	set testOut [file join [file dirname $here] build test]
+    }
+    set sharedDir [file join $testOut shared]
+    set makes [start_maker $sharedDir $wanted]
+    run_files $files
+    finish_maker $sharedDir $makes
+    verdict $files $everyFile $start
 }
-puts ""
-puts "$total(Passed) passed, $failed failed"
-exit [expr {$failed > 0 || $total(Total) == 0}]
+
+exit [::uscal::all::main $argv]

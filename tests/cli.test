@@ -100,6 +100,15 @@ foreach sub {char lint roundtrip subset merge} {
     } -result {0 1 1}
 }
 
+test cli-1.2.1 {--jobs of char and scale: by default the cores the command may use, so one pinned to a core runs one ngspice at once} -body {
+    set out {}
+    foreach sub {char scale} {
+	lappend out [regexp -line "^ -jobs value .*<[exec nproc]>\$" [lindex [uscal $sub --help] 1]] \
+	    [regexp -line {^ -jobs value .*<1>$} [exec taskset -c 0 tclsh $::uscal $sub --help]]
+    }
+    set out
+} -result {1 1 1 1}
+
 test cli-1.3 {an unknown subcommand is an error} -body {
     lassign [uscal frobnicate] rc out
     list $rc [regexp {unknown subcommand "frobnicate"} $out]

@@ -102,6 +102,22 @@ test corner-4.1 {resolve: corners in the order asked, an off-grid one after, no 
     set names
 } -result {ss_100C_1v60 ff_n40C_1v95 tt_063C_1v47}
 
+test corner-4.1.1 {names of the kit's pattern parse back to their process, supply and temperature; other names do not} -body {
+    lmap n {tt_063C_1v47 ss_n40C_1v60 tt_n12p5C_1v565 ff_100C_1v95 tt_063C foo tt_063X_1v47} {
+	::uscal::corner::parse $n
+    }
+} -result {{tt 1.47 63} {ss 1.6 -40} {tt 1.565 -12.5} {ff 1.95 100} {} {} {}}
+
+test corner-4.1.2 {resolve: --corners takes off-grid corners by name, each with its nearest corner's header; a name outside the span or of an unknown process is an error naming it} -body {
+    lassign [::uscal::corner::resolve $::cornerTest::kit {corners {tt_063C_1v47 ff_n40C_1v95 tt_048C_1v29}}] k names
+    set out [list $names [dict get $k corners tt_063C_1v47 nearest] [dict get $k corners tt_048C_1v29 nearest]]
+    foreach bad {tt_063C_2v47 tt_n41C_1v47 xx_063C_1v47} {
+	lappend out [catch {::uscal::corner::resolve $::cornerTest::kit [list corners $bad]} m] \
+	    [string match "corner $bad: kit sky130A: *" $m]
+    }
+    set out
+} -result {{tt_063C_1v47 ff_n40C_1v95 tt_048C_1v29} tt_100C_1v80 tt_025C_1v80 1 1 1 1 1 1}
+
 test corner-4.2 {resolve: nothing asked is the kit's default corner} -body {
     lindex [::uscal::corner::resolve $::cornerTest::kit {}] 1
 } -result {tt_025C_1v80}

@@ -520,4 +520,16 @@ test extract-2.3 {a run folder inside the repository is refused} -body {
 } -returnCodes error -match glob -result {*lies inside the repository}
 
 file delete -force $rundir
+test extract-3.1 {the run's extractions are made once per process: a second call for the same cells and style runs no Magic and gives the same netlists} -body {
+    set kit [::uscal::kit::load sky130A]
+    set cells [lmap n {usc_inv_1 usc_nand2_2} {::uscal::cells::load [::uscal::cells::path sky130A $n]}]
+    set a [::uscal::char::Extracted $kit $cells ss]
+    set logs [lmap c $a {file join [file dirname [dict get $c file]] magic.log}]
+    set t0 [lmap l $logs {file mtime $l}]
+    after 1100
+    set b [::uscal::char::Extracted $kit $cells ss]
+    list [expr {$a eq $b}] [expr {[lmap l $logs {file mtime $l}] eq $t0}] \
+	[lmap c $b {::uscal::extract::style_of [dict get $c netlist]}]
+} -result {1 1 {ngspice(hrhc) ngspice(hrhc)}}
+
 cleanupTests

@@ -72,7 +72,7 @@ test indep-1.14 {deck check: no set num_threads=1, or another supply, fails} -bo
 	[indepLintEdit "Vvdd vdd 0 1.8" "Vvdd vdd 0 1.6"]
 } -result {1 1}
 test indep-1.15 {deck check: a capacitance window shorter than the deck's fails} -body {
-    indepLintEdit "q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=1.01e-08" \
+    indepLintEdit "q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=6.1e-09" \
 	"q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=5.1e-09"
 } -result 1
 

@@ -17,7 +17,7 @@
 namespace eval ::uscal::indep {
     # The decks' timeline (s): the input edge's start, the end.
     variable t1 1e-10
-    variable tend 1.01e-08
+    variable tend 6.1e-09
     # Literal numbers must equal what the row implies to this fraction
     # (they are written with 10 significant digits).
     variable exact 1e-6

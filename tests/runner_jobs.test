@@ -70,6 +70,14 @@ uscal: ngspice 1/2 processes (runner.a)
 uscal: ngspice 2/2 processes (runner.b)
 " -result 2
 
+test runner-3.6 {jobs of the same deck in one run: one process, and every job gets its output} -body {
+    set lib [::runner_test::lib same]
+    set j [::runner_test::job $lib same typ 2 1]
+    lassign [::runner_test::run $lib [list $j [dict replace $j id runner.same2] \
+	[::runner_test::job $lib other typ 1 1]] 2] n out
+    list $n [dict keys $out] [::runner_test::vout $out]
+} -result {2 {runner.same runner.same2 runner.other} {1.0000 1.0000 0.5000}}
+
 test runner-3.2 {quiet: no progress lines} -body {
     set lib [::runner_test::lib quiet]
     lassign [::runner_test::run $lib [list [::runner_test::job $lib a typ 1 3]]] n

@@ -226,4 +226,43 @@ test scale-method-4.4 {new samples: a Latin hypercube inside the clipped cube, n
     set bad
 } -result {}
 
+# --- 5. the proof's hold-out points and the processes of a design ------------
+
+test scale-method-5.1 {hold-out points: the seed's draws; with a grid named, only draws whose header and grid are that corner's, in the seed's order} -body {
+    set kit [::uscal::kit::load sky130A]
+    set all [::uscal::scaleproof::points $kit tt 6 2027]
+    set near [::uscal::scaleproof::points $kit tt 2 2027 tt_100C_1v80]
+    set nearest [lmap p $near {
+	lassign [::uscal::corner::offgrid $kit tt {*}$p] k n
+	dict get $k corners $n nearest
+    }]
+    # The grid's draws are the first of the seed's own that fall on it.
+    set first [lrange [lmap p $all {
+	lassign [::uscal::corner::offgrid $kit tt {*}$p] k n
+	expr {[dict get $k corners $n nearest] eq "tt_100C_1v80" ? $p : [continue]}
+    }] 0 1]
+    list [llength $near] $nearest [expr {$near eq $first}]
+} -result {2 {tt_100C_1v80 tt_100C_1v80} 1}
+
+test scale-method-5.2 {--corners-per-process 0: as few processes as fill the job slots; a count below 0 is refused} -body {
+    set out [lmap {nc ncells jobs} {36 1 2  36 1 8  36 6 8  3 1 8  36 2 1  39 1 2} {
+	::uscal::scale::per_process $nc $ncells $jobs
+    }]
+    lappend out [catch {::uscal::scale::options [dict create per_process -1]} m] $m
+} -result {18 5 18 1 36 20 1 {--corners-per-process: "-1" is not a count}}
+
+test scale-method-5.3 {the jobs of a batch: one process per cell and share of corners runs every variant} -body {
+    set kit [::uscal::kit::load sky130A]
+    set cell [::uscal::cells::load [::uscal::cells::path sky130A usc_inv_1]]
+    set cns {}
+    foreach t {-30 -10 10 30 50} {
+	lassign [::uscal::corner::offgrid $kit tt 1.5 $t] kit cn
+	lappend cns $cn
+    }
+    lassign [::uscal::char::variant_jobs $kit $cns [dict create plain [list $cell] \
+	extracted [list $cell]] 2] jl plans
+    list [lmap j $jl {dict get $j id}] [lmap j $jl {dict get $j points}] [dict keys $plans] \
+	[llength [dict get $plans plain]]
+} -result {{usc_inv_1.tt.plain+extracted usc_inv_1.tt.1.plain+extracted usc_inv_1.tt.2.plain+extracted} {196 196 98} {plain extracted} 3}
+
 cleanupTests

@@ -131,6 +131,18 @@ proc ::uscal::scale::sample_corner {kit process target u spans} {
     list $kit $name $v $t [::uscal::design::to_unit [list $v $t] $spans]
 }
 
+# ::uscal::scale::per_process --
+#
+#	The corners one process takes when --corners-per-process is 0: as
+#	few processes as fill the job slots, each cell's corners spread over
+#	ceil(jobs / cells) of them.  Arguments: corners, cells, job slots.
+#	Results: a count of at least 1.
+
+proc ::uscal::scale::per_process {ncorners ncells jobs} {
+    set procs [expr {max(1, (max(1, $jobs) + $ncells - 1) / max(1, $ncells))}]
+    expr {max(1, ($ncorners + $procs - 1) / $procs)}
+}
+
 # ::uscal::scale::simulate --
 #
 #	Runs every cell of every variant at new sample corners.  Arguments:
@@ -147,9 +159,7 @@ proc ::uscal::scale::sample_corner {kit process target u spans} {
 proc ::uscal::scale::simulate {kit cnames cellsets work jobs per} {
     if {$per == 0} {
 	# Every variant of a cell shares its processes.
-	set ncells [llength [lindex [dict values $cellsets] 0]]
-	set procs [expr {max(1, ($jobs + $ncells - 1) / max(1, $ncells))}]
-	set per [expr {max(1, ([llength $cnames] + $procs - 1) / $procs)}]
+	set per [per_process [llength $cnames] [llength [lindex [dict values $cellsets] 0]] $jobs]
     }
     lassign [::uscal::char::variant_jobs $kit $cnames $cellsets $per] joblist plans
     lassign [::uscal::char::execute $kit $work $joblist $jobs] runs points

@@ -24,7 +24,7 @@ proc ::uscal::scale::options {opts} {
 	max_iter 0 seed 0 max_sims 0 order 0 edge 0} {
 	set v [dict get $o $key]
 	if {![string is integer -strict $v] || $v < $least} {
-	    return -code error "--[string map {_ -} $key]: \"$v\" is not a count"
+	    return -code error "--[Option $key]: \"$v\" is not a count"
 	}
     }
     if {[dict get $o order] > 3} {
@@ -33,7 +33,7 @@ proc ::uscal::scale::options {opts} {
     foreach key {alpha loo_threshold} {
 	set v [dict get $o $key]
 	if {![string is double -strict $v] || $v < 0} {
-	    return -code error "--[string map {_ -} $key]: \"$v\" is not a number >= 0"
+	    return -code error "--[Option $key]: \"$v\" is not a number >= 0"
 	}
     }
     if {![string is boolean -strict [dict get $o box]]} {
@@ -41,6 +41,12 @@ proc ::uscal::scale::options {opts} {
     }
     transform [dict get $o transform] fwd 1.0 1.8
     return $o
+}
+
+# Option --  the command's option of a fit or design key.
+
+proc ::uscal::scale::Option {key} {
+    expr {$key eq "per_process" ? "corners-per-process" : [string map {_ -} $key]}
 }
 
 # ::uscal::scale::run --

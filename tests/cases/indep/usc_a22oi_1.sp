@@ -51,8 +51,11 @@
 *                     index_2[2] 0.00281067 pF = 2.81067e-15 F
 *                     index_2[3] 0.00666394 pF = 6.66394e-15 F
 *                     index_2[6] 0.0888161 pF = 8.88161e-14 F
-*   window            10 ns (edge at 0.1 ns, end 10.1 ns): every output
-*                     is within 0.1 mV of its rail 10 ps before the end
+*   window            6 ns (edge at 0.1 ns, end 6.1 ns): the last
+*                     crossing any measure of the six decks reads is at
+*                     4.08 ns; against a 10 ns window every delay and
+*                     transition is the same to 0.0001 ps and every
+*                     charge within 0.08 %
 *   tran 1p           largest internal step 1p; with tran 0.5p no delay
 *                     or transition of the six decks changes by more than
 *                     0.1 ps (largest 0.070 ps)
@@ -399,17 +402,17 @@ Cl_b2n6x_f out_b2n6x_f 0 8.88161e-14
 * a1n2p
 .meas tran d_a1n2p_r trig v(in_a1n2p_r) val=0.9 rise=1 targ v(out_a1n2p_r) val=0.9 fall=1
 .meas tran t_a1n2p_r trig v(out_a1n2p_r) val=1.44 fall=1 targ v(out_a1n2p_r) val=0.36 fall=1
-.meas tran q_a1n2p_r integ i(Vin_a1n2p_r) from=1e-10 to=1.01e-08
+.meas tran q_a1n2p_r integ i(Vin_a1n2p_r) from=1e-10 to=6.1e-09
 .meas tran d_a1n2p_f trig v(in_a1n2p_f) val=0.9 fall=1 targ v(out_a1n2p_f) val=0.9 rise=1
 .meas tran t_a1n2p_f trig v(out_a1n2p_f) val=0.36 rise=1 targ v(out_a1n2p_f) val=1.44 rise=1
-.meas tran q_a1n2p_f integ i(Vin_a1n2p_f) from=1e-10 to=1.01e-08
+.meas tran q_a1n2p_f integ i(Vin_a1n2p_f) from=1e-10 to=6.1e-09
 * a1n2x
 .meas tran d_a1n2x_r trig v(in_a1n2x_r) val=0.9 rise=1 targ v(out_a1n2x_r) val=0.9 fall=1
 .meas tran t_a1n2x_r trig v(out_a1n2x_r) val=1.44 fall=1 targ v(out_a1n2x_r) val=0.36 fall=1
-.meas tran q_a1n2x_r integ i(Vin_a1n2x_r) from=1e-10 to=1.01e-08
+.meas tran q_a1n2x_r integ i(Vin_a1n2x_r) from=1e-10 to=6.1e-09
 .meas tran d_a1n2x_f trig v(in_a1n2x_f) val=0.9 fall=1 targ v(out_a1n2x_f) val=0.9 rise=1
 .meas tran t_a1n2x_f trig v(out_a1n2x_f) val=0.36 rise=1 targ v(out_a1n2x_f) val=1.44 rise=1
-.meas tran q_a1n2x_f integ i(Vin_a1n2x_f) from=1e-10 to=1.01e-08
+.meas tran q_a1n2x_f integ i(Vin_a1n2x_f) from=1e-10 to=6.1e-09
 * a1n3p
 .meas tran d_a1n3p_r trig v(in_a1n3p_r) val=0.9 rise=1 targ v(out_a1n3p_r) val=0.9 fall=1
 .meas tran t_a1n3p_r trig v(out_a1n3p_r) val=1.44 fall=1 targ v(out_a1n3p_r) val=0.36 fall=1
@@ -443,17 +446,17 @@ Cl_b2n6x_f out_b2n6x_f 0 8.88161e-14
 * a2n2p
 .meas tran d_a2n2p_r trig v(in_a2n2p_r) val=0.9 rise=1 targ v(out_a2n2p_r) val=0.9 fall=1
 .meas tran t_a2n2p_r trig v(out_a2n2p_r) val=1.44 fall=1 targ v(out_a2n2p_r) val=0.36 fall=1
-.meas tran q_a2n2p_r integ i(Vin_a2n2p_r) from=1e-10 to=1.01e-08
+.meas tran q_a2n2p_r integ i(Vin_a2n2p_r) from=1e-10 to=6.1e-09
 .meas tran d_a2n2p_f trig v(in_a2n2p_f) val=0.9 fall=1 targ v(out_a2n2p_f) val=0.9 rise=1
 .meas tran t_a2n2p_f trig v(out_a2n2p_f) val=0.36 rise=1 targ v(out_a2n2p_f) val=1.44 rise=1
-.meas tran q_a2n2p_f integ i(Vin_a2n2p_f) from=1e-10 to=1.01e-08
+.meas tran q_a2n2p_f integ i(Vin_a2n2p_f) from=1e-10 to=6.1e-09
 * a2n2x
 .meas tran d_a2n2x_r trig v(in_a2n2x_r) val=0.9 rise=1 targ v(out_a2n2x_r) val=0.9 fall=1
 .meas tran t_a2n2x_r trig v(out_a2n2x_r) val=1.44 fall=1 targ v(out_a2n2x_r) val=0.36 fall=1
-.meas tran q_a2n2x_r integ i(Vin_a2n2x_r) from=1e-10 to=1.01e-08
+.meas tran q_a2n2x_r integ i(Vin_a2n2x_r) from=1e-10 to=6.1e-09
 .meas tran d_a2n2x_f trig v(in_a2n2x_f) val=0.9 fall=1 targ v(out_a2n2x_f) val=0.9 rise=1
 .meas tran t_a2n2x_f trig v(out_a2n2x_f) val=0.36 rise=1 targ v(out_a2n2x_f) val=1.44 rise=1
-.meas tran q_a2n2x_f integ i(Vin_a2n2x_f) from=1e-10 to=1.01e-08
+.meas tran q_a2n2x_f integ i(Vin_a2n2x_f) from=1e-10 to=6.1e-09
 * a2n3p
 .meas tran d_a2n3p_r trig v(in_a2n3p_r) val=0.9 rise=1 targ v(out_a2n3p_r) val=0.9 fall=1
 .meas tran t_a2n3p_r trig v(out_a2n3p_r) val=1.44 fall=1 targ v(out_a2n3p_r) val=0.36 fall=1
@@ -487,17 +490,17 @@ Cl_b2n6x_f out_b2n6x_f 0 8.88161e-14
 * b1n2p
 .meas tran d_b1n2p_r trig v(in_b1n2p_r) val=0.9 rise=1 targ v(out_b1n2p_r) val=0.9 fall=1
 .meas tran t_b1n2p_r trig v(out_b1n2p_r) val=1.44 fall=1 targ v(out_b1n2p_r) val=0.36 fall=1
-.meas tran q_b1n2p_r integ i(Vin_b1n2p_r) from=1e-10 to=1.01e-08
+.meas tran q_b1n2p_r integ i(Vin_b1n2p_r) from=1e-10 to=6.1e-09
 .meas tran d_b1n2p_f trig v(in_b1n2p_f) val=0.9 fall=1 targ v(out_b1n2p_f) val=0.9 rise=1
 .meas tran t_b1n2p_f trig v(out_b1n2p_f) val=0.36 rise=1 targ v(out_b1n2p_f) val=1.44 rise=1
-.meas tran q_b1n2p_f integ i(Vin_b1n2p_f) from=1e-10 to=1.01e-08
+.meas tran q_b1n2p_f integ i(Vin_b1n2p_f) from=1e-10 to=6.1e-09
 * b1n2x
 .meas tran d_b1n2x_r trig v(in_b1n2x_r) val=0.9 rise=1 targ v(out_b1n2x_r) val=0.9 fall=1
 .meas tran t_b1n2x_r trig v(out_b1n2x_r) val=1.44 fall=1 targ v(out_b1n2x_r) val=0.36 fall=1
-.meas tran q_b1n2x_r integ i(Vin_b1n2x_r) from=1e-10 to=1.01e-08
+.meas tran q_b1n2x_r integ i(Vin_b1n2x_r) from=1e-10 to=6.1e-09
 .meas tran d_b1n2x_f trig v(in_b1n2x_f) val=0.9 fall=1 targ v(out_b1n2x_f) val=0.9 rise=1
 .meas tran t_b1n2x_f trig v(out_b1n2x_f) val=0.36 rise=1 targ v(out_b1n2x_f) val=1.44 rise=1
-.meas tran q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=1.01e-08
+.meas tran q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=6.1e-09
 * b1n3p
 .meas tran d_b1n3p_r trig v(in_b1n3p_r) val=0.9 rise=1 targ v(out_b1n3p_r) val=0.9 fall=1
 .meas tran t_b1n3p_r trig v(out_b1n3p_r) val=1.44 fall=1 targ v(out_b1n3p_r) val=0.36 fall=1
@@ -531,17 +534,17 @@ Cl_b2n6x_f out_b2n6x_f 0 8.88161e-14
 * b2n2p
 .meas tran d_b2n2p_r trig v(in_b2n2p_r) val=0.9 rise=1 targ v(out_b2n2p_r) val=0.9 fall=1
 .meas tran t_b2n2p_r trig v(out_b2n2p_r) val=1.44 fall=1 targ v(out_b2n2p_r) val=0.36 fall=1
-.meas tran q_b2n2p_r integ i(Vin_b2n2p_r) from=1e-10 to=1.01e-08
+.meas tran q_b2n2p_r integ i(Vin_b2n2p_r) from=1e-10 to=6.1e-09
 .meas tran d_b2n2p_f trig v(in_b2n2p_f) val=0.9 fall=1 targ v(out_b2n2p_f) val=0.9 rise=1
 .meas tran t_b2n2p_f trig v(out_b2n2p_f) val=0.36 rise=1 targ v(out_b2n2p_f) val=1.44 rise=1
-.meas tran q_b2n2p_f integ i(Vin_b2n2p_f) from=1e-10 to=1.01e-08
+.meas tran q_b2n2p_f integ i(Vin_b2n2p_f) from=1e-10 to=6.1e-09
 * b2n2x
 .meas tran d_b2n2x_r trig v(in_b2n2x_r) val=0.9 rise=1 targ v(out_b2n2x_r) val=0.9 fall=1
 .meas tran t_b2n2x_r trig v(out_b2n2x_r) val=1.44 fall=1 targ v(out_b2n2x_r) val=0.36 fall=1
-.meas tran q_b2n2x_r integ i(Vin_b2n2x_r) from=1e-10 to=1.01e-08
+.meas tran q_b2n2x_r integ i(Vin_b2n2x_r) from=1e-10 to=6.1e-09
 .meas tran d_b2n2x_f trig v(in_b2n2x_f) val=0.9 fall=1 targ v(out_b2n2x_f) val=0.9 rise=1
 .meas tran t_b2n2x_f trig v(out_b2n2x_f) val=0.36 rise=1 targ v(out_b2n2x_f) val=1.44 rise=1
-.meas tran q_b2n2x_f integ i(Vin_b2n2x_f) from=1e-10 to=1.01e-08
+.meas tran q_b2n2x_f integ i(Vin_b2n2x_f) from=1e-10 to=6.1e-09
 * b2n3p
 .meas tran d_b2n3p_r trig v(in_b2n3p_r) val=0.9 rise=1 targ v(out_b2n3p_r) val=0.9 fall=1
 .meas tran t_b2n3p_r trig v(out_b2n3p_r) val=1.44 fall=1 targ v(out_b2n3p_r) val=0.36 fall=1
@@ -565,7 +568,7 @@ Cl_b2n6x_f out_b2n6x_f 0 8.88161e-14
 
 .control
 set num_threads=1
-tran 1p 1.01e-08
+tran 1p 6.1e-09
 echo "@@done"
 quit
 .endc

@@ -45,8 +45,11 @@
 *                     index_2[2] 0.00356533 pF = 3.56533e-15 F
 *                     index_2[3] 0.00952062 pF = 9.52062e-15 F
 *                     index_2[6] 0.181284 pF = 1.81284e-13 F
-*   window            10 ns (edge at 0.1 ns, end 10.1 ns): every output
-*                     is within 0.1 mV of its rail 10 ps before the end
+*   window            6 ns (edge at 0.1 ns, end 6.1 ns): the last
+*                     crossing any measure of the six decks reads is at
+*                     4.08 ns; against a 10 ns window every delay and
+*                     transition is the same to 0.0001 ps and every
+*                     charge within 0.08 %
 *   tran 1p           largest internal step 1p; with tran 0.5p no delay
 *                     or transition of the six decks changes by more than
 *                     0.1 ps (largest 0.070 ps)
@@ -153,17 +156,17 @@ Cl_an6x_f out_an6x_f 0 1.81284e-13
 * an2p
 .meas tran d_an2p_r trig v(in_an2p_r) val=0.9 rise=1 targ v(out_an2p_r) val=0.9 fall=1
 .meas tran t_an2p_r trig v(out_an2p_r) val=1.44 fall=1 targ v(out_an2p_r) val=0.36 fall=1
-.meas tran q_an2p_r integ i(Vin_an2p_r) from=1e-10 to=1.01e-08
+.meas tran q_an2p_r integ i(Vin_an2p_r) from=1e-10 to=6.1e-09
 .meas tran d_an2p_f trig v(in_an2p_f) val=0.9 fall=1 targ v(out_an2p_f) val=0.9 rise=1
 .meas tran t_an2p_f trig v(out_an2p_f) val=0.36 rise=1 targ v(out_an2p_f) val=1.44 rise=1
-.meas tran q_an2p_f integ i(Vin_an2p_f) from=1e-10 to=1.01e-08
+.meas tran q_an2p_f integ i(Vin_an2p_f) from=1e-10 to=6.1e-09
 * an2x
 .meas tran d_an2x_r trig v(in_an2x_r) val=0.9 rise=1 targ v(out_an2x_r) val=0.9 fall=1
 .meas tran t_an2x_r trig v(out_an2x_r) val=1.44 fall=1 targ v(out_an2x_r) val=0.36 fall=1
-.meas tran q_an2x_r integ i(Vin_an2x_r) from=1e-10 to=1.01e-08
+.meas tran q_an2x_r integ i(Vin_an2x_r) from=1e-10 to=6.1e-09
 .meas tran d_an2x_f trig v(in_an2x_f) val=0.9 fall=1 targ v(out_an2x_f) val=0.9 rise=1
 .meas tran t_an2x_f trig v(out_an2x_f) val=0.36 rise=1 targ v(out_an2x_f) val=1.44 rise=1
-.meas tran q_an2x_f integ i(Vin_an2x_f) from=1e-10 to=1.01e-08
+.meas tran q_an2x_f integ i(Vin_an2x_f) from=1e-10 to=6.1e-09
 * an3p
 .meas tran d_an3p_r trig v(in_an3p_r) val=0.9 rise=1 targ v(out_an3p_r) val=0.9 fall=1
 .meas tran t_an3p_r trig v(out_an3p_r) val=1.44 fall=1 targ v(out_an3p_r) val=0.36 fall=1
@@ -187,7 +190,7 @@ Cl_an6x_f out_an6x_f 0 1.81284e-13
 
 .control
 set num_threads=1
-tran 1p 1.01e-08
+tran 1p 6.1e-09
 echo "@@done"
 quit
 .endc

@@ -34,7 +34,8 @@
 *                     -> 16.66667 ps
 *   load              index_2[5] 0.0698825 pF = 6.98825e-14 F
 *   window, tran 1p   as the typical-corner decks: edge at 0.1 ns, end
-*                     10.1 ns, largest internal step 1 ps
+*                     6.1 ns (the last crossing read here is at 1.17 ns),
+*                     largest internal step 1 ps
 *
 * The table of instances, read by tests/indep_check.tcl:
 *|  id    rel pin sense           when        side           variant   k   slew(ns)  load(pF)   cap
@@ -62,7 +63,7 @@ Cl_an05p_f out_an05p_f 0 6.98825e-14
 
 .control
 set num_threads=1
-tran 1p 1.01e-08
+tran 1p 6.1e-09
 echo "@@done"
 quit
 .endc

@@ -52,8 +52,11 @@
 *                     index_2[2] 0.00257976 pF = 2.57976e-15 F
 *                     index_2[3] 0.0058598 pF = 5.8598e-15 F
 *                     index_2[6] 0.0686745 pF = 6.86745e-14 F
-*   window            10 ns (edge at 0.1 ns, end 10.1 ns): every output
-*                     is within 0.1 mV of its rail 10 ps before the end
+*   window            6 ns (edge at 0.1 ns, end 6.1 ns): the last
+*                     crossing any measure of the six decks reads is at
+*                     4.08 ns; against a 10 ns window every delay and
+*                     transition is the same to 0.0001 ps and every
+*                     charge within 0.08 %
 *   tran 1p           largest internal step 1p; with tran 0.5p no delay
 *                     or transition of the six decks changes by more than
 *                     0.1 ps (largest 0.070 ps)
@@ -380,17 +383,17 @@ Cl_sp6x_f out_sp6x_f 0 6.86745e-14
 * a0n2p
 .meas tran d_a0n2p_r trig v(in_a0n2p_r) val=0.9 rise=1 targ v(out_a0n2p_r) val=0.9 fall=1
 .meas tran t_a0n2p_r trig v(out_a0n2p_r) val=1.44 fall=1 targ v(out_a0n2p_r) val=0.36 fall=1
-.meas tran q_a0n2p_r integ i(Vin_a0n2p_r) from=1e-10 to=1.01e-08
+.meas tran q_a0n2p_r integ i(Vin_a0n2p_r) from=1e-10 to=6.1e-09
 .meas tran d_a0n2p_f trig v(in_a0n2p_f) val=0.9 fall=1 targ v(out_a0n2p_f) val=0.9 rise=1
 .meas tran t_a0n2p_f trig v(out_a0n2p_f) val=0.36 rise=1 targ v(out_a0n2p_f) val=1.44 rise=1
-.meas tran q_a0n2p_f integ i(Vin_a0n2p_f) from=1e-10 to=1.01e-08
+.meas tran q_a0n2p_f integ i(Vin_a0n2p_f) from=1e-10 to=6.1e-09
 * a0n2x
 .meas tran d_a0n2x_r trig v(in_a0n2x_r) val=0.9 rise=1 targ v(out_a0n2x_r) val=0.9 fall=1
 .meas tran t_a0n2x_r trig v(out_a0n2x_r) val=1.44 fall=1 targ v(out_a0n2x_r) val=0.36 fall=1
-.meas tran q_a0n2x_r integ i(Vin_a0n2x_r) from=1e-10 to=1.01e-08
+.meas tran q_a0n2x_r integ i(Vin_a0n2x_r) from=1e-10 to=6.1e-09
 .meas tran d_a0n2x_f trig v(in_a0n2x_f) val=0.9 fall=1 targ v(out_a0n2x_f) val=0.9 rise=1
 .meas tran t_a0n2x_f trig v(out_a0n2x_f) val=0.36 rise=1 targ v(out_a0n2x_f) val=1.44 rise=1
-.meas tran q_a0n2x_f integ i(Vin_a0n2x_f) from=1e-10 to=1.01e-08
+.meas tran q_a0n2x_f integ i(Vin_a0n2x_f) from=1e-10 to=6.1e-09
 * a0n3p
 .meas tran d_a0n3p_r trig v(in_a0n3p_r) val=0.9 rise=1 targ v(out_a0n3p_r) val=0.9 fall=1
 .meas tran t_a0n3p_r trig v(out_a0n3p_r) val=1.44 fall=1 targ v(out_a0n3p_r) val=0.36 fall=1
@@ -424,17 +427,17 @@ Cl_sp6x_f out_sp6x_f 0 6.86745e-14
 * a1n2p
 .meas tran d_a1n2p_r trig v(in_a1n2p_r) val=0.9 rise=1 targ v(out_a1n2p_r) val=0.9 fall=1
 .meas tran t_a1n2p_r trig v(out_a1n2p_r) val=1.44 fall=1 targ v(out_a1n2p_r) val=0.36 fall=1
-.meas tran q_a1n2p_r integ i(Vin_a1n2p_r) from=1e-10 to=1.01e-08
+.meas tran q_a1n2p_r integ i(Vin_a1n2p_r) from=1e-10 to=6.1e-09
 .meas tran d_a1n2p_f trig v(in_a1n2p_f) val=0.9 fall=1 targ v(out_a1n2p_f) val=0.9 rise=1
 .meas tran t_a1n2p_f trig v(out_a1n2p_f) val=0.36 rise=1 targ v(out_a1n2p_f) val=1.44 rise=1
-.meas tran q_a1n2p_f integ i(Vin_a1n2p_f) from=1e-10 to=1.01e-08
+.meas tran q_a1n2p_f integ i(Vin_a1n2p_f) from=1e-10 to=6.1e-09
 * a1n2x
 .meas tran d_a1n2x_r trig v(in_a1n2x_r) val=0.9 rise=1 targ v(out_a1n2x_r) val=0.9 fall=1
 .meas tran t_a1n2x_r trig v(out_a1n2x_r) val=1.44 fall=1 targ v(out_a1n2x_r) val=0.36 fall=1
-.meas tran q_a1n2x_r integ i(Vin_a1n2x_r) from=1e-10 to=1.01e-08
+.meas tran q_a1n2x_r integ i(Vin_a1n2x_r) from=1e-10 to=6.1e-09
 .meas tran d_a1n2x_f trig v(in_a1n2x_f) val=0.9 fall=1 targ v(out_a1n2x_f) val=0.9 rise=1
 .meas tran t_a1n2x_f trig v(out_a1n2x_f) val=0.36 rise=1 targ v(out_a1n2x_f) val=1.44 rise=1
-.meas tran q_a1n2x_f integ i(Vin_a1n2x_f) from=1e-10 to=1.01e-08
+.meas tran q_a1n2x_f integ i(Vin_a1n2x_f) from=1e-10 to=6.1e-09
 * a1n3p
 .meas tran d_a1n3p_r trig v(in_a1n3p_r) val=0.9 rise=1 targ v(out_a1n3p_r) val=0.9 fall=1
 .meas tran t_a1n3p_r trig v(out_a1n3p_r) val=1.44 fall=1 targ v(out_a1n3p_r) val=0.36 fall=1
@@ -468,17 +471,17 @@ Cl_sp6x_f out_sp6x_f 0 6.86745e-14
 * sn2p
 .meas tran d_sn2p_r trig v(in_sn2p_r) val=0.9 rise=1 targ v(out_sn2p_r) val=0.9 fall=1
 .meas tran t_sn2p_r trig v(out_sn2p_r) val=1.44 fall=1 targ v(out_sn2p_r) val=0.36 fall=1
-.meas tran q_sn2p_r integ i(Vin_sn2p_r) from=1e-10 to=1.01e-08
+.meas tran q_sn2p_r integ i(Vin_sn2p_r) from=1e-10 to=6.1e-09
 .meas tran d_sn2p_f trig v(in_sn2p_f) val=0.9 fall=1 targ v(out_sn2p_f) val=0.9 rise=1
 .meas tran t_sn2p_f trig v(out_sn2p_f) val=0.36 rise=1 targ v(out_sn2p_f) val=1.44 rise=1
-.meas tran q_sn2p_f integ i(Vin_sn2p_f) from=1e-10 to=1.01e-08
+.meas tran q_sn2p_f integ i(Vin_sn2p_f) from=1e-10 to=6.1e-09
 * sn2x
 .meas tran d_sn2x_r trig v(in_sn2x_r) val=0.9 rise=1 targ v(out_sn2x_r) val=0.9 fall=1
 .meas tran t_sn2x_r trig v(out_sn2x_r) val=1.44 fall=1 targ v(out_sn2x_r) val=0.36 fall=1
-.meas tran q_sn2x_r integ i(Vin_sn2x_r) from=1e-10 to=1.01e-08
+.meas tran q_sn2x_r integ i(Vin_sn2x_r) from=1e-10 to=6.1e-09
 .meas tran d_sn2x_f trig v(in_sn2x_f) val=0.9 fall=1 targ v(out_sn2x_f) val=0.9 rise=1
 .meas tran t_sn2x_f trig v(out_sn2x_f) val=0.36 rise=1 targ v(out_sn2x_f) val=1.44 rise=1
-.meas tran q_sn2x_f integ i(Vin_sn2x_f) from=1e-10 to=1.01e-08
+.meas tran q_sn2x_f integ i(Vin_sn2x_f) from=1e-10 to=6.1e-09
 * sn3p
 .meas tran d_sn3p_r trig v(in_sn3p_r) val=0.9 rise=1 targ v(out_sn3p_r) val=0.9 fall=1
 .meas tran t_sn3p_r trig v(out_sn3p_r) val=1.44 fall=1 targ v(out_sn3p_r) val=0.36 fall=1
@@ -532,7 +535,7 @@ Cl_sp6x_f out_sp6x_f 0 6.86745e-14
 
 .control
 set num_threads=1
-tran 1p 1.01e-08
+tran 1p 6.1e-09
 echo "@@done"
 quit
 .endc

@@ -38,7 +38,8 @@
 *   loads             index_2[2] 0.00426941 pF = 4.26941e-15 F
 *                     index_2[5] 0.106528 pF = 1.06528e-13 F
 *   window, tran 1p   as the typical-corner decks: edge at 0.1 ns, end
-*                     10.1 ns, largest internal step 1 ps
+*                     6.1 ns (the last crossing read here is at 1.17 ns),
+*                     largest internal step 1 ps
 *
 * The table of instances, read by tests/indep_check.tcl:
 *|  id    rel pin sense           when        side           variant   k   slew(ns)  load(pF)   cap
@@ -81,7 +82,7 @@ Cl_bn12p_f out_bn12p_f 0 4.26941e-15
 
 .control
 set num_threads=1
-tran 1p 1.01e-08
+tran 1p 6.1e-09
 echo "@@done"
 quit
 .endc

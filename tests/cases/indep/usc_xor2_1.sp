@@ -50,8 +50,11 @@
 *                     index_2[2] 0.00267906 pF = 2.67906e-15 F
 *                     index_2[3] 0.00620138 pF = 6.20138e-15 F
 *                     index_2[6] 0.0769143 pF = 7.69143e-14 F
-*   window            10 ns (edge at 0.1 ns, end 10.1 ns): every output
-*                     is within 0.1 mV of its rail 10 ps before the end
+*   window            6 ns (edge at 0.1 ns, end 6.1 ns): the last
+*                     crossing any measure of the six decks reads is at
+*                     4.08 ns; against a 10 ns window every delay and
+*                     transition is the same to 0.0001 ps and every
+*                     charge within 0.08 %
 *   tran 1p           largest internal step 1p; with tran 0.5p no delay
 *                     or transition of the six decks changes by more than
 *                     0.1 ps (largest 0.070 ps)
@@ -358,17 +361,17 @@ Cl_bn6x_f out_bn6x_f 0 7.69143e-14
 * ap2p
 .meas tran d_ap2p_r trig v(in_ap2p_r) val=0.9 rise=1 targ v(out_ap2p_r) val=0.9 rise=1
 .meas tran t_ap2p_r trig v(out_ap2p_r) val=0.36 rise=1 targ v(out_ap2p_r) val=1.44 rise=1
-.meas tran q_ap2p_r integ i(Vin_ap2p_r) from=1e-10 to=1.01e-08
+.meas tran q_ap2p_r integ i(Vin_ap2p_r) from=1e-10 to=6.1e-09
 .meas tran d_ap2p_f trig v(in_ap2p_f) val=0.9 fall=1 targ v(out_ap2p_f) val=0.9 fall=1
 .meas tran t_ap2p_f trig v(out_ap2p_f) val=1.44 fall=1 targ v(out_ap2p_f) val=0.36 fall=1
-.meas tran q_ap2p_f integ i(Vin_ap2p_f) from=1e-10 to=1.01e-08
+.meas tran q_ap2p_f integ i(Vin_ap2p_f) from=1e-10 to=6.1e-09
 * ap2x
 .meas tran d_ap2x_r trig v(in_ap2x_r) val=0.9 rise=1 targ v(out_ap2x_r) val=0.9 rise=1
 .meas tran t_ap2x_r trig v(out_ap2x_r) val=0.36 rise=1 targ v(out_ap2x_r) val=1.44 rise=1
-.meas tran q_ap2x_r integ i(Vin_ap2x_r) from=1e-10 to=1.01e-08
+.meas tran q_ap2x_r integ i(Vin_ap2x_r) from=1e-10 to=6.1e-09
 .meas tran d_ap2x_f trig v(in_ap2x_f) val=0.9 fall=1 targ v(out_ap2x_f) val=0.9 fall=1
 .meas tran t_ap2x_f trig v(out_ap2x_f) val=1.44 fall=1 targ v(out_ap2x_f) val=0.36 fall=1
-.meas tran q_ap2x_f integ i(Vin_ap2x_f) from=1e-10 to=1.01e-08
+.meas tran q_ap2x_f integ i(Vin_ap2x_f) from=1e-10 to=6.1e-09
 * ap3p
 .meas tran d_ap3p_r trig v(in_ap3p_r) val=0.9 rise=1 targ v(out_ap3p_r) val=0.9 rise=1
 .meas tran t_ap3p_r trig v(out_ap3p_r) val=0.36 rise=1 targ v(out_ap3p_r) val=1.44 rise=1
@@ -432,17 +435,17 @@ Cl_bn6x_f out_bn6x_f 0 7.69143e-14
 * bp2p
 .meas tran d_bp2p_r trig v(in_bp2p_r) val=0.9 rise=1 targ v(out_bp2p_r) val=0.9 rise=1
 .meas tran t_bp2p_r trig v(out_bp2p_r) val=0.36 rise=1 targ v(out_bp2p_r) val=1.44 rise=1
-.meas tran q_bp2p_r integ i(Vin_bp2p_r) from=1e-10 to=1.01e-08
+.meas tran q_bp2p_r integ i(Vin_bp2p_r) from=1e-10 to=6.1e-09
 .meas tran d_bp2p_f trig v(in_bp2p_f) val=0.9 fall=1 targ v(out_bp2p_f) val=0.9 fall=1
 .meas tran t_bp2p_f trig v(out_bp2p_f) val=1.44 fall=1 targ v(out_bp2p_f) val=0.36 fall=1
-.meas tran q_bp2p_f integ i(Vin_bp2p_f) from=1e-10 to=1.01e-08
+.meas tran q_bp2p_f integ i(Vin_bp2p_f) from=1e-10 to=6.1e-09
 * bp2x
 .meas tran d_bp2x_r trig v(in_bp2x_r) val=0.9 rise=1 targ v(out_bp2x_r) val=0.9 rise=1
 .meas tran t_bp2x_r trig v(out_bp2x_r) val=0.36 rise=1 targ v(out_bp2x_r) val=1.44 rise=1
-.meas tran q_bp2x_r integ i(Vin_bp2x_r) from=1e-10 to=1.01e-08
+.meas tran q_bp2x_r integ i(Vin_bp2x_r) from=1e-10 to=6.1e-09
 .meas tran d_bp2x_f trig v(in_bp2x_f) val=0.9 fall=1 targ v(out_bp2x_f) val=0.9 fall=1
 .meas tran t_bp2x_f trig v(out_bp2x_f) val=1.44 fall=1 targ v(out_bp2x_f) val=0.36 fall=1
-.meas tran q_bp2x_f integ i(Vin_bp2x_f) from=1e-10 to=1.01e-08
+.meas tran q_bp2x_f integ i(Vin_bp2x_f) from=1e-10 to=6.1e-09
 * bp3p
 .meas tran d_bp3p_r trig v(in_bp3p_r) val=0.9 rise=1 targ v(out_bp3p_r) val=0.9 rise=1
 .meas tran t_bp3p_r trig v(out_bp3p_r) val=0.36 rise=1 targ v(out_bp3p_r) val=1.44 rise=1
@@ -496,7 +499,7 @@ Cl_bn6x_f out_bn6x_f 0 7.69143e-14
 
 .control
 set num_threads=1
-tran 1p 1.01e-08
+tran 1p 6.1e-09
 echo "@@done"
 quit
 .endc

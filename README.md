@@ -156,9 +156,11 @@ supply and temperature).
   by the span; here `tt_100C_1v80`): thresholds, derate, units and the
   index grids; `nom_voltage`, `nom_temperature`, the
   `operating_conditions` group, `default_operating_conditions` and the
-  `voltage_map` entries of the supply are its own.  A point outside the
-  span, an unknown process or a corner the kit lacks is an error naming
-  the span, before anything is written.
+  `voltage_map` entries of the supply are its own.  `--corners` takes
+  such corners by name too (`--corners tt_063C_1v47,tt_080C_1v52`), any
+  number in one run.  A point outside the span, an unknown process or a
+  corner the kit lacks is an error naming the corner and the span,
+  before anything is written.
 - **RC style**: the extracted netlists are Magic's `ngspice(hrhc)`
   extraction for ss, `ngspice(lrlc)` for ff and the nominal `ngspice()`
   for tt (`rc_style` in `kit.tcl`).  Against nominal, on inv_1 and
@@ -559,9 +561,13 @@ Every library written gets every check (`tests/`):
   options;
 - every gate just past its limit on each side (`gates.test`, and the
   lint, merge and independent-deck tests);
+- the decks' shape without running them (`deck.test`): the variants of
+  a cell as copies in one deck, the playbacks' shared decks, the step
+  rule just inside and past each bound, a path's window;
 - the time table (below) has a row for every test file and shared run:
   a planted file it misses fails its check (`timetable.test`, and the
-  check at the end of `tests/all.tcl` over the run's own table).
+  check at the end of `tests/all.tcl` over the run's own table); each of
+  the statement's CI items ran (`ci_items.test`, and the same check).
 
 ## CI and its time table
 

@@ -1,11 +1,12 @@
 # corner.test --
 #
 #	Corners as a run asks for them (lib/uscal/corner.tcl): the kit's
-#	naming pattern, the span of the shipped corners with a case just
-#	inside and just outside each of its four edges, the nearest shipped
-#	corner of an off-grid one, and the bad input of the issue through
-#	bin/uscal -- --vdd 3.3, --temp -100, --process xx, a corner the kit
-#	lacks -- each a clear error naming the span, with nothing written.
+#	naming pattern and its names parsed back, the span of the shipped
+#	corners with a case just inside and just outside each of its four
+#	edges, the nearest shipped corner of an off-grid one, off-grid
+#	corners asked by name, and bad input through bin/uscal -- --vdd
+#	3.3, --temp -100, --process xx, a corner the kit lacks -- each a
+#	clear error naming the span, with nothing written.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -244,12 +244,15 @@ test scale-method-5.1 {hold-out points: the seed's draws; with a grid named, onl
     list [llength $near] $nearest [expr {$near eq $first}]
 } -result {2 {tt_100C_1v80 tt_100C_1v80} 1}
 
-test scale-method-5.2 {--corners-per-process 0: as few processes as fill the job slots; a count below 0 is refused} -body {
-    set out [lmap {nc ncells jobs} {36 1 2  36 1 8  36 6 8  3 1 8  36 2 1  39 1 2} {
-	::uscal::scale::per_process $nc $ncells $jobs
+test scale-method-5.2 {--corners-per-process 0: each cell's corners in shares of the batch's grid points over the job slots; a count below 0 is refused} -body {
+    # The six default cells' points per corner (49 49 98 588 294 196), 36
+    # corners: the heavy cell in several processes, the light ones whole.
+    set six {49 49 98 588 294 196}
+    set out [lmap {n jobs} {98 2  588 4  49 4  294 4  588 8  49 8  588 1} {
+	::uscal::scale::per_process 36 $n [expr {$n == 98 && $jobs == 2 ? {98} : $six}] $jobs
     }]
     lappend out [catch {::uscal::scale::options [dict create per_process -1]} m] $m
-} -result {18 5 18 1 36 20 1 {--corners-per-process: "-1" is not a count}}
+} -result {18 20 36 36 10 36 36 1 {--corners-per-process: "-1" is not a count}}
 
 test scale-method-5.3 {the jobs of a batch: one process per cell and share of corners runs every variant} -body {
     set kit [::uscal::kit::load sky130A]

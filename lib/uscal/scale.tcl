@@ -133,14 +133,17 @@ proc ::uscal::scale::sample_corner {kit process target u spans} {
 
 # ::uscal::scale::per_process --
 #
-#	The corners one process takes when --corners-per-process is 0: as
-#	few processes as fill the job slots, each cell's corners spread over
-#	ceil(jobs / cells) of them.  Arguments: corners, cells, job slots.
-#	Results: a count of at least 1.
+#	The corners one process of a cell takes when --corners-per-process
+#	is 0: a share of the batch's grid points over the job slots, so
+#	that the processes fill the slots and end together, each paying its
+#	model load for as many corners as that allows.  Arguments: corners,
+#	the cell's grid points per corner, every cell's, job slots.
+#	Results: a count from 1 to the corners.
 
-proc ::uscal::scale::per_process {ncorners ncells jobs} {
-    set procs [expr {max(1, (max(1, $jobs) + $ncells - 1) / max(1, $ncells))}]
-    expr {max(1, ($ncorners + $procs - 1) / $procs)}
+proc ::uscal::scale::per_process {ncorners points counts jobs} {
+    set total [expr {$ncorners * [tcl::mathop::+ {*}$counts]}]
+    set share [expr {($total + max(1, $jobs) - 1) / max(1, $jobs)}]
+    expr {min($ncorners, max(1, ($share + $points - 1) / $points))}
 }
 
 # ::uscal::scale::simulate --
@@ -149,19 +152,42 @@ proc ::uscal::scale::per_process {ncorners ncells jobs} {
 #	kit, corner names (one model section), cells per variant (variant ->
 #	cell dictionaries; one process runs every variant of a cell,
 #	char::variant_jobs), work folder, job slots, corners per process (0:
-#	as few as fill the job slots, so that each process pays its model
-#	load for as many corners as it can).
+#	per cell, its share of the batch's grid points over the job slots,
+#	scale::per_process).
 #	Results: {data points}: variant -> corner -> cell name -> {cell arcs
 #	caps} (char::collect), and the simulations run (grid points, one
 #	per (slew, load, V, T)).  Errors: a failed run or measure, naming
 #	cell, arc and point.
 
 proc ::uscal::scale::simulate {kit cnames cellsets work jobs per} {
-    if {$per == 0} {
-	# Every variant of a cell shares its processes.
-	set per [per_process [llength $cnames] [llength [lindex [dict values $cellsets] 0]] $jobs]
+    if {$per > 0} {
+	lassign [::uscal::char::variant_jobs $kit $cnames $cellsets $per] joblist plans
+    } else {
+	# Each cell's corners in shares of about the same number of grid
+	# points, every variant of a cell in the same processes.
+	set first [lindex [dict values $cellsets] 0]
+	set counts [lmap cell $first {
+	    set n 0
+	    foreach arc [::uscal::arcs::of_cell $cell] {
+		lassign [::uscal::char::grid $kit [lindex $cnames 0] $cell $arc] - slews loads
+		incr n [expr {[llength $slews] * [llength $loads]}]
+	    }
+	    set n
+	}]
+	set joblist {}
+	set plans {}
+	set k 0
+	foreach cell $first n $counts {
+	    set one [dict map {variant cells} $cellsets {list [lindex $cells $k]}]
+	    lassign [::uscal::char::variant_jobs $kit $cnames $one \
+		[per_process [llength $cnames] $n $counts $jobs]] jl pl
+	    lappend joblist {*}$jl
+	    dict for {variant plan} $pl {
+		dict lappend plans $variant {*}$plan
+	    }
+	    incr k
+	}
     }
-    lassign [::uscal::char::variant_jobs $kit $cnames $cellsets $per] joblist plans
     lassign [::uscal::char::execute $kit $work $joblist $jobs] runs points
     set data {}
     dict for {variant plan} $plans {

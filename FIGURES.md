@@ -13,4 +13,4 @@ while a row is here.
 | 7 | Second kit: the cell set on SG13G2 devices | not built | same figures as sky130A |
 | 9 | Planted fault: load unit scaled by 1000 when merging | merge refuses libraries whose units differ (liberty.test, 1.001 and 1000 times); it converts none, so the fault has no value to show yet | caught by a value on that arc |
 | 12 | OpenSTA reads every SPEF file written | none written yet (SDF: written and read back by sta.test with no warning) | no warning, no error |
-| 13 | Reference proof at every shipped corner (issue 6): median per cell and arc class within 25 % (plain) and 10 % (extracted) at all 16 corners | `make corners`: 78 of 768 medians outside (reports/corners.md). Extracted rising outputs at ss up to 19.3 % (usc_inv_1 rise_transition, ss_n40C_1v76; 16.7 % cell_rise at ss_100C_1v60, held at 20 % for the ss extracted rising class in char_corners.test); extracted usc_a22oi_1 rising at ff up to 30.5 % (ff_n40C_1v56); plain rising transitions at ss -40 C, 1.28 to 1.44 V up to 44.6 % (usc_mux2i_1, ss_n40C_1v28); one extracted falling median 11.1 % (usc_mux2i_1 fall_transition, ss_n40C_1v76) | 25 % plain, 10 % extracted, every corner |
+| 13 | Reference proof at every shipped corner: median per cell and arc class within 25 % (plain) and 10 % (extracted) at all 16 corners | `make corners`: 78 of 768 medians outside (reports/corners.md). Extracted rising outputs at ss up to 19.3 % (usc_inv_1 rise_transition, ss_n40C_1v76; 16.7 % cell_rise at ss_100C_1v60, held at 20 % for the ss extracted rising class in char_corners.test); extracted usc_a22oi_1 rising at ff up to 30.5 % (ff_n40C_1v56); plain rising transitions at ss -40 C, 1.28 to 1.44 V up to 44.6 % (usc_mux2i_1, ss_n40C_1v28); one extracted falling median 11.2 % (usc_mux2i_1 fall_transition, ss_n40C_1v76) | 25 % plain, 10 % extracted, every corner |

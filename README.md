@@ -113,7 +113,7 @@ with its `spinit`, in the section the corner's process names (`tt`,
 `ff`, `ss`).  It loads in 17.5 s (the `combined` entry in 4.7 s), so
 each ngspice process covers every arc of one cell, in every variant the
 run asks for, at every corner of one model section.  Measured with hand-written
-decks on the extracted `usc_inv_1` (issue 5's measurement, nominal RC,
+decks on the extracted `usc_inv_1` (an earlier measurement: nominal RC,
 the CDL's stress parameters on every device; median error against the
 shipped tables, cell_rise / cell_fall / rise_transition /
 fall_transition):
@@ -184,27 +184,27 @@ cells, extracted variant, in %:
 
 | corner | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
-| ff_100C_1v65 | 24.2 | 6.4 | 24.0 | 6.6 |
+| ff_100C_1v65 | 24.1 | 6.4 | 24.0 | 6.6 |
 | ff_100C_1v95 | 21.5 | 7.4 | 20.9 | 6.7 |
-| ff_n40C_1v56 | 26.1 | 4.5 | 30.5 | 5.5 |
-| ff_n40C_1v65 | 25.3 | 5.1 | 28.9 | 5.6 |
+| ff_n40C_1v56 | 26.1 | 4.5 | 30.5 | 5.4 |
+| ff_n40C_1v65 | 25.2 | 5.1 | 28.9 | 5.5 |
 | ff_n40C_1v76 | 24.2 | 5.9 | 27.0 | 5.8 |
-| ff_n40C_1v95 | 22.5 | 6.7 | 24.6 | 5.7 |
+| ff_n40C_1v95 | 22.5 | 6.8 | 24.6 | 5.6 |
 | ss_100C_1v40 | 16.7 | 4.3 | 17.8 | 3.4 |
 | ss_100C_1v60 | 16.7 | 4.9 | 18.5 | 4.2 |
 | ss_n40C_1v28 | 13.7 | 6.0 | 15.0 | 6.5 |
-| ss_n40C_1v35 | 15.3 | 4.8 | 18.2 | 4.8 |
-| ss_n40C_1v40 | 15.3 | 4.7 | 18.3 | 4.9 |
-| ss_n40C_1v44 | 12.8 | 5.2 | 14.1 | 6.5 |
+| ss_n40C_1v35 | 15.3 | 4.7 | 18.2 | 4.8 |
+| ss_n40C_1v40 | 15.3 | 4.6 | 18.3 | 4.9 |
+| ss_n40C_1v44 | 12.8 | 5.0 | 14.1 | 6.5 |
 | ss_n40C_1v60 | 15.7 | 6.0 | 18.7 | 7.7 |
-| ss_n40C_1v76 | 15.8 | 7.2 | 19.3 | 11.1 |
-| tt_025C_1v80 | 9.2 | 2.5 | 9.4 | 2.8 |
-| tt_100C_1v80 | 8.9 | 3.4 | 8.8 | 3.2 |
+| ss_n40C_1v76 | 15.8 | 7.2 | 19.3 | 11.2 |
+| tt_025C_1v80 | 9.1 | 2.5 | 9.4 | 2.8 |
+| tt_100C_1v80 | 8.9 | 3.4 | 8.8 | 3.1 |
 
 Where it does not hold (FIGURES.md row 13):
 
 - **Extracted rising outputs at ss** are slow: signed cell_rise medians
-  +4.8 to +16.7 % over the six cells, against +2.2 to +9.2 % at tt.
+  +4.8 to +16.7 % over the six cells, against +2.2 to +9.1 % at tt.
   `usc_inv_1` misses 10 % at all eight ss corners (16.7 % cell_rise and
   18.5 % rise_transition at ss_100C_1v60, worst 19.3 %), `xor2_1` and
   `a22oi_1` at some.  The ss section moves each plain cell's rising
@@ -225,7 +225,7 @@ Where it does not hold (FIGURES.md row 13):
   two more: `xor2_1` cell_rise at ff_100C_1v95 and ff_n40C_1v95 (26.6
   and 25.2 %), `a22oi_1` rise_transition at tt_100C_1v80 (25.5 %).
 - Falling outputs hold 10 % (extracted) at every corner for every cell
-  but one median, 11.1 % (`mux2i_1` fall_transition, ss_n40C_1v76).
+  but one median, 11.2 % (`mux2i_1` fall_transition, ss_n40C_1v76).
 
 ### Speed (`make bench`)
 
@@ -238,12 +238,15 @@ once.  Measured:
 
 | run | wall | processes | transient | floor | wall / floor |
 |---|---|---|---|---|---|
-| one corner (ss_100C_1v60) | 150.4 s | 6 | 238.1 s | 144.5 s | 1.04 |
-| four corners, one run | 622.1 s | 6 | 1153.1 s | 602.1 s | 1.03 |
+| one corner (ss_100C_1v60) | 159.5 s | 6 | 163.7 s | 140.4 s | 1.14 |
+| four corners, one run | 460.2 s | 6 | 742.4 s | 429.7 s | 1.07 |
 
-The model load (start and ss section) measured 8.5 s in that run; four
-corners take 4.14 times the wall of one, since the points are four
-times as many and the load is paid once per process either way.
+The model load (start and ss section) measured 19.5 s in that run (8.5 s
+in an earlier one: the machine's speed varies by about two); four
+corners take 2.89 times the wall of one: the points are four times as
+many, the load is paid once per process either way, and the transient
+steps grow with the load (see How a table is made).  The one-corner run
+ends on its longest process, usc_a22oi_1's, alone in its slot.
 
 ## The extracted variant
 
@@ -372,8 +375,10 @@ sample's slew and load coordinates are the grid's index values: the
 (V, T) plane, and each (V, T) sample corner carries all 49 (slew, load)
 points of every arc -- one transient per input edge, giving the four
 tables at once -- in one ngspice process with the other corners of its
-batch (`--corners-per-process`, by default as few processes as fill
-`--jobs`: one model load for many corners).  The (V, T) design is a
+batch (`--corners-per-process`; by default each cell's corners in
+shares of about the batch's grid points over `--jobs`, so that the
+processes fill the job slots and end together, each with one model load
+for as many corners as that allows).  The (V, T) design is a
 maximin Latin hypercube (50 draws of seed 1, the one whose closest two
 points are farthest apart) of 16 points inside the span, plus its four
 corners and a 1-D Latin hypercube of four points along each of its four
@@ -425,7 +430,7 @@ smallest load crosses zero near 1.8 V) are held by the 2 ps floor; a
 quadratic basis bends too little for the supply's effect at 1.28 V.
 Leave-one-out resampling from a thin start gathers corners where LOO
 flags them and stops with LOO under the threshold while corners it
-never saw miss by several times the bound, as the issue's prototype
+never saw miss by several times the bound, as an earlier prototype
 found; from the 36-corner start it adds one to four corners and
 lowers the worst of three seeds from 0.88 to 0.66 of the bound, where
 the same number of corners placed at once (40, one-shot) reaches 1.22:
@@ -466,14 +471,14 @@ four tables, in units of the bound:
 
 | cell | tt_048C_1v29 | tt_056C_1v69 | tt_076C_1v90 |
 |---|---|---|---|
-| usc_inv_1 | 0.092 | 0.249 | 0.206 |
-| usc_inv_4 | 0.086 | 0.297 | 0.221 |
-| usc_nand2_2 | 0.071 | 0.227 | 0.199 |
-| usc_a22oi_1 | 0.077 | 0.241 | 0.200 |
-| usc_mux2i_1 | 0.075 | 0.142 | 0.201 |
-| usc_xor2_1 | 0.072 | 0.152 | 0.157 |
+| usc_inv_1 | 0.075 | 0.249 | 0.205 |
+| usc_inv_4 | 0.098 | 0.294 | 0.220 |
+| usc_nand2_2 | 0.076 | 0.227 | 0.199 |
+| usc_a22oi_1 | 0.076 | 0.242 | 0.198 |
+| usc_mux2i_1 | 0.076 | 0.140 | 0.199 |
+| usc_xor2_1 | 0.076 | 0.152 | 0.156 |
 
-Capacitances within 0.019 times their 5 % bound.  Proven so far: the
+Capacitances within 0.049 times their 5 % bound.  Proven so far: the
 plain netlists at process tt; `--process ff|ss` and `--variants
 extracted` run the same way but no test holds them to the bound yet.
 
@@ -490,9 +495,9 @@ of 16 corners miss by 2 to 8 times the bound (table above).
 corner's ngspice run (usc_inv_1 and usc_nand2_2, one process, empty
 cache), one full leave-one-out pass of the predictor at 500 samples of
 a 4-D design (quadratic basis, 500 fits of 499 samples) and the LOO
-pass of scale's own design: the 500-sample pass takes 13.5 s, 0.34 of one corner's
-ngspice run (39.4 s, 147 points, model load included); scale's own pass
-(36 corners, 588 table entries, cubic basis) 0.15 s, 0.004 of it.  Scale's fits cost a fraction of
+pass of scale's own design: the 500-sample pass takes 18.2 s, 0.35 of one corner's
+ngspice run (52.7 s, 147 points, model load included); scale's own pass
+(36 corners, 588 table entries, cubic basis) 0.16 s, 0.003 of it.  Scale's fits cost a fraction of
 a percent of its simulations, so the solves stay in Tcl and no C
 extension is built.
 

@@ -1,48 +1,48 @@
 # Reference proof at every shipped corner (summary)
 
-Command: `make corners` (tclsh reports/corners.tcl 6): default cells of sky130A, plain and extracted, at the kit's 16 shipped hd corners, 49 s wall with 6 ngspice processes at once (0 processes run, the rest from the cache), at most two corners of a model section per process.  Error: relative, per table point, against the twin's table in the corner's shipped Liberty; bound on each cell and class's median: 25 % plain, 10 % extracted.
+Command: `make corners` (tclsh reports/corners.tcl 4): default cells of sky130A, plain and extracted, at the kit's 16 shipped hd corners, 2348 s wall with 4 ngspice processes at once (48 processes run, the rest from the cache), at most two corners of a model section per process.  Error: relative, per table point, against the twin's table in the corner's shipped Liberty; bound on each cell and class's median: 25 % plain, 10 % extracted.
 
 Largest median over the cells, per corner and arc class, plain / extracted (the cell it belongs to in brackets where a bound is missed):
 
 | corner | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|
-| ff_100C_1v65 | 24.4 / 24.2 (a22oi_1) | 19.7 / 6.4 | 23.3 / 24.0 (a22oi_1) | 20.9 / 6.6 |
-| ff_100C_1v95 | 26.6 (xor2_1) / 21.5 (a22oi_1) | 19.3 / 7.4 | 23.4 / 20.9 (a22oi_1) | 21.3 / 6.7 |
-| ff_n40C_1v56 | 23.4 / 26.1 (a22oi_1) | 19.5 / 4.5 | 24.8 / 30.5 (a22oi_1) | 21.9 / 5.5 |
-| ff_n40C_1v65 | 23.8 / 25.3 (a22oi_1) | 20.9 / 5.1 | 24.0 / 28.9 (a22oi_1) | 22.3 / 5.6 |
-| ff_n40C_1v76 | 24.2 / 24.2 (a22oi_1) | 21.4 / 5.9 | 23.9 / 27.0 (a22oi_1) | 22.6 / 5.8 |
-| ff_n40C_1v95 | 25.2 (xor2_1) / 22.5 (a22oi_1) | 20.6 / 6.7 | 24.0 / 24.6 (a22oi_1) | 22.9 / 5.7 |
+| ff_100C_1v65 | 24.4 / 24.1 (a22oi_1) | 19.7 / 6.4 | 23.3 / 24.0 (a22oi_1) | 20.9 / 6.6 |
+| ff_100C_1v95 | 26.6 (xor2_1) / 21.5 (a22oi_1) | 19.3 / 7.4 | 23.3 / 20.9 (a22oi_1) | 21.3 / 6.7 |
+| ff_n40C_1v56 | 23.5 / 26.1 (a22oi_1) | 19.8 / 4.5 | 24.8 / 30.5 (a22oi_1) | 21.8 / 5.4 |
+| ff_n40C_1v65 | 23.9 / 25.2 (a22oi_1) | 20.9 / 5.1 | 24.0 / 28.9 (a22oi_1) | 22.2 / 5.5 |
+| ff_n40C_1v76 | 24.2 / 24.2 (a22oi_1) | 21.4 / 5.9 | 24.1 / 27.0 (a22oi_1) | 22.5 / 5.8 |
+| ff_n40C_1v95 | 25.2 (xor2_1) / 22.5 (a22oi_1) | 20.8 / 6.8 | 23.9 / 24.6 (a22oi_1) | 22.8 / 5.6 |
 | ss_100C_1v40 | 23.6 / 16.7 (inv_1) | 13.7 / 4.3 | 20.7 / 17.8 (inv_1) | 12.5 / 3.4 |
 | ss_100C_1v60 | 23.0 / 16.7 (inv_1) | 16.1 / 4.9 | 19.1 / 18.5 (inv_1) | 15.1 / 4.2 |
 | ss_n40C_1v28 | 34.6 (mux2i_1) / 13.7 (inv_1) | 18.6 / 6.0 | 44.6 (mux2i_1) / 15.0 (inv_1) | 24.1 / 6.5 |
-| ss_n40C_1v35 | 27.1 (mux2i_1) / 15.3 (inv_1) | 16.9 / 4.8 | 37.2 (mux2i_1) / 18.2 (inv_1) | 18.5 / 4.8 |
-| ss_n40C_1v40 | 25.1 (mux2i_1) / 15.3 (inv_1) | 16.8 / 4.7 | 33.7 (mux2i_1) / 18.3 (inv_1) | 17.6 / 4.9 |
-| ss_n40C_1v44 | 26.4 (mux2i_1) / 12.8 (inv_1) | 17.8 / 5.2 | 32.4 (mux2i_1) / 14.1 (inv_1) | 20.9 / 6.5 |
-| ss_n40C_1v60 | 24.1 / 15.7 (inv_1) | 16.8 / 6.0 | 25.9 (mux2i_1) / 18.7 (inv_1) | 17.7 / 7.7 |
-| ss_n40C_1v76 | 24.8 / 15.8 (inv_1) | 20.3 / 7.2 | 26.8 (xor2_1) / 19.3 (inv_1) | 22.2 / 11.1 (mux2i_1) |
-| tt_025C_1v80 | 24.4 / 9.2 | 19.1 / 2.5 | 25.0 / 9.4 | 20.7 / 2.8 |
-| tt_100C_1v80 | 24.7 / 8.9 | 19.3 / 3.4 | 25.5 (a22oi_1) / 8.8 | 19.4 / 3.2 |
+| ss_n40C_1v35 | 27.2 (mux2i_1) / 15.3 (inv_1) | 16.9 / 4.7 | 37.2 (mux2i_1) / 18.2 (inv_1) | 18.5 / 4.8 |
+| ss_n40C_1v40 | 25.1 (mux2i_1) / 15.3 (inv_1) | 16.8 / 4.6 | 33.7 (mux2i_1) / 18.3 (inv_1) | 17.5 / 4.9 |
+| ss_n40C_1v44 | 26.4 (mux2i_1) / 12.8 (inv_1) | 17.8 / 5.0 | 32.4 (mux2i_1) / 14.1 (inv_1) | 20.9 / 6.5 |
+| ss_n40C_1v60 | 24.1 / 15.7 (inv_1) | 16.8 / 6.0 | 25.9 (mux2i_1) / 18.7 (inv_1) | 17.6 / 7.7 |
+| ss_n40C_1v76 | 24.8 / 15.8 (inv_1) | 20.3 / 7.2 | 26.8 (xor2_1) / 19.3 (inv_1) | 22.2 / 11.2 (mux2i_1) |
+| tt_025C_1v80 | 24.4 / 9.1 | 19.1 / 2.5 | 24.9 / 9.4 | 20.7 / 2.8 |
+| tt_100C_1v80 | 24.8 / 8.9 | 19.3 / 3.4 | 25.5 (a22oi_1) / 8.8 | 19.4 / 3.1 |
 
 Signed median of cell_rise (ours against shipped; negative: ours faster), plain / extracted:
 
 | corner | a22oi_1 | inv_1 | inv_4 | mux2i_1 | nand2_2 | xor2_1 |
 |---|---|---|---|---|---|---|
-| ff_100C_1v65 | -8.4 / +24.2 | -2.2 / +5.0 | -24.4 / -1.8 | -18.1 / +1.3 | -20.8 / -1.0 | -23.7 / -1.0 |
-| ff_100C_1v95 | -8.7 / +21.5 | -3.1 / +4.1 | -24.1 / -2.3 | -17.3 / -0.1 | -20.1 / -1.6 | -25.4 / -2.1 |
-| ff_n40C_1v56 | -7.1 / +26.1 | -2.0 / +5.6 | -23.4 / -0.5 | -19.3 / +2.1 | -20.2 / -0.1 | -22.4 / +0.2 |
-| ff_n40C_1v65 | -7.4 / +25.3 | -2.2 / +5.5 | -23.8 / -1.2 | -18.5 / +2.0 | -19.7 / -0.3 | -22.7 / -0.1 |
-| ff_n40C_1v76 | -8.0 / +24.2 | -2.3 / +5.1 | -23.5 / -1.5 | -18.2 / +1.8 | -19.4 / -0.6 | -24.2 / -0.4 |
-| ff_n40C_1v95 | -8.4 / +22.5 | -2.6 / +4.7 | -22.6 / -1.6 | -17.3 / +1.1 | -19.3 / -0.8 | -25.2 / -1.0 |
-| ss_100C_1v40 | -18.2 / +11.1 | +4.5 / +16.7 | -20.6 / +6.8 | -23.6 / +4.9 | -18.1 / +5.4 | -14.4 / +8.1 |
-| ss_100C_1v60 | -20.2 / +11.5 | +3.8 / +16.7 | -19.4 / +7.2 | -23.0 / +5.4 | -17.4 / +5.9 | -16.4 / +9.1 |
-| ss_n40C_1v28 | -24.4 / +11.3 | +0.7 / +13.7 | -26.6 / +6.9 | -34.6 / +6.0 | -26.6 / +6.2 | -23.5 / +9.2 |
-| ss_n40C_1v35 | -18.6 / +11.4 | +2.7 / +15.3 | -22.5 / +6.7 | -27.1 / +5.0 | -21.6 / +5.6 | -17.6 / +8.4 |
+| ff_100C_1v65 | -8.4 / +24.1 | -2.4 / +5.0 | -24.4 / -1.8 | -18.2 / +1.3 | -20.8 / -1.1 | -23.7 / -1.0 |
+| ff_100C_1v95 | -8.7 / +21.5 | -3.2 / +4.1 | -24.1 / -2.3 | -17.3 / -0.1 | -20.1 / -1.6 | -25.4 / -2.0 |
+| ff_n40C_1v56 | -7.1 / +26.1 | -2.0 / +5.6 | -23.5 / -0.5 | -19.3 / +2.1 | -20.3 / -0.1 | -22.3 / +0.2 |
+| ff_n40C_1v65 | -7.4 / +25.2 | -2.2 / +5.4 | -23.9 / -1.2 | -18.5 / +2.0 | -19.9 / -0.3 | -22.8 / -0.1 |
+| ff_n40C_1v76 | -8.0 / +24.2 | -2.3 / +5.0 | -23.6 / -1.5 | -18.2 / +1.8 | -19.5 / -0.6 | -24.2 / -0.4 |
+| ff_n40C_1v95 | -8.4 / +22.5 | -2.6 / +4.7 | -22.7 / -1.6 | -17.4 / +1.1 | -19.4 / -0.8 | -25.2 / -1.0 |
+| ss_100C_1v40 | -18.2 / +11.0 | +4.5 / +16.7 | -20.6 / +6.8 | -23.6 / +4.9 | -18.1 / +5.4 | -14.4 / +8.1 |
+| ss_100C_1v60 | -20.2 / +11.5 | +3.8 / +16.7 | -19.4 / +7.2 | -23.0 / +5.4 | -17.5 / +5.8 | -16.5 / +9.1 |
+| ss_n40C_1v28 | -24.4 / +11.3 | +0.7 / +13.7 | -26.6 / +6.9 | -34.6 / +6.0 | -26.6 / +6.2 | -23.5 / +9.1 |
+| ss_n40C_1v35 | -18.7 / +11.4 | +2.7 / +15.3 | -22.5 / +6.7 | -27.2 / +5.0 | -21.6 / +5.6 | -17.6 / +8.3 |
 | ss_n40C_1v40 | -17.5 / +11.6 | +3.0 / +15.3 | -22.7 / +6.6 | -25.1 / +4.8 | -20.3 / +5.7 | -16.9 / +8.4 |
-| ss_n40C_1v44 | -19.0 / +12.0 | +0.3 / +12.8 | -22.1 / +6.6 | -26.4 / +5.4 | -19.7 / +6.1 | -17.9 / +9.2 |
-| ss_n40C_1v60 | -18.1 / +12.4 | +3.1 / +15.7 | -20.7 / +7.0 | -24.1 / +5.3 | -18.4 / +5.8 | -16.2 / +9.6 |
-| ss_n40C_1v76 | -21.9 / +13.6 | +0.4 / +15.8 | -21.0 / +7.7 | -24.8 / +6.2 | -18.5 / +6.5 | -21.2 / +10.9 |
-| tt_025C_1v80 | -24.0 / +6.2 | -2.1 / +9.2 | -22.2 / +3.0 | -24.4 / +3.4 | -19.2 / +3.0 | -22.2 / +4.8 |
-| tt_100C_1v80 | -24.7 / +5.3 | -2.0 / +8.9 | -22.8 / +2.2 | -24.2 / +3.3 | -19.8 / +2.6 | -23.0 / +4.2 |
+| ss_n40C_1v44 | -19.0 / +12.0 | +0.3 / +12.8 | -22.1 / +6.6 | -26.4 / +5.4 | -19.7 / +6.0 | -18.0 / +9.2 |
+| ss_n40C_1v60 | -18.1 / +12.4 | +3.1 / +15.7 | -20.7 / +7.0 | -24.1 / +5.3 | -18.5 / +5.8 | -16.2 / +9.6 |
+| ss_n40C_1v76 | -22.0 / +13.6 | +0.4 / +15.8 | -21.2 / +7.7 | -24.8 / +6.2 | -18.5 / +6.3 | -21.2 / +10.9 |
+| tt_025C_1v80 | -24.0 / +6.1 | -2.3 / +9.1 | -22.4 / +3.0 | -24.4 / +3.4 | -19.2 / +3.0 | -22.2 / +4.8 |
+| tt_100C_1v80 | -24.8 / +5.3 | -2.0 / +8.9 | -22.8 / +2.2 | -24.2 / +3.3 | -19.9 / +2.5 | -23.0 / +4.1 |
 
 Outside the bound: 78 of 768 medians (corner, variant, cell, class):
 
@@ -64,33 +64,5 @@ Outside the bound: 78 of 768 medians (corner, variant, cell, class):
 | plain | usc_xor2_1 | rise_transition | 2 | 29.7 % (ss_n40C_1v28) |
 | extracted | usc_xor2_1 | cell_rise | 1 | 10.9 % (ss_n40C_1v76) |
 | extracted | usc_mux2i_1 | rise_transition | 1 | 10.2 % (ss_n40C_1v76) |
-| extracted | usc_mux2i_1 | fall_transition | 1 | 11.1 % (ss_n40C_1v76) |
+| extracted | usc_mux2i_1 | fall_transition | 1 | 11.2 % (ss_n40C_1v76) |
 
-
-On an empty cache the same command ran 96 ngspice processes (40768
-points) in 1699 s wall with 6 at once; the summary above is from a
-second run that took every process from that cache.
-
-## Reading
-
-- Falling outputs (cell_fall, fall_transition) are within the bound at
-  every corner for every cell, plain and extracted, but one median of
-  11.1 % (mux2i_1 fall_transition, extracted, ss_n40C_1v76).
-- The plain netlists, without the layout's parasitics, are 17 to 25 %
-  fast on most rising outputs at every corner; at the lowest ss
-  supplies (1.28 to 1.44 V at -40 C) their rising transitions miss 25 %
-  (up to 44.6 %, mux2i_1 at 1.28 V).
-- Extracted rising outputs at the ss corners are slow by +4.8 to
-  +16.7 % (signed cell_rise medians above), where tt has +2.2 to
-  +9.2 %: at ss_100C_1v60 the model's ss section moves each plain
-  cell's rising delay 1.4 to 5.9 points slower against the shipped
-  tables than at tt_025C_1v80, and the hrhc extraction adds more than
-  the nominal one.  usc_inv_1 misses 10 % at all eight ss corners
-  (worst 19.3 %), xor2_1 and a22oi_1 at some.
-- usc_a22oi_1 extracted misses at all ff and ss corners (worst 30.5 %,
-  rise_transition at ff_n40C_1v56): its plain rising delay is 24.0 %
-  fast at tt_025C_1v80 and only 7.1 to 8.7 % fast at the ff corners, a
-  move of 15 to 17 points, where the other cells' move by 0 to 7
-  points (mux2i_1 the most): measured against the same model, the
-  shipped ff tables of sky130_fd_sc_hd__a22oi_1 are some 16 % faster
-  than its tt tables.

@@ -121,7 +121,6 @@ proc ::uscal::all::start_maker {sharedDir wanted} {
 	[file join $sharedDir maker.log] [info nameofexecutable] \
 	[file join $here shared.tcl] $sharedDir {*}$makes] r]
     fconfigure $maker -blocking 0
-    namespace eval ::uscal::test {}
     fileevent $maker readable ::uscal::all::MakerOutput
     return $makes
 }
@@ -138,8 +137,17 @@ proc ::uscal::all::MakerOutput {} {
 	    fconfigure $maker -blocking 1
 	    catch {close $maker}
 	}
-	set ::uscal::test::makerEnded 1
+	variable makerEnded 1
     }
+}
+
+# ::uscal::all::maker_ended --
+#
+#	Whether the maker of the shared runs has ended.  Results: 1 or 0.
+
+proc ::uscal::all::maker_ended {} {
+    variable makerEnded
+    info exists makerEnded
 }
 
 # ::uscal::all::finish_maker --
@@ -151,14 +159,14 @@ proc ::uscal::all::finish_maker {sharedDir makes} {
     if {![llength $makes]} {
 	return
     }
-    while {![info exists ::uscal::test::makerEnded]} {
-	vwait ::uscal::test::makerEnded
+    while {![maker_ended]} {
+	vwait ::uscal::all::makerEnded
     }
     puts "\n== shared runs, made beside the test files: [join $makes {, }]"
     puts -nonewline [::uscal::util::readfile [file join $sharedDir maker.log]]
     foreach name $makes {
 	if {![catch {::uscal::util::readfile [file join $sharedDir $name.rows]} rows]} {
-	    lappend ::uscal::timetable::rows {*}$rows
+	    ::uscal::timetable::add $rows
 	}
     }
 }
@@ -181,13 +189,29 @@ proc ::uscal::all::run_files {files} {
     }
 }
 
+# ::uscal::all::count_file --
+#
+#	Adds the counts of the file that has just run to the run's.
+#	Arguments: a list of Passed, Failed, Skipped and Total counts, as
+#	tcltest's numTests holds them.  Results: none.
+
+proc ::uscal::all::count_file {counts} {
+    variable total
+    variable ran
+    variable current
+    foreach {k n} $counts {
+	incr total($k) $n
+    }
+    dict incr ran $current [dict get $counts Total]
+    return
+}
+
 # cleanupTests, at the end of each file, reports that file's counts to
 # this hook before it resets them.
 proc ::tcltest::cleanupTestsHook {} {
-    foreach k {Passed Failed Skipped Total} {
-	incr ::uscal::all::total($k) $::tcltest::numTests($k)
-    }
-    dict incr ::uscal::all::ran $::uscal::all::current $::tcltest::numTests(Total)
+    variable numTests
+    ::uscal::all::count_file [list Passed $numTests(Passed) Failed $numTests(Failed) \
+	Skipped $numTests(Skipped) Total $numTests(Total)]
 }
 
 # ::uscal::all::verdict --
@@ -208,7 +232,7 @@ proc ::uscal::all::verdict {files everyFile start} {
     # Every file that ran and, when every file ran, every shared run
     # common.tcl declares has its row.
     set missing [::uscal::timetable::missing $rows [lmap f $files {file tail $f}] \
-	[expr {$everyFile ? [dict keys $::uscal::timetable::shared] : {}}]]
+	[expr {$everyFile ? [::uscal::timetable::declared] : {}}]]
     if {[llength $missing]} {
 	puts "time table: no row for [join $missing {, }]"
 	incr total(Failed)
@@ -219,7 +243,7 @@ proc ::uscal::all::verdict {files everyFile start} {
     # files that ran tests.
     if {$everyFile} {
 	set absent [::uscal::ci::missing $ran]
-	set n [expr {[llength $::uscal::ci::items] / 2}]
+	set n [llength [::uscal::ci::items]]
 	if {[llength $absent]} {
 	    puts "CI items not run: [join $absent {; }]"
 	    incr total(Failed)

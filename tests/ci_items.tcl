@@ -3,10 +3,15 @@
 #	The checks the statement asks CI to run on every landing, each with
 #	the test files that carry it.  tests/all.tcl checks, in a run of
 #	every file, that each of these files ran tests (a file that stopped
-#	with an error, or ran none, does not count).  Sourced by all.tcl and
-#	ci_items.test.
+#	with an error, or ran none, does not count).  Also the check of the
+#	budget line in FIGURES.md: CI's measured wall time on two cores.
+#	Sourced by all.tcl and ci_items.test.
 
 namespace eval ::uscal::ci {
+    # CI's budget on two cores, in seconds: 30 minutes, half the
+    # statement's 60, so that the checks still to come have room.
+    variable limit 1800
+
     # item -> the test files that carry it.
     variable items {
 	"ngspice on a fixed sample, the models written afresh"
@@ -24,6 +29,23 @@ namespace eval ::uscal::ci {
 	"the planted faults, each caught by a value on its arc"
 	    {faults.test scale.test}
     }
+}
+
+# ::uscal::ci::items --
+#
+#	The statement's CI items.  Results: a dictionary item -> the test
+#	files that carry it.
+
+proc ::uscal::ci::items {} {
+    variable items
+    return $items
+}
+
+# ::uscal::ci::limit --  CI's budget on two cores, in seconds.
+
+proc ::uscal::ci::limit {} {
+    variable limit
+    return $limit
 }
 
 # ::uscal::ci::missing --
@@ -48,4 +70,65 @@ proc ::uscal::ci::missing {ran} {
 	}
     }
     return $out
+}
+
+# ::uscal::ci::budget --
+#
+#	The budget line of FIGURES.md's header text, checked: one line
+#
+#	    CI wall time on two cores: M min S s, measured by `COMMAND` ...
+#
+#	whose COMMAND runs .ci/run pinned to two cores with an empty HOME
+#	(`taskset -c 0,1`, `HOME=$(mktemp -d)`, `bash .ci/run`), and whose
+#	time is at most the limit.  Arguments: the text of FIGURES.md, the
+#	limit in seconds.  Results: the measured time in seconds.  Errors:
+#	no budget line, or more than one; a line with no time; a command
+#	not pinned to two cores, with HOME set, or not running .ci/run; a
+#	time past the limit; each naming the line.
+
+proc ::uscal::ci::budget {text limit} {
+    set prefix "CI wall time on two cores:"
+    set lines {}
+    set n 0
+    foreach line [split $text \n] {
+	incr n
+	if {[string match "$prefix*" $line]} {
+	    lappend lines $n $line
+	}
+    }
+    if {![llength $lines]} {
+	return -code error "FIGURES.md: no budget line (\"$prefix M min S s,\
+	    measured by `COMMAND`\")"
+    }
+    if {[llength $lines] > 2} {
+	return -code error "FIGURES.md: budget lines at lines\
+	    [join [dict keys $lines] {, }]; one is wanted"
+    }
+    lassign $lines n line
+    set rest [string range $line [string length $prefix] end]
+    if {![regexp {^\s*(\d+) min (\d+) s\M} $rest -> m sec] || $sec > 59} {
+	return -code error "FIGURES.md line $n: the budget line gives no time\
+	    as \"M min S s\": $line"
+    }
+    if {![regexp {measured by `([^`]+)`} $rest -> cmd]} {
+	return -code error "FIGURES.md line $n: the budget line names no command\
+	    (\"measured by `COMMAND`\")"
+    }
+    foreach {re what} {
+	{(^|\s)taskset -c 0,1\s} "pinned to two cores (taskset -c 0,1)"
+	{(^|\s)HOME=\$\(mktemp -d\)\s} "run with an empty HOME (HOME=\$(mktemp -d))"
+	{(^|\s)bash \.ci/run$} "running .ci/run"
+    } {
+	if {![regexp $re $cmd]} {
+	    return -code error "FIGURES.md line $n: the budget's command is not\
+		$what: $cmd"
+	}
+    }
+    set secs [expr {60 * [scan $m %d] + [scan $sec %d]}]
+    if {$secs > $limit} {
+	return -code error [format "FIGURES.md line %d: CI took %d min %d s on\
+	    two cores, past the budget of %d min %d s" $n $m [scan $sec %d] \
+	    [expr {$limit / 60}] [expr {$limit % 60}]]
+    }
+    return $secs
 }

@@ -4,7 +4,11 @@
 #	CI items (ci_items.tcl, checked at the end of tests/all.tcl): it
 #	passes a run in which every file ran tests, and names the item of a
 #	planted file that ran none, once for each file the items name; a
-#	file named by the items exists among the test files.
+#	file named by the items exists among the test files.  The budget
+#	line of FIGURES.md: the measured time within the budget, and a line
+#	just past it, with no time, with a command not pinned to two cores,
+#	with HOME kept, not running .ci/run, missing or doubled, each
+#	refused.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] ci_items.tcl]
@@ -17,7 +21,7 @@ namespace eval ::ciTest {
 	dict set all $f 3
     }
     variable named {}
-    foreach {item fs} $::uscal::ci::items {
+    dict for {item fs} [::uscal::ci::items] {
 	foreach f $fs {
 	    if {$f ni $named} {
 		lappend named $f
@@ -38,7 +42,7 @@ test ci_items-1.3 {each named file planted as having run no test fails the check
     set bad {}
     foreach f $::ciTest::named {
 	set want {}
-	foreach {item fs} $::uscal::ci::items {
+	dict for {item fs} [::uscal::ci::items] {
 	    if {$f in $fs} {
 		lappend want "$item ($f did not run)"
 	    }
@@ -56,7 +60,79 @@ test ci_items-1.4 {a named file absent from the run fails the check} -body {
 } -result 1
 
 test ci_items-1.5 {the items: the statement's seven} -body {
-    expr {[llength $::uscal::ci::items] / 2}
+    dict size [::uscal::ci::items]
 } -result 7
+
+# ---------------------------------------------------------------------
+# The budget line.
+
+namespace eval ::ciTest {
+    variable figures [::uscal::util::readfile \
+	[file join [file dirname $here] FIGURES.md]]
+    variable cmd {time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run}
+}
+
+# ::ciTest::line --  a FIGURES.md text whose budget line is the one given.
+proc ::ciTest::line {time {command {}}} {
+    variable cmd
+    if {$command ne {}} {
+	set cmd $command
+    }
+    return "# Figures\n\nCI wall time on two cores: $time, measured by `$cmd` on a\
+	clean clone.\n\n| # | what |\n"
+}
+
+test ci_items-2.1 {the budget: 30 minutes on two cores} -body {
+    ::uscal::ci::limit
+} -result 1800
+
+test ci_items-2.2 {FIGURES.md's budget line: CI's measured time within the budget} -body {
+    set s [::uscal::ci::budget $::ciTest::figures [::uscal::ci::limit]]
+    expr {$s > 0 && $s <= 1800}
+} -result 1
+
+test ci_items-2.3 {a budget line of 30 min 0 s passes} -body {
+    ::uscal::ci::budget [::ciTest::line "30 min 0 s"] 1800
+} -result 1800
+
+test ci_items-2.4 {a budget line of 30 min 1 s fails, naming the line and the budget} -body {
+    ::uscal::ci::budget [::ciTest::line "30 min 1 s"] 1800
+} -returnCodes error -result {FIGURES.md line 3: CI took 30 min 1 s on two cores, past the budget of 30 min 0 s}
+
+test ci_items-2.5 {a budget line with no time is refused} -body {
+    ::uscal::ci::budget [::ciTest::line "about twenty minutes"] 1800
+} -returnCodes error -match glob -result {FIGURES.md line 3: the budget line gives no time*}
+
+test ci_items-2.6 {a budget line whose seconds are past 59 is refused} -body {
+    ::uscal::ci::budget [::ciTest::line "20 min 75 s"] 1800
+} -returnCodes error -match glob -result {FIGURES.md line 3: the budget line gives no time*}
+
+test ci_items-2.7 {a command not pinned to two cores is refused} -body {
+    ::uscal::ci::budget [::ciTest::line "20 min 0 s" \
+	{time HOME=$(mktemp -d) bash .ci/run}] 1800
+} -returnCodes error -match glob -result {*not pinned to two cores*}
+
+test ci_items-2.8 {a command pinned to other cores than two is refused} -body {
+    ::uscal::ci::budget [::ciTest::line "20 min 0 s" \
+	{time HOME=$(mktemp -d) taskset -c 0-3 bash .ci/run}] 1800
+} -returnCodes error -match glob -result {*not pinned to two cores*}
+
+test ci_items-2.9 {a command run with the user's HOME is refused} -body {
+    ::uscal::ci::budget [::ciTest::line "20 min 0 s" \
+	{time taskset -c 0,1 bash .ci/run}] 1800
+} -returnCodes error -match glob -result {*not run with an empty HOME*}
+
+test ci_items-2.10 {a command that is not .ci/run is refused} -body {
+    ::uscal::ci::budget [::ciTest::line "20 min 0 s" \
+	{time HOME=$(mktemp -d) taskset -c 0,1 make check}] 1800
+} -returnCodes error -match glob -result {*not running .ci/run*}
+
+test ci_items-2.11 {a text with no budget line is refused} -body {
+    ::uscal::ci::budget "# Figures\n\n| # | what |\n" 1800
+} -returnCodes error -match glob -result {FIGURES.md: no budget line*}
+
+test ci_items-2.12 {a text with two budget lines is refused} -body {
+    ::uscal::ci::budget "[::ciTest::line {20 min 0 s}][::ciTest::line {21 min 0 s}]" 1800
+} -returnCodes error -result {FIGURES.md: budget lines at lines 3, 8; one is wanted}
 
 cleanupTests

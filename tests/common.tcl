@@ -84,7 +84,8 @@ proc ::uscal::test::Await {name} {
     variable sharedDir
     set f [file join $sharedDir $name.result]
     while {![file exists $f]} {
-	if {[info exists ::uscal::test::makerEnded] && ![file exists $f]} {
+	if {[info commands ::uscal::all::maker_ended] ne {}
+		&& [::uscal::all::maker_ended] && ![file exists $f]} {
 	    return [list 1 "the maker ended without it (see\
 		[file join $sharedDir maker.log])"]
 	}

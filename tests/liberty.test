@@ -81,7 +81,7 @@ namespace eval ::liberty_test {
     # ------------------------------------------------------------------
     # Tree format.
 
-    test liberty-1.1 {node formats of the brief} -body {
+    test liberty-1.1 {node formats: simple and complex attributes, define, groups} -body {
 	set t [parse_string {library (x) {
 	    define(def_sim_opt,library,string);
 	    capacitive_load_unit(1.0000000000, "pf");

@@ -8,7 +8,7 @@
 #	the statement (the grid a cell is characterised on bounds its
 #	limits).  Checked: every library the shared run wrote, the values
 #	the decks use (kit::conditions) and a deck's own text.  Each planted
-#	fault of the issue -- capacitive_load_unit pF -> fF, operating
+#	fault of a spec value -- capacitive_load_unit pF -> fF, operating
 #	voltage 1.6, VPWR voltage_map 1.6, max_capacitance set to the
 #	smallest load -- is a case that must fail.
 
@@ -36,7 +36,7 @@ test spec-1.2 {the reader sees what it checks: the shipped header's own values} 
 	[dict get $h slew_lower_threshold_pct_rise]
 } -result {1ns {1.0000000000 pf} 1.8000000000 1.8000000000 20.000000000}
 
-# The planted faults of the issue, each in a copy of the plain library
+# The planted faults of spec values, each in a copy of the plain library
 # (a regular expression, one line, and its replacement).
 foreach {name from to want} {
     cap-unit-fF {capacitive_load_unit\(1\.0000000000, "pf"\)} {capacitive_load_unit(1.0000000000, "ff")}

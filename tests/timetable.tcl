@@ -134,6 +134,50 @@ proc ::uscal::timetable::rows {} {
     return $rows
 }
 
+# ::uscal::timetable::add --
+#
+#	Adds rows measured elsewhere (the shared runs' maker writes its
+#	own).  Arguments: a list of rows as timetable::rows gives them.
+#	Results: none.
+
+proc ::uscal::timetable::add {more} {
+    variable rows
+    lappend rows {*}$more
+    return
+}
+
+# ::uscal::timetable::declared --  the names of the declared shared runs.
+
+proc ::uscal::timetable::declared {} {
+    variable shared
+    dict keys $shared
+}
+
+# ::uscal::timetable::state --
+#
+#	The table's rows and measures under way, to be put back by
+#	timetable::restore; the table starts empty.  For a test that
+#	measures, so that its rows touch neither its file's row nor the
+#	table printed at the end.  Results: the state.
+
+proc ::uscal::timetable::state {} {
+    variable rows
+    variable stack
+    set saved [list $rows $stack]
+    set rows {}
+    set stack {}
+    return $saved
+}
+
+# ::uscal::timetable::restore --  puts back what timetable::state gave.
+
+proc ::uscal::timetable::restore {saved} {
+    variable rows
+    variable stack
+    lassign $saved rows stack
+    return
+}
+
 # ::uscal::timetable::missing --
 #
 #	What a table lacks.  Arguments: rows (as timetable::rows gives

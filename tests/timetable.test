@@ -14,7 +14,7 @@ namespace eval ::ttTest {
     # A table with a row for every test file and every declared shared
     # run, as a whole run makes it.
     variable files [lmap f [lsort [glob -directory $here *.test]] {file tail $f}]
-    variable shared [dict keys $::uscal::timetable::shared]
+    variable shared [::uscal::timetable::declared]
     variable rows [concat \
 	[lmap f $files {list file $f 1.0 1.0 0 0 0.0}] \
 	[lmap s $shared {list shared $s 1.0 1.0 1 10 1.0}]]
@@ -25,13 +25,11 @@ namespace eval ::ttTest {
 #	back, so that the test's rows and time touch neither this file's
 #	row nor the table all.tcl prints.
 proc ::ttTest::aside {} {
-    variable saved [list $::uscal::timetable::rows $::uscal::timetable::stack]
-    set ::uscal::timetable::rows {}
-    set ::uscal::timetable::stack {}
+    variable saved [::uscal::timetable::state]
 }
 proc ::ttTest::back {} {
     variable saved
-    lassign $saved ::uscal::timetable::rows ::uscal::timetable::stack
+    ::uscal::timetable::restore $saved
 }
 
 test timetable-1.1 {a table with every file and shared run passes the check} -body {

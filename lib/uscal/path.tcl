@@ -243,8 +243,8 @@ proc ::uscal::path::Settle {kit cond cells circuit outload} {
 		}
 	    }
 	    set maxload [expr {[lindex [::uscal::char::grid $kit $cname $c $arc] 2 end] * $scale}]
-	    set total [expr {$total + [dict get $kit settle_base]
-		+ [dict get $kit settle_at_max_load] * $load / $maxload}]
+	    # edge_time with no ramp: the settle time alone.
+	    set total [expr {$total + [::uscal::deck::edge_time $kit 0.0 $load $maxload]}]
 	    # One arc per instance: the one from the input the circuit
 	    # drives it at.
 	    break

@@ -5,6 +5,8 @@ the value measured (with the command that measured it), and the bound.
 A row leaves only when a test asserts its figure.  No release is cut
 while a row is here.
 
+CI wall time on two cores: 20 min 28 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache (823 passed; 84 ngspice processes, 8031 grid points); the budget is 30 min.
+
 | # | what | measured | bound |
 |---|---|---|---|
 | 2 | Milestone 1 cell set: twins of ebufn_2 (three_state) and dlxtp_1 (latch group, setup and hold) | the six combinational cells are characterised and asserted (`make check`, char.test); usc_ebufn_2 and usc_dlxtp_1 are not built | all eight cells, each within 25 % median (plain) |

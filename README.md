@@ -572,7 +572,8 @@ Every library written gets every check (`tests/`):
 - the time table (below) has a row for every test file and shared run:
   a planted file it misses fails its check (`timetable.test`, and the
   check at the end of `tests/all.tcl` over the run's own table); each of
-  the statement's CI items ran (`ci_items.test`, and the same check).
+  the statement's CI items ran (`ci_items.test`, and the same check);
+  `FIGURES.md`'s budget line is within the budget (`ci_items.test`).
 
 ## CI and its time table
 
@@ -580,6 +581,15 @@ Every library written gets every check (`tests/`):
 tests/all.tcl`) with an empty ngspice cache, so every model is made
 afresh.  ngspice runs as many processes at once as the cores the run may
 use (`nproc`, so a run pinned to two cores runs two).
+
+**The budget.**  CI has 30 minutes on two cores, half the statement's
+60, so that the checks still to come have room.  `FIGURES.md` opens with
+its budget line: CI's wall time measured on a clean clone, with the
+command that measured it (`time HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run`); `ci_items.test` fails when the line is missing, gives no
+time, names a command not pinned to two cores, or a time past the
+budget.  A change that moves CI's time measures it again and writes the
+line anew.
 
 **The fixed sample**, characterised once per run and read by every test
 that needs it (`tests/common.tcl`):

@@ -242,15 +242,9 @@ proc ::uscal::all::verdict {files everyFile start} {
     # The statement's CI items, in a run of every file: each carried by
     # files that ran tests.
     if {$everyFile} {
-	set absent [::uscal::ci::missing $ran]
-	set n [llength [::uscal::ci::items]]
-	if {[llength $absent]} {
-	    puts "CI items not run: [join $absent {; }]"
-	    incr total(Failed)
-	} else {
-	    puts "CI items run: $n of $n"
-	    incr total(Passed)
-	}
+	lassign [::uscal::ci::verdict $ran] ok line
+	puts $line
+	incr total([expr {$ok ? "Passed" : "Failed"}])
     }
     set failed [expr {$total(Failed) + $total(Skipped) + [llength $fileErrors]}]
     if {[llength $fileErrors]} {

@@ -72,6 +72,22 @@ proc ::uscal::ci::missing {ran} {
     return $out
 }
 
+# ::uscal::ci::verdict --
+#
+#	The check of a run of every file.  Arguments: as ci::missing.
+#	Results: {ok line}: ok 1 when every item ran, and the line to print
+#	("CI items run: N of N", or "CI items not run: " and the items
+#	left out).
+
+proc ::uscal::ci::verdict {ran} {
+    set absent [missing $ran]
+    if {[llength $absent]} {
+	return [list 0 "CI items not run: [join $absent {; }]"]
+    }
+    set n [dict size [items]]
+    list 1 "CI items run: $n of $n"
+}
+
 # ::uscal::ci::budget --
 #
 #	The budget line of FIGURES.md's header text, checked: one line

@@ -63,6 +63,14 @@ test ci_items-1.5 {the items: the statement's seven} -body {
     dict size [::uscal::ci::items]
 } -result 7
 
+test ci_items-1.6 {the verdict on a run of every file: seven of seven} -body {
+    ::uscal::ci::verdict $::ciTest::all
+} -result {1 {CI items run: 7 of 7}}
+
+test ci_items-1.7 {the verdict on a run in which yosys.test ran no test: fails, naming its item} -body {
+    ::uscal::ci::verdict [dict replace $::ciTest::all yosys.test 0]
+} -result {0 {CI items not run: Yosys maps a small design onto the written library (yosys.test did not run)}}
+
 # ---------------------------------------------------------------------
 # The budget line.
 

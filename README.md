@@ -627,6 +627,12 @@ the maker's rows ran beside the files', so the wall column adds up to
 more than the `elapsed` line under the table.  A file's wall time much
 larger than its CPU is a file that waited for the maker.
 
+On two cores the run is bound by its CPU: the run's CPU is 1.9 times
+its elapsed time, 91 % of it in ngspice (2802 of 3080 s), so its wall
+time follows the machine's speed: the same work (84 ngspice processes,
+8031 grid points) took 20 min 28 s with 2376 CPU seconds and 26 min
+40 s with 3080 on the same machine at two times of one day.
+
 ## Packages
 
 Tcl 8.6 with tcllib (`sha256`, `cmdline`, `tcltest`, `json`); ngspice 45;

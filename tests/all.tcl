@@ -192,8 +192,8 @@ proc ::uscal::all::run_files {files} {
 # ::uscal::all::count_file --
 #
 #	Adds the counts of the file that has just run to the run's.
-#	Arguments: a list of Passed, Failed, Skipped and Total counts, as
-#	tcltest's numTests holds them.  Results: none.
+#	Arguments: tcltest's numTests as a list (Passed, Failed, Skipped
+#	and Total, each with its count).  Results: none.
 
 proc ::uscal::all::count_file {counts} {
     variable total
@@ -210,8 +210,7 @@ proc ::uscal::all::count_file {counts} {
 # this hook before it resets them.
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    ::uscal::all::count_file [list Passed $numTests(Passed) Failed $numTests(Failed) \
-	Skipped $numTests(Skipped) Total $numTests(Total)]
+    ::uscal::all::count_file [array get numTests]
 }
 
 # ::uscal::all::verdict --

@@ -122,7 +122,9 @@ proc ::uscal::ci::budget {text limit} {
     }
     lassign $lines n line
     set rest [string range $line [string length $prefix] end]
-    if {![regexp {^\s*(\d+) min (\d+) s\M} $rest -> m sec] || $sec > 59} {
+    # scan reads "08" as 8, where expr and format would take it for octal.
+    if {![regexp {^\s*(\d+) min (\d+) s\M} $rest -> m sec]
+	    || [scan $m %d m] != 1 || [scan $sec %d sec] != 1 || $sec > 59} {
 	return -code error "FIGURES.md line $n: the budget line gives no time\
 	    as \"M min S s\": $line"
     }
@@ -140,10 +142,10 @@ proc ::uscal::ci::budget {text limit} {
 		$what: $cmd"
 	}
     }
-    set secs [expr {60 * [scan $m %d] + [scan $sec %d]}]
+    set secs [expr {60 * $m + $sec}]
     if {$secs > $limit} {
 	return -code error [format "FIGURES.md line %d: CI took %d min %d s on\
-	    two cores, past the budget of %d min %d s" $n $m [scan $sec %d] \
+	    two cores, past the budget of %d min %d s" $n $m $sec \
 	    [expr {$limit / 60}] [expr {$limit % 60}]]
     }
     return $secs

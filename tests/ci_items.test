@@ -82,11 +82,10 @@ namespace eval ::ciTest {
 
 # ::ciTest::line --  a FIGURES.md text whose budget line is the one given.
 proc ::ciTest::line {time {command {}}} {
-    variable cmd
-    if {$command ne {}} {
-	set cmd $command
+    if {$command eq {}} {
+	set command $::ciTest::cmd
     }
-    return "# Figures\n\nCI wall time on two cores: $time, measured by `$cmd` on a\
+    return "# Figures\n\nCI wall time on two cores: $time, measured by `$command` on a\
 	clean clone.\n\n| # | what |\n"
 }
 
@@ -134,6 +133,11 @@ test ci_items-2.10 {a command that is not .ci/run is refused} -body {
     ::uscal::ci::budget [::ciTest::line "20 min 0 s" \
 	{time HOME=$(mktemp -d) taskset -c 0,1 make check}] 1800
 } -returnCodes error -match glob -result {*not running .ci/run*}
+
+test ci_items-2.13 {minutes and seconds with leading zeros are decimal: 08 min 05 s is 485 s, 031 min 0 s past the budget} -body {
+    list [::uscal::ci::budget [::ciTest::line "08 min 05 s"] 1800] \
+	[catch {::uscal::ci::budget [::ciTest::line "031 min 0 s"] 1800} msg] $msg
+} -result {485 1 {FIGURES.md line 3: CI took 31 min 0 s on two cores, past the budget of 30 min 0 s}}
 
 test ci_items-2.11 {a text with no budget line is refused} -body {
     ::uscal::ci::budget "# Figures\n\n| # | what |\n" 1800

@@ -44,6 +44,8 @@ namespace eval ::stimulus {
     variable cmin 1e-18
     variable cmax_per_finger 1e-12
     variable steps 16
+    # The cell's output load (pF) while the driver is calibrated.
+    variable cal_load 0.0035653
     variable jobs 2
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }

@@ -120,17 +120,18 @@ proc ::stimulus::thresholds {cond arc} {
 # ::stimulus::cal_deck --
 #
 #	The calibration deck of one netlist: one block per index slew, the
-#	cell's output loaded with the kit's cap_load.
+#	cell's output loaded with cal_load.
 
 proc ::stimulus::cal_deck {kit cond cell plain arc slews tin} {
     variable cmin
     variable cmax_per_finger
     variable drv_k
     variable steps
+    variable cal_load
     set tpl [::uscal::util::template driver_cal.sp]
     set th [thresholds $cond $arc]
     set blocks {}
-    set cl [expr {[dict get $kit cap_load] * [dict get $cond cap_scale]}]
+    set cl [expr {$cal_load * [dict get $cond cap_scale]}]
     set i 0
     foreach slew $slews {
 	set ramp [expr {max([::uscal::deck::ramp $cond $slew rise], [::uscal::deck::ramp $cond $slew fall])}]

@@ -121,6 +121,7 @@ proc ::stimulus::report {info res} {
     variable drv_k
     variable steps
     variable cmin
+    variable cal_load
     variable cmax_per_finger
     dict with info {}
     set pct {x {format %.1f [expr {100.0 * $x}]}}
@@ -145,8 +146,8 @@ proc ::stimulus::report {info res} {
 	(`templates/driver_stage.sp`), its input a [format %.1f [expr {$tin * 1e12}]] ps\
 	0-100 % ramp (the smallest index slew's).  Its output capacitor is bisected,\
 	$steps steps on ln C over \[$cmin, [expr {$drv_k * $cmax_per_finger}]\] F, per index\
-	slew and edge, with the cell's output at the kit's cap_load\
-	[dict get $kit cap_load] pF (`templates/driver_cal.sp`); it met each index within\
+	slew and edge, with the cell's output at\
+	$cal_load pF (`templates/driver_cal.sp`); it met each index within\
 	[format %.2f [expr {100.0 * $calmiss}]] %.  Over the grid\
 	(`templates/driver_point.sp`) A's transition then differs from the index by at most\
 	[apply $pct [dict get $res plain slew_dev]] % (plain) and\

@@ -16,6 +16,12 @@
 * there are several, with its own sources, loads, nodes and measures
 * (their names end in the suffix); every copy sees the same edges in the
 * same transients, so the models load once for all of them.
+*
+* Beside the grid points, each corner may have: one DC operating point
+* per input state for the leakage (templates/leakage_state.sp), each
+* input toggled where no output follows it for its internal energy
+* (input_energy.sp), and a bisection on each arc's load for
+* max_capacitance (maxcap_search.sp).
 .lib "{{MODEL_LIB}}" {{MODEL_SECTION}}
 .temp {{TEMP}}
 .param vdd={{VDD}}
@@ -23,6 +29,9 @@
 {{NETLIST}}
 
 Vvdd vdd 0 {vdd}
+* each copy's supply through a source of its own (its current is the
+* copy's alone: the energies and the leakage)
+{{SUPPLIES}}
 * inputs, each with its own source (its charge gives the pin capacitance)
 {{INPUTS}}
 * load on every output

@@ -31,6 +31,9 @@ namespace eval ::charCorners {
     variable wideBound {
 	{ss extracted {cell_rise rise_transition} 0.20}
     }
+    # Classes not met at any corner yet, and their FIGURES.md rows.
+    variable heldRows {leakage 14}
+    variable held [dict keys $heldRows]
 }
 
 # ::charCorners::bound --
@@ -82,6 +85,19 @@ foreach c [dict get $::charCorners::res comparisons] {
     }
     foreach cl [::uscal::reference::classes $cmp] {
 	set name "[dict get $cl cell] [dict get $cl table]"
+	if {[dict get $cl table] in $::charCorners::held} {
+	    # Not met yet: FIGURES.md's row names the class, at every corner.
+	    test char-corners-2-$cn-$variant-[string map {" " _} $name] \
+		"$cn $variant $name: not met yet, FIGURES.md row\
+		[dict get $::charCorners::heldRows [dict get $cl table]] names it at every corner" -body {
+		set figs [::uscal::util::readfile [file join $::uscal::root FIGURES.md]]
+		set row [dict get $::charCorners::heldRows [dict get $cl table]]
+		set line [lsearch -inline -regexp [split $figs \n] "^\\| $row \\|"]
+		list [string match -nocase "*[dict get $cl table]*" $line] \
+		    [string match "*every corner*" $line]
+	    } -result {1 1}
+	    continue
+	}
 	set b [::charCorners::bound $cn $variant [dict get $cl table] $bound]
 	test char-corners-2-$cn-$variant-[string map {" " _} $name] \
 	    "$cn $variant $name: median error against the twin within [expr {$b * 100}] %" -body {
@@ -95,12 +111,12 @@ foreach c [dict get $::charCorners::res comparisons] {
     }
 }
 
-test char-corners-2.1 {every sample corner and variant has its proof: 2 cells x 4 classes, and none at the off-grid corner} -body {
+test char-corners-2.1 {every sample corner and variant has its proof: 2 cells x (4 timing classes, capacitance, leakage, internal power) and nand2's input power, and none at the off-grid corner} -body {
     lmap c [dict get $::charCorners::res comparisons] {
 	lassign $c variant file cmp bound cn
 	list $cn $variant [llength [::uscal::reference::classes $cmp]]
     }
-} -result {{tt_100C_1v80 plain 8} {ff_n40C_1v95 plain 8} {ss_100C_1v60 plain 8} {tt_063C_1v47 plain 0} {tt_100C_1v80 extracted 8} {ff_n40C_1v95 extracted 8} {ss_100C_1v60 extracted 8} {tt_063C_1v47 extracted 0}}
+} -result {{tt_100C_1v80 plain 15} {ff_n40C_1v95 plain 15} {ss_100C_1v60 plain 15} {tt_063C_1v47 plain 0} {tt_100C_1v80 extracted 15} {ff_n40C_1v95 extracted 15} {ss_100C_1v60 extracted 15} {tt_063C_1v47 extracted 0}}
 
 test char-corners-2.3 {the wider bound covers its class only: ss, extracted, rising outputs; just past it fails, just inside passes} -body {
     set out {}
@@ -131,17 +147,27 @@ proc ::charCorners::Transplant {text other} {
     return $text
 }
 
-test char-corners-2.2 {the proof tells corners apart: ff tables under the ss corner's name miss the bound} -body {
+# The internal energies cannot tell ff_n40C_1v95 from ss_100C_1v60: the
+# ff values put on the ss corner's grid stay within 25 % of the ss twin
+# in the median (measured, both cells), so only the timing tables and
+# the input energies must miss here.
+test char-corners-2.2 {the proof tells corners apart: ff tables under the ss corner's name miss the bound, but for the internal energies} -body {
     set res $::charCorners::res
     set text [::charCorners::Transplant \
 	[::uscal::util::readfile [dict get $res libraries ss_100C_1v60 extracted]] \
 	[::uscal::util::readfile [dict get $res libraries ff_n40C_1v95 extracted]]]
     set cmp [::uscal::reference::compare $::charCorners::kit ss_100C_1v60 \
 	[::uscal::liberty::parse_string $text]]
-    lmap cl [::uscal::reference::classes $cmp] {
-	::uscal::reference::within [dict get $cl median] 0.25
+    set out {}
+    foreach cl [::uscal::reference::classes $cmp] {
+	if {[dict get $cl table] in {capacitance leakage}} {
+	    continue
+	}
+	lappend out "[dict get $cl cell] [dict get $cl table]\
+	    [::uscal::reference::within [dict get $cl median] 0.25]"
     }
-} -result {0 0 0 0 0 0 0 0}
+    set out
+} -result {{usc_inv_1 cell_rise 0} {usc_inv_1 cell_fall 0} {usc_inv_1 rise_transition 0} {usc_inv_1 fall_transition 0} {usc_inv_1 internal_power 1} {usc_nand2_2 cell_rise 0} {usc_nand2_2 cell_fall 0} {usc_nand2_2 rise_transition 0} {usc_nand2_2 fall_transition 0} {usc_nand2_2 input_power 0} {usc_nand2_2 internal_power 1}}
 
 # The corner-RC pairs: the extracted netlists the corners run simulated
 # for each model section are made in the kit's style for it, which is

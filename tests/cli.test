@@ -1,9 +1,11 @@
 # cli.test --
 #
-#	The command bin/uscal: help on every subcommand, and the errors for
-#	bad input -- an unknown kit (nokit), an unknown cell, a broken
-#	Liberty (file and line), a failed simulation (cell, arc and point)
-#	-- with nothing already written lost.
+#	The command bin/uscal: help on every subcommand, merge writing the
+#	second file's cells in the first's units, and the errors for bad
+#	input -- an unknown kit (nokit), an unknown cell, a broken Liberty
+#	(file and line), a unit merge cannot read (file and attribute), a
+#	failed simulation (cell, arc and point) -- with nothing already
+#	written lost.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -136,6 +138,28 @@ test cli-2.4 {lint names the defect and exits 1} -body {
     lassign [uscal lint [file join $::uscal::test::cases lint_no_direction.lib]] rc out
     list $rc [regexp {cell usc_inv_1 pin A: missing direction} $out]
 } -result {1 1}
+
+test cli-2.5 {merge writes the second file's cells in the first's units, and names the file of a unit it cannot read} -body {
+    set d [::uscal::test::dir cli-merge]
+    set sample [::uscal::liberty::parse_file [file join $::uscal::test::cases uscal_sample.lib]]
+    set c [::uscal::liberty::cell $sample usc_inv_1]
+    lset c 2 0 usc_inv_x
+    set b [::uscal::liberty::set_cell [::uscal::liberty::subset $sample {}] $c]
+    ::uscal::liberty::write_file [::uscal::liberty::convert_units $b \
+	{capacitive_load_unit {1 ff} time_unit 1ps}] [file join $d b.lib]
+    ::uscal::util::writefile [file join $d bad.lib] [string map {{"ff"} {"xf"}} \
+	[::uscal::util::readfile [file join $d b.lib]]]
+    lassign [uscal merge --out [file join $d m.lib] \
+	[file join $::uscal::test::cases uscal_sample.lib] [file join $d b.lib]] rc out
+    set m [::uscal::liberty::parse_file [file join $d m.lib]]
+    lassign [uscal merge --out [file join $d bad_m.lib] \
+	[file join $::uscal::test::cases uscal_sample.lib] [file join $d bad.lib]] rc2 out2
+    list $rc $out [expr {[::uscal::liberty::normalise [::uscal::liberty::cell $m usc_inv_x]]
+	eq [::uscal::liberty::normalise $c]}] \
+	[::uscal::liberty::attr_value $m capacitive_load_unit] \
+	$rc2 [expr {$out2 eq "uscal merge: cannot merge: [file join $d bad.lib]: cannot read capacitive_load_unit '1 xf'"}] \
+	[file exists [file join $d bad_m.lib]]
+} -result {0 {} 1 {1.0000000000 pf} 1 1 0}
 
 test cli-3.1 {a simulation whose output never switches fails naming cell, arc and point; earlier output is kept} -body {
     lassign [::cliBg::wait nosim] rc msg

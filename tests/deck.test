@@ -38,25 +38,27 @@ test deck-1.1 {copies: one variant has no suffix; several get theirs, made safe 
 	[lmap c [::uscal::deck::copies [dict create ok-inv $n OK_INV $n ok.inv $n]] {lindex $c 0}]
 } -result {{{}} {_plain _extracted} {_ok_inv _ok_inv2 _ok_inv3}}
 
-test deck-1.2 {a deck of two copies: two subcircuits, instances, sources, loads and measure sets (in each of the three windows); the retry's condition names both outputs} -body {
+test deck-1.2 {a deck of two copies: two subcircuits, instances, supplies, sources, loads and measure sets (in each of the three windows); the retry's condition names both outputs} -body {
     lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
 	$::deckTest::arcs $::deckTest::grids \
 	[::uscal::deck::copies [dict create plain $::deckTest::nand x $::deckTest::other]]] deck
     list [regexp -all -line {^\.subckt usc_nand2_2_(plain|x) A B VGND VNB VPB VPWR Y$} $deck] \
 	[regexp -all -line {^\.ends usc_nand2_2_(plain|x)$} $deck] \
-	[regexp -all -line {^Xdut_(plain|x) n_A_\1 n_B_\1 0 0 vdd vdd n_Y_\1 usc_nand2_2_\1$} $deck] \
+	[regexp -all -line {^Xdut_(plain|x) n_A_\1 n_B_\1 0 0 pwr_\1 pwr_\1 n_Y_\1 usc_nand2_2_\1$} $deck] \
+	[regexp -all -line {^Vpwr_(plain|x) vdd pwr_\1 0$} $deck] \
+	[regexp -all -line {^meas tran supply_r_(plain|x) integ i\(Vpwr_\1\) from=50e-12 to=} $deck] \
 	[regexp -all -line {^Vin_[AB]_(plain|x) n_[AB]_\1 0 PULSE} $deck] \
 	[regexp -all -line {^Cload_Y_(plain|x) n_Y_\1 0 } $deck] \
 	[regexp -all -line {^meas tran delay_r_(plain|x) trig v\(n_A_\1\) val=0\.9 rise=1 targ v\(n_Y_\1\) val=0\.9 fall=1$} $deck] \
 	[regexp -all -line {^alter @vin_a_(plain|x)\[pulse\] = \[ 0 1\.8 } $deck] \
 	[regexp -line {^if abs\(level_r_plain - 0\) gt 0\.036 \| abs\(level_r_x - 0\) gt 0\.036$} $deck] \
 	[regexp {l=0\.30} $deck]
-} -result {2 2 2 4 2 6 2 1 1}
+} -result {2 2 2 2 6 4 2 6 2 1 1}
 
 test deck-1.3 {a deck of one copy names nothing with a suffix} -body {
     lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
 	$::deckTest::arcs $::deckTest::grids] deck
-    list [regexp -line {^Xdut n_A n_B 0 0 vdd vdd n_Y usc_nand2_2$} $deck] \
+    list [regexp -line {^Xdut n_A n_B 0 0 pwr pwr n_Y usc_nand2_2$} $deck] \
 	[regexp -line {^\.subckt usc_nand2_2 } $deck] \
 	[regexp -line {^if abs\(level_r - 0\) gt 0\.036$} $deck]
 } -result {1 1 1}
@@ -160,5 +162,61 @@ test deck-4.1 {path::Settle: an inverter at its grid's largest load settles as a
 	[expr {abs([::uscal::path::Settle $k $c $cells $fan 0.0]
 		   - (3 * $base + $atmax * 2 * $cin / $maxload)) < 1e-15}]
 } -result {1 1 1}
+
+# --- 5. the measures beside the grid ----------------------------------------
+
+test deck-5.1 {leakage: one operating point per input state, each copy's supply current printed, gmin small for the point and ngspice's own restored after it} -body {
+    set arcs [::uscal::arcs::of_cell $::deckTest::nand]
+    lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
+	$arcs [lrepeat [llength $arcs] {{0.0531329} {0.0041970}}] \
+	[::uscal::deck::copies [dict create plain $::deckTest::nand x $::deckTest::other]] \
+	{leakage}] deck points extras
+    list [llength $extras] [lsort -unique [lmap x $extras {dict get $x kind}]] \
+	[lmap x $extras {::uscal::arcs::when [dict get $x state]}] \
+	[regexp -all -line {^option gmin=1e-18 abstol=1e-18$} $deck] \
+	[regexp -all -line {^option gmin=1e-12 abstol=1e-12$} $deck] \
+	[regexp -all -line {^let leakage_(plain|x) = i\(Vpwr_\1\)$} $deck] \
+	[regexp -line {alter @vin_a_plain\[pulse\] = \[ 1\.8 1\.8 [^\n]*\nalter @vin_b_plain\[pulse\] = \[ 0 0 } $deck]
+} -result {4 leakage {!A&!B !A&B A&!B A&B} 4 4 8 1}
+
+test deck-5.2 {input energy: each input toggles in the states where the output does not follow it, at every slew of its arc; the output's level is measured} -body {
+    set arcs [::uscal::arcs::of_cell $::deckTest::nand]
+    lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
+	$arcs [lrepeat [llength $arcs] {{0.01 0.0531329} {0.0005 0.0041970}}] {} {input_energy}] \
+	deck points extras
+    list [lmap x $extras {list [dict get $x pin] [dict get $x slew] [::uscal::arcs::when [dict get $x state]]}] \
+	[regexp -all {\nmeas tran supply_[rf] integ i\(Vpwr\) from=50e-12 to=(\S+)\nmeas tran level_[rf]_Y find v\(n_Y\) at=\1\n} $deck] \
+	[regexp -all -line {^alter cload_y = 5\.000000e-16$} $deck]
+} -result {{{A 0.01 !B} {A 0.0531329 !B} {B 0.01 !A} {B 0.0531329 !A}} 8 16}
+
+test deck-5.3 {max_capacitance: one bisection per arc at its largest slew, from the grid's smallest load to twice its largest (no guess given), in steps enough for 0.5 %; each trial's window as its load needs; both edges judged against default_max_transition} -body {
+    set arcs [::uscal::arcs::of_cell $::deckTest::nand]
+    lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
+	$arcs [lrepeat [llength $arcs] {{0.01 1.5} {0.0005 0.295725}}] {} {max_capacitance}] \
+	deck points extras
+    list [lmap x $extras {list [dict get $x arc] [dict get $x low] [dict get $x high]}] \
+	[regexp -all -line {^let lo = ln\(5\.000000e-16\)$} $deck] \
+	[regexp -all -line {^let hi = ln\(5\.914500e-13\)$} $deck] \
+	[regexp -all -line {^while step < 11$} $deck] \
+	[regexp -all -line {^  if \$tr_r_v gt 1\.500000e-09 \| \$tr_f_v gt 1\.500000e-09$} $deck] \
+	[regexp -all -line {^  tran \S+ \$&tstop$} $deck] \
+	[regexp -all -line {^  let tstop = 5\.560000e-09 \+ 2\.028912e\+04 \* cw$} $deck] \
+	[regexp -all -line {^print maxcap$} $deck]
+} -result {{{0 0.0005 0.59145} {1 0.0005 0.59145}} 2 2 2 2 4 2 2}
+
+test deck-5.5 {max_capacitance: a grid's third element, the guess, sets the search's top} -body {
+    set arcs [::uscal::arcs::of_cell $::deckTest::nand]
+    lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
+	$arcs [lrepeat [llength $arcs] {{0.01 1.5} {0.0005 0.295725} 0.1}] {} {max_capacitance}] \
+	deck points extras
+    list [lmap x $extras {dict get $x high}] \
+	[regexp -all -line {^let hi = ln\(2\.000000e-13\)$} $deck] \
+	[regexp -all -line {^while step < 11$} $deck]
+} -result {{0.2 0.2} 2 2}
+
+test deck-5.4 {an unknown measure beside the grid is refused, naming those there are} -body {
+    ::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
+	$::deckTest::arcs $::deckTest::grids {} {leakage noise}
+} -returnCodes error -result {cell usc_nand2_2: no measure "noise" (leakage, input_energy, max_capacitance)}
 
 cleanupTests

@@ -71,10 +71,13 @@ test indep-1.14 {deck check: no set num_threads=1, or another supply, fails} -bo
     list [indepLintEdit "set num_threads=1" "set num_threads=2"] \
 	[indepLintEdit "Vvdd vdd 0 1.8" "Vvdd vdd 0 1.6"]
 } -result {1 1}
-test indep-1.15 {deck check: a capacitance window shorter than the deck's fails} -body {
-    indepLintEdit "q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=6.1e-09" \
-	"q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=5.1e-09"
-} -result 1
+test indep-1.15 {deck check: a charge window to 79 % of the ramp, or over the whole edge, fails} -body {
+    # b1n2x's ramp is 88.55483 ps from 0.1 ns: 20 % at 117.7110 ps, 79 %
+    # at 169.9583 ps, 80 % at 170.8439 ps
+    set q "q_b1n2x_f integ i(Vin_b1n2x_f) from=1.177109667e-10 to=1.708438667e-10"
+    list [indepLintEdit $q "q_b1n2x_f integ i(Vin_b1n2x_f) from=1.177109667e-10 to=1.699583183e-10"] \
+	[indepLintEdit $q "q_b1n2x_f integ i(Vin_b1n2x_f) from=1e-10 to=6.1e-09"]
+} -result {1 1}
 
 # --- 2. run the decks and compare with every written library ---------
 

@@ -13,7 +13,9 @@
 #	index_2[j]); cap yes where the instance also measures the related
 #	pin's capacitance).  The deck's measures are d_<id>_r/f (delay), t_<id>_r/f
 #	(transition) for the related input's rising (r) and falling (f)
-#	edge, and q_<id>_r/f (charge over that edge) where cap is yes.
+#	edge, and q_<id>_r/f where cap is yes: the charge the input's source
+#	delivers while its ramp is between 20 % and 80 % of vdd, so that
+#	the capacitance is |q| / (0.6 * vdd).
 #
 #	The gate: every table value within 3 % or 1 ps of the deck's,
 #	whichever is larger; every capacitance within 3 %.  Other files:
@@ -32,6 +34,63 @@ foreach ::uscal::indep::f {indep_run.tcl indep_deck.tcl indep_mutate.tcl} {
 }
 unset ::uscal::indep::f
 
+# ::uscal::indep::table_lines --
+#
+#	The lines of a deck's table ("*|" lines) of a deck file (or, given,
+#	of its text): a flat list {n line words ...}, n the line number,
+#	words the line's words after the "*|".
+
+proc ::uscal::indep::table_lines {file {text {}}} {
+    if {$text eq {}} {
+	set text [::uscal::util::readfile $file]
+    }
+    set out {}
+    set n 0
+    foreach line [split $text \n] {
+	incr n
+	if {[string match {\*|*} $line]} {
+	    lappend out $n $line [regexp -all -inline {\S+} [string range $line 2 end]]
+	}
+    }
+    return $out
+}
+
+# ::uscal::indep::sides --
+#
+#	A row's side levels, "A=1,B=0" or "-", as a dictionary pin -> 0/1.
+#	Errors: a bad term, naming file and line.
+
+proc ::uscal::indep::sides {file n sides} {
+    set side {}
+    foreach term [expr {$sides eq "-" ? {} : [split $sides ,]}] {
+	if {![regexp {^(\w+)=([01])$} $term -> p v]} {
+	    return -code error "$file:$n: bad side level \"$term\""
+	}
+	dict set side $p $v
+    }
+    return $side
+}
+
+# ::uscal::indep::deck_lines --
+#
+#	A deck's lines that are not comments, by their first word: a
+#	dictionary word -> list of {n line}, each line in lower case with
+#	single spaces, n its number.
+
+proc ::uscal::indep::deck_lines {text} {
+    set lines {}
+    set n 0
+    foreach line [split $text \n] {
+	incr n
+	set l [string tolower [join [regexp -all -inline {\S+} $line] " "]]
+	if {$l eq "" || [string index $l 0] eq "*"} {
+	    continue
+	}
+	dict lappend lines [lindex $l 0] [list $n $l]
+    }
+    return $lines
+}
+
 # ::uscal::indep::rows --
 #
 #	The instance table of a deck file (or, given, of its text).  Results: a list of dictionaries
@@ -41,28 +100,13 @@ unset ::uscal::indep::f
 #	Errors: a malformed row, naming file and line; a deck without rows.
 
 proc ::uscal::indep::rows {file {text {}}} {
-    if {$text eq {}} {
-	set text [::uscal::util::readfile $file]
-    }
     set out {}
-    set n 0
-    foreach line [split $text \n] {
-	incr n
-	if {![string match {\*|*} $line]} {
-	    continue
-	}
-	set w [regexp -all -inline {\S+} [string range $line 2 end]]
+    foreach {n line w} [table_lines $file $text] {
 	if {[lindex $w 0] eq "id"} {
 	    continue
 	}
 	lassign $w id rel pin sense when sides variant k slew load cap
-	set side {}
-	foreach term [expr {$sides eq "-" ? {} : [split $sides ,]}] {
-	    if {![regexp {^(\w+)=([01])$} $term -> p v]} {
-		return -code error "$file:$n: bad side level \"$term\""
-	    }
-	    dict set side $p $v
-	}
+	set side [sides $file $n $sides]
 	if {[regexp {^(\d+),(\d+)$} $k -> k1 k2]} {
 	} elseif {[string is integer -strict $k]} {
 	    lassign [list $k $k] k1 k2
@@ -121,8 +165,9 @@ proc ::uscal::indep::measured {cell rows res} {
 	    lappend names d_${id}_$e cell_$out 1e9 t_${id}_$e ${out}_transition 1e9
 	}
 	if {[dict get $row cap] eq "yes"} {
-	    lappend names q_${id}_r rise_capacitance [expr {1e12 / $vdd}] \
-		q_${id}_f fall_capacitance [expr {1e12 / $vdd}]
+	    # The charge between the ramp's 20 % and 80 % crossings: 0.6 vdd.
+	    lappend names q_${id}_r rise_capacitance [expr {1e12 / (0.6 * $vdd)}] \
+		q_${id}_f fall_capacitance [expr {1e12 / (0.6 * $vdd)}]
 	}
 	foreach {name what scale} $names {
 	    if {![dict exists $res values $name]} {

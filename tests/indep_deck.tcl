@@ -10,9 +10,10 @@
 #	that source, the output to its own load of the row's value, the side
 #	inputs to vdd or 0 as the row's side levels (which agree with its
 #	`when'), the supplies to vdd and 0; its measures are the ones the
-#	row's sense needs.  Also the deck's supply, temperature, includes,
-#	thread count and stop time.  Nothing is generated here: the deck is
-#	only read.
+#	row's sense needs, with the charge measure (where cap is yes)
+#	between the ramp's 20 % and 80 % crossings.  Also the deck's supply,
+#	temperature, includes, thread count and stop time.  Nothing is
+#	generated here: the deck is only read.
 
 namespace eval ::uscal::indep {
     # The decks' timeline (s): the input edge's start, the end.
@@ -47,16 +48,7 @@ proc ::uscal::indep::lint {text name cell {corner {}}} {
     set vdd [dict get $corner vdd]
     set rows [rows $name $text]
     # Lines by their first word, in lower case with single spaces.
-    set lines {}
-    set n 0
-    foreach line [split $text \n] {
-	incr n
-	set l [string tolower [join [regexp -all -inline {\S+} $line] " "]]
-	if {$l eq "" || [string index $l 0] eq "*"} {
-	    continue
-	}
-	dict lappend lines [lindex $l 0] [list $n $l]
-    }
+    set lines [::uscal::indep::deck_lines $text]
     set problems {}
     if {[string first "\{\{" $text] >= 0} {
 	lappend problems "$name: template marks \"\{\{\" in the deck"
@@ -158,7 +150,10 @@ proc ::uscal::indep::lint {text name cell {corner {}}} {
 		    lappend problems "$where: needs once \"$m\""
 		}
 	    }
-	    set m ".meas tran q_$i integ i(vin_$i) from=[format %.10g $t1] to=[format %.10g $tend]"
+	    # The charge while the ramp is between 20 % and 80 % of vdd
+	    # (on a falling edge 80 % comes first, at the same times).
+	    set m ".meas tran q_$i integ i(vin_$i) from=[format %.10g [expr {$t1 + 0.2 * $ramp}]]\
+		to=[format %.10g [expr {$t1 + 0.8 * $ramp}]]"
 	    set found [llength [lsearch -all -exact -index 1 $meas $m]]
 	    if {$found != ([dict get $row cap] eq "yes")} {
 		lappend problems "$where: \"$m\" [expr {$found ? "found $found times" : "missing"}],\

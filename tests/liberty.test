@@ -3,7 +3,10 @@
 #	Tests of the Liberty core (lib/uscal/liberty*.tcl): tree format,
 #	parse/write/parse round trips on the kit's shipped typical hd library
 #	and on the project's own sample, syntax error lines, accessors,
-#	subset and merge.
+#	subset and merge; merge converting units (every kind of value and
+#	table, a unit just off 1 pF converted, just inside taken as
+#	written, unreadable units, unknown tables and another corner
+#	refused) and convert_units on the shipped library and back.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -290,70 +293,6 @@ namespace eval ::liberty_test {
 	merge [Sample] [Renamed other usc_inv_1] a.lib b.lib
     } -returnCodes error -result {cannot merge: cell usc_inv_1 is in both a.lib and b.lib}
 
-    test liberty-6.5 {merge refuses a load unit 1000 times off} -body {
-	set b [Renamed other usc_inv_x]
-	set i [lsearch -index 1 [children $b] capacitive_load_unit]
-	lset b 3 $i {complex capacitive_load_unit {1.0 ff}}
-	merge [Sample] $b a.lib b.lib
-    } -returnCodes error -result {cannot merge: capacitive_load_unit differs: a.lib has 1.0000000000 pf, b.lib has 1.0 ff}
-
-    test liberty-6.6 {merge refuses another time unit} -body {
-	merge [Sample] [set_attr [Renamed other usc_inv_x] time_unit 1ps]
-    } -returnCodes error -result {cannot merge: time_unit differs: uscal_sample has 1ns, other has 1ps}
-
-    test liberty-6.7 {merge refuses another voltage unit} -body {
-	merge [Sample] [set_attr [Renamed other usc_inv_x] voltage_unit 1mV]
-    } -returnCodes error -result {cannot merge: voltage_unit differs: uscal_sample has 1V, other has 1mV}
-
-    test liberty-6.8 {the same unit written differently merges} -body {
-	set b [Renamed other usc_inv_x]
-	set i [lsearch -index 1 [children $b] capacitive_load_unit]
-	lset b 3 $i {complex capacitive_load_unit {1000 ff}}
-	llength [find_groups [merge [Sample] $b] cell]
-    } -result 2
-
-    # LoadUnit --
-    #	Merge the sample (as a.lib) with a renamed copy (b.lib) whose
-    #	capacitive_load_unit has the arguments ARGS: the number of cells
-    #	merged, or the error message.
-    proc LoadUnit {args} {
-	set b [Renamed other usc_inv_x]
-	set i [lsearch -index 1 [children $b] capacitive_load_unit]
-	lset b 3 $i [list complex capacitive_load_unit $args]
-	if {[catch {merge [Sample] $b a.lib b.lib} m]} {
-	    return $m
-	}
-	return [llength [find_groups $m cell]]
-    }
-
-    # The load unit just off, on each side, against 1 pf: refused,
-    # naming both files and the attribute (the statement's fault is the
-    # unit scaled by 1000; any other factor is refused too until merge
-    # converts units).  Only float rounding is tolerated: units within
-    # 1e-9 of each other (relative) count as the same.
-    set n 0
-    foreach v {1.001 0.999 1.000001 0.999999 1.000000002 0.999999998} {
-	test liberty-6.12.[incr n] "merge refuses a load unit of $v pf" -body {
-	    LoadUnit $v pf
-	} -result "cannot merge: capacitive_load_unit differs: a.lib has\
-	    1.0000000000 pf, b.lib has $v pf"
-    }
-
-    # The same unit written differently merges.
-    set n 0
-    foreach u {{1 pF} {1.0 pf} {1.0 PF} {1e0 pf} {0.001 nf} {1e-3 nf}
-	{1000 ff} {1e3 fF}} {
-	test liberty-6.13.[incr n] "merge takes a load unit of $u" -body {
-	    LoadUnit {*}$u
-	} -result 2
-    }
-
-    test liberty-6.14 {merge refuses a missing load unit, naming both files} -body {
-	set b [Renamed other usc_inv_x]
-	set i [lsearch -index 1 [children $b] capacitive_load_unit]
-	merge [Sample] [lreplace $b 3 3 [lreplace [children $b] $i $i]] a.lib b.lib
-    } -returnCodes error -result {cannot merge: capacitive_load_unit differs: a.lib has 1.0000000000 pf, b.lib has (none)}
-
     test liberty-6.9 {merge adds a template the first library lacks} -body {
 	set b [Renamed other usc_inv_x]
 	set tp {group lu_table_template usc_c_3 {{attr variable_1 related_pin_transition} {complex index_1 {{1, 2, 3}}}}}
@@ -384,6 +323,453 @@ namespace eval ::liberty_test {
 	file delete $tmp
 	set r
     } -result {8 {}}
+
+    test liberty-6.8 {the same unit written differently merges} -body {
+	set b [Renamed other usc_inv_x]
+	set i [lsearch -index 1 [children $b] capacitive_load_unit]
+	lset b 3 $i {complex capacitive_load_unit {1000 ff}}
+	llength [find_groups [merge [Sample] $b] cell]
+    } -result 2
+
+    # ------------------------------------------------------------------
+    # merge converts units.  The second library is the test's own text
+    # (RichText), one cell holding every kind of value merge converts,
+    # each number written as its kind's command: T time, C capacitance,
+    # V voltage, E internal energy, L leakage power, I current, R
+    # resistance, D time per capacitance.  Written in the sample's units
+    # (factor 1) it is the expected result; written in other units, each
+    # number times the test's own factor for its kind, it must merge
+    # back to the same values.  Every number is one of the sample's.
+
+    variable richText {library ("other") {
+    delay_model : "table_lookup";
+    time_unit : "$u(time_unit)";
+    voltage_unit : "$u(voltage_unit)";
+    leakage_power_unit : "$u(leakage_power_unit)";
+    current_unit : "$u(current_unit)";
+    pulling_resistance_unit : "$u(pulling_resistance_unit)";
+    capacitive_load_unit($u(capacitive_load_unit));
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : [V 1.8];
+        process : 1;
+        temperature : 25;
+    }
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : [V 1.8];
+    lu_table_template ("usc_del_3x4") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("[T 1, 2, 3]");
+        index_2("[C 1, 2, 3, 4]");
+    }
+    power_lut_template ("usc_pwr_3x4") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("[T 1, 2, 3]");
+        index_2("[C 1, 2, 3, 4]");
+    }
+    power_lut_template ("usc_pwr_3") {
+        variable_1 : "input_transition_time";
+        index_1("[T 1, 2, 3]");
+    }
+    lu_table_template ("usc_con_3") {
+        variable_1 : "related_pin_transition";
+        index_1("[T 1, 2, 3]");
+    }
+    output_current_template ("usc_ccs_1x1x3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        variable_3 : "time";
+    }
+    cell ("usc_rich_1") {
+        area : 3.7536;
+        cell_leakage_power : [L 0.009006399];
+        leakage_power () {
+            when : "A";
+            value : [L 0.004374734];
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : [C 0.002208728];
+            rise_capacitance : [C 0.002208233];
+            fall_capacitance : [C 0.002209222];
+            rise_capacitance_range([C 0.002208233], [C 0.002208728]);
+            fall_capacitance_range([C 0.002208728], [C 0.002209222]);
+            max_transition : [T 1.5];
+            min_pulse_width_high : [T 0.122474];
+            min_pulse_width_low : [T 0.01];
+            pulling_resistance : [R 1.5];
+            pulling_current : [I 0.122474];
+            internal_power () {
+                rise_power ("usc_pwr_3") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    values("[E 0.01446962, 0.03353079, 0.1593932]");
+                }
+                fall_power ("usc_pwr_3") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    values("[E 0.009976393, 0.01991989, 0.08553635]");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "min_pulse_width";
+                rise_constraint ("usc_con_3") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    values("[T 0.04456626, 0.08007583, 0.2094158]");
+                }
+            }
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            max_capacitance : [C 0.181284];
+            min_capacitance : [C 0.0005];
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                rise_resistance : [D 0.1593932];
+                cell_rise ("usc_del_3x4") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    index_2("[C 0.0005, 0.00356533, 0.0254232, 0.181284]");
+                    values("[T 0.01446962, 0.03353079, 0.1593932, 1.049321]", \
+                        "[T 0.04456626, 0.08007583, 0.2094158, 1.10033]", \
+                        "[T 0.1668631, 0.2896352, 0.6872009, 1.73024]");
+                }
+                fall_transition ("usc_del_3x4") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    index_2("[C 0.0005, 0.00356533, 0.0254232, 0.181284]");
+                    values("[T 0.004374734, 0.01604164, 0.1009372, 0.7066197]", \
+                        "[T 0.01901634, 0.03558725, 0.1039432, 0.7066197]", \
+                        "[T 0.1139704, 0.1750177, 0.3512312, 0.8432114]");
+                }
+                output_current_rise () {
+                    vector ("usc_ccs_1x1x3") {
+                        reference_time : [T 0.01];
+                        index_1("[T 0.122474]");
+                        index_2("[C 0.00356533]");
+                        index_3("[T 0.01446962, 0.03353079, 0.1593932]");
+                        values("[I 0.02753165, 0.05002286, 0.2108716]");
+                    }
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("usc_pwr_3x4") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    index_2("[C 0.0005, 0.00356533, 0.0254232, 0.181284]");
+                    values("[E 0.009006399, 0.03378746, 0.2108723, 1.473712]", \
+                        "[E 0.02753165, 0.05002286, 0.2108716, 1.473713]", \
+                        "[E 0.1274939, 0.2158787, 0.474861, 1.491214]");
+                }
+                fall_power ("usc_pwr_3x4") {
+                    index_1("[T 0.01, 0.122474, 1.5]");
+                    index_2("[C 0.0005, 0.00356533, 0.0254232, 0.181284]");
+                    values("[E 0.009976393, 0.01991989, 0.08553635, 0.5508604]", \
+                        "[E 0.02245976, 0.0490605, 0.1289002, 0.5943311]", \
+                        "[E -0.01923964, 0.07915276, 0.3724306, 1.128559]");
+                }
+            }
+        }
+    }
+}}
+
+    # The sample's units, each with its factor 1.
+    variable sampleUnits {
+	time_unit {1ns 1} capacitive_load_unit {{1.0000000000, "pf"} 1}
+	voltage_unit {1V 1} current_unit {1mA 1}
+	pulling_resistance_unit {1kohm 1} leakage_power_unit {1nW 1}
+    }
+
+    # Rich --
+    #	The test's library text in units UNITS: a dictionary unit
+    #	attribute -> {value factor} (the sample's where left out), factor
+    #	the number a value in the sample's unit is multiplied by in this
+    #	one; internal energy takes C V^2, D T/C.  EDITS, a string map
+    #	list, is applied to the text first.
+    proc Rich {units {edits {}}} {
+	variable richText
+	variable sampleUnits
+	variable factor
+	dict for {a vf} [dict merge $sampleUnits $units] {
+	    lassign $vf u($a) f($a)
+	}
+	set factor [dict create T $f(time_unit) C $f(capacitive_load_unit) \
+	    V $f(voltage_unit) I $f(current_unit) R $f(pulling_resistance_unit) \
+	    L $f(leakage_power_unit) \
+	    E [expr {$f(capacitive_load_unit) * $f(voltage_unit) ** 2}] \
+	    D [expr {double($f(time_unit)) / $f(capacitive_load_unit)}]]
+	subst -nobackslashes [string map $edits $richText]
+    }
+
+    # Scaled --
+    #	Numbers of one kind (T, C, V, E, L, I, R, D) in Rich's units: each
+    #	number of ARGS times the kind's factor, joined by ", " (as typed
+    #	where the factor is 1).
+    proc Scaled {kind args} {
+	variable factor
+	set f [dict get $factor $kind]
+	set parts [regexp -all -inline {[^,\s]+} [join $args " "]]
+	if {$f == 1} {
+	    return [join $parts ", "]
+	}
+	join [lmap x $parts {format %.17g [expr {$x * $f}]}] ", "
+    }
+    foreach k {T C V E L I R D} {
+	interp alias {} ::liberty_test::$k {} ::liberty_test::Scaled $k
+    }
+
+    # Far --
+    #	Where two trees differ: numbers (and lists of numbers) by more
+    #	than TOL relative, anything else at all.  Results: a list of
+    #	"PATH: a <> b", empty when they agree.
+    proc Far {a b tol {where ""}} {
+	lassign $a ka ta va ca
+	lassign $b kb tb vb cb
+	set here [string trim "$where $ta"]
+	if {$ka ne $kb || $ta ne $tb} {
+	    return [list "$where: $ka $ta <> $kb $tb"]
+	}
+	switch -- $ka {
+	    attr {
+		return [FarValue $va $vb $tol $here]
+	    }
+	    complex {
+		if {[llength $va] != [llength $vb]} {
+		    return [list "$here: $va <> $vb"]
+		}
+		set out {}
+		foreach x $va y $vb {
+		    lappend out {*}[FarValue $x $y $tol $here]
+		}
+		return $out
+	    }
+	}
+	if {$va ne $vb || [llength $ca] != [llength $cb]} {
+	    return [list "$here: $va ([llength $ca] children) <> $vb\
+		([llength $cb] children)"]
+	}
+	set out {}
+	foreach x $ca y $cb {
+	    lappend out {*}[Far $x $y $tol "$here $va"]
+	}
+	return $out
+    }
+    proc FarValue {x y tol where} {
+	set px [regexp -all -inline {[^,\s]+} $x]
+	set py [regexp -all -inline {[^,\s]+} $y]
+	set num [expr {[llength $px] && [llength $px] == [llength $py]}]
+	foreach p [concat $px $py] {
+	    if {![string is double -strict $p]} { set num 0 }
+	}
+	if {!$num} {
+	    return [expr {$x eq $y ? {} : [list "$where: $x <> $y"]}]
+	}
+	foreach p $px q $py {
+	    if {abs($p - $q) > $tol * max(abs($p), abs($q))} {
+		return [list "$where: $x <> $y"]
+	    }
+	}
+	return {}
+    }
+
+    # Converted --
+    #	Merge the test's library in UNITS (b.lib) into the sample (a.lib),
+    #	and the same in the sample's units: where the two results differ
+    #	by more than TOL relative (Far).
+    proc Converted {units tol} {
+	set got [merge [Sample] [parse_string [Rich $units]] a.lib b.lib]
+	set want [merge [Sample] [parse_string [Rich {}]] a.lib b.lib]
+	Far $want $got $tol
+    }
+
+    # Each unit in turn, then all at once, 1000 times off (a thousandth
+    # for leakage, a million for voltage): the values come back within
+    # 1e-6.  (Each case, unconverted, is off by far more: liberty-7.3.)
+    variable otherUnits {
+	time_unit {1ps 1000} capacitive_load_unit {{1, "ff"} 1000}
+	voltage_unit {1mV 1000} current_unit {1uA 1000}
+	pulling_resistance_unit {1ohm 1000} leakage_power_unit {1uW 0.001}
+    }
+    dict for {a vf} $otherUnits {
+	test liberty-7.1-$a "merge converts a second library in $a\
+	    [string map {, {} \" {}} [lindex $vf 0]]: every value of its kind\
+	    back within 1e-6" -body {
+	    Converted [dict create $a $vf] 1e-6
+	} -result {}
+    }
+    test liberty-7.2 {merge converts a second library in 1ps, 1ff, 1mV, 1uA, 1ohm, 1uW: every value back within 1e-6} -body {
+	Converted $otherUnits 1e-6
+    } -result {}
+
+    test liberty-7.3 {each unit left unconverted: its values off, or refused (the template's index in another time or load unit; nom_voltage in mV taken for V)} -body {
+	# The library in the other units, merged with the sample's unit
+	# attributes written over its own: values unconverted.
+	set out {}
+	dict for {a vf} $otherUnits {
+	    set b [parse_string [Rich [dict create $a $vf]]]
+	    set i [lsearch -index 1 [children $b] $a]
+	    lset b 3 $i [lindex [children [parse_string [Rich {}]]] $i]
+	    set want [merge [Sample] [parse_string [Rich {}]]]
+	    if {[catch {merge [Sample] $b} got]} {
+		lappend out $a [regsub {^cannot merge: (another corner|lu_table_template usc_del_3x4 differs).*} $got {\1}]
+	    } else {
+		lappend out $a [expr {[llength [Far $want $got 1e-6]] > 0 ? "values off" : "values back"}]
+	    }
+	}
+	set out
+    } -result {time_unit {lu_table_template usc_del_3x4 differs} capacitive_load_unit {lu_table_template usc_del_3x4 differs} voltage_unit {another corner} current_unit {values off} pulling_resistance_unit {values off} leakage_power_unit {values off}}
+
+    test liberty-7.4 {the converted cell: internal power in C V^2, a capacitance, a time index} -body {
+	set m [merge [Sample] [parse_string [Rich $otherUnits]]]
+	set y [find_path $m cell usc_rich_1 pin Y]
+	list [attr_value [find_path $m cell usc_rich_1 pin A] capacitance] \
+	    [lindex [table_values [find_path $y internal_power * rise_power *]] 0 0] \
+	    [table_index [find_path $y timing * cell_rise *] 1] \
+	    [attr_value [find_path $m cell usc_rich_1] cell_leakage_power]
+    } -result {0.002208728 0.009006399 {0.01 0.122474 1.5} 0.009006399}
+
+    # LoadUnit --
+    #	Merge the sample (as a.lib) with a renamed copy (b.lib) whose
+    #	capacitive_load_unit has the arguments ARGS and whose every
+    #	capacitance is divided by the unit's number of pf (FACTOR; the
+    #	copy's index_2 and the template's too): where the merged cell
+    #	differs from the sample's by more than TOL relative, or the error
+    #	message.
+    proc LoadUnit {factor tol args} {
+	set u [dict create capacitive_load_unit [list [join $args ", "] \
+	    [expr {1.0 / $factor}]]]
+	if {[catch {merge [parse_string [Rich {}]] \
+		[parse_string [string map {usc_rich_1 usc_rich_x} [Rich $u]]] \
+		a.lib b.lib} m]} {
+	    return $m
+	}
+	set want [cell [parse_string [Rich {}]] usc_rich_1]
+	set got [cell $m usc_rich_x]
+	lset got 2 0 usc_rich_1
+	Far $want $got $tol
+    }
+
+    # The load unit just off 1 pf, on each side: converted too, not
+    # taken for the same unit (values unconverted would be off by the
+    # factor, more than 1e-9 here).  Only float rounding is taken for
+    # the same unit: within 1e-9 relative.
+    set n 0
+    foreach v {1.001 0.999 1.000001 0.999999 1.000000002 0.999999998} {
+	test liberty-7.5.[incr n] "merge converts a load unit of $v pf" -body {
+	    LoadUnit $v 1e-9 $v \"pf\"
+	} -result {}
+    }
+
+    # Just inside: a unit within 1e-9 of 1 pf, or 1 pf written another
+    # way, is the same unit: the cell is kept as written, to the digit.
+    set n 0
+    foreach u {{1.0000000005 pf} {0.9999999995 pf} {1 pF} {1.0 PF} {1e0 pf}
+	{0.001 nf} {1e-3 nf} {1000 ff} {1e3 fF}} {
+	test liberty-7.6.[incr n] "merge takes a load unit of $u as 1 pf, values as written" -body {
+	    set m [merge [Sample] [parse_string [Rich [dict create \
+		capacitive_load_unit [list "[lindex $u 0], \"[lindex $u 1]\"" 1]]]] \
+		a.lib b.lib]
+	    expr {[cell $m usc_rich_1] eq [cell [parse_string [Rich {}]] usc_rich_1]}
+	} -result 1
+    }
+
+    test liberty-7.7 {merge names the library that lacks a unit, and the attribute} -body {
+	set b [parse_string [Rich {}]]
+	set i [lsearch -index 1 [children $b] capacitive_load_unit]
+	merge [Sample] [lreplace $b 3 3 [lreplace [children $b] $i $i]] a.lib b.lib
+    } -returnCodes error -result {cannot merge: b.lib has no capacitive_load_unit (a.lib has 1.0000000000 pf)}
+
+    # A unit that cannot be read: an error naming the file and the
+    # attribute, for the second library and for the first.
+    set n 0
+    foreach {a v} {capacitive_load_unit {1.0, "xf"} capacitive_load_unit {1.0, "ps"}
+	time_unit 1V time_unit 1 time_unit -1ns voltage_unit 1uF
+	current_unit one_mA leakage_power_unit 1nJ pulling_resistance_unit 1kV} {
+	test liberty-7.8.[incr n] "merge names the file of an unreadable $a $v" -body {
+	    set b [parse_string [Rich [dict create $a [list $v 1]]]]
+	    list [catch {merge [Sample] $b a.lib b.lib} m1] $m1 \
+		[catch {merge $b [Sample] b.lib a.lib} m2] $m2
+	} -result [list 1 "cannot merge: b.lib: cannot read $a '[string map {, {} \" {}} $v]'" \
+	    1 "cannot merge: b.lib: cannot read $a '[string map {, {} \" {}} $v]'"]
+    }
+
+    # Another corner is refused, naming both files and the values; the
+    # same corner written in millivolts merges (liberty-7.1); a voltage
+    # within 1e-9 relative is the same (just inside), 2e-9 off is not
+    # (just past), on each side.
+    set n 0
+    foreach {what from to verdict} {
+	nom_voltage {nom_voltage : [V 1.8];} {nom_voltage : 1.6;}
+	    {cannot merge: another corner: nom_voltage differs: a.lib has 1.8000000000, b.lib has 1.6}
+	nom_voltage {nom_voltage : [V 1.8];} {nom_voltage : 1.8000000036;}
+	    {cannot merge: another corner: nom_voltage differs: a.lib has 1.8000000000, b.lib has 1.8000000036}
+	nom_voltage {nom_voltage : [V 1.8];} {nom_voltage : 1.7999999964;}
+	    {cannot merge: another corner: nom_voltage differs: a.lib has 1.8000000000, b.lib has 1.7999999964}
+	nom_voltage {nom_voltage : [V 1.8];} {nom_voltage : 1.8000000009;} merged
+	nom_voltage {nom_voltage : [V 1.8];} {nom_voltage : 1.7999999991;} merged
+	nom_temperature {nom_temperature : 25;} {nom_temperature : 100;}
+	    {cannot merge: another corner: nom_temperature differs: a.lib has 25.000000000, b.lib has 100}
+	nom_process {nom_process : 1;} {nom_process : 1.1;}
+	    {cannot merge: another corner: nom_process differs: a.lib has 1.0000000000, b.lib has 1.1}
+	nom_process {nom_process : 1;} {}
+	    {cannot merge: another corner: nom_process differs: a.lib has 1.0000000000, b.lib has (none)}
+	{operating voltage} {        voltage : [V 1.8];} {        voltage : 1.6;}
+	    {cannot merge: another corner: operating_conditions voltage differs: a.lib has 1.8000000000 (tt_025C_1v80), b.lib has 1.6 (tt_025C_1v80)}
+	{operating temperature} {        temperature : 25;} {        temperature : -40;}
+	    {cannot merge: another corner: operating_conditions temperature differs: a.lib has 25.000000000 (tt_025C_1v80), b.lib has -40 (tt_025C_1v80)}
+    } {
+	test liberty-7.9.[incr n] "merge refuses another corner: $what [string trim $to { ;}]" -body {
+	    set b [parse_string [Rich {} [list $from $to]]]
+	    if {[catch {merge [Sample] $b a.lib b.lib} m]} {
+		set m
+	    } else {
+		set m merged
+	    }
+	} -result $verdict
+    }
+
+    test liberty-7.10 {another nom_voltage in millivolts: the message gives it in the first's unit} -body {
+	set b [parse_string [Rich [dict create voltage_unit {1mV 1000}] \
+	    {{nom_voltage : [V 1.8];} {nom_voltage : 1600;}}]]
+	merge [Sample] $b a.lib b.lib
+    } -returnCodes error -result {cannot merge: another corner: nom_voltage differs: a.lib has 1.8000000000, b.lib has 1600 (1.6 in a.lib's voltage_unit)}
+
+    test liberty-7.11 {a table of no known unit: merged as it is in the same units, an error naming file and table in others} -body {
+	set edits {{fall_transition (} {foo_transition (}}
+	set same [parse_string [Rich {} $edits]]
+	set other [parse_string [Rich [dict create time_unit {1ps 1000}] $edits]]
+	list [llength [find_groups [merge [Sample] $same] cell]] \
+	    [catch {merge [Sample] $other a.lib b.lib} m] $m
+    } -result {2 1 {cannot merge: b.lib: library other cell usc_rich_1 pin Y timing () foo_transition usc_del_3x4: no unit known for foo_transition tables}}
+
+    test liberty-7.12 {an index variable of no known unit: an error naming file, table and variable} -body {
+	set other [parse_string [Rich [dict create time_unit {1ps 1000}] \
+	    {{variable_1 : "related_pin_transition";} {variable_1 : "related_pin_slope";}}]]
+	merge [Sample] $other a.lib b.lib
+    } -returnCodes error -result {cannot merge: b.lib: library other lu_table_template usc_con_3: no unit known for variable_1 'related_pin_slope'}
+
+    test liberty-7.13 {the shipped tt library's twins (power, leakage, constraints, three-state) converted to 1ps, 1ff, 1mV, 1uA, 1ohm, 1uW and back: the same tree; OpenSTA reads it silently} -body {
+	set units {time_unit 1ps capacitive_load_unit {1 ff} voltage_unit 1mV
+	    current_unit 1uA pulling_resistance_unit 1ohm leakage_power_unit 1uW}
+	set twins {}
+	foreach c {inv_1 inv_4 nand2_2 a22oi_1 mux2i_1 xor2_1 ebufn_2 dlxtp_1} {
+	    lappend twins sky130_fd_sc_hd__$c
+	}
+	set t [subset [parse_file $shippedFile] $twins]
+	set c [convert_units $t $units]
+	set tmp [TempPath]
+	write_file $c $tmp
+	set back [convert_units $c {time_unit 1ns capacitive_load_unit
+	    {1.0000000000 pf} voltage_unit 1V current_unit 1mA
+	    pulling_resistance_unit 1kohm leakage_power_unit 1nW}]
+	set r [list [expr {[normalise $back] eq [normalise $t]}] \
+	    [expr {[normalise $c] eq [normalise $t]}] [StaRead $tmp]]
+	file delete $tmp
+	set r
+    } -result {1 0 {}}
 }
 
 namespace delete ::liberty_test

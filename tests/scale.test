@@ -6,8 +6,10 @@
 #	fixed seed among those of its index grid, each predicted by scale
 #	with its defaults and characterised directly by char.
 #	  - the hold-out proof: every entry of every table (conditional
-#	    groups too) within 5 % or 2 ps, whichever is larger, and every
-#	    capacitance within 5 %; the gate just past and inside its limit;
+#	    groups too) within 5 % or 2 ps, whichever is larger, every
+#	    capacitance, leakage and max_capacitance within 5 %, every
+#	    internal energy (outputs' and inputs') within 5 % or 0.5 fJ;
+#	    the gate just past and inside its limit;
 #	  - the scaled libraries pass lint and the round trip, OpenSTA reads
 #	    them with no warning, their headers are the target's;
 #	  - hand-written decks at tt_063C_1v47 agree with the scaled library
@@ -106,15 +108,26 @@ test scale-1.2 {no hold-out point is a sample of its scale run, nor within 1 mV 
 
 # --- 2. the proof -----------------------------------------------------------
 
+# The entry kinds beside the timing tables, each with the tables it
+# covers and its bound.
+namespace eval ::scaleTest {
+    variable kinds [dict create \
+	capacitance [list $caps "5 %"] \
+	rise_power {rise_power "5 % or 0.5 fJ"} fall_power {fall_power "5 % or 0.5 fJ"} \
+	leakage {{leakage_power cell_leakage_power} "5 %"} \
+	max_capacitance {max_capacitance "5 %"}]
+}
 foreach ::scaleTest::cn $::scaleTest::corners {
-    foreach ::scaleTest::tab [concat $::scaleTest::tables capacitance] {
+    foreach ::scaleTest::tab [concat $::scaleTest::tables [dict keys $::scaleTest::kinds]] {
 	test scale-2-$::scaleTest::cn-$::scaleTest::tab "$::scaleTest::cn: every\
 		$::scaleTest::tab entry of the scaled library within the bound of the\
-		direct one ([expr {$::scaleTest::tab eq "capacitance" ? "5 %" : "5 % or 2 ps"}])" \
+		direct one ([expr {[dict exists $::scaleTest::kinds $::scaleTest::tab]
+		    ? [lindex [dict get $::scaleTest::kinds $::scaleTest::tab] 1] : "5 % or 2 ps"}])" \
 	    -body [format {
 		set p [::scaleTest::point %1$s]
 		set cmp [dict get $p cmp plain]
-		set tabs [expr {"%2$s" eq "capacitance" ? $::scaleTest::caps : "%2$s"}]
+		set tabs [expr {[dict exists $::scaleTest::kinds %2$s]
+		    ? [lindex [dict get $::scaleTest::kinds %2$s] 0] : "%2$s"}]
 		set e [::uscal::holdout::worst $cmp $tabs]
 		set n 0
 		foreach x $cmp {
@@ -170,6 +183,34 @@ test scale-2.2 {the gate: an entry moved 1.01 x the bound either way fails, 0.99
     set out
 } -result {fail fail pass pass fail fail pass pass}
 
+test scale-2.3 {the gate of internal energy and leakage: 1.01 x the bound either way fails, 0.99 x passes; where 5 % governs and where 0.5 fJ does} -body {
+    # A 2 x 2 internal energy table in pJ: 0.2 (5 % governs) and -0.0001
+    # (0.5 fJ governs), and a leakage_power group (5 %).
+    proc ::scaleTest::ptab {a b} {
+	list group rise_power {power_outputs_2_2} [list \
+	    {complex index_1 {"0.01, 0.1"}} {complex index_2 {"0.001, 0.1"}} \
+	    [list complex values [list "0.01, $a" "$b, 0.3"]]]
+    }
+    proc ::scaleTest::leak {v} {
+	list group cell {usc_x} [list [list group leakage_power {} [list \
+	    {attr when A} [list attr value $v]]]]
+    }
+    set out {}
+    foreach fac {1.01 -1.01 0.99 -0.99} {
+	foreach {d b} {0.2 0.01 -0.0001 0.0005} {
+	    set p [expr {$d + $fac * $b}]
+	    set t [expr {$d == 0.2 ? [list [::scaleTest::ptab -0.0001 $p] [::scaleTest::ptab -0.0001 0.2]]
+		: [list [::scaleTest::ptab $p 0.2] [::scaleTest::ptab -0.0001 0.2]]}]
+	    set w [dict get [::uscal::holdout::Table {*}$t 0.0005 x] worst]
+	    lappend out [expr {$w > 1.0 ? "fail" : "pass"}]
+	}
+	set w [dict get [lindex [::uscal::holdout::Leakage [::scaleTest::leak [expr {0.004 * (1 + 0.05 * $fac)}]] \
+	    [::scaleTest::leak 0.004] usc_x] 0] worst]
+	lappend out [expr {$w > 1.0 ? "fail" : "pass"}]
+    }
+    set out
+} -result {fail fail fail fail fail fail pass pass pass pass pass pass}
+
 # --- 3. the scaled libraries ----------------------------------------------------
 
 foreach ::scaleTest::cn $::scaleTest::corners {
@@ -217,12 +258,12 @@ test scale-3.4 {scale.md: the target, the design, per iteration and arc (nand2_2
 	       == [llength [dict get $s samples]]}]
 } -result {1 1 1 1}
 
-test scale-3.5 {scale.md of a proven target carries its hold-out error per cell and table: seven rows of nand2_2} -body {
+test scale-3.5 {scale.md of a proven target carries its hold-out error per cell and table: twelve rows of nand2_2 (four timing tables, three capacitances, two internal energies, leakage, cell_leakage_power, max_capacitance)} -body {
     set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
     set md [::uscal::util::readfile [dict get $p scale report]]
     list [regexp {## Hold-out proof} $md] \
 	[regexp -all -line "^\\| [dict get $p corner] \\| plain \\| usc_" $md]
-} -result {1 7}
+} -result {1 12}
 
 # --- 4. independent decks at tt_063C_1v47 ------------------------------------
 

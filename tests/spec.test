@@ -5,12 +5,15 @@
 #	(units, thresholds, slew derate, nominal and operating conditions,
 #	voltage map, default limits), read here by a reader of its own (the
 #	regular expressions below, not the project's Liberty parser), and
-#	the statement (the grid a cell is characterised on bounds its
-#	limits).  Checked: every library the shared run wrote, the values
+#	the statement.  Checked: every library the shared run wrote, the values
 #	the decks use (kit::conditions) and a deck's own text.  Each planted
 #	fault of a spec value -- capacitive_load_unit pF -> fF, operating
 #	voltage 1.6, VPWR voltage_map 1.6, max_capacitance set to the
-#	smallest load -- is a case that must fail.
+#	smallest load or just past its limit, an input's max_transition
+#	below the header's -- is a case that must fail.  The limits are
+#	those the project measured: max_transition of an input the header's
+#	default_max_transition, max_capacitance of an output the load at
+#	which its own tables reach that transition at the largest slew.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -33,8 +36,9 @@ test spec-1.2 {the reader sees what it checks: the shipped header's own values} 
     set h [::spec::Header $shipped]
     list [dict get $h time_unit] [dict get $h capacitive_load_unit] \
 	[dict get $h voltage_map VPWR] [dict get $h operating_conditions tt_025C_1v80 voltage] \
-	[dict get $h slew_lower_threshold_pct_rise]
-} -result {1ns {1.0000000000 pf} 1.8000000000 1.8000000000 20.000000000}
+	[dict get $h slew_lower_threshold_pct_rise] [dict get $h leakage_power_unit] \
+	[dict get $h default_max_transition] [format %g [::spec::UnitValue [dict get $h leakage_power_unit] W]]
+} -result {1ns {1.0000000000 pf} 1.8000000000 1.8000000000 20.000000000 1nW 1.5000000000 1e-09}
 
 # The planted faults of spec values, each in a copy of the plain library
 # (a regular expression, one line, and its replacement).
@@ -58,18 +62,58 @@ foreach {name from to want} {
     } -result [list $want]
 }
 
-test spec-2-max-capacitance {planted fault: max_capacitance set to the smallest load fails} -body {
-    # usc_inv_1's output: its grid's loads run from 0.0005 to 0.181284.
-    set text [regsub {max_capacitance : 0\.181284;} $ourText(plain) {max_capacitance : 0.0005;}]
-    if {$text eq $ourText(plain)} {
-	error "the edit did not apply"
+# The limits' planted faults, in copies of the plain library: usc_inv_1's
+# max_capacitance set to its grid's smallest load (min for max), and
+# moved just past and just inside 5 % of the transition it was measured
+# at; an input's max_transition at the grid's smallest slew.
+proc specInv1Cap {text} {
+    if {![regexp {cell \("usc_inv_1"\).*?max_capacitance : ([0-9.eE+-]+);} $text -> c]} {
+	error "usc_inv_1 has no max_capacitance"
     }
+    return $c
+}
+proc specWithCap {text c} {
+    set old [specInv1Cap $text]
+    regsub "max_capacitance : [string map {. \\.} $old];" $text "max_capacitance : $c;" text
+    return $text
+}
+test spec-2-max-capacitance {planted fault: max_capacitance set to the grid's smallest load fails} -body {
+    set p [::spec::Problems [specWithCap $ourText(plain) 0.0005] $shipped]
+    list [llength $p] [regexp {^cell usc_inv_1 pin Y max_capacitance: 0.0005, where its transition at the largest slew is [0-9.]+, not within 5 % of default_max_transition 1.5} [lindex $p 0]]
+} -result {1 1}
+
+test spec-2-max-capacitance-gate {max_capacitance: a load whose transition is 6 % over or under the limit fails, 4 % passes} -body {
+    set lib [::uscal::liberty::parse_file [dict get $res plain]]
+    # The load at which the table's transition is f times the limit,
+    # found on the same linear read the check makes.
+    set t [lindex [::uscal::liberty::find_groups [lindex [::uscal::liberty::find_groups \
+	[::uscal::liberty::find_path $lib cell usc_inv_1 pin Y] timing] 0] rise_transition] 0]
+    set c0 [specInv1Cap $ourText(plain)]
+    lmap f {1.06 0.94 1.04 0.96} {
+	set lo 0.0001
+	set hi 10.0
+	for {set k 0} {$k < 60} {incr k} {
+	    set mid [expr {sqrt($lo * $hi)}]
+	    set tt 0.0
+	    foreach tab [list $t [lindex [::uscal::liberty::find_groups [lindex \
+		    [::uscal::liberty::find_groups [::uscal::liberty::find_path $lib cell usc_inv_1 pin Y] \
+		    timing] 0] fall_transition] 0]] {
+		set tt [expr {max($tt, [::spec::AtLoad $tab $mid])}]
+	    }
+	    if {$tt > 1.5 * $f} { set hi $mid } else { set lo $mid }
+	}
+	llength [::spec::Problems [specWithCap $ourText(plain) [format %.6g $lo]] $shipped]
+    }
+} -result {1 1 0 0}
+
+test spec-2-max-transition {planted fault: an input's max_transition at the grid's smallest slew fails} -body {
+    set text [regsub {(cell \("usc_inv_1"\).*?)max_transition : 1\.5;} $ourText(plain) {\1max_transition : 0.01;}]
     ::spec::Problems $text $shipped
-} -result {{cell usc_inv_1 pin Y max_capacitance: 0.0005, characterised up to 0.181284}}
+} -result {{cell usc_inv_1 pin A max_transition: 0.01, the shipped default_max_transition 1.5000000000}}
 
 # The values the decks use: kit::conditions against the shipped header,
 # read by this file's own reader.
-test spec-3.1 {kit::conditions: supply, temperature, thresholds, derate and unit scales as the shipped header} -body {
+test spec-3.1 {kit::conditions: supply, temperature, thresholds, derate, limit and unit scales (time, load, leakage power, voltage, internal energy) as the shipped header} -body {
     set h [::spec::Header $shipped]
     set c [::uscal::kit::conditions $kit $cname]
     set bad {}
@@ -86,7 +130,11 @@ test spec-3.1 {kit::conditions: supply, temperature, thresholds, derate and unit
 	    lo_fall [expr {[dict get $h slew_lower_threshold_pct_fall] / 100.0}] \
 	    hi_rise [expr {[dict get $h slew_upper_threshold_pct_rise] / 100.0}] \
 	    hi_fall [expr {[dict get $h slew_upper_threshold_pct_fall] / 100.0}] \
-	    time_scale 1e-9 cap_scale 1e-12] {
+	    max_transition [dict get $h default_max_transition] \
+	    time_scale 1e-9 cap_scale 1e-12 \
+	    power_scale [::spec::UnitValue [dict get $h leakage_power_unit] W] \
+	    volt_scale [::spec::UnitValue [dict get $h voltage_unit] V] \
+	    energy_scale [expr {1e-12 * [::spec::UnitValue [dict get $h voltage_unit] V] ** 2}]] {
 	if {![::spec::Same [dict get $c $key] $want]} {
 	    lappend bad "$key [dict get $c $key], want $want"
 	}

@@ -60,6 +60,14 @@ proc ::spec::Header {text} {
     return $h
 }
 
+# ::spec::UnitValue --  "1nW" -> 1e-09 for base "W" (this file's own reader).
+proc ::spec::UnitValue {text base} {
+    if {![regexp -nocase "^\\s*(\[0-9.eE+-\]+)\\s*(\[fpnum\]?)$base\\s*\$" $text -> n pre]} {
+	error "unit \"$text\" is no $base unit"
+    }
+    expr {$n * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1} [string tolower $pre]]}
+}
+
 # ::spec::Same --  two attribute values equal: as numbers where both are.
 proc ::spec::Same {a b} {
     if {[string is double -strict $a] && [string is double -strict $b]} {
@@ -123,29 +131,60 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
 		header [dict get $s voltage_map $pg]"
 	}
     }
-    # Limits: an output's max_capacitance is the largest load, an input's
-    # max_transition the largest slew, its arcs were characterised at.
+    # Limits.  An input's max_transition is the header's
+    # default_max_transition, and its arcs were characterised up to it.
+    # An output's max_capacitance is where its transition reaches
+    # default_max_transition at the largest slew: the largest transition
+    # of its unconditional groups there, read from the library's own
+    # tables (linear in load between the last row's two neighbouring
+    # loads, or beyond its last two), lies within 5 % of the limit (the
+    # statement's bound on a value against direct runs: a max_capacitance
+    # beyond the grid's last load is read by extrapolation, 3.5 % short
+    # on usc_inv_4; the hand-written decks of indep_power.test hold it to
+    # 3 % in ngspice itself).
+    set limit [dict get $s default_max_transition]
     set lib [::uscal::liberty::parse_string $ours]
     foreach c [::uscal::liberty::find_groups $lib cell] {
 	set cn [::uscal::liberty::node_name $c]
-	set loads {}
 	set slews {}
+	set groups {}
 	foreach {pin rel t} [::uscal::liberty::timing_groups $c] {
 	    foreach tab [::uscal::liberty::find_groups $t cell_rise] {
-		dict lappend loads $pin {*}[::uscal::liberty::table_index $tab 2]
 		dict lappend slews $rel {*}[::uscal::liberty::table_index $tab 1]
+	    }
+	    if {[::uscal::liberty::attr_value $t when {}] eq ""} {
+		dict lappend groups $pin $t
 	    }
 	}
 	foreach p [::uscal::liberty::find_groups $c pin] {
 	    set pn [::uscal::liberty::node_name $p]
-	    foreach {attr idx} [list max_capacitance $loads max_transition $slews] {
-		if {![dict exists $idx $pn]} {
+	    if {[dict exists $slews $pn]} {
+		set have [::uscal::liberty::attr_value $p max_transition (missing)]
+		set top [::uscal::util::max [dict get $slews $pn]]
+		if {![Same $have $limit]} {
+		    lappend out "cell $cn pin $pn max_transition: $have, the shipped\
+			default_max_transition $limit"
+		} elseif {$top < $limit * (1 - 1e-9)} {
+		    lappend out "cell $cn pin $pn max_transition: $have, characterised up to $top"
+		}
+	    }
+	    if {[dict exists $groups $pn]} {
+		set cmax [::uscal::liberty::attr_value $p max_capacitance (missing)]
+		if {![string is double -strict $cmax]} {
+		    lappend out "cell $cn pin $pn max_capacitance: $cmax"
 		    continue
 		}
-		set want [::uscal::util::max [dict get $idx $pn]]
-		set have [::uscal::liberty::attr_value $p $attr (missing)]
-		if {![Same $have $want]} {
-		    lappend out "cell $cn pin $pn $attr: $have, characterised up to $want"
+		set worst 0.0
+		foreach t [dict get $groups $pn] {
+		    foreach tab {rise_transition fall_transition} {
+			set g [lindex [::uscal::liberty::find_groups $t $tab] 0]
+			set worst [expr {max($worst, [AtLoad $g $cmax])}]
+		    }
+		}
+		if {abs($worst - $limit) > 0.05 * $limit} {
+		    lappend out "cell $cn pin $pn max_capacitance: $cmax, where its transition\
+			at the largest slew is [format %.4g $worst], not within 5 % of\
+			default_max_transition $limit"
 		}
 	    }
 	}
@@ -153,6 +192,24 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
     return $out
 }
 
+
+# ::spec::AtLoad --
+#	A table's last row (the largest slew) at a load: linear between the
+#	two neighbouring index_2 values, or along the last (first) two
+#	beyond the grid's end (start).
+proc ::spec::AtLoad {tab load} {
+    set loads [::uscal::liberty::table_index $tab 2]
+    set row [lindex [::uscal::liberty::table_values $tab] end]
+    set k 1
+    while {$k < [llength $loads] - 1 && [lindex $loads $k] < $load} {
+	incr k
+    }
+    set x0 [lindex $loads $k-1]
+    set x1 [lindex $loads $k]
+    set y0 [lindex $row $k-1]
+    set y1 [lindex $row $k]
+    expr {$y0 + ($y1 - $y0) * ($load - $x0) / ($x1 - $x0)}
+}
 
 # ::spec::Asked --
 #	The spec of an off-grid corner: its nearest shipped corner's header

@@ -74,7 +74,24 @@ settle_growth      4
 settle_steps       250
 time_step          0.5e-12
 time_step_max      50e-12
-# Pin capacitance: charge drawn from the input source over one edge, at
-# this input_net_transition (ns) and load (pF).
-cap_slew 0.0531329
-cap_load 0.0035653
+# Pin capacitance: the charge the input's source delivers between its
+# slew thresholds, at this grid point of the pin's first arc, given by
+# index positions (from 0) in the twin's index_1 and index_2.
+cap_point {2 2}
+# Leakage: each input state's DC operating point runs with gmin and
+# abstol at leakage_gmin (A, S): ngspice's defaults, spice_gmin and
+# spice_abstol, which the transients keep, add some 3.6 pA at 1.8 V and
+# swamp the cells' leakage (on usc_nand2_2, tt, 1.8 V: 1e-15 is within
+# 1 to 7 % of 1e-18, which is within 0.03 % of 1e-21).
+leakage_gmin 1e-18
+spice_gmin   1e-12
+spice_abstol 1e-12
+# max_capacitance: bisection on the logarithm of the load from the
+# grid's smallest load to max_cap_span times the load at which the
+# twin's own table reaches default_max_transition (char::cap_guess; at
+# the scale command's sample corners the target's table, so the search
+# reaches far below it), in as many steps as leave the last interval
+# max_cap_resolution wide (11 on the tt grids).  A limit outside the
+# search is an error.
+max_cap_span       2
+max_cap_resolution 0.005

@@ -83,6 +83,71 @@ proc ::uscal::arcs::inputs {cell} {
     return $out
 }
 
+# ::uscal::arcs::states --
+#
+#	Every state of a cell's inputs: a list of dictionaries pin -> 0/1
+#	over the input pins in pin order, in binary order (the first pin
+#	most significant).  A cell without inputs has one empty state.
+
+proc ::uscal::arcs::states {cell} {
+    Combos [inputs $cell]
+}
+
+# Combos --
+#
+#	Every state of some pins: a list of dictionaries pin -> 0/1 in
+#	binary order, the first pin most significant.
+
+proc ::uscal::arcs::Combos {pins} {
+    set n [llength $pins]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+	set state {}
+	for {set j 0} {$j < $n} {incr j} {
+	    dict set state [lindex $pins $j] [expr {($k >> ($n - 1 - $j)) & 1}]
+	}
+	lappend out $state
+    }
+    return $out
+}
+
+# ::uscal::arcs::quiet --
+#
+#	The states of the other inputs in which no output of a cell depends
+#	on one input: the input may toggle and every output stays.  Results:
+#	a list of dictionaries pin -> 0/1 over the other inputs, in binary
+#	order; empty when some output follows the input in every state.
+#	Errors: a function that does not parse, naming cell and pin.
+
+proc ::uscal::arcs::quiet {cell pin} {
+    set inputs [inputs $cell]
+    set others [lsearch -all -inline -exact -not $inputs $pin]
+    set funcs {}
+    dict for {out p} [dict get $cell pins] {
+	if {[dict exists $p function]} {
+	    if {[catch {::uscal::function::compile [dict get $p function] {}} e]} {
+		return -code error "cell [dict get $cell name] pin $out: $e"
+	    }
+	    lappend funcs $e
+	}
+    }
+    set out {}
+    foreach state [Combos $others] {
+	set still 1
+	foreach e $funcs {
+	    if {[::uscal::function::value $e [dict replace $state $pin 0]]
+		    != [::uscal::function::value $e [dict replace $state $pin 1]]} {
+		set still 0
+		break
+	    }
+	}
+	if {$still} {
+	    lappend out $state
+	}
+    }
+    return $out
+}
+
 # States --
 #
 #	The arcs of one related input: every state of the side inputs in
@@ -90,12 +155,7 @@ proc ::uscal::arcs::inputs {cell} {
 
 proc ::uscal::arcs::States {cell out e rel sides} {
     set arcs {}
-    set n [llength $sides]
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-	set state {}
-	for {set j 0} {$j < $n} {incr j} {
-	    dict set state [lindex $sides $j] [expr {($k >> ($n - 1 - $j)) & 1}]
-	}
+    foreach state [Combos $sides] {
 	set y0 [::uscal::function::value $e [dict replace $state $rel 0]]
 	set y1 [::uscal::function::value $e [dict replace $state $rel 1]]
 	if {$y0 == $y1} {

@@ -45,6 +45,44 @@ proc ::uscal::char::grid {kit cname cell arc} {
 	[::uscal::liberty::table_index $tab 1] [::uscal::liberty::table_index $tab 2]
 }
 
+# ::uscal::char::cap_guess --
+#
+#	The guess that sets the top of an arc's max_capacitance search
+#	(library units; deck::MaxCap): the load at which the twin's rise and
+#	fall transitions, the
+#	larger of the two, reach the limit at its table's largest slew --
+#	linear between the two neighbouring index_2 values, or along the
+#	last (first) two beyond the table.  Only a guess: the search
+#	measures the project's own cell from the grid's smallest load to the
+#	kit's max_cap_span times it, and a limit outside that is an error.  Arguments: kit, corner,
+#	cell, arc, the limit (library time units).
+
+proc ::uscal::char::cap_guess {kit cname cell arc limit} {
+    set twin [::uscal::kit::twin_cell $kit $cname [dict get $cell twin]]
+    set t [::uscal::liberty::timing_group $twin [dict get $arc pin] [dict get $arc related]]
+    set rows {}
+    foreach tab {rise_transition fall_transition} {
+	set g [lindex [::uscal::liberty::find_groups $t $tab] 0]
+	if {$g eq {}} {
+	    return -code error "twin [dict get $cell twin]: no $tab table for\
+		[dict get $arc related] -> [dict get $arc pin]"
+	}
+	lappend rows [lindex [::uscal::liberty::table_values $g] end]
+	set loads [::uscal::liberty::table_index $g 2]
+    }
+    set row [lmap a [lindex $rows 0] b [lindex $rows 1] {expr {max($a, $b)}}]
+    set k 1
+    while {$k < [llength $loads] - 1 && [lindex $row $k] < $limit} {
+	incr k
+    }
+    set x0 [lindex $loads $k-1]
+    set x1 [lindex $loads $k]
+    set y0 [lindex $row $k-1]
+    set y1 [lindex $row $k]
+    set c [expr {$y1 > $y0 ? $x0 + ($x1 - $x0) * ($limit - $y0) / ($y1 - $y0) : $x1}]
+    expr {max($c, [lindex $loads 0])}
+}
+
 # ::uscal::char::jobs --
 #
 #	The ngspice jobs of cells at corners: one job per cell and model
@@ -114,17 +152,23 @@ proc ::uscal::char::variant_jobs {kit cnames byvariant {per 0}} {
 	    set gridsets [lmap cn $group {
 		lmap arc $arcs {grid $kit $cn $cell $arc}
 	    }]
-	    set corners [lmap cond $conds gs $gridsets {
-		list $cond [lmap g $gs {lrange $g 1 2}]
+	    # Each arc's grid, and the guess the max_capacitance search's top
+	    # end comes from.
+	    set corners [lmap cond $conds gs $gridsets cn $group {
+		list $cond [lmap g $gs arc $arcs {
+		    list {*}[lrange $g 1 2] [cap_guess $kit $cn $cell $arc \
+			[dict get $cond max_transition]]
+		}]
 	    }]
 	    set copies [::uscal::deck::copies $each]
-	    lassign [::uscal::deck::corners $kit $corners $cell $arcs $copies] deck points
+	    lassign [::uscal::deck::corners $kit $corners $cell $arcs $copies \
+		{leakage input_energy max_capacitance}] deck points extras
 	    set id "$name.$section.$tag"
 	    lappend joblist [dict create id $id deck $deck points \
 		[expr {[llength $points] * [llength $variants]}]]
 	    foreach variant $variants cp $copies {
 		dict lappend plans $variant [list [dict get $each $variant] $id $arcs $group \
-		    $conds $gridsets $points [lindex $cp 0]]
+		    $conds $gridsets $points [lindex $cp 0] $extras]
 	    }
 	}
     }
@@ -142,36 +186,116 @@ proc ::uscal::char::variant_jobs {kit cnames byvariant {per 0}} {
 proc ::uscal::char::collect {kit plan out} {
     set result {}
     foreach p $plan {
-	lassign $p cell id arcs group conds gridsets points sfx
+	lassign $p cell id arcs group conds gridsets points sfx extras
 	set res [::uscal::measure::copy [::uscal::measure::parse [dict get $out $id]] $sfx]
 	set c 0
 	foreach cn $group cond $conds grids $gridsets {
+	    set mine {}
+	    foreach x $extras {
+		if {[dict get $x c] == $c} {
+		    dict lappend mine [dict get $x kind] $x
+		}
+	    }
+	    # The inputs' own internal energies first: the arcs' tables
+	    # take them off.
+	    lassign [InputEnergies $kit $cond $cell $mine $res] ein inputs
 	    set done {}
 	    set caps {}
 	    set k 0
 	    foreach arc $arcs grid $grids {
 		lassign $grid tpl slews loads
-		set mine {}
+		set pts {}
 		foreach pt $points {
 		    if {[lindex $pt 1] == $k && [lindex $pt 4] == $c} {
-			lappend mine $pt
+			lappend pts $pt
 		    }
 		}
-		set tables [::uscal::measure::arc_tables $cond $kit $arc $mine \
-		    $slews $loads $res]
+		set rel [dict get $arc related]
+		set tables [::uscal::measure::arc_tables $cond $kit $arc $pts \
+		    $slews $loads $res [expr {[dict exists $ein $rel] ? [dict get $ein $rel] : {}}]]
 		lappend done [dict create arc $arc tables $tables grid $grid]
-		if {![dict exists $caps [dict get $arc related]]} {
-		    dict set caps [dict get $arc related] [::uscal::measure::pin_cap \
-			$cond $arc [CapPoint $kit $mine] $res]
+		if {![dict exists $caps $rel]} {
+		    dict set caps $rel [::uscal::measure::pin_cap \
+			$cond $arc [CapPoint $kit $pts $slews $loads] $res]
 		}
 		incr k
 	    }
-	    dict set result $cn [dict get $cell name] \
-		[dict create cell $cell arcs $done caps $caps]
+	    set leakage {}
+	    if {[dict exists $mine leakage]} {
+		foreach x [dict get $mine leakage] {
+		    lappend leakage [list [dict get $x state] \
+			[::uscal::measure::leakage $cond [dict get $cell name] $x $res]]
+		}
+	    }
+	    set maxcap {}
+	    if {[dict exists $mine max_capacitance]} {
+		foreach x [dict get $mine max_capacitance] {
+		    set a [lindex $done [dict get $x arc]]
+		    set v [::uscal::measure::max_capacitance $cond [dict get $a arc] $x \
+			$res]
+		    set pin [dict get $a arc pin]
+		    if {![dict exists $maxcap $pin] || $v < [dict get $maxcap $pin]} {
+			dict set maxcap $pin $v
+		    }
+		}
+	    }
+	    dict set result $cn [dict get $cell name] [dict create cell $cell \
+		arcs $done caps $caps leakage $leakage inputs $inputs maxcap $maxcap]
 	    incr c
 	}
     }
     return $result
+}
+
+# InputEnergies --
+#
+#	The inputs' own internal energies at one corner, from its
+#	input_energy points: per input and slew the mean over the states in
+#	which no output follows it.  Arguments: kit, conditions, cell, the
+#	corner's extras by kind, parsed output.  Results: {ein inputs}: ein
+#	pin -> {r {slew J ...} f {...}} for measure::arc_tables; inputs pin
+#	-> {slews S rise_power R fall_power F} in library energy units, the
+#	tables the library writes.
+
+proc ::uscal::char::InputEnergies {kit cond cell mine res} {
+    set sums {}
+    if {[dict exists $mine input_energy]} {
+	foreach x [dict get $mine input_energy] {
+	    lassign [::uscal::measure::input_energy $kit $cond $cell $x $res] er ef
+	    dict lappend sums [dict get $x pin] [list [dict get $x slew] $er $ef]
+	}
+    }
+    set ein {}
+    set inputs {}
+    set es [dict get $cond energy_scale]
+    dict for {pin list} $sums {
+	set slews {}
+	foreach s $list {
+	    if {[lindex $s 0] ni $slews} {
+		lappend slews [lindex $s 0]
+	    }
+	}
+	set rise {}
+	set fall {}
+	foreach slew $slews {
+	    set er {}
+	    set ef {}
+	    foreach s $list {
+		if {[lindex $s 0] == $slew} {
+		    lappend er [lindex $s 1]
+		    lappend ef [lindex $s 2]
+		}
+	    }
+	    set mr [::uscal::util::mean $er]
+	    set mf [::uscal::util::mean $ef]
+	    dict set ein $pin r $slew $mr
+	    dict set ein $pin f $slew $mf
+	    lappend rise [expr {$mr / $es}]
+	    lappend fall [expr {$mf / $es}]
+	}
+	dict set inputs $pin [dict create slews $slews rise_power $rise fall_power $fall]
+    }
+    list $ein $inputs
 }
 
 # ::uscal::char::cells --
@@ -190,18 +314,21 @@ proc ::uscal::char::cells {kit cname cells workdir jobs} {
 
 # CapPoint --
 #
-#	The grid point nearest the kit's cap_slew and cap_load.
+#	The number of the point at which a pin's capacitance is read: the
+#	grid point at the kit's cap_point, index positions into the arc's
+#	index_1 and index_2 (the last where the grid is shorter).
+#	Arguments: kit, the arc's points at the corner ({i k slew load c}),
+#	its slews and loads.
 
-proc ::uscal::char::CapPoint {kit points} {
-    set best {}
+proc ::uscal::char::CapPoint {kit points slews loads} {
+    lassign [dict get $kit cap_point] a b
+    set slew [lindex $slews [expr {min($a, [llength $slews] - 1)}]]
+    set load [lindex $loads [expr {min($b, [llength $loads] - 1)}]]
     foreach p $points {
-	lassign $p i - slew load
-	set d [expr {abs(log($slew / [dict get $kit cap_slew]))
-		     + abs(log($load / [dict get $kit cap_load]))}]
-	if {$best eq {} || $d < [lindex $best 1]} {
-	    set best [list $i $d]
+	if {[lindex $p 2] == $slew && [lindex $p 3] == $load} {
+	    return [lindex $p 0]
 	}
     }
-    lindex $best 0
+    return -code error "no grid point at input_net_transition $slew, load $load"
 }
 

@@ -46,15 +46,19 @@ proc ::uscal::deck::volts {cond key} {
 
 # ::uscal::deck::ports --
 #
-#	The instance's node list in .subckt order: pg_pins on their supply,
-#	signal pins on n_<pin><sfx> (sfx: a copy's suffix, see
-#	deck::corners).
+#	The instance's node list in .subckt order: power and n-well pg_pins
+#	on pwr<sfx>, fed from vdd through the copy's own Vpwr<sfx>, ground
+#	and p-well on 0, signal pins on n_<pin><sfx> (sfx: a copy's suffix,
+#	see deck::corners).
 
 proc ::uscal::deck::ports {cell {sfx {}}} {
     set nodes {}
     foreach p [dict get $cell ports] {
 	if {[dict exists $cell pg_pins $p]} {
-	    lappend nodes [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
+	    set node [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
+	    # The copy's supply comes through its own Vpwr<sfx>, whose
+	    # current is the copy's alone (templates/cell_supply.sp).
+	    lappend nodes [expr {$node eq "vdd" ? "pwr$sfx" : $node}]
 	} else {
 	    lappend nodes n_$p$sfx
 	}
@@ -154,11 +158,12 @@ proc ::uscal::deck::ramp {cond slew {edge rise}} {
 #	The deck of all arcs of one cell at one corner.  Arguments: kit,
 #	conditions (see kit::conditions), cell, its arcs (arcs.tcl) and, for
 #	each arc in the same order, its grid {slews loads} in library units;
-#	optional, the copies (deck::corners).  Results: {deck points} as
-#	deck::corners gives them for one corner.
+#	optional, the copies and the measures beside the grid
+#	(deck::corners).  Results: {deck points extras} as deck::corners
+#	gives them for one corner.
 
-proc ::uscal::deck::cell {kit cond cell arcs grids {copies {}}} {
-    corners $kit [list [list $cond $grids]] $cell $arcs $copies
+proc ::uscal::deck::cell {kit cond cell arcs grids {copies {}} {with {}}} {
+    corners $kit [list [list $cond $grids]] $cell $arcs $copies $with
 }
 
 # ::uscal::deck::corners --
@@ -168,19 +173,25 @@ proc ::uscal::deck::cell {kit cond cell arcs grids {copies {}}} {
 #	temperature are the netlist's, and each further corner sets its own
 #	in the .control loop (templates/corner_switch.sp) before its points.
 #	Arguments: kit, a list of {conditions grids} (grids: per arc {slews
-#	loads} in library units, as for deck::cell), cell, arcs and,
+#	loads ?centre?} in library units, as for deck::cell; centre: see
+#	MaxCap), cell, arcs and,
 #	optional, the copies: a list of {sfx cell} (deck::copies), netlists
 #	of the same cell (the same name, pins and function) each simulated
 #	as a copy of its own, its nodes, sources and measures named with its
-#	suffix; none: the cell alone, suffix "".  Results: {deck points}
+#	suffix; none: the cell alone, suffix "".  Optional, with: the
+#	measures beside the delay grid each corner gets, any of leakage
+#	(deck::Leakage), input_energy (deck::InputEnergy) and
+#	max_capacitance (deck::MaxCap).  Results: {deck points extras}
 #	where points is a list of {i k slew load c}: the point's number in
 #	the deck, the arc's index, its index values and the corner's index
-#	in the list.  For a negative_unate arc the output falls on the
-#	related input's rising edge.
+#	in the list; extras a list of dictionaries, one per further point,
+#	each with kind (one of with's), i (its number) and c (the corner's
+#	index), and what that kind's proc says.  For a negative_unate arc
+#	the output falls on the related input's rising edge.
 #	Errors: corners of different model sections; a copy of another
-#	cell or without its .subckt.
+#	cell or without its .subckt; an unknown measure in with.
 
-proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
+proc ::uscal::deck::corners {kit corners cell arcs {copies {}} {with {}}} {
     variable t0
     if {![llength $copies]} {
 	set copies [list [list {} $cell]]
@@ -224,12 +235,21 @@ proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
 	format "Xdut%s %s %s%s" $sfx [ports $cell $sfx] [dict get $cell name] $sfx
     }] \n]
     dict set v RAMP_SCALE [format %.6g [expr {[ramp $cond 1.0] / [dict get $cond time_scale]}]]
+    foreach m $with {
+	if {$m ni {leakage input_energy max_capacitance}} {
+	    return -code error "cell [dict get $cell name]: no measure \"$m\"\
+		(leakage, input_energy, max_capacitance)"
+	}
+    }
     set itpl [::uscal::util::template cell_input.sp]
     set ltpl [::uscal::util::template cell_load.sp]
+    set stpl [::uscal::util::template cell_supply.sp]
     set ins {}
     set lds {}
+    set sups {}
     set saves {}
     foreach sfx $sfxs {
+	append sups [::uscal::util::fill $stpl [dict create SFX $sfx] cell_supply.sp]
 	foreach p $inputs {
 	    append ins [::uscal::util::fill $itpl [dict create PIN $p SFX $sfx T0 $t0] cell_input.sp]
 	}
@@ -237,8 +257,9 @@ proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
 	    append lds [::uscal::util::fill $ltpl [dict create PIN $p SFX $sfx] cell_load.sp]
 	}
 	lappend saves {*}[lmap p [concat $inputs $outputs] {format v(n_%s%s) $p $sfx}] \
-	    {*}[lmap p $inputs {format i(Vin_%s%s) $p $sfx}]
+	    {*}[lmap p $inputs {format i(Vin_%s%s) $p $sfx}] i(Vpwr$sfx)
     }
+    dict set v SUPPLIES [string trim $sups]
     dict set v INPUTS [string trim $ins]
     dict set v LOADS [string trim $lds]
     dict set v SAVES [join $saves]
@@ -246,6 +267,7 @@ proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
     set switch [::uscal::util::template corner_switch.sp]
     set blocks {}
     set points {}
+    set extras {}
     set i 0
     set c 0
     foreach corner $corners {
@@ -279,12 +301,206 @@ proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
 	    }
 	    incr k
 	}
+	foreach m $with {
+	    set proc [dict get {leakage Leakage input_energy InputEnergy
+		max_capacitance MaxCap} $m]
+	    foreach {block extra} [$proc $kit $cond $cell $arcs $grids $inputs $outputs $sfxs $i] {
+		lappend blocks $block
+		lappend extras [dict merge [dict create kind $m i $i c $c] $extra]
+		incr i
+	    }
+	}
 	incr c
     }
     dict set v NARCS [llength $arcs]
     dict set v NPOINTS $i
     dict set v POINTS [join $blocks \n]
-    list [::uscal::util::fill [::uscal::util::template cell_arcs.sp] $v cell_arcs.sp] $points
+    list [::uscal::util::fill [::uscal::util::template cell_arcs.sp] $v cell_arcs.sp] \
+	$points $extras
+}
+
+# Leakage --
+#
+#	The leakage points of one corner: one DC operating point per state
+#	of the cell's inputs (arcs::states), every input held at its level
+#	(templates/leakage_state.sp).  Arguments: as deck::corners has
+#	them, and the first point's number.  Results: a list {block extra
+#	...}, extra {state S} with S the state.
+
+proc ::uscal::deck::Leakage {kit cond cell arcs grids inputs outputs sfxs i} {
+    variable t0
+    set tpl [::uscal::util::template leakage_state.sp]
+    set ptpl [::uscal::util::template leakage_print.sp]
+    set vdd [volts $cond vdd]
+    set out {}
+    foreach state [::uscal::arcs::states $cell] {
+	set levels [dict map {pin b} $state {
+	    set x [expr {$b ? $vdd : 0}]
+	    list $x $x
+	}]
+	set p [dict create T0 $t0 RAMP_R 1e-12 RAMP_F 1e-12 WINDOWS {{1e-9 1e-9}}]
+	lappend out [::uscal::util::fill $tpl [dict create I $i \
+	    STATE [::uscal::arcs::when $state] \
+	    ALTERS [join [lmap sfx $sfxs {InputAlters $levels $p $sfx}] \n] \
+	    PRINTS [string trimright [join [lmap sfx $sfxs {
+		::uscal::util::fill $ptpl [dict create SFX $sfx] leakage_print.sp
+	    }] ""]] \
+	    GMIN [dict get $kit leakage_gmin] GMIN_TRAN [dict get $kit spice_gmin] \
+	    ABSTOL_TRAN [dict get $kit spice_abstol]] leakage_state.sp] \
+	    [dict create state $state]
+	incr i
+    }
+    return $out
+}
+
+# InputEnergy --
+#
+#	The input energy points of one corner: for every input with states
+#	of the others in which no output follows it (arcs::quiet), at every
+#	slew of its first arc's grid and in every such state, the input
+#	rises and then falls, each edge one transient from the DC state
+#	before it, the outputs at the grid's smallest load; measured: the
+#	supply's charge over each edge (from its start to two ramps and the
+#	kit's settle_base later) and each output's level at the end
+#	(templates/input_energy.sp).  Results: a list {block extra ...},
+#	extra {pin P slew X state S}.
+
+proc ::uscal::deck::InputEnergy {kit cond cell arcs grids inputs outputs sfxs i} {
+    variable t0
+    set tpl [::uscal::util::template input_energy.sp]
+    set mtpl [::uscal::util::template input_energy_measure.sp]
+    set ltpl [::uscal::util::template input_energy_level.sp]
+    set vdd [volts $cond vdd]
+    set out {}
+    foreach pin $inputs {
+	set states [::uscal::arcs::quiet $cell $pin]
+	if {![llength $states]} {
+	    continue
+	}
+	set k [lsearch -exact [lmap a $arcs {dict get $a related}] $pin]
+	if {$k < 0} {
+	    continue
+	}
+	lassign [lindex $grids $k] slews loads
+	set cl [format %.6e [expr {[lindex $loads 0] * [dict get $cond cap_scale]}]]
+	foreach slew $slews {
+	    set rr [ramp $cond $slew rise]
+	    set rf [ramp $cond $slew fall]
+	    set tend [format %.6e [expr {$t0 + 2 * max($rr, $rf) + [dict get $kit settle_base]}]]
+	    set p [dict create T0 $t0 RAMP_R [format %.6e $rr] RAMP_F [format %.6e $rf] \
+		CL $cl WINDOWS [list [list $tend $tend]]]
+	    foreach state $states {
+		set v [dict create I $i PIN $pin SLEW $slew STATE [::uscal::arcs::when $state] \
+		    TSTEP [format %.3e [time_step $kit [dict get $kit settle_base]]] \
+		    TSTOP [format %.6e [expr {$tend + 10e-12}]]]
+		foreach e {r f} {
+		    set levels {}
+		    foreach q $inputs {
+			if {$q eq $pin} {
+			    dict set levels $q [expr {$e eq "r" ? [list 0 $vdd] : [list $vdd 0]}]
+			} else {
+			    set x [expr {[dict get $state $q] ? $vdd : 0}]
+			    dict set levels $q [list $x $x]
+			}
+		    }
+		    dict set v ALTERS_[string toupper $e] [join [lmap sfx $sfxs {
+			InputAlters $levels $p $sfx $outputs
+		    }] \n]
+		    set m ""
+		    foreach sfx $sfxs {
+			append m [::uscal::util::fill $mtpl [dict create E $e SFX $sfx T0 $t0 \
+			    TEND $tend] input_energy_measure.sp]
+			foreach o $outputs {
+			    append m [::uscal::util::fill $ltpl [dict create E $e SFX $sfx \
+				OUT $o TEND $tend] input_energy_level.sp]
+			}
+		    }
+		    dict set v MEASURES_[string toupper $e] [string trimright $m]
+		}
+		lappend out [::uscal::util::fill $tpl $v input_energy.sp] \
+		    [dict create pin $pin slew $slew state $state]
+		incr i
+	    }
+	}
+    }
+    return $out
+}
+
+# MaxCap --
+#
+#	The max_capacitance points of one corner: per arc, a bisection on
+#	the logarithm of its output's load at the arc's largest slew, for
+#	the largest load at which the output transition on both edges
+#	stays within the header's default_max_transition
+#	(templates/maxcap_search.sp, maxcap_copy.sp).  The search runs from
+#	the grid's smallest load to the kit's max_cap_span times the arc's
+#	guess -- the third element of its grid (char::cap_guess), else its
+#	largest load -- in as many steps as leave the last interval
+#	max_cap_resolution wide; each trial's window is as long as its load
+#	needs.  Results: a list {block extra ...}, extra {arc K low L high
+#	H} (the arc's index, the search's ends in library units).
+
+proc ::uscal::deck::MaxCap {kit cond cell arcs grids inputs outputs sfxs i} {
+    variable t0
+    set tpl [::uscal::util::template maxcap_search.sp]
+    set parts [::uscal::util::template_sections maxcap_copy.sp]
+    set vdd [volts $cond vdd]
+    set limit [format %.6e [expr {[dict get $cond max_transition] * [dict get $cond time_scale]
+	* [dict get $cond derate]}]]
+    set out {}
+    set k 0
+    foreach arc $arcs grid $grids {
+	lassign $grid slews loads guess
+	if {$guess eq ""} {
+	    set guess [lindex $loads end]
+	}
+	set slew [lindex $slews end]
+	set cs [dict get $cond cap_scale]
+	set maxload [expr {[lindex $loads end] * $cs}]
+	set low [lindex $loads 0]
+	set high [expr {$guess * [dict get $kit max_cap_span]}]
+	set cmin [format %.6e [expr {$low * $cs}]]
+	set cmax [format %.6e [expr {$high * $cs}]]
+	# Steps enough for the last interval to be max_cap_resolution wide.
+	set steps [expr {int(ceil(log(log($high / $low) / log(1 + [dict get $kit max_cap_resolution]))
+	    / log(2)))}]
+	# Each trial's window is as long as its largest load needs (the
+	# edge window of deck::edge_time, t0 + ta + tb * load), at the step
+	# of the grid's largest point.
+	set p [Point $kit $cond $arc $slew $high $maxload]
+	set q [Point $kit $cond $arc $slew [lindex $loads end] $maxload]
+	set ramp [expr {max([ramp $cond $slew rise], [ramp $cond $slew fall])}]
+	set ta [format %.6e [expr {$t0 + 10e-12 + [edge_time $kit $ramp 0.0 $maxload]}]]
+	set tb [format %.6e [expr {([edge_time $kit $ramp $maxload $maxload]
+	    - [edge_time $kit $ramp 0.0 $maxload]) / $maxload}]]
+	set v [dict create I $i OUT [dict get $arc pin] ARC [::uscal::arcs::name $arc] \
+	    SLEW $slew CMIN $cmin CMAX $cmax STEPS $steps \
+	    LIMIT $limit TSTEP [dict get $q TSTEP] TA $ta TB $tb]
+	foreach part {init try window load update result} {
+	    dict set v [string toupper $part] [string trimright [join [lmap sfx $sfxs {
+		::uscal::util::fill [dict get $parts $part] [dict create SFX $sfx \
+		    OUT [dict get $arc pin] CMIN $cmin CMAX $cmax LIMIT $limit] maxcap_copy.sp
+	    }] ""]]
+	}
+	dict set v LOADS [dict get $v LOAD]
+	dict unset v LOAD
+	foreach e {R F} {
+	    dict set v ALTERS_$e [join [lmap sfx $sfxs {
+		Alters $arc $inputs $outputs $vdd $p [expr {$e eq "R" ? "rise" : "fall"}] $sfx
+	    }] \n]
+	    dict set v MEAS_$e [string trimright [join [lmap sfx $sfxs {
+		::uscal::util::fill [dict get $parts meas] [dict create SFX $sfx \
+		    E [string tolower $e] OUT [dict get $arc pin] \
+		    VSLEW1 [dict get $p VSLEW1_$e] VSLEW2 [dict get $p VSLEW2_$e] \
+		    OUT_EDGE [dict get $p OUT_$e]] maxcap_copy.sp
+	    }] ""]]
+	}
+	lappend out [::uscal::util::fill $tpl $v maxcap_search.sp] \
+	    [dict create arc $k low $low high $high]
+	incr i
+	incr k
+    }
+    return $out
 }
 
 # Alters --
@@ -298,23 +514,40 @@ proc ::uscal::deck::corners {kit corners cell arcs {copies {}}} {
 #	(Point), the edge, the copy's suffix.
 
 proc ::uscal::deck::Alters {arc inputs outputs vdd p edge {sfx {}}} {
-    set itpl [::uscal::util::template input_point.sp]
-    set ltpl [::uscal::util::template load_point.sp]
-    lassign [expr {$edge eq "rise" ? [list RAMP_R RAMP_F] : [list RAMP_F RAMP_R]}] first second
-    set lines {}
+    set levels {}
     foreach pin $inputs {
 	if {$pin eq [dict get $arc related]} {
-	    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v1 v2
+	    dict set levels $pin [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
 	} elseif {[dict exists $arc side $pin]} {
 	    set v1 [expr {[dict get $arc side $pin] ? $vdd : 0}]
-	    set v2 $v1
+	    dict set levels $pin [list $v1 $v1]
 	} else {
 	    return -code error "cell [dict get $arc cell] arc\
 		[::uscal::arcs::name $arc]: input $pin has no level"
 	}
-	# The pulse never returns within the longest window: its width and
-	# period are twice and four times that window.
-	set last [lindex [dict get $p WINDOWS] end 1]
+    }
+    InputAlters $levels $p $sfx $outputs
+}
+
+# InputAlters --
+#
+#	The alter lines that give every input its pulse from v1 to v2
+#	(templates/input_point.sp; v1 = v2 holds it) and, for each output
+#	named, its load (load_point.sp).  Arguments: a dictionary pin ->
+#	{v1 v2}, the point's values (T0, RAMP_R, RAMP_F, WINDOWS; CL where
+#	outputs are named), the copy's suffix, the outputs.  A rising pulse
+#	takes RAMP_R, a falling one RAMP_F.
+
+proc ::uscal::deck::InputAlters {levels p sfx {outputs {}}} {
+    set itpl [::uscal::util::template input_point.sp]
+    set ltpl [::uscal::util::template load_point.sp]
+    # The pulse never returns within the longest window: its width and
+    # period are twice and four times that window.
+    set last [lindex [dict get $p WINDOWS] end 1]
+    set lines {}
+    dict for {pin vv} $levels {
+	lassign $vv v1 v2
+	lassign [expr {$v2 < $v1 ? [list RAMP_F RAMP_R] : [list RAMP_R RAMP_F]}] first second
 	lappend lines [string trim [::uscal::util::fill $itpl [dict create \
 	    PIN [string tolower $pin] SFX $sfx V1 $v1 V2 $v2 T0 [dict get $p T0] \
 	    TR [dict get $p $first] TF [dict get $p $second] \
@@ -358,6 +591,16 @@ proc ::uscal::deck::Point {kit cond arc slew load maxload} {
 	T0 $t0 RELATED [dict get $arc related] OUT [dict get $arc pin] \
 	VIN_R [volts $cond in_rise] \
 	VIN_F [volts $cond in_fall]]
+    # The input's transition window, between its slew thresholds: the
+    # pin capacitance is its source's charge over it.  A linear ramp
+    # crosses a fraction x of the supply at t0 + x ramp when it rises,
+    # at t0 + (1 - x) ramp when it falls.
+    set rr [ramp $cond $slew rise]
+    set rf [ramp $cond $slew fall]
+    dict set p QFROM_R [format %.6e [expr {$t0 + [dict get $cond lo_rise] * $rr}]]
+    dict set p QTO_R [format %.6e [expr {$t0 + [dict get $cond hi_rise] * $rr}]]
+    dict set p QFROM_F [format %.6e [expr {$t0 + (1 - [dict get $cond hi_fall]) * $rf}]]
+    dict set p QTO_F [format %.6e [expr {$t0 + (1 - [dict get $cond lo_fall]) * $rf}]]
     # After the rising input edge the output goes the way of the arc's
     # sense; after the falling edge the other way.
     foreach e {R F} out [expr {$neg ? {fall rise} : {rise fall}}] {
@@ -398,6 +641,7 @@ proc ::uscal::deck::Edge {kit cond p e {sfxs {{}}}} {
 	VIN [dict get $p VIN_$e] IN_EDGE [expr {$e eq "R" ? "rise" : "fall"}] \
 	VOUT [dict get $p VOUT_$e] OUT_EDGE $out \
 	VSLEW1 [dict get $p VSLEW1_$e] VSLEW2 [dict get $p VSLEW2_$e] \
+	QFROM [dict get $p QFROM_$e] QTO [dict get $p QTO_$e] \
 	VFINAL [expr {$out eq "rise" ? [volts $cond vdd] : 0}] \
 	TOL [format %.6g [expr {[dict get $kit settle_tolerance] * $vdd}]] \
 	GROWTH [dict get $kit settle_growth]]

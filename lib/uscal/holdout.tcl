@@ -7,13 +7,19 @@
 #	on the same grid; an error is given in units of the statement's
 #	bound, |predicted - direct| / max(5 % |direct|, 2 ps) for delay and
 #	transition, |predicted - direct| / (5 % |direct|) for capacitance,
-#	so that 1 is the bound itself.
+#	max_capacitance and leakage, |predicted - direct| / max(5 %
+#	|direct|, 0.5 fJ) for internal energy, so that 1 is the bound
+#	itself.
 
 namespace eval ::uscal::holdout {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
     variable rel 0.05
     # The absolute floor, in seconds.
     variable floor 2e-12
+    # The internal energy tables' floor, in joules (see the README's
+    # Scale section): internal energies cross zero where the half C V^2
+    # taken off meets the supply's energy.
+    variable efloor 0.5e-15
 }
 
 # ::uscal::holdout::compare --
@@ -26,18 +32,22 @@ namespace eval ::uscal::holdout {
 #	Errors: a cell, pin, group or table of the direct library that the
 #	predicted one lacks, or a grid that differs, naming where.
 
-proc ::uscal::holdout::compare {pred direct time_scale} {
+proc ::uscal::holdout::compare {pred direct time_scale {energy_scale 1e-12}} {
     variable tables
     variable rel
     variable floor
+    variable efloor
     set fl [expr {$floor / $time_scale}]
+    set efl [expr {$efloor / $energy_scale}]
     set out {}
     foreach dcell [::uscal::liberty::find_groups $direct cell] {
 	set name [::uscal::liberty::node_name $dcell]
 	set pcell [Cell $pred $name]
+	lappend out {*}[Leakage $pcell $dcell $name]
 	foreach dpin [::uscal::liberty::find_groups $dcell pin] {
 	    set pname [::uscal::liberty::node_name $dpin]
-	    foreach cap {capacitance rise_capacitance fall_capacitance} {
+	    lappend out {*}[Power [Pin $pcell $name $pname] $dpin $name $pname $efl]
+	    foreach cap {capacitance rise_capacitance fall_capacitance max_capacitance} {
 		set d [::uscal::liberty::attr_value $dpin $cap {}]
 		if {$d eq ""} {
 		    continue
@@ -72,6 +82,79 @@ proc ::uscal::holdout::compare {pred direct time_scale} {
 		lappend out [dict merge [dict create cell $name pin $pin related $related \
 		    sense $sense when $when table $tab] [Table $ptab $dt $fl "$where $tab"]]
 	    }
+	}
+    }
+    return $out
+}
+
+# Leakage --
+#
+#	Each leakage_power group of the direct cell against the predicted
+#	group of the same when, and cell_leakage_power: one entry each,
+#	table leakage_power (cell_leakage_power), in units of 5 %.
+
+proc ::uscal::holdout::Leakage {pcell dcell name} {
+    variable rel
+    set out {}
+    set pred {}
+    foreach g [::uscal::liberty::find_groups $pcell leakage_power] {
+	dict set pred [::uscal::liberty::attr_value $g when {}] [::uscal::liberty::attr_value $g value]
+    }
+    foreach g [::uscal::liberty::find_groups $dcell leakage_power] {
+	set when [::uscal::liberty::attr_value $g when {}]
+	if {![dict exists $pred $when]} {
+	    return -code error "cell $name leakage_power when \"$when\": predicted library\
+		has no such group"
+	}
+	set p [dict get $pred $when]
+	set d [::uscal::liberty::attr_value $g value]
+	lappend out [dict create cell $name pin {} related {} sense {} when $when \
+	    table leakage_power points 1 at [list 0 0 $p $d] \
+	    worst [::uscal::crossval::units $p $d $rel 0.0]]
+    }
+    set d [::uscal::liberty::attr_value $dcell cell_leakage_power {}]
+    if {$d ne ""} {
+	set p [::uscal::liberty::attr_value $pcell cell_leakage_power {}]
+	if {$p eq ""} {
+	    return -code error "cell $name: predicted library has no cell_leakage_power"
+	}
+	lappend out [dict create cell $name pin {} related {} sense {} when {} \
+	    table cell_leakage_power points 1 at [list 0 0 $p $d] \
+	    worst [::uscal::crossval::units $p $d $rel 0.0]]
+    }
+    return $out
+}
+
+# Power --
+#
+#	Each internal_power group of a direct pin against the predicted
+#	group of the same related_pin and when: its rise_power and
+#	fall_power point by point, in units of max(5 % |direct|, efl).
+
+proc ::uscal::holdout::Power {ppin dpin name pname efl} {
+    set out {}
+    foreach dg [::uscal::liberty::find_groups $dpin internal_power] {
+	set rel [::uscal::liberty::attr_value $dg related_pin {}]
+	set when [::uscal::liberty::attr_value $dg when {}]
+	set where "cell $name pin $pname internal_power[expr {$rel eq "" ? "" : " related_pin $rel"}][expr {$when eq "" ? "" : " when $when"}]"
+	set pg {}
+	foreach g [::uscal::liberty::find_groups $ppin internal_power] {
+	    if {[::uscal::liberty::attr_value $g related_pin {}] eq $rel
+		    && [::uscal::liberty::attr_value $g when {}] eq $when} {
+		set pg $g
+	    }
+	}
+	if {$pg eq {}} {
+	    return -code error "$where: predicted library has no such group"
+	}
+	foreach tab {rise_power fall_power} {
+	    set dt [lindex [::uscal::liberty::find_groups $dg $tab] 0]
+	    set pt [lindex [::uscal::liberty::find_groups $pg $tab] 0]
+	    if {$pt eq {}} {
+		return -code error "$where: predicted library has no $tab"
+	    }
+	    lappend out [dict merge [dict create cell $name pin $pname related $rel \
+		sense {} when $when table $tab] [Table $pt $dt $efl "$where $tab"]]
 	}
     }
     return $out

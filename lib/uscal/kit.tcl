@@ -51,7 +51,7 @@ proc ::uscal::kit::load {name} {
 	foreach key {description models spiceinit twin_prefix twin_layout
 	    twin_cdl twin_lef device_prefix magicrc default_corner default_cells settle_base settle_at_max_load
 	    settle_tolerance settle_retries settle_growth settle_steps time_step time_step_max
-	    cap_slew cap_load} {
+	    cap_point leakage_gmin spice_gmin spice_abstol max_cap_span max_cap_resolution} {
 	    interp alias $i $key {} ::uscal::kit::Set kit $key
 	}
 	interp alias $i corner {} ::uscal::kit::Corner kit
@@ -219,6 +219,17 @@ proc ::uscal::kit::conditions {kit cname} {
     }
     dict set c cap_scale [expr {[lindex $cap 0] *
 	[UnitScale 1[lindex $cap 1] f $path]}]
+    # Leakage in leakage_power_unit; internal energy in
+    # capacitive_load_unit times voltage_unit squared, as OpenSTA reads
+    # internal_power tables.
+    foreach {key attr base} {power_scale leakage_power_unit W volt_scale voltage_unit V
+	max_transition default_max_transition {}} {
+	if {[catch {::uscal::liberty::attr_value $lib $attr} v]} {
+	    return -code error -errorcode {USCAL KIT HEADER} "$path: header has no $attr"
+	}
+	dict set c $key [expr {$base eq "" ? $v : [UnitScale $v $base $path]}]
+    }
+    dict set c energy_scale [expr {[dict get $c cap_scale] * [dict get $c volt_scale] ** 2}]
     return $c
 }
 

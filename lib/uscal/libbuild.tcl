@@ -44,8 +44,35 @@ proc ::uscal::libbuild::library {name kit cname results} {
 	    [list complex index_1 [list [Seq $n1]]] \
 	    [list complex index_2 [list [Seq $n2]]]]]
     }
+    # The power tables' templates: one per output grid shape and per
+    # input table length.
+    set ptemplates {}
     dict for {cn r} $results {
-	lappend body [Cell $kit $r]
+	foreach a [dict get $r arcs] {
+	    lassign [dict get $a grid] tpl slews loads
+	    dict set ptemplates [PowerTemplate [llength $slews] [llength $loads]] \
+		[list [llength $slews] [llength $loads]]
+	}
+	if {[dict exists $r inputs]} {
+	    dict for {pin t} [dict get $r inputs] {
+		set n [llength [dict get $t slews]]
+		dict set ptemplates [PowerTemplate $n] [list $n]
+	    }
+	}
+    }
+    dict for {tpl size} $ptemplates {
+	set kids [list [list attr variable_1 input_transition_time]]
+	if {[llength $size] == 2} {
+	    lappend kids [list attr variable_2 total_output_net_capacitance]
+	}
+	set k 0
+	foreach n $size {
+	    lappend kids [list complex index_[incr k] [list [Seq $n]]]
+	}
+	lappend body [list group power_lut_template [list $tpl] $kids]
+    }
+    dict for {cn r} $results {
+	lappend body [Cell $kit $cname $r]
     }
     list group library [list $name] $body
 }
@@ -152,20 +179,37 @@ proc ::uscal::libbuild::Seq {n} {
 #
 #	One cell group.
 
-proc ::uscal::libbuild::Cell {kit r} {
+proc ::uscal::libbuild::Cell {kit cname r} {
     set cell [dict get $r cell]
     set power {}
     set ground {}
-    set body [list [list attr area [Num [::uscal::twin::area $kit [dict get $cell twin]]]]]
     dict for {pg type} [dict get $cell pg_pins] {
-	lappend body [list group pg_pin [list $pg] [list \
-	    [list attr pg_type $type] [list attr voltage_name $pg]]]
 	if {$type eq "primary_power"} {
 	    set power $pg
 	} elseif {$type eq "primary_ground"} {
 	    set ground $pg
 	}
     }
+    set body [list [list attr area [Num [::uscal::twin::area $kit [dict get $cell twin]]]]]
+    # Leakage: one group per input state, and their mean.
+    if {[dict exists $r leakage] && [llength [dict get $r leakage]]} {
+	lappend body [list attr cell_leakage_power [Num [::uscal::util::mean \
+	    [lmap sv [dict get $r leakage] {lindex $sv 1}]]]]
+	foreach sv [dict get $r leakage] {
+	    lassign $sv state v
+	    set kids {}
+	    if {[dict size $state]} {
+		lappend kids [list attr when [::uscal::arcs::when $state]]
+	    }
+	    lappend kids [list attr related_pg_pin $power] [list attr value [Num $v]]
+	    lappend body [list group leakage_power {} $kids]
+	}
+    }
+    dict for {pg type} [dict get $cell pg_pins] {
+	lappend body [list group pg_pin [list $pg] [list \
+	    [list attr pg_type $type] [list attr voltage_name $pg]]]
+    }
+    set cond [::uscal::kit::conditions $kit $cname]
     set arcs [lmap a [dict get $r arcs] {dict get $a arc}]
     set groups [::uscal::arcs::groups $arcs]
     dict for {pin p} [dict get $cell pins] {
@@ -181,23 +225,27 @@ proc ::uscal::libbuild::Cell {kit r} {
 		[list attr rise_capacitance [Num $cr]] \
 		[list attr fall_capacitance [Num $cf]]
 	}
-	# max_capacitance of an output and max_transition of an input: the
-	# largest load and slew its arcs were characterised at.
-	set maxcap {}
+	# max_capacitance of an output: the measured load at which its
+	# transition reaches the header's default_max_transition at the
+	# largest slew (measure::max_capacitance).  max_transition of an
+	# input: default_max_transition, where its arcs' grids reach it
+	# (else the largest slew they were characterised at).
+	if {[dict exists $r maxcap $pin]} {
+	    lappend pb [list attr max_capacitance [Num [dict get $r maxcap $pin]]]
+	}
 	set maxtran {}
 	foreach a [dict get $r arcs] {
 	    lassign [dict get $a grid] tpl slews loads
-	    if {[dict get $a arc pin] eq $pin} {
-		lappend maxcap [lindex $loads end]
-	    } elseif {[dict get $a arc related] eq $pin} {
+	    if {[dict get $a arc related] eq $pin} {
 		lappend maxtran [lindex $slews end]
 	    }
 	}
-	if {[llength $maxcap]} {
-	    lappend pb [list attr max_capacitance [Num [::uscal::util::max $maxcap]]]
-	}
 	if {[llength $maxtran]} {
-	    lappend pb [list attr max_transition [Num [::uscal::util::max $maxtran]]]
+	    lappend pb [list attr max_transition [Num [expr {min([dict get $cond max_transition],
+		[::uscal::util::max $maxtran])}]]]
+	}
+	if {[dict exists $r inputs $pin]} {
+	    lappend pb [InputPower [dict get $r inputs $pin] $power]
 	}
 	foreach g $groups {
 	    if {[dict get $g pin] eq $pin} {
@@ -205,6 +253,9 @@ proc ::uscal::libbuild::Cell {kit r} {
 		    lindex [dict get $r arcs] $k
 		}]]
 	    }
+	}
+	foreach g [PowerGroups $pin [dict get $r arcs]] {
+	    lappend pb [OutputPower $g $power]
 	}
 	lappend body [list group pin [list $pin] $pb]
     }
@@ -237,6 +288,96 @@ proc ::uscal::libbuild::Timing {g members} {
 	    [list complex values $rows]]]
     }
     list group timing {} $tb
+}
+
+# PowerTemplate --  the name of a power table's template of n1 (x n2).
+
+proc ::uscal::libbuild::PowerTemplate {n1 {n2 {}}} {
+    expr {$n2 eq "" ? "power_inputs_$n1" : "power_outputs_${n1}_$n2"}
+}
+
+# PowerGroups --
+#
+#	The internal_power groups of an output pin: per related pin, one
+#	group per sensitising state (its when) where there are several,
+#	and one without when whose tables are the mean over the states.
+#	Arguments: the pin, the cell's arc results ({arc tables grid}).
+#	Results: a list of {related when members}, members the arc
+#	results the tables come from.
+
+proc ::uscal::libbuild::PowerGroups {pin results} {
+    set byrel {}
+    foreach a $results {
+	if {[dict get $a arc pin] eq $pin} {
+	    dict lappend byrel [dict get $a arc related] $a
+	}
+    }
+    set out {}
+    dict for {rel members} $byrel {
+	if {[llength $members] > 1} {
+	    foreach m $members {
+		lappend out [list $rel [dict get $m arc when] [list $m]]
+	    }
+	}
+	lappend out [list $rel "" $members]
+    }
+    return $out
+}
+
+# OutputPower --
+#
+#	An output's internal_power group from PowerGroups' {related when
+#	members}: rise_power and fall_power on the delay grid, the mean
+#	over the members.  Arguments: the group, the power pg_pin.
+
+proc ::uscal::libbuild::OutputPower {g power} {
+    lassign $g rel when members
+    lassign [dict get [lindex $members 0] grid] tpl slews loads
+    set kids [list [list attr related_pin $rel]]
+    if {$when ne ""} {
+	lappend kids [list attr when $when]
+    }
+    lappend kids [list attr related_pg_pin $power]
+    set ptpl [PowerTemplate [llength $slews] [llength $loads]]
+    foreach tab {rise_power fall_power} {
+	set rows [Mean [lmap m $members {dict get $m tables $tab}]]
+	lappend kids [list group $tab [list $ptpl] [list \
+	    [list complex index_1 [list [join [lmap x $slews {Num $x}] ", "]]] \
+	    [list complex index_2 [list [join [lmap x $loads {Num $x}] ", "]]] \
+	    [list complex values [lmap row $rows {join [lmap x $row {Num $x}] ", "}]]]]
+    }
+    list group internal_power {} $kids
+}
+
+# InputPower --
+#
+#	An input's internal_power group: rise_power and fall_power over
+#	its slews, from char::InputEnergies' {slews rise_power fall_power}.
+
+proc ::uscal::libbuild::InputPower {t power} {
+    set slews [dict get $t slews]
+    set kids [list [list attr related_pg_pin $power]]
+    foreach tab {rise_power fall_power} {
+	lappend kids [list group $tab [list [PowerTemplate [llength $slews]]] [list \
+	    [list complex index_1 [list [join [lmap x $slews {Num $x}] ", "]]] \
+	    [list complex values [list [join [lmap x [dict get $t $tab] {Num $x}] ", "]]]]]
+    }
+    list group internal_power {} $kids
+}
+
+# Mean --  the point-wise mean of tables of the same shape.
+
+proc ::uscal::libbuild::Mean {tables} {
+    set n [llength $tables]
+    set out [lindex $tables 0]
+    foreach t [lrange $tables 1 end] {
+	set out [lmap ro $out rt $t {
+	    lmap a $ro b $rt {expr {$a + $b}}
+	}]
+    }
+    lmap row $out {
+	lmap x $row {expr {$x / double($n)}}
+    }
 }
 
 # Largest --

@@ -11,7 +11,9 @@
 #	                        table_values, table_index)
 #	    liberty_timing.tcl  timing groups (timing_groups, timing_group,
 #	                        timing_match)
-#	    liberty_edit.tcl    subset, merge, set_cell, units
+#	    liberty_edit.tcl    subset, merge, set_cell
+#	    liberty_units.tcl   units, unit_value, convert_units (and the
+#	                        table of what converts by which unit)
 #
 #	Tree nodes are plain Tcl lists:
 #
@@ -27,7 +29,8 @@ namespace eval ::uscal::liberty {
     namespace export parse_file parse_string write write_file normalise \
 	node_kind node_type node_name node_args children find_groups cell \
 	find_path attr_value set_attr table_values table_index \
-	subset merge set_cell timing_groups timing_group timing_match
+	subset merge set_cell timing_groups timing_group timing_match \
+	units unit_value convert_units
 }
 
 foreach ::uscal::liberty::f {
@@ -36,6 +39,7 @@ foreach ::uscal::liberty::f {
     liberty_tree.tcl
     liberty_timing.tcl
     liberty_edit.tcl
+    liberty_units.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::liberty::f]
 }

@@ -1,16 +1,12 @@
 # liberty_edit.tcl --
 #
 #	Whole-library edits on Liberty trees: subset (keep some cells),
-#	merge (cells of two libraries under the header of the first, refusing
-#	different units), set_cell (replace or add one cell), and unit_value
-#	(a unit attribute in SI terms).
+#	merge (cells of two libraries of one corner under the header of the
+#	first, the second's values converted into the first's units; what
+#	converts by which unit: liberty_units.tcl), set_cell (replace or add
+#	one cell).
 
 namespace eval ::uscal::liberty {
-    # Library unit attributes that must agree between merged libraries.
-    variable unitAttrs {
-	time_unit capacitive_load_unit voltage_unit current_unit
-	pulling_resistance_unit leakage_power_unit
-    }
     # Table templates copied from the second library by merge.
     variable templateGroups {
 	lu_table_template power_lut_template output_current_template
@@ -54,9 +50,13 @@ proc ::uscal::liberty::subset {tree cellnames} {
 
 # ::uscal::liberty::merge --
 #
-#	Cells of two libraries under the header of the first.  Table
-#	templates of the second that the first lacks are added; templates of
-#	the same name must be identical.
+#	Cells of two libraries under the header of the first.  Where a unit
+#	attribute of the second differs from the first's (by more than
+#	1e-9 relative, float rounding), every value of the second's cells
+#	and table templates that carries the unit is converted into the
+#	first's units first (liberty_units.tcl: convert_units' rules).
+#	Table templates of the second that the first lacks are added;
+#	templates of the same name must be identical once converted.
 #
 # Arguments:
 #	tree1, tree2	library groups.
@@ -64,23 +64,30 @@ proc ::uscal::liberty::subset {tree cellnames} {
 # Results:
 #	The merged library group.
 # Errors:
-#	A unit attribute differs in value (message gives both names and both
-#	values); a cell exists in both; a template differs.
+#	All "cannot merge: ...": a unit attribute that cannot be read
+#	(naming the library and the attribute) or that only one library has,
+#	-errorcode {USCAL LIBERTY UNITS}; a value of the second that cannot
+#	be converted (naming the library and where), the same code; another
+#	corner: nom_voltage, nom_temperature, nom_process or the default
+#	operating conditions differ (naming both libraries and values),
+#	{USCAL LIBERTY CORNER}; a cell in both, or a template that differs,
+#	{USCAL LIBERTY DUPLICATE}.
 
 proc ::uscal::liberty::merge {tree1 tree2 {name1 ""} {name2 ""}} {
-    variable unitAttrs
     variable templateGroups
     if {$name1 eq ""} { set name1 [lindex $tree1 2 0] }
     if {$name2 eq ""} { set name2 [lindex $tree2 2 0] }
-    foreach u $unitAttrs {
-	set v1 [attr_value $tree1 $u {}]
-	set v2 [attr_value $tree2 $u {}]
-	if {![SameUnit $v1 $v2]} {
-	    return -code error -errorcode {USCAL LIBERTY UNITS} \
-		"cannot merge: $u differs: $name1 has\
-		 [UnitText $v1], $name2 has [UnitText $v2]"
-	}
+    if {[catch {UnitFactors $tree2 $tree1 $name2 $name1} ufac opts]} {
+	dict set opts -level 1
+	return -options $opts "cannot merge: $ufac"
     }
+    CheckCorner $tree1 $tree2 $name1 $name2 [dict get $ufac voltage_unit]
+    set kf [KindFactors $ufac]
+    set convert 0
+    dict for {k f} $kf {
+	if {$f != 1.0} { set convert 1 }
+    }
+    set templates [Templates $tree2]
     set cells {}
     foreach c [find_groups $tree1 cell] {
 	dict set cells [lindex $c 2 0] 1
@@ -91,6 +98,12 @@ proc ::uscal::liberty::merge {tree1 tree2 {name1 ""} {name2 ""}} {
 	if {[lindex $kid 0] ne "group"} continue
 	set type [lindex $kid 1]
 	set name [lindex $kid 2 0]
+	if {$type ne "cell" && $type ni $templateGroups} continue
+	if {$convert && [catch {ConvertGroup $kid $kf $templates $name2 \
+		library [Label $tree2]} kid opts]} {
+	    dict set opts -level 1
+	    return -options $opts "cannot merge: $kid"
+	}
 	if {$type eq "cell"} {
 	    if {[dict exists $cells $name]} {
 		return -code error -errorcode {USCAL LIBERTY DUPLICATE} \
@@ -98,7 +111,7 @@ proc ::uscal::liberty::merge {tree1 tree2 {name1 ""} {name2 ""}} {
 	    }
 	    dict set cells $name 1
 	    lappend added $kid
-	} elseif {$type in $templateGroups} {
+	} else {
 	    set mine [find_groups $tree1 $type $name]
 	    if {![llength $mine]} {
 		set kids [InsertHeader $kids $kid]
@@ -157,68 +170,4 @@ proc ::uscal::liberty::set_cell {tree cell} {
     }
     lset tree 3 end+1 $cell
     return $tree
-}
-
-# ::uscal::liberty::unit_value --
-#
-#	A unit attribute in SI terms: "1ns" -> 1e-9, "1mA" -> 1e-3,
-#	{1.0 pf} (capacitive_load_unit's arguments) -> 1e-12.
-#
-# Arguments:
-#	v	the attribute value (simple value or complex argument list).
-# Results:
-#	The multiplier as a double.
-# Errors:
-#	"bad unit 'v'" when it cannot be read.
-
-proc ::uscal::liberty::unit_value {v} {
-    set s [string tolower [join $v ""]]
-    if {![regexp {^([-+0-9.e]*)([munpfk]?)(s|v|a|w|ohm|f)$} $s \
-	      -> num prefix base]} {
-	return -code error -errorcode {USCAL LIBERTY VALUE} "bad unit '$v'"
-    }
-    if {$num eq ""} { set num 1 }
-    if {![string is double -strict $num]} {
-	return -code error -errorcode {USCAL LIBERTY VALUE} "bad unit '$v'"
-    }
-    set scale [dict get {"" 1.0 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} \
-		   $prefix]
-    return [expr {$num * $scale}]
-}
-
-# ::uscal::liberty::SameUnit --
-#
-#	True when two unit values mean the same (both missing counts as the
-#	same; unreadable ones compare as canonical text).
-#
-# Arguments:
-#	v1, v2	unit attribute values, "" when missing.
-# Results:
-#	1 or 0.
-
-proc ::uscal::liberty::SameUnit {v1 v2} {
-    if {$v1 eq "" || $v2 eq ""} {
-	return [expr {$v1 eq $v2}]
-    }
-    if {[catch {unit_value $v1} a] || [catch {unit_value $v2} b]} {
-	return [expr {[lmap x $v1 {CanonValue $x}] eq
-		      [lmap x $v2 {CanonValue $x}]}]
-    }
-    return [expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}]
-}
-
-# ::uscal::liberty::UnitText --
-#
-#	Unit value as written in the library, for messages.
-#
-# Arguments:
-#	v	attribute value or "".
-# Results:
-#	Text such as "1ns" or "1.0 pf" or "(none)".
-
-proc ::uscal::liberty::UnitText {v} {
-    if {$v eq ""} {
-        return "(none)"
-    }
-    return [join $v " "]
 }

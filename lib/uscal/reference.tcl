@@ -25,9 +25,11 @@ namespace eval ::uscal::reference {
 #	Arguments: kit, corner name, our library tree.  Each unconditional
 #	timing group (the twins' tables have no `when') is compared with the
 #	twin's group of the same pin, related pin and timing_sense.
+#	The pins' capacitances, the leakage and the internal power are
+#	compared too (Pins, Leakage, Power).
 #	Results: a list of dictionaries, one per table: cell, twin, related,
-#	pin, sense, table, errors (list of relative errors, ours against
-#	shipped, as fractions), median (median absolute error).  Errors: a
+#	pin, sense, table, class, errors (list of relative errors, ours
+#	against shipped, as fractions), median (median absolute error).  Errors: a
 #	grid that differs from the twin's, or an arc the twin lacks, naming
 #	cell, arc and table.
 
@@ -51,9 +53,146 @@ proc ::uscal::reference::compare {kit cname lib} {
 	    foreach tab $tables {
 		lassign [Tables $t $tt $tab "cell $name arc $rel->$pname $tab"] ours ref where
 		set errs [Errors $ours $ref $where]
-		lappend out [dict create cell $name twin $twin related $rel \
-		    pin $pname sense $sense table $tab errors $errs \
-		    median [::uscal::util::median [lmap e $errs {expr {abs($e)}}]]]
+		lappend out [Entry $name $twin $rel $pname $sense $tab $tab $errs]
+	    }
+	}
+	lappend out {*}[Pins $name $twin $cell $tcell] {*}[Leakage $name $twin $cell $tcell] \
+	    {*}[Power $name $twin $cell $tcell]
+    }
+    return $out
+}
+
+# Entry --  one compared table or value set as compare gives it.
+
+proc ::uscal::reference::Entry {cell twin rel pin sense tab class errs} {
+    dict create cell $cell twin $twin related $rel pin $pin sense $sense \
+	table $tab class $class errors $errs \
+	median [::uscal::util::median [lmap e $errs {expr {abs($e)}}]]
+}
+
+# Pins --
+#
+#	The input pins' capacitances against the twin's: one entry per pin
+#	and attribute (rise_capacitance, fall_capacitance), class
+#	capacitance.  Errors: a pin the twin lacks, or a value missing on
+#	either side, naming cell and pin.
+
+proc ::uscal::reference::Pins {name twin cell tcell} {
+    set out {}
+    foreach pin [::uscal::liberty::find_groups $cell pin] {
+	set pname [::uscal::liberty::node_name $pin]
+	if {[::uscal::liberty::attr_value $pin direction {}] ne "input"} {
+	    continue
+	}
+	set tpin [lindex [::uscal::liberty::find_groups $tcell pin $pname] 0]
+	if {$tpin eq {}} {
+	    return -code error "cell $name pin $pname: twin $twin has no such pin"
+	}
+	foreach attr {rise_capacitance fall_capacitance} {
+	    set o [::uscal::liberty::attr_value $pin $attr {}]
+	    set r [::uscal::liberty::attr_value $tpin $attr {}]
+	    if {$o eq "" || $r eq ""} {
+		return -code error "cell $name pin $pname: $attr missing\
+		    ([expr {$o eq "" ? "ours" : "the twin's"}])"
+	    }
+	    lappend out [Entry $name $twin {} $pname {} $attr capacitance \
+		[list [expr {($o - $r) / abs($r)}]]]
+	}
+    }
+    return $out
+}
+
+# Leakage --
+#
+#	The leakage_power of each input state against the twin's group of
+#	the same state (its when read as a state, whatever the order of its
+#	terms), and cell_leakage_power: one entry, class leakage, table
+#	leakage_power.  Errors: a state the twin lacks, naming it.
+
+proc ::uscal::reference::Leakage {name twin cell tcell} {
+    set ref {}
+    foreach g [::uscal::liberty::find_groups $tcell leakage_power] {
+	dict set ref [State [::uscal::liberty::attr_value $g when {}]] \
+	    [::uscal::liberty::attr_value $g value]
+    }
+    set errs {}
+    foreach g [::uscal::liberty::find_groups $cell leakage_power] {
+	set when [::uscal::liberty::attr_value $g when {}]
+	set key [State $when]
+	if {![dict exists $ref $key]} {
+	    return -code error "cell $name leakage_power when \"$when\": twin $twin\
+		has no group of that state"
+	}
+	set r [dict get $ref $key]
+	lappend errs [expr {([::uscal::liberty::attr_value $g value] - $r) / abs($r)}]
+    }
+    set o [::uscal::liberty::attr_value $cell cell_leakage_power {}]
+    set r [::uscal::liberty::attr_value $tcell cell_leakage_power {}]
+    if {$o ne "" && $r ne ""} {
+	lappend errs [expr {($o - $r) / abs($r)}]
+    }
+    if {![llength $errs]} {
+	return {}
+    }
+    list [Entry $name $twin {} {} {} leakage_power leakage $errs]
+}
+
+# State --  a when ("A&!B") as a sorted list of {pin level}.
+
+proc ::uscal::reference::State {when} {
+    set out {}
+    foreach term [split [string map {" " ""} $when] &] {
+	if {$term eq ""} continue
+	if {[string index $term 0] eq "!"} {
+	    lappend out [list [string range $term 1 end] 0]
+	} else {
+	    lappend out [list $term 1]
+	}
+    }
+    lsort -index 0 $out
+}
+
+# Power --
+#
+#	Internal power against the twin's: each output's internal_power
+#	group without when against the twin's group of the same related
+#	pin (class internal_power, tables rise_power and fall_power), and
+#	each input's against the twin's input group (class input_power).
+#	A group the twin lacks is left out of the proof (the twins write
+#	no input power where an input always moves an output).  Errors: a
+#	grid that differs, naming cell, pin and table.
+
+proc ::uscal::reference::Power {name twin cell tcell} {
+    set out {}
+    foreach pin [::uscal::liberty::find_groups $cell pin] {
+	set pname [::uscal::liberty::node_name $pin]
+	set tpin [lindex [::uscal::liberty::find_groups $tcell pin $pname] 0]
+	if {$tpin eq {}} {
+	    continue
+	}
+	foreach g [::uscal::liberty::find_groups $pin internal_power] {
+	    if {[::uscal::liberty::attr_value $g when {}] ne ""} {
+		continue
+	    }
+	    set rel [::uscal::liberty::attr_value $g related_pin {}]
+	    set tg {}
+	    foreach c [::uscal::liberty::find_groups $tpin internal_power] {
+		if {[::uscal::liberty::attr_value $c related_pin {}] eq $rel
+			&& [::uscal::liberty::attr_value $c when {}] eq ""} {
+		    set tg $c
+		}
+	    }
+	    if {$tg eq {}} {
+		continue
+	    }
+	    set class [expr {$rel eq "" ? "input_power" : "internal_power"}]
+	    foreach tab {rise_power fall_power} {
+		set where "cell $name pin $pname internal_power[expr {$rel eq "" ? "" : " related_pin $rel"}] $tab"
+		lassign [Tables $g $tg $tab $where] ours ref
+		# The twins' power grids are their timing grids written to one
+		# digit more (0.1224745 against 0.122474).
+		lappend out [Entry $name $twin $rel $pname {} $tab $class \
+		    [Errors $ours $ref $where 1e-5]]
 	    }
 	}
     }
@@ -62,16 +201,18 @@ proc ::uscal::reference::compare {kit cname lib} {
 
 # ::uscal::reference::classes --
 #
-#	The comparison (see compare) gathered per cell and arc class: the
-#	class of a table is its kind (cell_rise: rising-output delay,
-#	cell_fall, rise_transition, fall_transition).  Results: a list of
+#	The comparison (see compare) gathered per cell and class: a timing
+#	table's class is its kind (cell_rise: rising-output delay,
+#	cell_fall, rise_transition, fall_transition); the other entries'
+#	are capacitance, leakage, internal_power and input_power.  Results: a list of
 #	dictionaries cell, table, arcs (how many), errors (all points of the
 #	cell's arcs of that class), median.
 
 proc ::uscal::reference::classes {cmp} {
     set by {}
     foreach t $cmp {
-	dict lappend by [list [dict get $t cell] [dict get $t table]] $t
+	set class [expr {[dict exists $t class] ? [dict get $t class] : [dict get $t table]}]
+	dict lappend by [list [dict get $t cell] $class] $t
     }
     set out {}
     dict for {key ts} $by {
@@ -128,10 +269,11 @@ proc ::uscal::reference::Tables {t tt tab where} {
 
 # Errors --
 #
-#	Point-wise relative errors of two tables on the same grid.
+#	Point-wise relative errors of two tables on the same grid (to tol
+#	relative, see same_grid).
 
-proc ::uscal::reference::Errors {ours ref where} {
-    same_grid $ours $ref $where "the twin's"
+proc ::uscal::reference::Errors {ours ref where {tol 1e-6}} {
+    same_grid $ours $ref $where "the twin's" $tol
     set errs {}
     foreach ro [::uscal::liberty::table_values $ours] rr [::uscal::liberty::table_values $ref] {
 	foreach o $ro r $rr {
@@ -143,20 +285,25 @@ proc ::uscal::reference::Errors {ours ref where} {
 
 # ::uscal::reference::same_grid --
 #
-#	Checks that two tables have the same index_1 and index_2 (to 1e-6
-#	relative).  Arguments: the two table groups, where (for errors) and
-#	whose the second is ("the twin's").  Errors: a count or a value that
+#	Checks that two tables have the same index_1 and index_2 (neither
+#	has index_2: a table of one index) (to 1e-6
+#	relative, or tol).  Arguments: the two table groups, where (for
+#	errors), whose the second is ("the twin's") and, optional, tol.  Errors: a count or a value that
 #	differs, naming where.
 
-proc ::uscal::reference::same_grid {ours ref where whose} {
+proc ::uscal::reference::same_grid {ours ref where whose {tol 1e-6}} {
     foreach k {1 2} {
+	if {[::uscal::liberty::attr_value $ours index_$k {}] eq ""
+		&& [::uscal::liberty::attr_value $ref index_$k {}] eq ""} {
+	    continue
+	}
 	set a [::uscal::liberty::table_index $ours $k]
 	set b [::uscal::liberty::table_index $ref $k]
 	if {[llength $a] != [llength $b]} {
 	    return -code error "$where: index_$k has [llength $a] points, $whose [llength $b]"
 	}
 	foreach x $a y $b {
-	    if {abs($x - $y) > 1e-6 * max(abs($y), 1e-12)} {
+	    if {abs($x - $y) > $tol * max(abs($y), 1e-12)} {
 		return -code error "$where: index_$k $x differs from $whose $y"
 	    }
 	}

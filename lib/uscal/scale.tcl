@@ -25,8 +25,11 @@
 #	largest square inside its ball, clipped to the span.
 #
 #	Responses are the tables of every arc (delay and transition, in
-#	library time units) and every pin capacitance; the fit may act on a
-#	transform of them (transforms).
+#	library time units; internal power, in library energy units), every
+#	pin capacitance, the leakage of every input state, the inputs'
+#	internal energies and the outputs' max_capacitance, all from the
+#	same runs; the fit may act on a transform of the delay and
+#	transition entries (transforms), which alone leave-one-out judges.
 
 namespace eval ::uscal::scale {
     # Options and their defaults (scale_run.tcl checks them).
@@ -202,8 +205,12 @@ proc ::uscal::scale::simulate {kit cnames cellsets work jobs per} {
 #	per pin capacitance edge, each a list over the samples.  Arguments:
 #	data (simulate's, merged), the variants, the sample corner names.
 #	Results: a list of {key values}; key is {variant cell k table i j}
-#	for a table entry (k the arc's index) or {variant cell pin cap e}
-#	(e 0 rise, 1 fall) for a capacitance.
+#	for a table entry (k the arc's index; table a delay, transition or
+#	internal power table), {variant cell pin cap e} (e 0 rise, 1 fall)
+#	for a capacitance, {variant cell n leakage -} for the leakage of the
+#	n-th input state, {variant cell pin input table s} for an input's
+#	internal energy at its s-th slew and {variant cell pin maxcap -} for
+#	an output's max_capacitance.
 
 proc ::uscal::scale::responses {data variants samples} {
     set out {}
@@ -237,15 +244,52 @@ proc ::uscal::scale::responses {data variants samples} {
 		    }]]
 		}
 	    }
+	    set n 0
+	    foreach sv [dict get $r leakage] {
+		lappend out [list [list $variant $cname $n leakage -] [lmap cn $samples {
+		    lindex [dict get $data $variant $cn $cname leakage] $n 1
+		}]]
+		incr n
+	    }
+	    dict for {pin t} [dict get $r inputs] {
+		foreach tab {rise_power fall_power} {
+		    for {set j 0} {$j < [llength [dict get $t slews]]} {incr j} {
+			lappend out [list [list $variant $cname $pin input $tab $j] [lmap cn $samples {
+			    lindex [dict get $data $variant $cn $cname inputs $pin $tab] $j
+			}]]
+		    }
+		}
+	    }
+	    dict for {pin c} [dict get $r maxcap] {
+		lappend out [list [list $variant $cname $pin maxcap -] [lmap cn $samples {
+		    dict get $data $variant $cn $cname maxcap $pin
+		}]]
+	    }
 	}
     }
     return $out
 }
 
-# ::uscal::scale::is_table --  1 for a response key of a table entry.
+# ::uscal::scale::kind --
+#
+#	The kind of a response key: timing (a delay or transition table
+#	entry, which leave-one-out judges and the transform acts on),
+#	power (an internal power table entry), cap, leakage, input or
+#	maxcap.
+
+proc ::uscal::scale::kind {key} {
+    set k [lindex $key 3]
+    if {$k in {cap leakage input maxcap}} {
+	return $k
+    }
+    expr {[lindex $key 3] in {rise_power fall_power} ? "power" : "timing"}
+}
+
+# ::uscal::scale::is_table --  1 for a response key of a delay or
+# transition table entry (the ones leave-one-out judges).
 
 proc ::uscal::scale::is_table {key} {
-    expr {[lindex $key 3] ne "cap"}
+    expr {[kind $key] eq "timing"}
 }
 
 # ::uscal::scale::loo --
@@ -281,7 +325,8 @@ proc ::uscal::scale::loo {pts vs resp opts time_scale} {
 # ::uscal::scale::predict --
 #
 #	Every response at a target (V, T): the MLS fit of each (transformed
-#	for table entries, as is for capacitances).  Arguments: unit points
+#	for delay and transition entries, the logarithm for leakage, as
+#	is for the rest).  Arguments: unit points
 #	and supplies of the samples, responses, options, the target's unit
 #	point and supply.  Results: a dictionary key -> value.
 #	Errors: a singular fit (mls).
@@ -293,11 +338,25 @@ proc ::uscal::scale::predict {pts vs resp opts z v} {
     set out {}
     foreach r $resp {
 	lassign $r key ys
-	if {[is_table $key]} {
-	    set yt [lmap y $ys vv $vs {transform $tf fwd $y $vv}]
-	    dict set out $key [transform $tf inv [::uscal::mls::apply $c $yt] $v]
-	} else {
-	    dict set out $key [::uscal::mls::apply $c $ys]
+	switch -- [kind $key] {
+	    timing {
+		set yt [lmap y $ys vv $vs {transform $tf fwd $y $vv}]
+		dict set out $key [transform $tf inv [::uscal::mls::apply $c $yt] $v]
+	    }
+	    leakage {
+		# Leakage grows about exponentially with temperature: the
+		# fit is of its logarithm.
+		foreach y $ys {
+		    if {$y <= 0} {
+			return -code error "scale: cell [lindex $key 1] leakage state\
+			    [lindex $key 2] is $y at a sample: no logarithm to fit"
+		    }
+		}
+		dict set out $key [expr {exp([::uscal::mls::apply $c [lmap y $ys {expr {log($y)}}]])}]
+	    }
+	    default {
+		dict set out $key [::uscal::mls::apply $c $ys]
+	    }
 	}
     }
     return $out
@@ -335,7 +394,30 @@ proc ::uscal::scale::results {data variant first pred} {
 	    dict set caps $pin [list [dict get $pred [list $variant $cname $pin cap 0]] \
 		[dict get $pred [list $variant $cname $pin cap 1]]]
 	}
-	dict set out $cname [dict create cell [dict get $r cell] arcs $arcs caps $caps]
+	set leakage {}
+	set n 0
+	foreach sv [dict get $r leakage] {
+	    lappend leakage [list [lindex $sv 0] \
+		[dict get $pred [list $variant $cname $n leakage -]]]
+	    incr n
+	}
+	set inputs {}
+	dict for {pin t} [dict get $r inputs] {
+	    foreach tab {rise_power fall_power} {
+		set vals {}
+		for {set j 0} {$j < [llength [dict get $t slews]]} {incr j} {
+		    lappend vals [dict get $pred [list $variant $cname $pin input $tab $j]]
+		}
+		dict set t $tab $vals
+	    }
+	    dict set inputs $pin $t
+	}
+	set maxcap {}
+	dict for {pin c} [dict get $r maxcap] {
+	    dict set maxcap $pin [dict get $pred [list $variant $cname $pin maxcap -]]
+	}
+	dict set out $cname [dict create cell [dict get $r cell] arcs $arcs caps $caps \
+	    leakage $leakage inputs $inputs maxcap $maxcap]
     }
     return $out
 }

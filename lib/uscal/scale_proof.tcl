@@ -78,14 +78,15 @@ proc ::uscal::scaleproof::run {opts pts dir} {
     set out {}
     foreach p $pts s $scaled {
 	lassign $p v t
-	set ts [dict get [::uscal::kit::conditions [dict get $s fit kit] [dict get $s corner]] \
-	    time_scale]
+	set cond [::uscal::kit::conditions [dict get $s fit kit] [dict get $s corner]]
+	set ts [dict get $cond time_scale]
 	set direct [dict get $c libraries [dict get $s corner]]
 	set cmp {}
 	foreach variant [dict get $opts variants] {
 	    dict set cmp $variant [::uscal::holdout::compare \
 		[::uscal::liberty::parse_file [dict get $s libraries $variant]] \
-		[::uscal::liberty::parse_file [dict get $direct $variant]] $ts]
+		[::uscal::liberty::parse_file [dict get $direct $variant]] $ts \
+		[dict get $cond energy_scale]]
 	}
 	# The hold-out error goes into the scale run's own report too.
 	set rows [lmap variant [dict keys $cmp] {
@@ -108,22 +109,27 @@ proc ::uscal::scaleproof::run {opts pts dir} {
 #	per cell and table kind (report::holdout), and the worst of all.
 
 proc ::uscal::scaleproof::report {proof} {
-    set md "| hold-out corner | V | T (C) | sample corners | simulations | worst delay/transition (x bound) | worst capacitance (x bound) |\n"
-    append md "|---|---|---|---|---|---|---|\n"
+    set md "| hold-out corner | V | T (C) | sample corners | simulations | worst delay/transition (x bound) | worst capacitance | worst internal power | worst leakage | worst max_capacitance |\n"
+    append md "|---|---|---|---|---|---|---|---|---|---|\n"
     set rows {}
     foreach p $proof {
 	set s [dict get $p scale]
-	set wt 0.0
-	set wc 0.0
+	set w {0.0 0.0 0.0 0.0 0.0}
 	dict for {variant cmp} [dict get $p cmp] {
-	    set wt [expr {max($wt, [dict get [::uscal::holdout::worst $cmp] worst])}]
-	    set wc [expr {max($wc, [dict get [::uscal::holdout::worst $cmp \
-		{capacitance rise_capacitance fall_capacitance}] worst])}]
+	    set k 0
+	    foreach tabs {{} {capacitance rise_capacitance fall_capacitance}
+		{rise_power fall_power} {leakage_power cell_leakage_power} max_capacitance} {
+		set e [::uscal::holdout::worst $cmp $tabs]
+		if {$e ne {}} {
+		    lset w $k [expr {max([lindex $w $k], [dict get $e worst])}]
+		}
+		incr k
+	    }
 	    lappend rows [list [dict get $p corner] $variant $cmp]
 	}
-	append md [format "| %s | %g | %g | %d | %d | %.3f | %.3f |\n" [dict get $p corner] \
-	    [dict get $p vdd] [dict get $p temp] [llength [dict get $s samples]] \
-	    [dict get $s sims] $wt $wc]
+	append md [format "| %s | %g | %g | %d | %d | %.3f | %.3f | %.3f | %.3f | %.3f |\n" \
+	    [dict get $p corner] [dict get $p vdd] [dict get $p temp] \
+	    [llength [dict get $s samples]] [dict get $s sims] {*}$w]
     }
     append md "\n[::uscal::report::holdout $rows]"
 }

@@ -73,6 +73,27 @@ proc ::uscal::util::template {name} {
     readfile [file join $::uscal::root templates $name]
 }
 
+# ::uscal::util::template_sections --
+#
+#	A template file of several parts, each opened by a line "@@NAME":
+#	a dictionary NAME -> text (each line ending in a newline).  Errors:
+#	text before the first part, naming the file.
+
+proc ::uscal::util::template_sections {name} {
+    set out {}
+    set part {}
+    foreach line [split [string trimright [template $name] \n] \n] {
+	if {[regexp {^@@(\w+)\s*$} $line -> part]} {
+	    dict set out $part ""
+	} elseif {$part eq ""} {
+	    return -code error "templates/$name: text before its first @@ part"
+	} else {
+	    dict append out $part $line\n
+	}
+    }
+    return $out
+}
+
 # ::uscal::util::median --
 #
 #	Median of a non-empty list of numbers.
@@ -88,6 +109,17 @@ proc ::uscal::util::median {xs} {
 	return [lindex $s $m]
     }
     expr {([lindex $s $m-1] + [lindex $s $m]) / 2.0}
+}
+
+# ::uscal::util::mean --
+#
+#	Mean of a non-empty list of numbers.
+
+proc ::uscal::util::mean {xs} {
+    if {![llength $xs]} {
+	return -code error "mean of an empty list"
+    }
+    expr {[::tcl::mathop::+ {*}$xs] / double([llength $xs])}
 }
 
 # ::uscal::util::max --

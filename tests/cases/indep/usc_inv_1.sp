@@ -21,8 +21,9 @@
 *   t_<id>_r, t_<id>_f  output transition: 20 % -> 80 % when it rises,
 *                       80 % -> 20 % when it falls
 *   q_<id>_r, q_<id>_f  (capacitance points only) charge the input source
-*                       delivers from the edge's start to the end of the
-*                       window; |q| / 1.8 V is rise_ / fall_capacitance.
+*                       delivers while its ramp is between 20 % and 80 %
+*                       of 1.8 V ("charge window" below);
+*                       |q| / (0.6 * 1.8 V) is rise_ / fall_capacitance.
 * A negative_unate arc's output falls on r (cell_fall, fall_transition)
 * and rises on f (cell_rise, rise_transition); positive_unate the reverse.
 *
@@ -48,11 +49,19 @@
 *   window            6 ns (edge at 0.1 ns, end 6.1 ns): the last
 *                     crossing any measure of the six decks reads is at
 *                     4.08 ns; against a 10 ns window every delay and
-*                     transition is the same to 0.0001 ps and every
-*                     charge within 0.08 %
+*                     transition is the same to 0.0001 ps
+*   charge window     the ramp's 20 % and 80 % crossings at index_1[2]
+*                     0.0531329 ns (ramp 88.55483 ps): from 0.1 ns +
+*                     0.2 * 88.55483 ps = 117.7110 ps to 0.1 ns + 0.8 *
+*                     88.55483 ps = 170.8439 ps, on both edges (a
+*                     falling input crosses 80 % first); ngspice's integ
+*                     interpolates at both ends (a 1 fF capacitor on
+*                     such a ramp gives 1.08 fC to 5 digits with 1 ps or
+*                     7 ps steps)
 *   tran 1p           largest internal step 1p; with tran 0.5p no delay
 *                     or transition of the six decks changes by more than
-*                     0.1 ps (largest 0.070 ps)
+*                     0.1 ps (largest 0.070 ps), no capacitance by more
+*                     than 0.2 % (largest 0.18 %, usc_nand2_2's B)
 *
 * The table of instances, read by tests/indep_check.tcl:
 *|  id    rel pin sense           when        side           variant   k slew(ns)  load(pF)   cap
@@ -156,17 +165,17 @@ Cl_an6x_f out_an6x_f 0 1.81284e-13
 * an2p
 .meas tran d_an2p_r trig v(in_an2p_r) val=0.9 rise=1 targ v(out_an2p_r) val=0.9 fall=1
 .meas tran t_an2p_r trig v(out_an2p_r) val=1.44 fall=1 targ v(out_an2p_r) val=0.36 fall=1
-.meas tran q_an2p_r integ i(Vin_an2p_r) from=1e-10 to=6.1e-09
+.meas tran q_an2p_r integ i(Vin_an2p_r) from=1.177109667e-10 to=1.708438667e-10
 .meas tran d_an2p_f trig v(in_an2p_f) val=0.9 fall=1 targ v(out_an2p_f) val=0.9 rise=1
 .meas tran t_an2p_f trig v(out_an2p_f) val=0.36 rise=1 targ v(out_an2p_f) val=1.44 rise=1
-.meas tran q_an2p_f integ i(Vin_an2p_f) from=1e-10 to=6.1e-09
+.meas tran q_an2p_f integ i(Vin_an2p_f) from=1.177109667e-10 to=1.708438667e-10
 * an2x
 .meas tran d_an2x_r trig v(in_an2x_r) val=0.9 rise=1 targ v(out_an2x_r) val=0.9 fall=1
 .meas tran t_an2x_r trig v(out_an2x_r) val=1.44 fall=1 targ v(out_an2x_r) val=0.36 fall=1
-.meas tran q_an2x_r integ i(Vin_an2x_r) from=1e-10 to=6.1e-09
+.meas tran q_an2x_r integ i(Vin_an2x_r) from=1.177109667e-10 to=1.708438667e-10
 .meas tran d_an2x_f trig v(in_an2x_f) val=0.9 fall=1 targ v(out_an2x_f) val=0.9 rise=1
 .meas tran t_an2x_f trig v(out_an2x_f) val=0.36 rise=1 targ v(out_an2x_f) val=1.44 rise=1
-.meas tran q_an2x_f integ i(Vin_an2x_f) from=1e-10 to=6.1e-09
+.meas tran q_an2x_f integ i(Vin_an2x_f) from=1.177109667e-10 to=1.708438667e-10
 * an3p
 .meas tran d_an3p_r trig v(in_an3p_r) val=0.9 rise=1 targ v(out_an3p_r) val=0.9 fall=1
 .meas tran t_an3p_r trig v(out_an3p_r) val=1.44 fall=1 targ v(out_an3p_r) val=0.36 fall=1

@@ -1,0 +1,1 @@
+Vpwr{{SFX}} vdd pwr{{SFX}} 0

@@ -1,0 +1,1 @@
+meas tran level_{{E}}_{{OUT}}{{SFX}} find v(n_{{OUT}}{{SFX}}) at={{TEND}}

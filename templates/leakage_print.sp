@@ -1,0 +1,2 @@
+let leakage{{SFX}} = i(Vpwr{{SFX}})
+print leakage{{SFX}}

@@ -55,7 +55,7 @@ and prints the verdict table of the reference proof.
     bin/uscal lint FILE.lib ...
     bin/uscal roundtrip FILE.lib [--out FILE]
     bin/uscal subset FILE.lib --cells a,b --out FILE
-    bin/uscal merge A.lib B.lib --out FILE
+    bin/uscal merge A.lib B.lib --out FILE                      # B's cells in A's units
 
 Every subcommand takes `--help`; options come in any order.  `char`
 prints one line on standard error per finished ngspice process (points
@@ -69,6 +69,21 @@ sections and `.include`s followed to the end, the `.spiceinit` and the
 OSDI modules it names) and the ngspice version, so a changed kit or
 simulator is never answered from the cache; entries are written under a
 temporary name and renamed, so runs sharing a cache lose nothing.
+
+`merge` puts B's cells under A's header.  Where a unit of B differs
+from A's (`time_unit`, `capacitive_load_unit`, `voltage_unit`,
+`current_unit`, `leakage_power_unit`, `pulling_resistance_unit`), every
+value of B's cells and table templates is converted into A's units
+first: times, capacitances, leakage, currents, internal energies (in
+`capacitive_load_unit` times `voltage_unit` squared) and each table's
+index by its template's `variable_N`, as read from B; the table of
+which attribute converts by which unit heads
+`lib/uscal/liberty_units.tcl`.  Units within 1e-9 of each other count as
+the same, so a factor of 1.001 is converted.  A unit it cannot read, a
+table or index variable of no known unit, another corner
+(`nom_voltage`, `nom_temperature`, `nom_process` or the default
+operating conditions), a cell in both or a template that differs is
+an error naming the files.
 
 ## Layout
 
@@ -303,8 +318,9 @@ divided by `slew_derate_from_library`.  An output that has not settled
 within 2 % of the rail at the end of its edge is run again with a
 longer window (twice at most, see Corners); one that still has not, or
 a measure that fails, is an error naming cell, arc and point.  The index values are those of
-the twin's table in the shipped Liberty; the pin capacitance is the
-charge the input source delivers over an edge.
+the twin's table in the shipped Liberty; the pin capacitance, the
+internal energies, the leakage and the limits come from the same
+processes (next section).
 
 **Variants in one process.**  The variants of a cell (plain and
 extracted netlists; in playback also the twin's schematic) are copies
@@ -346,13 +362,111 @@ the unconditional `IOPATH` first and the `COND` ones after it, and since
 `read_sdf` applies an unconditional `IOPATH` to every arc of the pin, the
 conditional values must come last to survive a write and read.
 
+## Power, pin capacitance and limits
+
+Every corner a cell is characterised at (and every sample corner of
+`scale`) gets, in the same ngspice process as its delay tables, the
+Liberty entries a power and signoff flow reads.  Each copy of the cell
+in a deck draws its supply through a 0 V source of its own (`Vpwr`,
+`templates/cell_supply.sp`), which feeds VPWR and the n-well VPB; VGND
+and the p-well are on 0.  Units are the header's: capacitance in
+`capacitive_load_unit`, leakage in `leakage_power_unit`, internal
+energy in `capacitive_load_unit` times `voltage_unit` squared (pJ for
+the hd headers), as OpenSTA reads `internal_power` tables.
+
+- **Pin capacitance** (`capacitance`, `rise_capacitance`,
+  `fall_capacitance`): the charge Q the input's source delivers while its
+  linear ramp crosses from the slew_lower to the slew_upper threshold,
+  C = |Q| / ((upper - lower) V), on the rising and the falling edge, at
+  the grid point of the pin's first arc given by index positions in
+  `kit.tcl` (`cap_point {2 2}`: index_1[2], index_2[2] of the twin's
+  grid); `capacitance` is their mean.  The twins give no
+  `rise_capacitance_range`, so none is written.
+- **Leakage**: one DC operating point per state of the inputs, every
+  input held at 0 or V, with gmin and abstol at 1e-18 for that point
+  (ngspice's default gmin, 1e-12, adds some 3.6 pA at 1.8 V and swamps
+  the leakage; 1e-18 is within 0.4 % of 1e-21, 1e-15 up to 7.5 % off)
+  and restored after it.
+  P = V I(Vpwr), one `leakage_power` group per state (`when` the state,
+  `related_pg_pin` the primary power pin) and `cell_leakage_power` their
+  mean, as the twins write it.
+- **Internal power** of an output, per arc (related input and side
+  state) on the delay grid, for the output's rising and falling edge:
+
+      E_int = V * integral of I(Vpwr) dt  -  1/2 C_load V^2  -  E_in
+
+  the integral from the input edge's start to the end of the edge's
+  window (the delay's: the output within 2 % of its rail), C_load the
+  grid's load, E_in the related
+  input's own internal energy on the edge that caused it (next item; 0
+  where it has none).  This is the shipped library's convention:
+  OpenSTA counts 1/2 C_load V^2 per output transition as switching
+  power (`Power::findSwitchingPower`) and adds an input's internal
+  power on every toggle of it, so switching plus internal plus input
+  energy is the supply's energy, and an output's `fall_power` is
+  negative at large loads (the supply gives next to nothing while the
+  load discharges).  One `internal_power` group per related pin, and
+  where it has several sensitising states one per state (its `when`)
+  and one without `when` holding their mean.  An internal node may
+  settle after the output: on usc_xor2_1 A->X (`when` !B) at index_1[1]
+  the supply gives another 2.5 % of rise_power by 6 ns and 4.2 % by
+  40 ns (hand-written deck); the window leaves that tail out.
+- **Input internal power**, where an input can toggle without any
+  output following it (usc_nand2_2 A with B low; usc_a22oi_1,
+  usc_mux2i_1): per slew of its arcs' grid, V times the supply's charge
+  over the input edge (from its start to two ramps and 0.5 ns later),
+  the outputs at the grid's smallest load and checked to stay at their
+  level, the mean over every such state; `rise_power` and `fall_power`
+  of a group without `when` on the input pin.  An input that always
+  moves an output (the inverters, usc_xor2_1) has none, as its twin.
+- **Limits**: an output's `max_capacitance` is the largest load at
+  which its transition at the grid's largest slew stays within the
+  header's `default_max_transition` on both edges, the smallest over its
+  arcs: a bisection on the logarithm of the load from the grid's
+  smallest load to twice the load at which the twin's own table reaches
+  the limit (a guess that only sets the search's top: at ss the twins'
+  grids run on to about 5 ns, so their largest load is no guide, and
+  `scale`'s sample corners take the target's grid), in as many steps as
+  leave the last interval 0.5 % wide (11 on the tt grids), each trial's
+  window as long as its load needs; the lower end of the last interval
+  is written, and a limit outside the search is an error.
+  An input's `max_transition` is the header's `default_max_transition`,
+  which the grid's largest slew reaches.  No `min_capacitance`: the
+  twins have none, and no cell of the set has a load below which it
+  fails.
+
+Against the twins' shipped values at tt_025C_1v80 (`make`, report.md;
+median of each cell's class, plain / extracted):
+
+| class | usc_inv_1 | usc_inv_4 | usc_nand2_2 | usc_a22oi_1 | usc_mux2i_1 | usc_xor2_1 |
+|---|---|---|---|---|---|---|
+| capacitance | 11.0 / 1.9 % | 4.8 / 3.8 % | 6.7 / 2.9 % | 14.1 / 0.4 % | 13.3 / 2.8 % | 7.1 / 2.2 % |
+| internal power | 6.2 / 1.8 % | 3.2 / 1.6 % | 4.4 / 2.3 % | 24.2 / 3.2 % | 9.0 / 4.7 % | 35.5 / 22.3 % |
+| input power | | | 6.2 / 1.0 % | 18.9 / 9.6 % | 24.2 / 11.2 % | |
+| leakage | 78.1 / 78.0 % | 20.7 / 24.4 % | 62.1 / 57.9 % | 49.9 / 60.9 % | 55.3 / 60.2 % | 46.4 / 60.7 % |
+
+Where it does not hold (FIGURES.md rows 14 and 15):
+
+- **Leakage** is 2 to 5 times lower than the twins' in most states:
+  usc_inv_1 with A high draws 0.45 pA from VPWR and 0.80 pA from the
+  n-well, 2.24 pW against the twin's 10.46 pW, with A low 0.097 pW
+  against 0.196 pW.  The extracted netlists' junction areas do not
+  close it: the kit's models, as ngspice runs them here, leak less than
+  the twins' tables say.
+- **usc_xor2_1's output power**: the twin's group without `when` of
+  A->X is one sensitising state's (against ours with `when` "B": 9.8 %
+  rise_power, 18.3 % fall_power, plain), where ours is the mean over
+  both states, the expected value when the state is unknown.
+- **usc_mux2i_1's input power**, extracted: 11.2 %.
+
 ## Scale: a corner predicted from sampled corners
 
     bin/uscal scale --process tt --vdd 1.47 --temp 63 --cells ... --out DIR
 
 writes `DIR/uscal_sky130A_tt_063C_1v47.lib`, the same library `char`
 writes at that off-grid corner (header, every timing group with its
-`when`, every table, every pin capacitance; plain netlists by default,
+`when`, every table, every pin capacitance, the leakage, internal and
+input power and the limits; plain netlists by default,
 `--variants plain,extracted` for both), but predicted from a sequential
 experiment over supply and temperature, and `DIR/scale.md`: the samples,
 and per iteration and arc the simulation count and the leave-one-out
@@ -395,6 +509,12 @@ weight grows without bound at a sample, so the fit is exact there
 10 terms), `--alpha 5`; the values are fitted as they are (`--transform
 raw`).  The fit is linear in the sampled values, so one solve at the
 target gives one coefficient per sample for every entry of every table.
+The same samples give the power entries, predicted with the same
+coefficients: the internal energy tables, the inputs' energies, the
+capacitances and `max_capacitance` as they are, the leakage by its
+logarithm (it grows about exponentially with temperature).
+Leave-one-out judges the delay and transition tables alone, the
+statement's responses: the design is theirs.
 
 **Leave-one-out and resampling.**  After each batch every table entry
 is predicted at every sample corner from the other corners alone, and
@@ -509,9 +629,15 @@ Every library written gets every check (`tests/`):
   `when` naming an unknown pin, an `sdf_cond` that disagrees with its
   `when`, a non-unate arc written as one group and a sense the function
   cannot show;
-- the header, units, operating conditions, voltage map and limits
-  against the shipped header, read by a reader of the test's own
-  (`spec.test`), and the values the decks use; the header the project
+- the header, units (`leakage_power_unit`, and the internal energy
+  unit it gives with the load and voltage units), operating conditions,
+  voltage map and limits against the shipped header, read by a reader
+  of the test's own (`spec.test`), and the values the decks use: every
+  input's `max_transition` is `default_max_transition`, every output's
+  `max_capacitance` the load at which its own tables reach it at the
+  largest slew (within 5 %: beyond the grid the tables are read by
+  extrapolation; the smallest load, 6 % past either way, and a smaller
+  `max_transition` fail, 4 % passes); the header the project
   writes for each of the 16 shipped corners against its file, and an
   off-grid corner's against the values asked for (`spec_corners.test`);
 - the kit's corners against its shipped files (`kit.test`), corner
@@ -530,12 +656,27 @@ Every library written gets every check (`tests/`):
 - the cache key (a changed byte of a model file is a miss), runs
   sharing a cache, progress lines and the launcher (`runner_key.test`, `runner_jobs.test`,
   `cli.test`);
-- the reference proof per cell and arc class (`char.test`): median
-  within 25 % (plain) and 10 % (extracted), or a FIGURES.md row;
+- the reference proof per cell and class (`char.test`): the four timing
+  tables, pin capacitance, leakage, internal power and input power,
+  median within 25 % (plain) and 10 % (extracted), or a FIGURES.md row
+  that names the class (rows 14, 15); every cell's leakage groups, one
+  per input state, and their mean, its internal power groups per related
+  pin and state, input power exactly where an input can toggle alone,
+  and a `max_capacitance` that is no grid end point;
 - playback against the transistor netlists, and of the plain library
   against the twins' schematics (`playback.test`): 5 % or 2 ps;
 - independent hand-written decks (`tests/cases/indep/`, `indep.test`):
-  3 % or 1 ps on all four tables, 3 % on pin capacitance;
+  3 % or 1 ps on all four tables, 3 % on pin capacitance (the input
+  source's charge between its ramp's 20 and 80 % crossings); and for the
+  power entries (`indep_power.test`), every instance on a supply of its
+  own, 3 % on `usc_nand2_2`'s leakage in all four input states (DC
+  operating points at gmin and abstol 1e-18) and `cell_leakage_power`,
+  its pin A's input internal power and A->Y's internal power at one grid
+  point (less 1/2 C V^2 and that input energy), `usc_xor2_1`'s A->X
+  internal power (`when` !B) at two points, and `usc_nand2_2`'s
+  `max_capacitance`: every arc's transition at the largest slew at most
+  `default_max_transition` and within 3 % of it there, above it at 1.03
+  times the value;
 - the layout check (`char.test`): per table, the median share of delay
   or transition the layout adds over the plain netlist lies between 0
   (a plain table slower than its layout) and 40 % (measured: 8 % to
@@ -544,10 +685,34 @@ Every library written gets every check (`tests/`):
   reconvergent circuit (min and max analysis) within 10 % of ngspice,
   and keeps its delays through `write_sdf` and `read_sdf`
   (`sta.test`);
+- OpenSTA's `report_power` on a small design (`tests/cases/power/`: one
+  instance of each of the six cells and a second nand2, its SDC and a
+  hand-written SAIF) against one hand-written ngspice deck of the same
+  design, plain and extracted, each instance on its own supply, its
+  inputs toggling as the SAIF says in an order that gives every input
+  one rising and one falling edge in every state of the others each
+  period (`power.test`): per instance and library, internal power (the
+  supply's energy less 1/2 C V^2 per output transition and the
+  leakage) and leakage (a DC point per state, weighted by the state's
+  probability from the SAIF's duties, as OpenSTA weights its groups)
+  non-zero and within 10 %; deck, design, SDC and SAIF checked against
+  each other; one cell's internal power tables x 1.2 fail on its
+  instance alone;
 - Yosys maps a 4-bit adder and a 4:1 mux tree onto every combinational
   cell, the result is proven equivalent to the RTL, and `stat -liberty`
   reports the cells' areas (`yosys.test`);
 - planted faults, each caught by a value on its arc (`faults.test`);
+  the load unit scaled by 1000 when merging (`merge_fault.test`):
+  usc_nand2_2 written in 1 fF and taken across unconverted, a path
+  usc_inv_1 -> usc_nand2_2 timed by OpenSTA misses ngspice by far more
+  than 10 % at every point, naming usc_nand2_2 A -> Y; merged with the
+  conversion it is within 10 %, and with its capacitances 5 % off either
+  way still within;
+- merge (`liberty.test`): a library in 1 ps, 1 fF, 1 mV, 1 uA, 1 ohm and
+  1 uW, each unit alone and all at once, merges back to the sample's
+  values within 1e-6, every kind of value and table; load units 1.001
+  to 1.000000002 pF converted, within 1e-9 taken as written; unreadable
+  units, unknown tables and another corner refused, naming the file;
 - the method of `scale` on hand-made point sets (`scale_method.test`):
   the Latin hypercube's strata, MLS exact at every sample and
   reproducing its basis, the paper's weights, leave-one-out never using
@@ -555,8 +720,9 @@ Every library written gets every check (`tests/`):
   inscribed hypercube and clipping of eq. 10 in 2-D and 4-D, the bound's
   units just past and inside 1;
 - the hold-out proof of `scale` (`scale.test`): every table entry within
-  5 % or 2 ps and every capacitance within 5 % of `char` at three
-  corners no sample used; the scaled libraries pass lint, the round
+  5 % or 2 ps, every capacitance, leakage and `max_capacitance` within
+  5 %, every internal energy (outputs' and inputs') within 5 % or
+  0.5 fJ, of `char` at three corners no sample used; the scaled libraries pass lint, the round
   trip and OpenSTA's reading, with the target's header; hand-written
   decks at tt_063C_1v47 within the bound, failing on a library predicted
   with supply and temperature swapped in the query or doubled; the
@@ -567,8 +733,12 @@ Every library written gets every check (`tests/`):
 - every gate just past its limit on each side (`gates.test`, and the
   lint, merge and independent-deck tests);
 - the decks' shape without running them (`deck.test`): the variants of
-  a cell as copies in one deck, the playbacks' shared decks, the step
-  rule just inside and past each bound, a path's window;
+  a cell as copies in one deck, each on a supply of its own, the
+  playbacks' shared decks, the step rule just inside and past each
+  bound, a path's window, the measures beside the grid (an operating
+  point per input state at gmin 1e-18 with ngspice's own restored, each
+  input toggled where the output stays, a bisection per arc for
+  `max_capacitance`, centred where asked);
 - the time table (below) has a row for every test file and shared run:
   a planted file it misses fails its check (`timetable.test`, and the
   check at the end of `tests/all.tcl` over the run's own table); each of
@@ -605,7 +775,7 @@ that needs it (`tests/common.tcl`):
 Besides these, the tests run their own decks: playback at the corners
 and centre of every grid (one process per cell, the plain, extracted
 and schematic netlists side by side), the hand-written decks
-(`indep.test`, `indep_corner.test`), the timed paths (`sta.test`,
+(`indep.test`, `indep_corner.test`, `indep_power.test`), the timed paths (`sta.test`,
 `scale.test`), the command's own runs (`cli.test`) and the runner's
 small deck.
 

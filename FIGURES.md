@@ -5,7 +5,7 @@ the value measured (with the command that measured it), and the bound.
 A row leaves only when a test asserts its figure.  No release is cut
 while a row is here.
 
-CI wall time on two cores: 26 min 40 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache, nothing else running (837 passed; 84 ngspice processes, 8031 grid points, 3080 CPU seconds); the budget is 30 min.
+CI wall time on two cores: 26 min 58 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache, nothing else running (1029 passed; 94 ngspice processes, 8031 grid points, 2963 CPU seconds); the budget is 30 min.
 
 | # | what | measured | bound |
 |---|---|---|---|

@@ -569,20 +569,31 @@ targets share one sample set; each scaled with the defaults, and the
 three characterised directly by one `char` run: 39 sample corners (3822
 simulations: 39 x 98 grid points); LOO flagged 3 corners of 36, then
 none.  Worst error in units of the bound, over every entry of the table
-kind and both timing groups:
+kind and both timing groups (internal energy: both output groups and
+both inputs' tables; leakage: the four states and their mean):
 
-| hold-out corner | cell_rise | cell_fall | rise_transition | fall_transition | capacitance |
-|---|---|---|---|---|---|
-| tt_076C_1v90 | 0.082 | 0.199 | 0.093 | 0.048 | 0.019 |
-| tt_080C_1v52 | 0.059 | 0.123 | 0.132 | 0.080 | 0.004 |
-| tt_063C_1v47 | 0.068 | 0.074 | 0.100 | 0.074 | 0.005 |
+| hold-out corner | cell_rise | cell_fall | rise_transition | fall_transition | capacitance | rise_power | fall_power | leakage | max_capacitance |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_076C_1v90 | 0.082 | 0.199 | 0.093 | 0.057 | 0.043 | 0.010 | 0.212 | 0.560 | 0.024 |
+| tt_080C_1v52 | 0.062 | 0.123 | 0.132 | 0.080 | 0.022 | 0.033 | 0.119 | 0.823 | 0.016 |
+| tt_063C_1v47 | 0.069 | 0.074 | 0.092 | 0.066 | 0.005 | 0.040 | 0.078 | 0.486 | 0.015 |
+
+The internal energies' bound is 5 % or 0.5 fJ, whichever is larger:
+they cross zero where the supply's energy meets the half C V^2 taken
+off (a `fall_power` entry of 0.0007 pJ at tt_063C_1v47), where 5 %
+alone would ask for a few hundredths of a femtojoule.  Measured with 5 %
+alone, the worst of the three corners is 0.86 of it (0.53 to 0.86): the
+floor is not what passes the proof.  Leakage, fitted by its logarithm,
+is the closest to its bound.
 
 The hand-written deck of usc_nand2_2 at tt_063C_1v47 agrees with the
 scaled library to 0.041 of the bound; predicted with supply and
 temperature swapped in the query, the library misses it by 7.6 times.
 OpenSTA on the scaled library times the four-stage path usc_nand2_2
-A -> B -> A -> B within -3.4 to +2.8 % of one ngspice transient at the
-three corners.
+A -> B -> A -> B within -8.0 to +0.9 % of one ngspice transient at the
+three corners (-3.4 to +2.8 % with the earlier pin capacitance, the
+input's charge over the whole edge over V: 4.418 fF on usc_nand2_2's A,
+plain, where the charge between the slew thresholds gives 4.039 fF).
 
 `make scale-proof` runs the same on the six default cells at three
 points of the same seed (`reports/scale_proof.md`):
@@ -775,9 +786,10 @@ that needs it (`tests/common.tcl`):
 Besides these, the tests run their own decks: playback at the corners
 and centre of every grid (one process per cell, the plain, extracted
 and schematic netlists side by side), the hand-written decks
-(`indep.test`, `indep_corner.test`, `indep_power.test`), the timed paths (`sta.test`,
-`scale.test`), the command's own runs (`cli.test`) and the runner's
-small deck.
+(`indep.test`, `indep_corner.test`, `indep_power.test`), the design
+whose power OpenSTA reports (`power.test`), the timed paths
+(`sta.test`, `scale.test`, `merge_fault.test`), the command's own runs
+(`cli.test`) and the runner's small deck.
 
 **How the run is laid out.**  `tests/all.tcl` starts a maker
 (`tests/shared.tcl`) that makes `extraction`, `char`, `corners` and
@@ -797,11 +809,15 @@ the maker's rows ran beside the files', so the wall column adds up to
 more than the `elapsed` line under the table.  A file's wall time much
 larger than its CPU is a file that waited for the maker.
 
-On two cores the run is bound by its CPU: the run's CPU is 1.9 times
-its elapsed time, 91 % of it in ngspice (2802 of 3080 s), so its wall
-time follows the machine's speed: the same work (84 ngspice processes,
-8031 grid points) took 20 min 28 s with 2376 CPU seconds and 26 min
-40 s with 3080 on the same machine at two times of one day.
+On two cores the run is bound by its CPU: the run's CPU is 1.8 to 1.9
+times its elapsed time, 91 to 92 % of it in ngspice (2739 of 2963 s in
+the last measure), so its wall time follows the machine's speed: the
+same work (84 ngspice processes, 8031 grid points) took 20 min 28 s
+with 2376 CPU seconds and 26 min 40 s with 3080 on the same machine at
+two times of one day.  With the power entries, the leakage points and
+the `max_capacitance` searches in every characterisation, and the
+independent power decks, the report_power design and the merge fault
+(94 processes): 26 min 58 s, 2963 CPU seconds.
 
 ## Packages
 

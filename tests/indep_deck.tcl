@@ -113,20 +113,7 @@ proc ::uscal::indep::lint {text name cell {corner {}}} {
 		    from $t1 s in [format %.10g $ramp] s"
 	    }
 	    # The instance.
-	    set nodes {}
-	    foreach p [dict get $cell ports] {
-		if {[dict exists $cell pg_pins $p]} {
-		    lappend nodes [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
-		} elseif {$p eq $rel} {
-		    lappend nodes in_$i
-		} elseif {$p eq $out} {
-		    lappend nodes out_$i
-		} elseif {[dict exists $row side $p]} {
-		    lappend nodes [expr {[dict get $row side $p] ? "vdd" : "0"}]
-		} else {
-		    lappend nodes ?
-		}
-	    }
+	    set nodes [instance_nodes $cell $row $rel $out $i]
 	    set x [One $lines x$i $where problems]
 	    if {$x ne "" && $x ne "x$i [join $nodes] $sub"} {
 		lappend problems "$where: instance \"$x\", expected \"x$i [join $nodes] $sub\""
@@ -223,4 +210,32 @@ proc ::uscal::indep::Numbers {s want} {
 proc ::uscal::indep::Same {a b} {
     variable exact
     expr {[string is double -strict $a] && abs($a - $b) <= $exact * max(abs($a), abs($b))}
+}
+
+# ::uscal::indep::instance_nodes --
+#
+#	The nodes an instance of a deck row's cell should have, in port
+#	order: the related input on in_<i>, the output on out_<i>, each
+#	side input on vdd or 0 as the row says, pg pins on their supply
+#	node -- vdd_<i> for power and n-well where the instance has a
+#	supply of its own (own 1) -- and "?" for a port the row gives no
+#	node.
+
+proc ::uscal::indep::instance_nodes {cell row rel out i {own 0}} {
+    set nodes {}
+    foreach p [dict get $cell ports] {
+	if {[dict exists $cell pg_pins $p]} {
+	    set s [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
+	    lappend nodes [expr {$s eq "vdd" && $own ? "vdd_$i" : $s}]
+	} elseif {$p eq $rel} {
+	    lappend nodes in_$i
+	} elseif {$p eq $out} {
+	    lappend nodes out_$i
+	} elseif {[dict exists $row side $p]} {
+	    lappend nodes [expr {[dict get $row side $p] ? "vdd" : "0"}]
+	} else {
+	    lappend nodes ?
+	}
+    }
+    return $nodes
 }

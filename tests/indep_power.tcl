@@ -385,15 +385,7 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 			related_pin on pin [dict get $row pin]"
 		    continue
 		}
-		foreach t {rise_power fall_power} {
-		    if {![dict exists $m $t]} {
-			lappend failures "$entry: $t: the deck gave no value"
-		    } elseif {[catch {PowerAt $g $t $row 1} v]} {
-			lappend failures "$entry: $t: $v"
-		    } else {
-			Check failures comps "$entry: $t" [dict get $m $t] $v pJ
-		    }
-		}
+		CheckPower failures comps $entry $m $g $row 1
 	    }
 	    internal {
 		set entry "$cell [what $row] at (index_1\[[dict get $row k1]\]\
@@ -408,15 +400,7 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 			the library has [PowerGroups $pg [dict get $row related]]"
 		    continue
 		}
-		foreach t {rise_power fall_power} {
-		    if {![dict exists $m $t]} {
-			lappend failures "$entry: $t: the deck gave no value"
-		    } elseif {[catch {PowerAt $g $t $row 2} v]} {
-			lappend failures "$entry: $t: $v"
-		    } else {
-			Check failures comps "$entry: $t" [dict get $m $t] $v pJ
-		    }
-		}
+		CheckPower failures comps $entry $m $g $row 2
 		# The deck's window grew with the grid's largest load.
 		set tab [lindex [::uscal::liberty::find_groups $g rise_power] 0]
 		if {$tab ne "" && ![catch {::uscal::liberty::table_index $tab 2} i2]
@@ -557,6 +541,28 @@ proc ::uscal::indepp::PowerGroups {pg related} {
 #	group at a row's point: dims 1, index_1[k1] (a pin's input power);
 #	dims 2, (index_1[k1], index_2[k2]).  The indices must be the row's
 #	slew and load.  Errors: no table, another index, no value.
+
+# ::uscal::indepp::CheckPower --
+#
+#	A deck row's rise_power and fall_power (m: its measured values)
+#	against an internal_power group g of a library, at the row's point
+#	of a table of dims indices (PowerAt), each compared by Check; a
+#	value the deck or the library lacks is a failure.  Arguments: the
+#	failures' and comparisons' variable names (caller's), the entry's
+#	name, m, g, the row, dims.
+
+proc ::uscal::indepp::CheckPower {fvar cvar entry m g row dims} {
+    upvar 1 $fvar failures
+    foreach t {rise_power fall_power} {
+	if {![dict exists $m $t]} {
+	    lappend failures "$entry: $t: the deck gave no value"
+	} elseif {[catch {PowerAt $g $t $row $dims} v]} {
+	    lappend failures "$entry: $t: $v"
+	} else {
+	    uplevel 1 [list ::uscal::indepp::Check $fvar $cvar "$entry: $t" [dict get $m $t] $v pJ]
+	}
+    }
+}
 
 proc ::uscal::indepp::PowerAt {g t row dims} {
     set tab [lindex [::uscal::liberty::find_groups $g $t] 0]
@@ -852,21 +858,7 @@ proc ::uscal::indepp::lint {text name cell} {
 	    set e [string index $i end]
 	    # The instance and its supply.
 	    set own [expr {$rkind ne "maxcap"}]
-	    set nodes {}
-	    foreach p [dict get $cell ports] {
-		if {[dict exists $cell pg_pins $p]} {
-		    set s [::uscal::cells::supply_node [dict get $cell pg_pins $p]]
-		    lappend nodes [expr {$s eq "vdd" && $own ? "vdd_$i" : $s}]
-		} elseif {$p eq $rel} {
-		    lappend nodes in_$i
-		} elseif {$p eq $out} {
-		    lappend nodes out_$i
-		} elseif {[dict exists $row side $p]} {
-		    lappend nodes [expr {[dict get $row side $p] ? "vdd" : "0"}]
-		} else {
-		    lappend nodes ?
-		}
-	    }
+	    set nodes [::uscal::indep::instance_nodes $cell $row $rel $out $i $own]
 	    set x [::uscal::indep::One $lines x$i $where problems]
 	    if {$x ne "" && $x ne "x$i [join $nodes] $sub"} {
 		lappend problems "$where: instance \"$x\", expected \"x$i [join $nodes] $sub\""

@@ -100,4 +100,10 @@ test kit-3.1 {an unknown kit is an error naming the kits there are} -body {
     ::uscal::kit::load nokit
 } -returnCodes error -result {unknown kit "nokit": no kits/nokit/kit.tcl (kits: sky130A)}
 
+test kit-9.1 {a header's unit read for its base: 1nW as power, 1.0 pf as load; another base or an unreadable unit is refused, naming the file} -body {
+    list [format %g [::uscal::kit::UnitScale 1nW W h.lib]] [format %g [::uscal::kit::UnitScale "1.0 pf" f h.lib]] \
+	[catch {::uscal::kit::UnitScale 1nW s h.lib} m1] $m1 \
+	[catch {::uscal::kit::UnitScale 1xV V h.lib} m2] $m2
+} -result {1e-09 1e-12 1 {h.lib: unit "1nW" is not understood as one of s} 1 {h.lib: unit "1xV" is not understood as one of V}}
+
 cleanupTests

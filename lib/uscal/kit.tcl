@@ -235,15 +235,16 @@ proc ::uscal::kit::conditions {kit cname} {
 
 # UnitScale --
 #
-#	"1ns" -> 1e-9 for base "s"; "1pf" -> 1e-12 for base "f".
+#	"1ns" -> 1e-9 for base "s"; "1pf" -> 1e-12 for base "f"; read by
+#	liberty::unit_value.  Errors: a unit it cannot read, or of another
+#	base, naming the file.
 
 proc ::uscal::kit::UnitScale {text base path} {
-    set prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    set t [string tolower $text]
-    if {![regexp {^([0-9.eE+-]+)\s*([fpnum]?)} $t -> num pre]} {
-	return -code error "$path: unit \"$text\" is not understood"
+    if {[catch {::uscal::liberty::unit_value $text} v]
+	    || ![string match -nocase *$base [string trim $text]]} {
+	return -code error "$path: unit \"$text\" is not understood as one of $base"
     }
-    expr {$num * [dict get $prefixes $pre]}
+    return $v
 }
 
 # Complex --

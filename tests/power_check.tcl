@@ -540,20 +540,15 @@ proc ::uscal::power::LintInstance {deck sdc cells inst d} {
     if {[dict get $row cell] ne $cell} {
 	lappend p "$inst: row cell [dict get $row cell], design $cell"
     }
-    foreach pin $ins {
-	set port [dict get $d conns $pin]
-	if {![dict exists $sdc transition $port]
-		|| ![Same [dict get $sdc transition $port] [dict get $row slew]]} {
-	    lappend p "$inst: slew [dict get $row slew], design.sdc sets\
-		[expr {[dict exists $sdc transition $port] ? [dict get $sdc transition $port] : "none"}] on $port"
-	}
-    }
-    foreach pin $outs {
-	set port [dict get $d conns $pin]
-	if {![dict exists $sdc load $port]
-		|| ![Same [dict get $sdc load $port] [dict get $row load]]} {
-	    lappend p "$inst: load [dict get $row load], design.sdc sets\
-		[expr {[dict exists $sdc load $port] ? [dict get $sdc load $port] : "none"}] on $port"
+    # Each input's slew and each output's load, as the SDC sets them.
+    foreach {pins key col} [list $ins transition slew $outs load load] {
+	foreach pin $pins {
+	    set port [dict get $d conns $pin]
+	    if {![dict exists $sdc $key $port]
+		    || ![Same [dict get $sdc $key $port] [dict get $row $col]]} {
+		lappend p "$inst: $col [dict get $row $col], design.sdc sets\
+		    [expr {[dict exists $sdc $key $port] ? [dict get $sdc $key $port] : "none"}] on $port"
+	    }
 	}
     }
     set toggles [dict get $row toggles]

@@ -258,42 +258,29 @@ proc ::uscal::char::collect {kit plan out} {
 #	tables the library writes.
 
 proc ::uscal::char::InputEnergies {kit cond cell mine res} {
-    set sums {}
+    # pin -> slew -> the {rise fall} energies of its states.
+    set by {}
     if {[dict exists $mine input_energy]} {
 	foreach x [dict get $mine input_energy] {
-	    lassign [::uscal::measure::input_energy $kit $cond $cell $x $res] er ef
-	    dict lappend sums [dict get $x pin] [list [dict get $x slew] $er $ef]
+	    set key [list [dict get $x pin] [dict get $x slew]]
+	    set e [::uscal::measure::input_energy $kit $cond $cell $x $res]
+	    dict set by {*}$key [concat [expr {[dict exists $by {*}$key]
+		? [dict get $by {*}$key] : {}}] [list $e]]
 	}
     }
     set ein {}
     set inputs {}
     set es [dict get $cond energy_scale]
-    dict for {pin list} $sums {
-	set slews {}
-	foreach s $list {
-	    if {[lindex $s 0] ni $slews} {
-		lappend slews [lindex $s 0]
+    dict for {pin byslew} $by {
+	set t [dict create slews [dict keys $byslew] rise_power {} fall_power {}]
+	dict for {slew states} $byslew {
+	    foreach e {r f} tab {rise_power fall_power} k {0 1} {
+		set m [::uscal::util::mean [lmap rf $states {lindex $rf $k}]]
+		dict set ein $pin $e $slew $m
+		dict lappend t $tab [expr {$m / $es}]
 	    }
 	}
-	set rise {}
-	set fall {}
-	foreach slew $slews {
-	    set er {}
-	    set ef {}
-	    foreach s $list {
-		if {[lindex $s 0] == $slew} {
-		    lappend er [lindex $s 1]
-		    lappend ef [lindex $s 2]
-		}
-	    }
-	    set mr [::uscal::util::mean $er]
-	    set mf [::uscal::util::mean $ef]
-	    dict set ein $pin r $slew $mr
-	    dict set ein $pin f $slew $mf
-	    lappend rise [expr {$mr / $es}]
-	    lappend fall [expr {$mf / $es}]
-	}
-	dict set inputs $pin [dict create slews $slews rise_power $rise fall_power $fall]
+	dict set inputs $pin $t
     }
     list $ein $inputs
 }

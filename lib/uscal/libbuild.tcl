@@ -71,8 +71,9 @@ proc ::uscal::libbuild::library {name kit cname results} {
 	}
 	lappend body [list group power_lut_template [list $tpl] $kids]
     }
+    set cond [::uscal::kit::conditions $kit $cname]
     dict for {cn r} $results {
-	lappend body [Cell $kit $cname $r]
+	lappend body [Cell $kit $cond $r]
     }
     list group library [list $name] $body
 }
@@ -177,9 +178,10 @@ proc ::uscal::libbuild::Seq {n} {
 
 # Cell --
 #
-#	One cell group.
+#	One cell group.  Arguments: kit, the corner's conditions
+#	(kit::conditions), the cell's results (char::collect).
 
-proc ::uscal::libbuild::Cell {kit cname r} {
+proc ::uscal::libbuild::Cell {kit cond r} {
     set cell [dict get $r cell]
     set power {}
     set ground {}
@@ -209,7 +211,6 @@ proc ::uscal::libbuild::Cell {kit cname r} {
 	lappend body [list group pg_pin [list $pg] [list \
 	    [list attr pg_type $type] [list attr voltage_name $pg]]]
     }
-    set cond [::uscal::kit::conditions $kit $cname]
     set arcs [lmap a [dict get $r arcs] {dict get $a arc}]
     set groups [::uscal::arcs::groups $arcs]
     dict for {pin p} [dict get $cell pins] {

@@ -7,7 +7,9 @@
 #	  - playback's 5 % or 2 ps, in both regimes, and its level tolerance;
 #	  - the settle tolerance of a measured output;
 #	  - the layout check (a plain netlist no slower than its layout by
-#	    5 % or 2 ps).
+#	    5 % or 2 ps);
+#	  - the max_capacitance search: a result within 1 % of either end of
+#	    the search is an error (the limit lies outside it).
 #	No ngspice runs here: the gates are fed synthetic values.  The lint
 #	gates are in lint.test, the merge unit check in liberty.test, the
 #	independent-deck tolerance in indep.test.
@@ -147,5 +149,27 @@ test gates-6.9 {layout check: a whole library slower by a share past the limit f
 	list [dict get $v table] [dict get $v side]
     }]
 } -result {{cell_fall parasitics} {cell_rise parasitics} {fall_transition parasitics} {rise_transition parasitics}}
+
+# --- 7. the max_capacitance search's ends ------------------------------------
+
+test gates-7.1 {max_capacitance: a result 0.9 % inside either end of the search fails, 1.1 % inside passes, in library units} -body {
+    set arc [lindex [::uscal::arcs::of_cell [dict get [::uscal::test::cells plain] usc_inv_1]] 0]
+    set x [dict create i 7 low 0.0005 high 0.4]
+    lmap c {0.0005045 0.0005055 0.39644 0.39556} {
+	set res [dict create 7 [dict create values [list maxcap [expr {$c * 1e-12}]] failures {}]]
+	if {[catch {::uscal::measure::max_capacitance $cond $arc $x $res} v]} {
+	    set v fail
+	} else {
+	    set v [format %.6g $v]
+	}
+	set v
+    }
+} -result {fail 0.0005055 fail 0.39556}
+
+test gates-7.2 {max_capacitance: the error names cell, arc, the value and the search's ends} -body {
+    set arc [lindex [::uscal::arcs::of_cell [dict get [::uscal::test::cells plain] usc_inv_1]] 0]
+    ::uscal::measure::max_capacitance $cond $arc [dict create i 7 low 0.0005 high 0.4] \
+	[dict create 7 [dict create values {maxcap 3.99e-13} failures {}]]
+} -returnCodes error -result {cell usc_inv_1 arc A->Y (negative) max_capacitance (point 7): 0.399 is at an end of the search from 0.0005 to 0.4: the transition limit lies outside it}
 
 cleanupTests

@@ -7,13 +7,14 @@
 #	that section's corners), each library compared with its corner's
 #	shipped tables.  Writes build/corners.md: median (absolute and
 #	signed) and worst error per corner, cell and arc class, both
-#	variants; and a summary of it to standard output, which
-#	reports/corners.md holds a copy of: per corner and class the largest
-#	median over the cells; the signed median of each cell's rising delay;
-#	the medians outside the bound, gathered per variant, cell and class.
+#	variants; and a summary of it to reports/corners.md and standard
+#	output: per corner and class the largest median over the cells; the
+#	signed median of each cell's rising delay; the medians outside their
+#	bound, gathered per variant, cell and class; and the cells the gate
+#	left out of each corner's library (section "Left out").
 #
 #	Run (from the project root):  tclsh reports/corners.tcl ?JOBS?
-#	(JOBS: ngspice processes at once, default 4).  Each process takes at
+#	(JOBS: ngspice processes at once, default the cores).  Each process takes at
 #	most two corners of a model section (char's per_process), so that
 #	the eight ss corners of one cell are four processes, not one of
 #	eight times the length.  Output folder build/corners; results cached
@@ -41,44 +42,49 @@ proc ::corners::main {jobs} {
 	cells {} out [file join $::root build corners] jobs $jobs \
 	variants {plain extracted} celldir {} per_process 2]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    # corner -> variant -> classes
+    # corner -> variant -> classes; corner -> variant -> class -> bound;
+    # the gate's misses as {corner variant cell class median bound}.
     set by {}
+    set bounds {}
+    set misses {}
     foreach v [dict get $r comparisons] {
-	lassign $v variant file cmp bound cn
+	lassign $v variant file cmp bound cn gm bs
 	dict set by $cn $variant [::uscal::reference::classes $cmp]
+	dict set bounds $cn $variant $bs
+	foreach m $gm {
+	    lappend misses [list $cn $variant [dict get $m cell] [dict get $m class] \
+		[dict get $m median] [dict get $m bound]]
+	}
     }
     set head "Command: `make corners` (tclsh reports/corners.tcl $jobs): default\
 	cells of sky130A, plain and extracted, at the kit's [llength $cnames]\
 	shipped hd corners, [format %.0f $secs] s wall with $jobs ngspice processes\
 	at once ([expr {$::uscal::runner::started - $started}] processes run, the\
-	rest from the cache), at most two corners of a model section per process.  Error: relative, per table point, against the twin's\
+	rest from the cache), at most two corners of a model section per\
+	process.  Error: relative, per table point, against the twin's\
 	table in the corner's shipped Liberty; bound on each cell and\
-	class's median: 25 % plain, 10 % extracted.\n"
+	class's median: 25 % plain, 10 % extracted, or the kit's wider\
+	bound for a class at a model section ([WideBounds]).  A cell\
+	outside a bound is left out of that corner's library.\n"
     set full "# Reference proof at every shipped corner\n\n$head"
     set sum "# Reference proof at every shipped corner (summary)\n\n$head"
     append sum "\nLargest median over the cells, per corner and arc class,\
 	plain / extracted (the cell it belongs to in brackets where a bound\
 	is missed):\n\n"
     append sum "| corner | [join $tables { | }] |\n|---[string repeat |--- [llength $tables]]|\n"
-    set misses {}
     dict for {cn vs} $by {
 	set row "| $cn"
 	foreach tab $tables {
 	    set cellv {}
 	    foreach variant {plain extracted} {
-		set bound [::uscal::reference::bound $variant]
-		set worst {}
+		set bound [dict get $bounds $cn $variant $tab]
+		set ms {}
 		foreach c [dict get $vs $variant] {
-		    if {[dict get $c table] ne $tab} continue
-		    set m [dict get $c median]
-		    if {$worst eq {} || $m > [lindex $worst 0]} {
-			set worst [list $m [dict get $c cell]]
-		    }
-		    if {![::uscal::reference::within $m $bound]} {
-			lappend misses [list $cn $variant [dict get $c cell] $tab $m]
+		    if {[dict get $c table] eq $tab} {
+			lappend ms [list [dict get $c median] [dict get $c cell]]
 		    }
 		}
-		lassign $worst m cell
+		lassign [Worst $ms] m cell
 		set s [format %.1f [expr {$m * 100}]]
 		if {![::uscal::reference::within $m $bound]} {
 		    append s " ([string map {usc_ {}} $cell])"
@@ -114,21 +120,22 @@ proc ::corners::main {jobs} {
     # The misses, gathered per variant, cell and class over the corners.
     set groups {}
     foreach m $misses {
-	lassign $m cn variant cell tab v
-	dict lappend groups [list $variant $cell $tab] [list $v $cn]
+	lassign $m cn variant cell tab v b
+	dict lappend groups [list $variant $cell $tab] [list $v $cn $b]
     }
     set nclass [expr {[dict size $by] * [llength $cells] * [llength $tables]}]
     append sum "\nOutside the bound: [llength $misses] of [expr {2 * $nclass}]\
 	medians (corner, variant, cell, class)[expr {[llength $misses] ? ":" : "."}]\n\n"
     if {[llength $misses]} {
-	append sum "| variant | cell | class | corners | worst median |\n|---|---|---|---|---|\n"
+	append sum "| variant | cell | class | bound | corners | worst median |\n|---|---|---|---|---|---|\n"
 	dict for {key vs} $groups {
 	    lassign $key variant cell tab
-	    lassign [lindex [lsort -real -decreasing -index 0 $vs] 0] v cn
-	    append sum [format "| %s | %s | %s | %d | %.1f %% (%s) |\n" $variant \
-		$cell $tab [llength $vs] [expr {$v * 100}] $cn]
+	    lassign [Worst $vs] v cn b
+	    append sum [format "| %s | %s | %s | %.0f %% | %d | %.1f %% (%s) |\n" $variant \
+		$cell $tab [expr {$b * 100}] [llength $vs] [expr {$v * 100}] $cn]
 	}
     }
+    append sum [LeftOut $misses]
     # The full tables.
     dict for {cn vs} $by {
 	append full "\n## $cn\n\n| cell | class | plain median | plain signed | plain worst\
@@ -146,14 +153,68 @@ proc ::corners::main {jobs} {
     list $full $sum
 }
 
+# ::corners::Worst --
+#
+#	The element of a list of {median ...} whose median is the greatest
+#	(the first of equals: lsort is stable).
+
+proc ::corners::Worst {vs} {
+    lindex [lsort -real -decreasing -index 0 $vs] 0
+}
+
+# ::corners::LeftOut --
+#
+#	The summary's "Left out" section: one row per corner, variant and
+#	cell that the gate left out of that corner's library, with every
+#	class it missed.  tests/figures_leftout.test reads it beside
+#	FIGURES.md.  Argument: misses {corner variant cell class median
+#	bound}.
+
+proc ::corners::LeftOut {misses} {
+    set rows {}
+    foreach m $misses {
+	lassign $m cn variant cell tab v b
+	dict lappend rows [list $cn $variant $cell] \
+	    [format "%s %.1f %% > %.0f %%" $tab [expr {$v * 100}] [expr {$b * 100}]]
+    }
+    set md "\n## Left out\n\nCells left out of a corner's library by the gate\
+	(one row per corner, variant and cell; every class it missed):\n\n"
+    if {![dict size $rows]} {
+	return "${md}None.\n"
+    }
+    append md "| corner | variant | cell | classes outside |\n|---|---|---|---|\n"
+    dict for {key ts} $rows {
+	lassign $key cn variant cell
+	append md "| $cn | $variant | $cell | [join $ts {, }] |\n"
+    }
+    return $md
+}
+
+# ::corners::WideBounds --  the kit's wider bounds, as the header names them.
+
+proc ::corners::WideBounds {} {
+    set kit [::uscal::kit::load sky130A]
+    set out {}
+    foreach b [dict get $kit wide_bounds] {
+	lappend out [format "%s %s at %s: %.0f %%" [dict get $b variant] \
+	    [join [dict get $b classes] " and "] [dict get $b section] \
+	    [expr {[dict get $b bound] * 100}]]
+    }
+    expr {[llength $out] ? [join $out "; "] : "none"}
+}
+
 # ::corners::Signed --  the signed median of a class's errors (fraction).
 
 proc ::corners::Signed {cl} {
     ::uscal::util::median [dict get $cl errors]
 }
 
-set jobs [expr {[llength $argv] && [lindex $argv 0] ne "" ? [lindex $argv 0] : [::uscal::util::cores]}]
-lassign [::corners::main $jobs] full sum
-::uscal::util::writefile [file join $root build corners.md] $full
-puts $sum
-puts "written: build/corners.md"
+# Run as a script, not sourced (tests/gate.test sources it for its procs).
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set jobs [expr {[llength $argv] && [lindex $argv 0] ne "" ? [lindex $argv 0] : [::uscal::util::cores]}]
+    lassign [::corners::main $jobs] full sum
+    ::uscal::util::writefile [file join $root build corners.md] $full
+    ::uscal::util::writefile [file join $root reports corners.md] $sum
+    puts $sum
+    puts "written: build/corners.md, reports/corners.md"
+}

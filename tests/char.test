@@ -16,11 +16,6 @@ set kit [::uscal::kit::load sky130A]
 set cname tt_025C_1v80
 set cond [::uscal::kit::conditions $kit $cname]
 
-# Classes (cell, table) held outside the statement's bound by FIGURES.md,
-# each asserted at its wider bound (at most twice the statement's) with
-# the measured reason given there.  Every other class is asserted at the
-# statement's bound.
-set wideBound {}
 # Classes (variant, cell class) that FIGURES.md holds as not met, with
 # the row's number: each must have its row (naming cell and class), and
 # is reported, not asserted, until its figure is met.
@@ -172,13 +167,15 @@ foreach variant {plain extracted} {
 
     # Reference proof: per cell and arc class, the median error against
     # the twins' shipped tables within the variant's bound
-    # (reference::bound), or a class's wider bound with its FIGURES.md row.
+    # (reference::bound), a timing class within the gate's
+    # (reference::class_bound: the kit has no wider one at tt), or a
+    # class not met yet with its FIGURES.md row.
     foreach cl [::uscal::reference::classes [lindex [lsearch -inline -index 0 \
 	    [dict get $res comparisons] $variant] 2]] {
 	set name "[dict get $cl cell] [dict get $cl table]"
 	set b [::uscal::reference::bound $variant]
-	if {[dict exists $wideBound $variant $name]} {
-	    set b [dict get $wideBound $variant $name]
+	if {[dict get $cl table] in [::uscal::reference::timing_classes]} {
+	    set b [::uscal::reference::class_bound $kit $cname $variant [dict get $cl table]]
 	}
 	if {[dict exists $heldRows $variant $name]} {
 	    set row [dict get $heldRows $variant $name]

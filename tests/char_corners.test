@@ -3,9 +3,11 @@
 #	The shared corner run (common.tcl, ::uscal::test::corners): a fixed
 #	sample of three shipped corners other than the typical one (tt, ff,
 #	ss) and one off-grid corner, two cells, plain and extracted, in one
-#	char run.  Every library is written, passes lint and the round
-#	trip; the reference proof holds per corner, variant, cell and arc
-#	class at the statement's bounds (25 % plain, 10 % extracted); the
+#	char run.  Every library is written with both cells (the gate left
+#	none out), passes lint and the round trip; the reference proof holds
+#	per corner, variant, cell and arc class at the gate's bounds (the
+#	statement's 25 % plain and 10 % extracted, or the kit's wider bound
+#	of a class, kits/sky130A/bounds.tcl); the
 #	extracted netlists of each model section are made in the kit's RC
 #	style for it; report.md has one table per corner.
 
@@ -16,38 +18,9 @@ namespace eval ::charCorners {
     variable kit [::uscal::kit::load sky130A]
     variable off tt_063C_1v47
     variable all [concat $::uscal::test::sampleCorners [list $off]]
-    # Classes of arcs held outside the statement's bound by a FIGURES.md
-    # row, each at one wider bound for the class: {process variant tables
-    # bound}.  Extracted rising outputs at the ss corners (FIGURES.md row
-    # 13): measured by `make corners' at all eight ss corners and six
-    # cells, the largest median is 19.3 % (usc_inv_1 rise_transition,
-    # ss_n40C_1v76; cell_rise 16.7 % at ss_100C_1v60).  The reason,
-    # measured in the same run: the plain inverter's rising delay moves
-    # from -2.0 % at tt to +3.8 % at ss against the shipped tables, and
-    # the hrhc extraction (1.19 times the resistance, 1.17 to 1.19 times
-    # the capacitance of the nominal one, extract_style.test) adds 13 %
-    # more, where the nominal extraction adds 11 % at tt.  Falling
-    # outputs and every other corner keep the 10 %.
-    variable wideBound {
-	{ss extracted {cell_rise rise_transition} 0.20}
-    }
     # Classes not met at any corner yet, and their FIGURES.md rows.
     variable heldRows {leakage 14}
     variable held [dict keys $heldRows]
-}
-
-# ::charCorners::bound --
-#	The bound of a corner, variant and table: the statement's, or the
-#	wider one of its class in wideBound.
-proc ::charCorners::bound {cn variant table statement} {
-    variable wideBound
-    foreach w $wideBound {
-	lassign $w process v tables b
-	if {[string match ${process}_* $cn] && $v eq $variant && $table in $tables} {
-	    return $b
-	}
-    }
-    return $statement
 }
 
 test char-corners-1.1 {one Liberty per corner and variant, named as the kit names its corners} -body {
@@ -98,7 +71,7 @@ foreach c [dict get $::charCorners::res comparisons] {
 	    } -result {1 1}
 	    continue
 	}
-	set b [::charCorners::bound $cn $variant [dict get $cl table] $bound]
+	set b [::uscal::reference::class_bound $::charCorners::kit $cn $variant [dict get $cl table]]
 	test char-corners-2-$cn-$variant-[string map {" " _} $name] \
 	    "$cn $variant $name: median error against the twin within [expr {$b * 100}] %" -body {
 	    set m [dict get $cl median]
@@ -118,17 +91,21 @@ test char-corners-2.1 {every sample corner and variant has its proof: 2 cells x 
     }
 } -result {{tt_100C_1v80 plain 15} {ff_n40C_1v95 plain 15} {ss_100C_1v60 plain 15} {tt_063C_1v47 plain 0} {tt_100C_1v80 extracted 15} {ff_n40C_1v95 extracted 15} {ss_100C_1v60 extracted 15} {tt_063C_1v47 extracted 0}}
 
-test char-corners-2.3 {the wider bound covers its class only: ss, extracted, rising outputs; just past it fails, just inside passes} -body {
-    set out {}
-    foreach {cn v tab} {ss_100C_1v60 extracted cell_rise ss_n40C_1v28 extracted rise_transition
-	ss_100C_1v60 extracted cell_fall ss_100C_1v60 extracted fall_transition
-	ff_n40C_1v95 extracted cell_rise tt_100C_1v80 extracted rise_transition
-	ss_100C_1v60 plain cell_rise} {
-	lappend out [::charCorners::bound $cn $v $tab [::uscal::reference::bound $v]]
+test char-corners-2.3 {the gate left no cell of the sample out: every library holds both cells, no corner names a miss} -body {
+    lmap c [dict get $::charCorners::res comparisons] {
+	lassign $c variant file cmp bound cn misses
+	list $cn $variant [lmap g [::uscal::liberty::find_groups $::charCorners::lib($cn,$variant) cell] {
+	    ::uscal::liberty::node_name $g
+	}] [llength $misses]
     }
-    set b [::charCorners::bound ss_100C_1v60 extracted cell_rise 0.10]
-    lappend out [::uscal::reference::within 0.201 $b] [::uscal::reference::within 0.199 $b]
-} -result {0.20 0.20 0.10 0.10 0.10 0.10 0.25 0 1}
+} -result {{tt_100C_1v80 plain {usc_inv_1 usc_nand2_2} 0} {ff_n40C_1v95 plain {usc_inv_1 usc_nand2_2} 0} {ss_100C_1v60 plain {usc_inv_1 usc_nand2_2} 0} {tt_063C_1v47 plain {usc_inv_1 usc_nand2_2} 0} {tt_100C_1v80 extracted {usc_inv_1 usc_nand2_2} 0} {ff_n40C_1v95 extracted {usc_inv_1 usc_nand2_2} 0} {ss_100C_1v60 extracted {usc_inv_1 usc_nand2_2} 0} {tt_063C_1v47 extracted {usc_inv_1 usc_nand2_2} 0}}
+
+test char-corners-2.4 {the gate's bounds at the sample corners: the kit's wider bound on ss extracted rising outputs alone} -body {
+    lmap c [dict get $::charCorners::res comparisons] {
+	lassign $c variant file cmp bound cn misses bounds
+	list $cn $variant $bounds
+    }
+} -result {{tt_100C_1v80 plain {cell_rise 0.25 cell_fall 0.25 rise_transition 0.25 fall_transition 0.25}} {ff_n40C_1v95 plain {cell_rise 0.25 cell_fall 0.25 rise_transition 0.25 fall_transition 0.25}} {ss_100C_1v60 plain {cell_rise 0.25 cell_fall 0.25 rise_transition 0.25 fall_transition 0.25}} {tt_063C_1v47 plain {}} {tt_100C_1v80 extracted {cell_rise 0.10 cell_fall 0.10 rise_transition 0.10 fall_transition 0.10}} {ff_n40C_1v95 extracted {cell_rise 0.10 cell_fall 0.10 rise_transition 0.10 fall_transition 0.10}} {ss_100C_1v60 extracted {cell_rise 0.20 cell_fall 0.10 rise_transition 0.20 fall_transition 0.10}} {tt_063C_1v47 extracted {}}}
 
 # ::charCorners::Transplant --
 #	A library's text with the values of every table replaced, in order,

@@ -194,6 +194,33 @@ proc ::uscal::test::dir {name} {
     return $d
 }
 
+# ::uscal::test::patched_tree --
+#
+#	A copy of the project (everything but tests/, build/ and .git) in
+#	a fresh folder under the test output, with a patch of tests/faults/
+#	applied to it: the way a planted fault in the project's code or
+#	netlists is run, never in the tree itself.  Arguments: the patch's
+#	file name in tests/faults/ (or a path), the folder's name.  Results:
+#	the copy's root.  Errors: a patch that is missing or no longer
+#	applies, naming it and patch's own words.
+
+proc ::uscal::test::patched_tree {patch name} {
+    set p [file join $::uscal::root tests faults $patch]
+    if {![file isfile $p]} {
+	return -code error "patch $patch: no such file in tests/faults"
+    }
+    set d [dir $name]
+    foreach f [glob -directory $::uscal::root -tails *] {
+	if {$f ni {tests build}} {
+	    file copy [file join $::uscal::root $f] [file join $d $f]
+	}
+    }
+    if {[catch {exec patch -p1 --batch --forward -s -d $d -i $p 2>@1} msg]} {
+	return -code error "patch $patch does not apply to the tree: $msg"
+    }
+    return $d
+}
+
 # ::uscal::test::scaleproof --
 #
 #	The shared hold-out proof of scale, made on first call, on the

@@ -15,14 +15,23 @@ namespace eval ::uscal::char {}
 #	Options (dictionary): kit, corner, corners (list), process, vdd,
 #	temp, cells (list), out, jobs, variants (list), celldir and,
 #	optional, per_process (the most corners one ngspice process takes;
-#	0 or none: every corner of its model section).  Results: a
-#	dictionary with report (report.md's path), libraries (corner ->
-#	variant -> file), comparisons (a list of {variant file comparison
-#	bound corner}; comparison empty for an off-grid corner, which has no
-#	shipped tables) and, for a run of one corner, variant -> file.
-#	Errors: an unknown kit, corner, process, variant or cell, or a
-#	supply or temperature outside the kit's span, before anything is
-#	written; a failed ngspice run or measure, naming the cell and arc.
+#	0 or none: every corner of its model section).  At a corner the kit
+#	ships tables for, a cell that misses the reference gate
+#	(reference::gate) is left out of that corner's library: one line on
+#	standard error names it, the library's opening comment and
+#	report.md too.  Results: a dictionary with report (report.md's
+#	path), libraries (corner -> variant -> file, for the libraries
+#	written), comparisons (a list of {variant file comparison bound
+#	corner misses bounds}: comparison of every cell, empty for an
+#	off-grid corner, which has no shipped tables; file empty where every
+#	cell is left out; bound the statement's; misses as reference::gate
+#	gives them; bounds timing class -> its bound at the corner,
+#	reference::class_bound, empty off the grid) and, for a run of
+#	one corner, variant -> file.  Errors: an unknown kit, corner,
+#	process, variant or cell, or a supply or temperature outside the
+#	kit's span, before anything is written; a failed ngspice run or
+#	measure, naming the cell and arc; after everything else is
+#	written, a library whose every cell is left out (none written).
 #	The result also holds netlists: variant -> model section -> cell
 #	name -> the cell dictionary (cells.tcl) whose netlist the runs
 #	simulated (for extracted, the extraction in the section's RC
@@ -81,6 +90,7 @@ proc ::uscal::char::run {opts} {
     file mkdir $out
     lassign [execute $kit $work $joblist [dict get $opts jobs]] runs points
     set result [dict create libraries {} comparisons {} netlists $netlists]
+    set empty {}
     foreach variant [dict get $opts variants] {
 	set res [collect $kit [dict get $plans $variant] $runs]
 	foreach cn $cnames {
@@ -88,19 +98,38 @@ proc ::uscal::char::run {opts} {
 	    if {$variant ne "plain"} {
 		append libname _$variant
 	    }
-	    set lib [::uscal::libbuild::library $libname $kit $cn [dict get $res $cn]]
+	    lassign [Gated $kit $cn $variant $libname [dict get $res $cn]] lib cmp misses
 	    set file [file join $out $libname.lib]
-	    ::uscal::liberty::write_file $lib $file
-	    dict set result libraries $cn $variant $file
-	    set cmp {}
-	    if {[::uscal::corner::shipped $kit $cn]} {
-		set cmp [::uscal::reference::compare $kit $cn $lib]
+	    set left [::uscal::reference::left_out $misses]
+	    dict for {cell why} $left {
+		puts stderr "uscal char: $cn $variant: $cell left out: $why"
+	    }
+	    if {$lib eq {}} {
+		lappend empty "$cn $variant"
+		set file {}
+	    } else {
+		set note {}
+		if {[dict size $left]} {
+		    set note "Left out of this library, their median error against the\
+			twins' tables at $cn outside the bound (report.md):\n"
+		    dict for {cell why} $left {
+			append note "  $cell: $why\n"
+		    }
+		}
+		::uscal::liberty::write_file $lib $file $note
+		dict set result libraries $cn $variant $file
+	    }
+	    set bounds {}
+	    if {[llength $cmp]} {
+		foreach class [::uscal::reference::timing_classes] {
+		    dict set bounds $class [::uscal::reference::class_bound $kit $cn $variant $class]
+		}
 	    }
 	    dict lappend result comparisons [list $variant $file $cmp \
-		[::uscal::reference::bound $variant] $cn]
+		[::uscal::reference::bound $variant] $cn $misses $bounds]
 	}
     }
-    if {[llength $cnames] == 1} {
+    if {[llength $cnames] == 1 && [dict exists $result libraries [lindex $cnames 0]]} {
 	dict for {variant file} [dict get $result libraries [lindex $cnames 0]] {
 	    dict set result $variant $file
 	}
@@ -112,7 +141,42 @@ proc ::uscal::char::run {opts} {
 	variants [dict get $result comparisons] \
 	corners [lmap cn $cnames {CornerLine $kit $cn}]]]
     dict set result report [::uscal::util::writefile [file join $out report.md] $report]
+    if {[llength $empty]} {
+	return -code error -errorcode {USCAL CHAR EMPTY} "every cell is left out at\
+	    [join $empty {, }]: no library written there (the other libraries and\
+	    [dict get $result report] are)"
+    }
     return $result
+}
+
+# Gated --
+#
+#	A corner's library with the reference gate applied: at a corner the
+#	kit ships tables for, every cell is compared with its twin
+#	(reference::compare) and the cells that miss a timing class's bound
+#	(reference::gate) are left out of the library.  An off-grid corner
+#	has no shipped tables; its library holds every cell.  Arguments:
+#	kit, corner, variant, library name, the corner's char::collect
+#	results.  Results: {library comparison misses}: the library tree
+#	("" when every cell is left out), the comparison of every cell
+#	(empty off the grid) and the gate's misses.
+
+proc ::uscal::char::Gated {kit cn variant libname results} {
+    set lib [::uscal::libbuild::library $libname $kit $cn $results]
+    if {![::uscal::corner::shipped $kit $cn]} {
+	return [list $lib {} {}]
+    }
+    set cmp [::uscal::reference::compare $kit $cn $lib]
+    set misses [::uscal::reference::gate $kit $cn $variant $cmp [dict keys $results]]
+    if {![llength $misses]} {
+	return [list $lib $cmp {}]
+    }
+    set left [dict keys [::uscal::reference::left_out $misses]]
+    set kept [dict filter $results script {cell r} {expr {$cell ni $left}}]
+    if {![dict size $kept]} {
+	return [list {} $cmp $misses]
+    }
+    list [::uscal::libbuild::library $libname $kit $cn $kept] $cmp $misses
 }
 
 # ::uscal::char::Inputs --

@@ -31,9 +31,10 @@ proc ::uscal::kit::names {} {
 #	Reads a kit description.  Results:
 #	a dictionary with keys name, dir, models, spiceinit, corners (name ->
 #	{section liberty}), rc_styles (model section -> Magic extraction
-#	style), default_corner, default_cells and the stimulus settings.
-#	Errors: an unknown kit, naming the kits there are; a kit file that
-#	fails, naming the file; PDK_ROOT unset.
+#	style), default_corner, default_cells, the stimulus settings and
+#	wide_bounds (read_bounds of the bounds.tcl beside kit.tcl; none
+#	without one).  Errors: an unknown kit, naming the kits there are; a
+#	kit or bounds file that fails, naming the file; PDK_ROOT unset.
 
 proc ::uscal::kit::load {name} {
     set file [file join $::uscal::root kits $name kit.tcl]
@@ -46,28 +47,122 @@ proc ::uscal::kit::load {name} {
 	    "kit $name: PDK_ROOT is not set"
     }
     set kit [dict create name $name dir [file dirname $file] corners {} rc_styles {}]
-    set i [interp create -safe]
-    try {
-	foreach key {description models spiceinit twin_prefix twin_layout
-	    twin_cdl twin_lef device_prefix magicrc default_corner default_cells settle_base settle_at_max_load
-	    settle_tolerance settle_retries settle_growth settle_steps time_step time_step_max
-	    cap_point leakage_gmin spice_gmin spice_abstol max_cap_span max_cap_resolution} {
-	    interp alias $i $key {} ::uscal::kit::Set kit $key
-	}
-	interp alias $i corner {} ::uscal::kit::Corner kit
-	interp alias $i rc_style {} ::uscal::kit::RcStyle kit
-	$i eval [::uscal::util::readfile $file]
-    } on error {msg} {
-	return -code error -errorcode {USCAL KIT FILE} "$file: $msg"
-    } finally {
-	interp delete $i
+    set aliases [dict create corner ::uscal::kit::Corner rc_style ::uscal::kit::RcStyle]
+    foreach key {description models spiceinit twin_prefix twin_layout
+	twin_cdl twin_lef device_prefix magicrc default_corner default_cells settle_base settle_at_max_load
+	settle_tolerance settle_retries settle_growth settle_steps time_step time_step_max
+	cap_point leakage_gmin spice_gmin spice_abstol max_cap_span max_cap_resolution} {
+	dict set aliases $key [list ::uscal::kit::Set $key]
     }
+    EvalFile $file {USCAL KIT FILE} kit $aliases
     foreach key {models spiceinit default_corner} {
 	if {![dict exists $kit $key]} {
 	    return -code error -errorcode {USCAL KIT FILE} "$file: no $key"
 	}
     }
+    set bfile [file join [file dirname $file] bounds.tcl]
+    dict set kit wide_bounds [expr {[file exists $bfile] ? [read_bounds $kit $bfile] : {}}]
     return $kit
+}
+
+# ::uscal::kit::read_bounds --
+#
+#	The wider bounds on the reference proof's median that a kit's
+#	bounds.tcl gives (beside its kit.tcl), each one figure for a class
+#	of arcs at a named group of corners, as the statement allows:
+#	    wide_bound {section S variant V classes {C ...} bound B
+#	        reason R report FILE command CMD}
+#	S a model section of the kit (its shipped corners), V plain or
+#	extracted, each C one of reference::tables, B a fraction above the
+#	statement's bound for V (reference::bound) and at most twice it, R
+#	the measured reason, FILE a report of the project (relative to its
+#	root) that holds the measure, CMD the command that made it.
+#	Arguments: the kit dictionary (its corners), the file.  Results: a
+#	list of those dictionaries.  Errors: a bound that breaks any of the
+#	above, or a file that fails, naming the file and the bound.
+
+proc ::uscal::kit::read_bounds {kit file} {
+    set bounds {}
+    EvalFile $file {USCAL KIT BOUNDS} bounds {wide_bound ::uscal::kit::WideBound}
+    set sections {}
+    dict for {cn c} [dict get $kit corners] {
+	lappend sections [dict get $c section]
+    }
+    set k 0
+    set classes [::uscal::reference::timing_classes]
+    set keys {section variant classes bound reason report command}
+    foreach b $bounds {
+	incr k
+	set where "$file: wide_bound $k"
+	if {[catch {dict size $b}]} {
+	    return -code error -errorcode {USCAL KIT BOUNDS} "$where: not a list of keys and values"
+	}
+	foreach key $keys {
+	    if {![dict exists $b $key] || [string trim [dict get $b $key]] eq ""} {
+		return -code error -errorcode {USCAL KIT BOUNDS} "$where: no $key"
+	    }
+	}
+	foreach key [dict keys $b] {
+	    if {$key ni $keys} {
+		return -code error -errorcode {USCAL KIT BOUNDS} "$where: unknown key \"$key\""
+	    }
+	}
+	append where " ([dict get $b section], [dict get $b variant])"
+	if {[dict get $b section] ni $sections} {
+	    return -code error -errorcode {USCAL KIT BOUNDS} "$where: the kit has no\
+		model section \"[dict get $b section]\""
+	}
+	if {[dict get $b variant] ni {plain extracted}} {
+	    return -code error -errorcode {USCAL KIT BOUNDS} "$where: unknown variant\
+		\"[dict get $b variant]\" (plain, extracted)"
+	}
+	foreach c [dict get $b classes] {
+	    if {$c ni $classes} {
+		return -code error -errorcode {USCAL KIT BOUNDS} "$where: \"$c\" is no\
+		    class of the reference proof ([join $classes {, }])"
+	    }
+	}
+	set s [::uscal::reference::bound [dict get $b variant]]
+	set v [dict get $b bound]
+	if {![string is double -strict $v] || $v <= $s || $v > 2 * $s} {
+	    return -code error -errorcode {USCAL KIT BOUNDS} "$where: bound \"$v\" is not\
+		above the statement's $s and at most twice it ([expr {2 * $s}])"
+	}
+	if {![file isfile [file join $::uscal::root [dict get $b report]]]} {
+	    return -code error -errorcode {USCAL KIT BOUNDS} "$where: report\
+		\"[dict get $b report]\" does not exist"
+	}
+    }
+    return $bounds
+}
+
+# EvalFile --
+#
+#	Evaluates a kit's file in a safe interpreter whose only commands
+#	are the aliases given, each called with the name of the caller's
+#	variable var (which it sets through upvar) before its arguments.
+#	Arguments: file, the errorcode of a failure, the variable's name,
+#	a dictionary command -> {proc ?leading arguments?}.  Errors: the
+#	file's, naming it.
+
+proc ::uscal::kit::EvalFile {file code var aliases} {
+    upvar 1 $var state
+    set i [interp create -safe]
+    try {
+	dict for {cmd target} $aliases {
+	    interp alias $i $cmd {} [lindex $target 0] state {*}[lrange $target 1 end]
+	}
+	$i eval [::uscal::util::readfile $file]
+    } on error {msg} {
+	return -code error -errorcode $code "$file: $msg"
+    } finally {
+	interp delete $i
+    }
+}
+
+proc ::uscal::kit::WideBound {var spec} {
+    upvar 1 $var bounds
+    lappend bounds $spec
 }
 
 # Set, Corner, RcStyle --

@@ -49,15 +49,19 @@ proc ::uscal::liberty::write {tree} {
 # Arguments:
 #	tree	a node.
 #	path	destination file.
+#	comment	optional: text of a comment that opens the file.
 # Results:
 #	path.
 # Errors:
 #	File system errors; the temporary file is removed.
 
-proc ::uscal::liberty::write_file {tree path} {
+proc ::uscal::liberty::write_file {tree path {comment {}}} {
     set tmp $path.tmp[pid]
     try {
 	set text [write $tree]
+	if {$comment ne ""} {
+	    set text "/*\n[string map {*/ {* /}} [string trimright $comment]]\n*/\n$text"
+	}
 	set f [open $tmp w]
 	try {
 	    fconfigure $f -encoding utf-8 -translation lf

@@ -342,6 +342,93 @@ proc ::uscal::reference::bound {variant} {
     dict get {plain 0.25 extracted 0.10} $variant
 }
 
+# ::uscal::reference::timing_classes --
+#
+#	The classes of the timing gate: the four NLDM tables.
+
+proc ::uscal::reference::timing_classes {} {
+    variable tables
+    return $tables
+}
+
+# ::uscal::reference::class_bound --
+#
+#	The bound on the median of one class at one corner and variant: the
+#	kit's wider bound for the class at the corner's model section
+#	(kit::read_bounds), else the statement's (bound).  Results: the
+#	bound (fraction).
+
+proc ::uscal::reference::class_bound {kit cname variant class} {
+    set section [dict get [::uscal::kit::corner $kit $cname] section]
+    set wide [expr {[dict exists $kit wide_bounds] ? [dict get $kit wide_bounds] : {}}]
+    foreach b $wide {
+	if {[dict get $b section] eq $section && [dict get $b variant] eq $variant
+		&& $class in [dict get $b classes]} {
+	    return [dict get $b bound]
+	}
+    }
+    bound $variant
+}
+
+# ::uscal::reference::gate --
+#
+#	The gate on a library at a corner the kit ships tables for: every
+#	cell and timing class whose median (classes: the median of the
+#	absolute errors over all the points of the cell's arcs of that
+#	class) exceeds its bound (class_bound).  A cell with any such class
+#	is left out of the library.  Arguments: kit, corner, variant, the
+#	comparison (compare), optional: the cells it must judge.  Results:
+#	a list of dictionaries cell, class, median, bound, one per class
+#	missed, in the comparison's order.  Errors: a cell of those named
+#	that the comparison lacks a timing class of, naming it: a cell the
+#	gate cannot judge is never passed.
+
+proc ::uscal::reference::gate {kit cname variant cmp {cells {}}} {
+    variable tables
+    set out {}
+    set seen {}
+    foreach c [classes $cmp] {
+	set class [dict get $c table]
+	if {$class ni $tables} {
+	    continue
+	}
+	dict lappend seen [dict get $c cell] $class
+	set b [class_bound $kit $cname $variant $class]
+	if {![within [dict get $c median] $b]} {
+	    lappend out [dict create cell [dict get $c cell] class $class \
+		median [dict get $c median] bound $b]
+	}
+    }
+    foreach cell $cells {
+	foreach class $tables {
+	    if {![dict exists $seen $cell] || $class ni [dict get $seen $cell]} {
+		return -code error "cell $cell at $cname ($variant): no $class\
+		    compared with the twin, the gate cannot judge it"
+	    }
+	}
+    }
+    return $out
+}
+
+# ::uscal::reference::left_out --
+#
+#	The gate's misses (gate) by cell.  Results: a dictionary cell ->
+#	"class median % > bound %, ..." text.
+
+proc ::uscal::reference::left_out {misses} {
+    set out {}
+    foreach m $misses {
+	set t [format "%s median %.1f %% > %.0f %%" [dict get $m class] \
+	    [expr {[dict get $m median] * 100}] [expr {[dict get $m bound] * 100}]]
+	if {[dict exists $out [dict get $m cell]]} {
+	    dict append out [dict get $m cell] ", $t"
+	} else {
+	    dict set out [dict get $m cell] $t
+	}
+    }
+    return $out
+}
+
 # ::uscal::reference::against_layout --
 #
 #	The plain netlists against the extraction of the twins' layouts.

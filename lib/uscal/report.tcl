@@ -29,20 +29,32 @@ proc ::uscal::report::char {info} {
 	    append md "- $line\n"
 	}
     }
+    append md [LeftOut [dict get $info variants]]
     foreach v [dict get $info variants] {
-	lassign $v name file cmp bound corner
+	lassign $v name file cmp bound corner misses bounds
 	set title [expr {$corner eq "" ? "" : ", corner $corner"}]
-	append md "\n## Reference proof: $name netlist$title ([file tail $file])\n\n"
+	set written [expr {$file eq "" ? "no library written" : [file tail $file]}]
+	append md "\n## Reference proof: $name netlist$title ($written)\n\n"
 	if {![llength $cmp]} {
-	    append md "The kit ships no Liberty at this corner: no reference tables.\n"
+	    append md "The kit ships no Liberty at this corner: no reference tables,\
+		and no cell is gated by the kit's medians here.  The gate of\
+		this corner is the independent hand-written decks of the\
+		tests (`make check`).\n"
 	    continue
 	}
 	set classes [::uscal::reference::classes $cmp]
 	append md "Relative error of each table point against the twin's table in the\
 	    kit's shipped Liberty at the same corner and grid (unconditional\
 	    groups; the twins have no conditional ones); bound on the median\
-	    of each cell's arc class: [format %.0f [expr {$bound * 100}]] %.\n\n"
-	append md [verdicts $classes $bound]
+	    of each cell's arc class: [format %.0f [expr {$bound * 100}]] %"
+	dict for {class b} $bounds {
+	    if {$b != $bound} {
+		append md ", $class [format %.0f [expr {$b * 100}]] % (the kit's wider bound)"
+	    }
+	}
+	append md ".  A cell with a timing class outside its bound is left\
+	    out of the library; the other classes are reported, not gated.\n\n"
+	append md [verdicts $classes $bound $bounds]
 	append md "\nError histogram per cell and arc class (absolute relative error,\
 	    points per bin):\n\n"
 	set labels [dict keys [::uscal::reference::histogram {0}]]
@@ -69,21 +81,49 @@ proc ::uscal::report::char {info} {
 # ::uscal::report::verdicts --
 #
 #	The verdict table of a reference proof: per cell and arc class
-#	(reference::classes) the median and worst error, the points and
-#	"within" or "OUTSIDE" the bound.  Results: a Markdown table, which
-#	`uscal char' also prints.
+#	(reference::classes) the median and worst error, the points, the
+#	bound and "within" or "OUTSIDE" it.  Arguments: the classes, the
+#	statement's bound, optional: class -> bound for the classes whose
+#	bound is another (char::run's bounds).  Results: a Markdown table,
+#	which `uscal char' also prints.
 
-proc ::uscal::report::verdicts {classes bound} {
-    set md "| cell | class | arcs | median | worst | points | verdict |\n"
-    append md "|---|---|---|---|---|---|---|\n"
+proc ::uscal::report::verdicts {classes bound {bounds {}}} {
+    set md "| cell | class | arcs | median | worst | points | bound | verdict |\n"
+    append md "|---|---|---|---|---|---|---|---|\n"
     foreach c $classes {
 	set worst [::uscal::reference::worst [dict get $c errors]]
-	append md [format "| %s | %s | %d | %.1f %% | %.1f %% | %d | %s |\n" \
+	set b [expr {[dict exists $bounds [dict get $c table]]
+	    ? [dict get $bounds [dict get $c table]] : $bound}]
+	append md [format "| %s | %s | %d | %.1f %% | %.1f %% | %d | %.0f %% | %s |\n" \
 	    [dict get $c cell] [dict get $c table] [dict get $c arcs] \
 	    [expr {[dict get $c median] * 100}] [expr {$worst * 100}] \
-	    [llength [dict get $c errors]] \
-	    [expr {[::uscal::reference::within [dict get $c median] $bound]
+	    [llength [dict get $c errors]] [expr {$b * 100}] \
+	    [expr {[::uscal::reference::within [dict get $c median] $b]
 		   ? "within" : "OUTSIDE"}]]
     }
     return $md
+}
+
+# LeftOut --
+#
+#	report.md's table of the cells left out of a library by the
+#	reference gate: one row per corner, variant, cell and class missed.
+#	Argument: the report's variants list (char).
+
+proc ::uscal::report::LeftOut {variants} {
+    set md "\n## Left out\n\nCells left out of a corner's library: a timing\
+	class's median error against the twins' tables outside its bound.\n\n"
+    set rows {}
+    foreach v $variants {
+	lassign $v name file cmp bound corner misses
+	foreach m $misses {
+	    append rows [format "| %s | %s | %s | %s | %.1f %% | %.0f %% |\n" $corner $name \
+		[dict get $m cell] [dict get $m class] [expr {[dict get $m median] * 100}] \
+		[expr {[dict get $m bound] * 100}]]
+	}
+    }
+    if {$rows eq ""} {
+	return "${md}None.\n"
+    }
+    append md "| corner | variant | cell | class | median | bound |\n|---|---|---|---|---|---|\n$rows"
 }

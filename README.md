@@ -70,6 +70,30 @@ OSDI modules it names) and the ngspice version, so a changed kit or
 simulator is never answered from the cache; entries are written under a
 temporary name and renamed, so runs sharing a cache lose nothing.
 
+**Only proven models are written.**  At a corner the kit ships an hd
+Liberty for, `char` compares every cell with its twin's tables there
+(the reference proof) before it writes the library: a cell whose median
+error in any timing class (`cell_rise`, `cell_fall`, `rise_transition`,
+`fall_transition`: the median of the absolute errors over every point
+of its arcs of that class) exceeds the class's bound is left out of
+that corner's library.  The run prints one line per cell left out on
+standard error (`uscal char: ff_n40C_1v56 extracted: usc_a22oi_1 left
+out: rise_transition median 30.5 % > 10 %`), `report.md` lists them
+in its "Left out" table with every class missed, and the library opens
+with a comment naming them.  A library whose every cell is left out is
+not written: the run writes the other libraries and `report.md`, then
+exits non-zero.  The bounds are the statement's, 25 % (plain) and 10 %
+(extracted), unless the kit's `bounds.tcl` (beside its `kit.tcl`)
+gives a wider one: one figure for a class of arcs at a model section,
+at most twice the statement's, with its measured reason, the report
+and the command that measured it; the kit loader refuses a bound past
+twice, or one without its reason, report or command.  A corner off
+the kit's grid has no shipped tables: its libraries hold every cell,
+its gate is the independent hand-written decks of the tests, and its
+`report.md` says so.  Capacitance, leakage and internal power are
+compared with the twins and reported, not gated (FIGURES.md rows 14
+and 15 hold what they miss); their gate is the independent decks.
+
 `merge` puts B's cells under A's header.  Where a unit of B differs
 from A's (`time_unit`, `capacitive_load_unit`, `voltage_unit`,
 `current_unit`, `leakage_power_unit`, `pulling_resistance_unit`), every
@@ -92,11 +116,11 @@ an error naming the files.
 | `lib/uscal/` | the Tcl package, one file per concern (`uscal.tcl` lists them) |
 | `templates/` | ngspice deck templates and the path netlist template |
 | `cells/<kit>/` | one netlist per project cell, with `*@` lines for pins and function |
-| `kits/<kit>/` | kit description (`kit.tcl`) and the Magic extraction script |
+| `kits/<kit>/` | kit description (`kit.tcl`), its wider bounds on the reference gate (`bounds.tcl`) and the Magic extraction script |
 | `sta/` | OpenSTA scripts |
 | `synth/` | Yosys scripts: mapping, drive sizing and `stat -liberty`, equivalence proof |
 | `reports/` | short measurements behind the choices below, and the scripts that make them |
-| `tests/` | tcltest files, run by `tests/all.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
+| `tests/` | tcltest files, run by `tests/all.tcl`; inputs the project writes in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults as patches applied to a copy of the tree in `tests/faults/` |
 
 ## The cells
 
@@ -216,31 +240,72 @@ cells, extracted variant, in %:
 | tt_025C_1v80 | 9.1 | 2.5 | 9.4 | 2.8 |
 | tt_100C_1v80 | 8.9 | 3.4 | 8.8 | 3.1 |
 
-Where it does not hold (FIGURES.md row 13):
+The run of `make JOBS=6 corners` that filled the cache took 34 min 28 s
+on eight cores (48 ngspice processes, 40768 grid points); run again, it
+reads every result from the cache and writes `reports/corners.md`
+anew.
 
-- **Extracted rising outputs at ss** are slow: signed cell_rise medians
-  +4.8 to +16.7 % over the six cells, against +2.2 to +9.1 % at tt.
-  `usc_inv_1` misses 10 % at all eight ss corners (16.7 % cell_rise and
-  18.5 % rise_transition at ss_100C_1v60, worst 19.3 %), `xor2_1` and
-  `a22oi_1` at some.  The ss section moves each plain cell's rising
-  delay 1.4 to 5.9 points slower against the shipped tables than tt
-  does (ss_100C_1v60), and the hrhc extraction adds more than the
-  nominal one.  CI holds this class (ss, extracted, cell_rise and
-  rise_transition) at 20 %, the largest median measured, and every
-  other class at the statement's bound.
+**Which cells each corner's libraries hold.**  `char` leaves out of a
+corner's library every cell whose median in a timing class misses its
+bound there (see "Only proven models are written" above); `make
+corners` finds these, its "Left out" table, which FIGURES.md rows 16 to
+22 repeat per cell (`gate.test` checks that both name the same):
+
+| corner | plain library | extracted library |
+|---|---|---|
+| ff_100C_1v65 | all six | all but a22oi_1 |
+| ff_100C_1v95 | all but xor2_1 | all but a22oi_1 |
+| ff_n40C_1v56 | all six | all but a22oi_1 |
+| ff_n40C_1v65 | all six | all but a22oi_1 |
+| ff_n40C_1v76 | all six | all but a22oi_1 |
+| ff_n40C_1v95 | all but xor2_1 | all but a22oi_1 |
+| ss_100C_1v40 | all six | all six |
+| ss_100C_1v60 | all six | all six |
+| ss_n40C_1v28 | inv_1 only | all six |
+| ss_n40C_1v35 | all but inv_4, nand2_2, mux2i_1 | all six |
+| ss_n40C_1v40 | all but inv_4, mux2i_1 | all six |
+| ss_n40C_1v44 | all but mux2i_1 | all six |
+| ss_n40C_1v60 | all but mux2i_1 | all six |
+| ss_n40C_1v76 | all but a22oi_1, xor2_1 | all but mux2i_1 |
+| tt_025C_1v80 | all six | all six |
+| tt_100C_1v80 | all but a22oi_1 | all six |
+
+**The class bounds.**  The statement's 25 % (plain) and 10 %
+(extracted) for every class at every corner, but one, which the kit's
+`bounds.tcl` gives with its reason: **extracted `cell_rise` and
+`rise_transition` at the ss corners, 20 %** (twice the statement's).
+Extracted rising outputs at ss are slow: signed cell_rise medians +4.8
+to +16.7 % over the six cells, against +2.2 to +9.1 % at tt.  The ss
+section moves each plain cell's rising delay 1.4 to 5.9 points slower
+against the shipped tables than tt does (ss_100C_1v60; `usc_inv_1`
+from -2.3 % at tt to +0.3 to +4.5 % at ss), and the high-RC extraction
+(`ngspice(hrhc)`: 1.19 times the resistance and 1.17 to 1.19 times the
+capacitance of the nominal style) adds more than the nominal one does
+at tt.  `usc_inv_1` is 12.8 to 16.7 % (cell_rise) and 14.1 to 19.3 %
+(rise_transition) at the eight ss corners; under the 20 % bound every
+cell is held at ss in the extracted libraries but `usc_mux2i_1` at
+ss_n40C_1v76, whose falling transition (11.2 %) misses the unwidened
+10 %.  No plain class is widened: the statement's 25 % already allows
+for the plain netlists' missing parasitics.
+
+What the gate leaves out, and why:
+
 - **Extracted `usc_a22oi_1` rising outputs at ff** miss by 20.9 to
   30.5 %: its plain rising delay is 24 % fast at tt but only 7 to 9 %
   fast at ff, a move of 15 to 17 points where the other cells move by 0
   to 7: measured against the same model, the shipped ff tables of
   `sky130_fd_sc_hd__a22oi_1` are some 16 % faster than its tt tables.
-- **Plain rising transitions at the lowest ss supplies** (1.28 to
-  1.44 V, -40 C) miss 25 %: up to 44.6 % (`mux2i_1`, ss_n40C_1v28); the
-  plain netlists lack the layout's parasitics and are 17 to 25 % fast
-  on most rising outputs at every corner, and miss 25 % by a little at
-  two more: `xor2_1` cell_rise at ff_100C_1v95 and ff_n40C_1v95 (26.6
-  and 25.2 %), `a22oi_1` rise_transition at tt_100C_1v80 (25.5 %).
-- Falling outputs hold 10 % (extracted) at every corner for every cell
-  but one median, 11.2 % (`mux2i_1` fall_transition, ss_n40C_1v76).
+- **Plain rising outputs at the lowest ss supplies** (1.28 to 1.44 V,
+  -40 C) miss 25 %: up to 44.6 % (`mux2i_1` rise_transition,
+  ss_n40C_1v28); the plain netlists lack the layout's parasitics and
+  are 17 to 25 % fast on most rising outputs at every corner, and miss
+  25 % by a little at a few more: `xor2_1` cell_rise at ff_100C_1v95
+  and ff_n40C_1v95 (26.6 and 25.2 %), `a22oi_1` rise_transition at
+  tt_100C_1v80 (25.5 %), `a22oi_1` and `xor2_1` rise_transition at
+  ss_n40C_1v76 (26.7 and 26.8 %), `mux2i_1` rise_transition at
+  ss_n40C_1v60 (25.9 %).
+- **Extracted `usc_mux2i_1` at ss_n40C_1v76**: fall_transition 11.2 %,
+  the one falling median of any cell past 10 % at any corner.
 
 ### Speed (`make bench`)
 
@@ -656,8 +721,35 @@ Every library written gets every check (`tests/`):
 - a fixed sample of three shipped corners (tt_100C_1v80, ff_n40C_1v95,
   ss_100C_1v60) and the off-grid tt_063C_1v47, inv_1 and nand2_2, plain
   and extracted, in one run (`char_corners.test`): lint, round trip,
-  the reference proof per corner and class, the RC style of each
-  section's extraction;
+  the reference proof per corner and class at the gate's bounds, every
+  library holding both cells (a cell left out fails), the RC style of
+  each section's extraction;
+- the reference gate (`gate.test`): the median, not the mean, worst or
+  least, of a class's points over all its arcs, on unequal errors in
+  both orders; every timing class just past and just inside its bound
+  (25 %, 10 %, and the kit's 20 % at ss), ours slower and ours faster,
+  on one class of one cell while every other passes; power classes not
+  gated; the kit's `bounds.tcl` as committed, at twice the statement's
+  (read) and just past it (refused), plain and extracted, and with its
+  reason, report or command removed, an unknown section, class or key
+  or a missing brace (refused, naming the file); FIGURES.md's rows of
+  left-out cells name the same (variant, cell, corner) sets as the
+  "Left out" table of `reports/corners.md`, and that table removed, a
+  row garbled or dropped, or a FIGURES.md row garbled or short of a
+  corner fails; `make corners` reports the greatest median (unequal
+  medians in both orders) and writes a Left out table that reads back;
+- the gate in `uscal char` runs (`gate_run.test`): at ff_n40C_1v56,
+  extracted, `usc_a22oi_1` (rising medians past 10 %) is left out,
+  named on standard error, in `report.md`'s Left out table and in the
+  library's opening comment, `usc_inv_1` is written, and the library
+  passes lint and OpenSTA; `usc_a22oi_1` alone writes no library and
+  exits 1; four patches of `tests/faults/`, each applied to a copy of
+  the tree, lengthen one device of `usc_inv_1` so that at tt_025C_1v80,
+  plain, its cell_rise (pull-up, l = 0.2085 um) or cell_fall
+  (pull-down, l = 0.3635 um) median lands just past 25 % (25.4 % and
+  25.3 %: `usc_inv_1` alone left out, `usc_nand2_2` written), or just
+  inside (l = 0.2072 and 0.3598 um: 24.6 % and 24.5 %, both written);
+  a patch that no longer applies fails, naming it;
 - hand-written decks at the off-grid corner (literal `.temp 63`, 1.47 V,
   section `tt`) within 3 % or 1 ps at three grid points, failing when
   the temperature or supply is another corner's (`indep_corner.test`);

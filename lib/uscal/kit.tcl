@@ -73,10 +73,11 @@ proc ::uscal::kit::load {name} {
 #	    wide_bound {section S variant V classes {C ...} bound B
 #	        reason R report FILE command CMD}
 #	S a model section of the kit (its shipped corners), V plain or
-#	extracted, each C one of reference::tables, B a fraction above the
-#	statement's bound for V (reference::bound) and at most twice it, R
-#	the measured reason, FILE a report of the project (relative to its
-#	root) that holds the measure, CMD the command that made it.
+#	extracted, each C one of reference::timing_classes, B a fraction
+#	above the statement's bound for V (reference::bound) and at most
+#	twice it, R the measured reason, FILE a report of the project
+#	(relative to its root) that holds the measure, CMD the command that
+#	made it.
 #	Arguments: the kit dictionary (its corners), the file.  Results: a
 #	list of those dictionaries.  Errors: a bound that breaks any of the
 #	above, or a file that fails, naming the file and the bound.

@@ -881,7 +881,9 @@ and schematic netlists side by side), the hand-written decks
 (`indep.test`, `indep_corner.test`, `indep_power.test`), the design
 whose power OpenSTA reports (`power.test`), the timed paths
 (`sta.test`, `scale.test`, `merge_fault.test`), the command's own runs
-(`cli.test`) and the runner's small deck.
+(`cli.test`, and `gate_run.test`'s: `usc_inv_1` and `usc_a22oi_1`
+extracted at ff_n40C_1v56, and four patched copies of the tree at
+tt_025C_1v80) and the runner's small deck.
 
 **How the run is laid out.**  `tests/all.tcl` starts a maker
 (`tests/shared.tcl`) that makes `extraction`, `char`, `corners` and
@@ -909,7 +911,10 @@ with 2376 CPU seconds and 26 min 40 s with 3080 on the same machine at
 two times of one day.  With the power entries, the leakage points and
 the `max_capacitance` searches in every characterisation, and the
 independent power decks, the report_power design and the merge fault
-(94 processes): 26 min 58 s, 2963 CPU seconds.
+(94 processes): 26 min 58 s, 2963 CPU seconds.  With the reference
+gate's own `char` runs besides (`gate_run.test`: 250 CPU seconds, the
+ngspice processes of its subprocesses not counted in the 94): 26 min
+18 s, 2889 CPU seconds, 1109 tests passed.
 
 ## Packages
 

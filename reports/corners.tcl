@@ -11,7 +11,8 @@
 #	output: per corner and class the largest median over the cells; the
 #	signed median of each cell's rising delay; the medians outside their
 #	bound, gathered per variant, cell and class; and the cells the gate
-#	left out of each corner's library (section "Left out").
+#	left out of each corner's library (section "Left out",
+#	report::left_out, as report.md has it).
 #
 #	Run (from the project root):  tclsh reports/corners.tcl ?JOBS?
 #	(JOBS: ngspice processes at once, default the cores).  Each process takes at
@@ -43,10 +44,12 @@ proc ::corners::main {jobs} {
 	variants {plain extracted} celldir {} per_process 2]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     # corner -> variant -> classes; corner -> variant -> class -> bound;
-    # the gate's misses as {corner variant cell class median bound}.
+    # the gate's misses as {corner variant cell class median bound}, and
+    # as {corner variant misses} for the Left out section.
     set by {}
     set bounds {}
     set misses {}
+    set left {}
     foreach v [dict get $r comparisons] {
 	lassign $v variant file cmp bound cn gm bs
 	dict set by $cn $variant [::uscal::reference::classes $cmp]
@@ -55,6 +58,7 @@ proc ::corners::main {jobs} {
 	    lappend misses [list $cn $variant [dict get $m cell] [dict get $m class] \
 		[dict get $m median] [dict get $m bound]]
 	}
+	lappend left [list $cn $variant $gm]
     }
     set head "Command: `make corners` (tclsh reports/corners.tcl $jobs): default\
 	cells of sky130A, plain and extracted, at the kit's [llength $cnames]\
@@ -135,7 +139,7 @@ proc ::corners::main {jobs} {
 		$cell $tab [expr {$b * 100}] [llength $vs] [expr {$v * 100}] $cn]
 	}
     }
-    append sum [LeftOut $misses]
+    append sum [::uscal::report::left_out $left]
     # The full tables.
     dict for {cn vs} $by {
 	append full "\n## $cn\n\n| cell | class | plain median | plain signed | plain worst\
@@ -160,34 +164,6 @@ proc ::corners::main {jobs} {
 
 proc ::corners::Worst {vs} {
     lindex [lsort -real -decreasing -index 0 $vs] 0
-}
-
-# ::corners::LeftOut --
-#
-#	The summary's "Left out" section: one row per corner, variant and
-#	cell that the gate left out of that corner's library, with every
-#	class it missed.  tests/figures_leftout.test reads it beside
-#	FIGURES.md.  Argument: misses {corner variant cell class median
-#	bound}.
-
-proc ::corners::LeftOut {misses} {
-    set rows {}
-    foreach m $misses {
-	lassign $m cn variant cell tab v b
-	dict lappend rows [list $cn $variant $cell] \
-	    [format "%s %.1f %% > %.0f %%" $tab [expr {$v * 100}] [expr {$b * 100}]]
-    }
-    set md "\n## Left out\n\nCells left out of a corner's library by the gate\
-	(one row per corner, variant and cell; every class it missed):\n\n"
-    if {![dict size $rows]} {
-	return "${md}None.\n"
-    }
-    append md "| corner | variant | cell | classes outside |\n|---|---|---|---|\n"
-    dict for {key ts} $rows {
-	lassign $key cn variant cell
-	append md "| $cn | $variant | $cell | [join $ts {, }] |\n"
-    }
-    return $md
 }
 
 # ::corners::WideBounds --  the kit's wider bounds, as the header names them.

@@ -217,7 +217,7 @@ proc ::gate::reportLeft {text file} {
 	    set table 1
 	    continue
 	}
-	if {![regexp {^\| ([a-z]+_n?[0-9]+C_[0-9]v[0-9]+) \| (plain|extracted) \| (usc_\w+) \| ([a-z_]+ [0-9.]+ % > [0-9]+ %(, [a-z_]+ [0-9.]+ % > [0-9]+ %)*) \|$} \
+	if {![regexp {^\| ([a-z]+_n?[0-9]+C_[0-9]v[0-9]+) \| (plain|extracted) \| (usc_\w+) \| ([a-z_]+ median [0-9.]+ % > [0-9]+ %(, [a-z_]+ median [0-9.]+ % > [0-9]+ %)*) \|$} \
 		$line -> cn variant cell]} {
 	    error "$file:[expr {$n + 1}]: not a row of the Left out table: $line"
 	}
@@ -297,8 +297,9 @@ test gate-5.6 {a FIGURES.md left-out row missing a corner no longer matches} -bo
     list [expr {[llength $a] == [llength $b] - 1}] [expr {$a eq $b}]
 } -result {1 0}
 
-# make corners' own procs: the greatest median it reports, and the Left
-# out section it writes, read back by the test's reader.
+# make corners' own procs: the greatest median it reports; and the Left
+# out section that report.md and make corners' summary write, read back
+# by the test's reader.
 source [file join $::uscal::root reports corners.tcl]
 
 foreach {name vs} {
@@ -310,18 +311,20 @@ foreach {name vs} {
     } -result {0.3 usc_xor2_1 0.25}
 }
 
-test gate-6.2 {make corners' Left out section reads back as its misses, one row per corner, variant and cell} -body {
-    set md [::corners::LeftOut {
-	{ff_n40C_1v56 extracted usc_a22oi_1 cell_rise 0.261 0.10}
-	{ff_n40C_1v56 extracted usc_a22oi_1 rise_transition 0.305 0.10}
-	{ss_n40C_1v28 plain usc_mux2i_1 rise_transition 0.446 0.25}
-    }]
+test gate-6.2 {the Left out section reads back as the gate's misses, one row per corner, variant and cell} -body {
+    set c [::gate::cmp usc_a22oi_1 cell_rise {0.261} usc_a22oi_1 rise_transition {0.305} \
+	usc_inv_1 cell_rise {0.01}]
+    set m [::uscal::reference::gate $::gate::kit ff_n40C_1v56 extracted $c]
+    set p [::uscal::reference::gate $::gate::kit ss_n40C_1v28 plain \
+	[::gate::cmp usc_mux2i_1 rise_transition {0.446}]]
+    set md [::uscal::report::left_out [list [list ff_n40C_1v56 extracted $m] \
+	[list tt_025C_1v80 plain {}] [list ss_n40C_1v28 plain $p]]]
     list [::gate::reportLeft "$md\n## Next\n" made] \
-	[regexp -line {^\| ff_n40C_1v56 \| extracted \| usc_a22oi_1 \| cell_rise 26.1 % > 10 %, rise_transition 30.5 % > 10 % \|$} $md]
+	[regexp -line {^\| ff_n40C_1v56 \| extracted \| usc_a22oi_1 \| cell_rise median 26.1 % > 10 %, rise_transition median 30.5 % > 10 % \|$} $md]
 } -result {{{extracted usc_a22oi_1 ff_n40C_1v56} {plain usc_mux2i_1 ss_n40C_1v28}} 1}
 
-test gate-6.3 {make corners' Left out section with no misses reads back as none} -body {
-    ::gate::reportLeft [::corners::LeftOut {}] made
+test gate-6.3 {the Left out section with no misses reads back as none} -body {
+    ::gate::reportLeft [::uscal::report::left_out {{tt_025C_1v80 plain {}}}] made
 } -result {}
 
 test gate-5.7 {FIGURES.md: the statement's reference proof is a gate, no row of its own} -body {

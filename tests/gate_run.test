@@ -126,11 +126,11 @@ test gate-run-1.3 {ff_n40C_1v56 extracted: report.md's Left out table and the li
     set md [::uscal::util::readfile [file join $::gateRun::dirs(ff) out report.md]]
     set lib [::uscal::util::readfile [file join $::gateRun::dirs(ff) out \
 	uscal_sky130A_ff_n40C_1v56_extracted.lib]]
-    list [regexp -all -line {^\| ff_n40C_1v56 \| extracted \| usc_a22oi_1 \| (cell_rise|rise_transition) \| [0-9.]+ % \| 10 % \|$} $md] \
+    list [regexp -all -line {^\| ff_n40C_1v56 \| extracted \| usc_a22oi_1 \| (cell_rise|rise_transition) median [0-9.]+ % > 10 %(, (cell_rise|rise_transition) median [0-9.]+ % > 10 %)? \|$} $md] \
 	[regexp -all -line {^\| ff_n40C_1v56 \| extracted \| usc_inv_1 \|} $md] \
 	[regexp {^/\*\nLeft out of this library[^*]*\n  usc_a22oi_1: [^\n]*\n\*/\nlibrary \(} $lib] \
 	[regexp {usc_inv_1:} [lindex [split $lib /] 1]]
-} -result {2 0 1 0}
+} -result {1 0 1 0}
 
 test gate-run-1.4 {ff_n40C_1v56 extracted: the library with a cell left out passes lint and OpenSTA reads it} -body {
     set f [file join $::gateRun::dirs(ff) out uscal_sky130A_ff_n40C_1v56_extracted.lib]

@@ -29,7 +29,10 @@ proc ::uscal::report::char {info} {
 	    append md "- $line\n"
 	}
     }
-    append md [LeftOut [dict get $info variants]]
+    append md [left_out [lmap v [dict get $info variants] {
+	lassign $v name file cmp bound corner misses
+	list $corner $name $misses
+    }]]
     foreach v [dict get $info variants] {
 	lassign $v name file cmp bound corner misses bounds
 	set title [expr {$corner eq "" ? "" : ", corner $corner"}]
@@ -104,26 +107,29 @@ proc ::uscal::report::verdicts {classes bound {bounds {}}} {
     return $md
 }
 
-# LeftOut --
+# ::uscal::report::left_out --
 #
-#	report.md's table of the cells left out of a library by the
-#	reference gate: one row per corner, variant, cell and class missed.
-#	Argument: the report's variants list (char).
+#	The "Left out" section of report.md and of make corners' summary:
+#	one row per corner, variant and cell that the reference gate left
+#	out of that corner's library, with every class it missed
+#	(reference::left_out's words).  Argument: a list of {corner variant
+#	misses}, misses as reference::gate gives them.  Results: Markdown,
+#	"None." under the heading where no cell was left out.
 
-proc ::uscal::report::LeftOut {variants} {
-    set md "\n## Left out\n\nCells left out of a corner's library: a timing\
-	class's median error against the twins' tables outside its bound.\n\n"
+proc ::uscal::report::left_out {groups} {
+    set md "\n## Left out\n\nCells left out of a corner's library by the reference\
+	gate: a timing class's median error against the twins' tables outside\
+	its bound (one row per corner, variant and cell; every class it\
+	missed).\n\n"
     set rows {}
-    foreach v $variants {
-	lassign $v name file cmp bound corner misses
-	foreach m $misses {
-	    append rows [format "| %s | %s | %s | %s | %.1f %% | %.0f %% |\n" $corner $name \
-		[dict get $m cell] [dict get $m class] [expr {[dict get $m median] * 100}] \
-		[expr {[dict get $m bound] * 100}]]
+    foreach g $groups {
+	lassign $g corner variant misses
+	dict for {cell why} [::uscal::reference::left_out $misses] {
+	    append rows "| $corner | $variant | $cell | $why |\n"
 	}
     }
     if {$rows eq ""} {
 	return "${md}None.\n"
     }
-    append md "| corner | variant | cell | class | median | bound |\n|---|---|---|---|---|---|\n$rows"
+    append md "| corner | variant | cell | classes outside |\n|---|---|---|---|\n$rows"
 }

@@ -78,9 +78,11 @@ error in any timing class (`cell_rise`, `cell_fall`, `rise_transition`,
 of its arcs of that class) exceeds the class's bound is left out of
 that corner's library.  The run prints one line per cell left out on
 standard error (`uscal char: ff_n40C_1v56 extracted: usc_a22oi_1 left
-out: rise_transition median 30.5 % > 10 %`), `report.md` lists them
-in its "Left out" table with every class missed, and the library opens
-with a comment naming them.  A library whose every cell is left out is
+out: cell_rise median 26.1 % > 10 %, rise_transition median 30.5 % >
+10 %`), `report.md` lists them in its "Left out" table (one row per
+corner, variant and cell, with every class missed; `make corners`'
+summary has the same table), and the library opens with a comment
+naming them.  A library whose every cell is left out is
 not written: the run writes the other libraries and `report.md`, then
 exits non-zero.  The bounds are the statement's, 25 % (plain) and 10 %
 (extracted), unless the kit's `bounds.tcl` (beside its `kit.tcl`)

@@ -1,6 +1,6 @@
 # Reference proof at every shipped corner (summary)
 
-Command: `make corners` (tclsh reports/corners.tcl 6): default cells of sky130A, plain and extracted, at the kit's 16 shipped hd corners, 146 s wall with 6 ngspice processes at once (0 processes run, the rest from the cache), at most two corners of a model section per process.  Error: relative, per table point, against the twin's table in the corner's shipped Liberty; bound on each cell and class's median: 25 % plain, 10 % extracted, or the kit's wider bound for a class at a model section (extracted cell_rise and rise_transition at ss: 20 %).  A cell outside a bound is left out of that corner's library.
+Command: `make corners` (tclsh reports/corners.tcl 6): default cells of sky130A, plain and extracted, at the kit's 16 shipped hd corners, 159 s wall with 6 ngspice processes at once (0 processes run, the rest from the cache), at most two corners of a model section per process.  Error: relative, per table point, against the twin's table in the corner's shipped Liberty; bound on each cell and class's median: 25 % plain, 10 % extracted, or the kit's wider bound for a class at a model section (extracted cell_rise and rise_transition at ss: 20 %).  A cell outside a bound is left out of that corner's library.
 
 Largest median over the cells, per corner and arc class, plain / extracted (the cell it belongs to in brackets where a bound is missed):
 
@@ -63,31 +63,31 @@ Outside the bound: 36 of 768 medians (corner, variant, cell, class):
 
 ## Left out
 
-Cells left out of a corner's library by the gate (one row per corner, variant and cell; every class it missed):
+Cells left out of a corner's library by the reference gate: a timing class's median error against the twins' tables outside its bound (one row per corner, variant and cell; every class it missed).
 
 | corner | variant | cell | classes outside |
 |---|---|---|---|
-| ff_100C_1v95 | plain | usc_xor2_1 | cell_rise 26.6 % > 25 % |
-| ff_n40C_1v95 | plain | usc_xor2_1 | cell_rise 25.2 % > 25 % |
-| ss_n40C_1v28 | plain | usc_inv_4 | cell_rise 26.6 % > 25 %, rise_transition 31.8 % > 25 % |
-| ss_n40C_1v28 | plain | usc_nand2_2 | cell_rise 26.6 % > 25 %, rise_transition 31.3 % > 25 % |
-| ss_n40C_1v28 | plain | usc_a22oi_1 | rise_transition 36.3 % > 25 % |
-| ss_n40C_1v28 | plain | usc_mux2i_1 | cell_rise 34.6 % > 25 %, rise_transition 44.6 % > 25 % |
-| ss_n40C_1v28 | plain | usc_xor2_1 | rise_transition 29.7 % > 25 % |
-| ss_n40C_1v35 | plain | usc_inv_4 | rise_transition 27.3 % > 25 % |
-| ss_n40C_1v35 | plain | usc_nand2_2 | rise_transition 25.7 % > 25 % |
-| ss_n40C_1v35 | plain | usc_mux2i_1 | cell_rise 27.2 % > 25 %, rise_transition 37.2 % > 25 % |
-| ss_n40C_1v40 | plain | usc_inv_4 | rise_transition 25.4 % > 25 % |
-| ss_n40C_1v40 | plain | usc_mux2i_1 | cell_rise 25.1 % > 25 %, rise_transition 33.7 % > 25 % |
-| ss_n40C_1v44 | plain | usc_mux2i_1 | cell_rise 26.4 % > 25 %, rise_transition 32.4 % > 25 % |
-| ss_n40C_1v60 | plain | usc_mux2i_1 | rise_transition 25.9 % > 25 % |
-| ss_n40C_1v76 | plain | usc_a22oi_1 | rise_transition 26.7 % > 25 % |
-| ss_n40C_1v76 | plain | usc_xor2_1 | rise_transition 26.8 % > 25 % |
-| tt_100C_1v80 | plain | usc_a22oi_1 | rise_transition 25.5 % > 25 % |
-| ff_100C_1v65 | extracted | usc_a22oi_1 | cell_rise 24.1 % > 10 %, rise_transition 24.0 % > 10 % |
-| ff_100C_1v95 | extracted | usc_a22oi_1 | cell_rise 21.5 % > 10 %, rise_transition 20.9 % > 10 % |
-| ff_n40C_1v56 | extracted | usc_a22oi_1 | cell_rise 26.1 % > 10 %, rise_transition 30.5 % > 10 % |
-| ff_n40C_1v65 | extracted | usc_a22oi_1 | cell_rise 25.2 % > 10 %, rise_transition 28.9 % > 10 % |
-| ff_n40C_1v76 | extracted | usc_a22oi_1 | cell_rise 24.2 % > 10 %, rise_transition 27.0 % > 10 % |
-| ff_n40C_1v95 | extracted | usc_a22oi_1 | cell_rise 22.5 % > 10 %, rise_transition 24.6 % > 10 % |
-| ss_n40C_1v76 | extracted | usc_mux2i_1 | fall_transition 11.2 % > 10 % |
+| ff_100C_1v95 | plain | usc_xor2_1 | cell_rise median 26.6 % > 25 % |
+| ff_n40C_1v95 | plain | usc_xor2_1 | cell_rise median 25.2 % > 25 % |
+| ss_n40C_1v28 | plain | usc_inv_4 | cell_rise median 26.6 % > 25 %, rise_transition median 31.8 % > 25 % |
+| ss_n40C_1v28 | plain | usc_nand2_2 | cell_rise median 26.6 % > 25 %, rise_transition median 31.3 % > 25 % |
+| ss_n40C_1v28 | plain | usc_a22oi_1 | rise_transition median 36.3 % > 25 % |
+| ss_n40C_1v28 | plain | usc_mux2i_1 | cell_rise median 34.6 % > 25 %, rise_transition median 44.6 % > 25 % |
+| ss_n40C_1v28 | plain | usc_xor2_1 | rise_transition median 29.7 % > 25 % |
+| ss_n40C_1v35 | plain | usc_inv_4 | rise_transition median 27.3 % > 25 % |
+| ss_n40C_1v35 | plain | usc_nand2_2 | rise_transition median 25.7 % > 25 % |
+| ss_n40C_1v35 | plain | usc_mux2i_1 | cell_rise median 27.2 % > 25 %, rise_transition median 37.2 % > 25 % |
+| ss_n40C_1v40 | plain | usc_inv_4 | rise_transition median 25.4 % > 25 % |
+| ss_n40C_1v40 | plain | usc_mux2i_1 | cell_rise median 25.1 % > 25 %, rise_transition median 33.7 % > 25 % |
+| ss_n40C_1v44 | plain | usc_mux2i_1 | cell_rise median 26.4 % > 25 %, rise_transition median 32.4 % > 25 % |
+| ss_n40C_1v60 | plain | usc_mux2i_1 | rise_transition median 25.9 % > 25 % |
+| ss_n40C_1v76 | plain | usc_a22oi_1 | rise_transition median 26.7 % > 25 % |
+| ss_n40C_1v76 | plain | usc_xor2_1 | rise_transition median 26.8 % > 25 % |
+| tt_100C_1v80 | plain | usc_a22oi_1 | rise_transition median 25.5 % > 25 % |
+| ff_100C_1v65 | extracted | usc_a22oi_1 | cell_rise median 24.1 % > 10 %, rise_transition median 24.0 % > 10 % |
+| ff_100C_1v95 | extracted | usc_a22oi_1 | cell_rise median 21.5 % > 10 %, rise_transition median 20.9 % > 10 % |
+| ff_n40C_1v56 | extracted | usc_a22oi_1 | cell_rise median 26.1 % > 10 %, rise_transition median 30.5 % > 10 % |
+| ff_n40C_1v65 | extracted | usc_a22oi_1 | cell_rise median 25.2 % > 10 %, rise_transition median 28.9 % > 10 % |
+| ff_n40C_1v76 | extracted | usc_a22oi_1 | cell_rise median 24.2 % > 10 %, rise_transition median 27.0 % > 10 % |
+| ff_n40C_1v95 | extracted | usc_a22oi_1 | cell_rise median 22.5 % > 10 %, rise_transition median 24.6 % > 10 % |
+| ss_n40C_1v76 | extracted | usc_mux2i_1 | fall_transition median 11.2 % > 10 % |

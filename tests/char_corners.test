@@ -158,12 +158,13 @@ foreach {section style} {tt ngspice() ff ngspice(lrlc) ss ngspice(hrhc)} {
     } -result [list $style $style]
 }
 
-test char-corners-4.1 {report.md: the corners listed, one reference section per corner and variant} -body {
+test char-corners-4.1 {report.md: the corners listed, one reference section per corner and variant, the off-grid corner's gated by the independent decks, no cell left out} -body {
     set md [::uscal::util::readfile [dict get $::charCorners::res report]]
     list [regexp -all -line {^- (tt_100C_1v80|ff_n40C_1v95|ss_100C_1v60|tt_063C_1v47): model section} $md] \
 	[regexp -all -line {^## Reference proof: (plain|extracted) netlist, corner } $md] \
-	[regexp -all {The kit ships no Liberty at this corner} $md] \
-	[regexp {tt_063C_1v47: model section tt, 1.47 V, 63 C, RC style ngspice\(\) \(off the kit's grid; header and grids of tt_100C_1v80\)} $md]
-} -result {4 8 2 1}
+	[regexp -all {The kit ships no Liberty at this corner: no reference tables,\s+and no cell is gated by the kit's medians here\.\s+The gate of\s+this corner is the independent hand-written decks} $md] \
+	[regexp {tt_063C_1v47: model section tt, 1.47 V, 63 C, RC style ngspice\(\) \(off the kit's grid; header and grids of tt_100C_1v80\)} $md] \
+	[regexp {\n## Left out\n\n[^\n]*\n\nNone\.\n} $md]
+} -result {4 8 2 1 1}
 
 cleanupTests

@@ -14,7 +14,7 @@ does so and the worst median there, as the "Left out" table of
 `reports/corners.md` lists them (`make corners`; the same sets are
 checked by `gate.test`).
 
-CI wall time on two cores: 26 min 18 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache (1109 passed; 94 ngspice processes and gate_run.test's own char runs, 8031 grid points, 2889 CPU seconds); the budget is 30 min.
+CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache (1109 passed; 94 ngspice processes and gate_run.test's own char runs, 8031 grid points, 3254 CPU seconds; the same work took 26 min 18 s and 2889 CPU seconds in an earlier run); the budget is 30 min.
 
 | # | what | measured | bound |
 |---|---|---|---|

@@ -916,7 +916,8 @@ independent power decks, the report_power design and the merge fault
 (94 processes): 26 min 58 s, 2963 CPU seconds.  With the reference
 gate's own `char` runs besides (`gate_run.test`: 250 CPU seconds, the
 ngspice processes of its subprocesses not counted in the 94): 26 min
-18 s, 2889 CPU seconds, 1109 tests passed.
+18 s with 2889 CPU seconds, and 29 min 55 s with 3254 CPU seconds in a
+later run of the same work, 1109 tests passed in each.
 
 ## Packages
 

@@ -25,32 +25,12 @@ proc uscal {args} {
 # The commands that run ngspice start together, in the background, and
 # each test below waits for its own: ::cliBg::start runs bin/uscal with
 # the arguments, ::cliBg::wait gives {exit-code output} as uscal does.
-namespace eval ::cliBg {
-    variable out
-    variable rc
-}
+namespace eval ::cliBg {}
 proc ::cliBg::start {name env args} {
-    set chan [open |[list env {*}$env tclsh $::uscal {*}$args 2>@1] r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::cliBg::Read $name $chan]
-}
-proc ::cliBg::Read {name chan} {
-    variable out
-    variable rc
-    append out($name) [read $chan]
-    if {[eof $chan]} {
-	fconfigure $chan -blocking 1
-	set rc($name) [expr {[catch {close $chan} - opts]
-	    ? [lindex [dict get $opts -errorcode] end] : 0}]
-    }
+    ::uscal::test::spawn $name [list env {*}$env tclsh $::uscal {*}$args]
 }
 proc ::cliBg::wait {name} {
-    variable out
-    variable rc
-    while {![info exists rc($name)]} {
-	vwait ::cliBg::rc($name)
-    }
-    list $rc($name) [string trimright $out($name) \n]
+    ::uscal::test::joined $name
 }
 
 # A simulation whose output never switches: the pull-down's gate on

@@ -194,6 +194,49 @@ proc ::uscal::test::dir {name} {
     return $d
 }
 
+# ::uscal::test::spawn, ::uscal::test::joined --
+#
+#	A command run in the background, its standard error with its
+#	output: spawn starts the command (a list of words) under a name;
+#	joined waits for it (the event loop running) and gives {exit-code
+#	output}, the exit code as the last word of the error code (0 for
+#	success), the output without its trailing newlines.
+
+namespace eval ::uscal::test {
+    variable bgOut
+    variable bgRc
+}
+
+proc ::uscal::test::spawn {name cmd} {
+    variable bgOut
+    variable bgRc
+    unset -nocomplain bgOut($name) bgRc($name)
+    set bgOut($name) ""
+    set chan [open |[concat $cmd [list 2>@1]] r]
+    fconfigure $chan -blocking 0
+    fileevent $chan readable [list ::uscal::test::BgRead $name $chan]
+}
+
+proc ::uscal::test::BgRead {name chan} {
+    variable bgOut
+    variable bgRc
+    append bgOut($name) [read $chan]
+    if {[eof $chan]} {
+	fconfigure $chan -blocking 1
+	set bgRc($name) [expr {[catch {close $chan} - opts]
+	    ? [lindex [dict get $opts -errorcode] end] : 0}]
+    }
+}
+
+proc ::uscal::test::joined {name} {
+    variable bgOut
+    variable bgRc
+    while {![info exists bgRc($name)]} {
+	vwait ::uscal::test::bgRc($name)
+    }
+    list $bgRc($name) [string trimright $bgOut($name) \n]
+}
+
 # ::uscal::test::patched_tree --
 #
 #	A copy of the project (everything but tests/, build/ and .git) in

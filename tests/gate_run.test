@@ -19,9 +19,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval ::gateRun {
-    variable uscal [file join $::uscal::root bin uscal]
-    variable out
-    variable rc
     variable dirs
     # patch -> {class side}: the class that must land just past or
     # inside the bound.
@@ -34,29 +31,12 @@ namespace eval ::gateRun {
 }
 
 # ::gateRun::start --  runs `uscal char ARGS' of the tree at ROOT in the
-# background; wait gives {exit-code output}.
+# background (test::spawn); wait gives {exit-code output}.
 proc ::gateRun::start {name root args} {
-    set chan [open |[list tclsh [file join $root bin uscal] char {*}$args --quiet 2>@1] r]
-    fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::gateRun::Read $name $chan]
-}
-proc ::gateRun::Read {name chan} {
-    variable out
-    variable rc
-    append out($name) [read $chan]
-    if {[eof $chan]} {
-	fconfigure $chan -blocking 1
-	set rc($name) [expr {[catch {close $chan} - opts]
-	    ? [lindex [dict get $opts -errorcode] end] : 0}]
-    }
+    ::uscal::test::spawn $name [list tclsh [file join $root bin uscal] char {*}$args --quiet]
 }
 proc ::gateRun::wait {name} {
-    variable out
-    variable rc
-    while {![info exists rc($name)]} {
-	vwait ::gateRun::rc($name)
-    }
-    list $rc($name) [string trimright $out($name) \n]
+    ::uscal::test::joined $name
 }
 
 # ::gateRun::cells --  the cell names of a Liberty file.
@@ -86,8 +66,8 @@ namespace eval ::gateRun {
     set first [lindex [dict keys $planted] 0]
     foreach patch [dict keys $planted] {
 	if {[catch {::uscal::test::patched_tree $patch gate-run-$patch} d]} {
-	    set rc($patch) 1
-	    set out($patch) $d
+	    # The test of this patch reports its error as its result.
+	    ::uscal::test::spawn $patch [list sh -c {printf '%s\n' "$1"; exit 1} sh $d]
 	    continue
 	}
 	set dirs($patch) $d

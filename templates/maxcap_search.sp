@@ -1,11 +1,12 @@
 * point {{I}}: max_capacitance of {{OUT}} on arc {{ARC}}, input_net_transition
-* {{SLEW}} ns (the grid's largest): bisection on ln(load) over [{{CMIN}},
-* {{CMAX}}] F, a fixed count of {{STEPS}} steps, each copy its own.  A load
-* is too large when the output transition on either edge, between the
-* slew thresholds, passes {{LIMIT}} s (default_max_transition times the
-* derate) or does not finish within the window; the lower end of the
-* last interval is the result.  Each trial's window ends at {{TA}} s plus
-* {{TB}} s a farad of the largest load the copies try.
+* {{SLEW}} ns (the related pin's max_transition): bisection on ln(load)
+* over [{{CMIN}}, {{CMAX}}] F, a fixed count of {{STEPS}} steps, each copy
+* its own.  A load is too large when the output transition on either
+* edge, between the slew thresholds, passes {{LIMIT}} s
+* (default_max_transition times the derate) or does not finish within
+* the window; the lower end of the last interval is the result.  Each
+* trial's window ends at {{TA}} s plus {{TB}} s a farad of
+* the largest load the copies try.
 {{INIT}}
 let step = 0
 while step < {{STEPS}}

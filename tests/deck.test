@@ -8,7 +8,8 @@
 #	    measure::copy; a copy of another cell refused;
 #	  - the playbacks' plan (verify::plan): the same netlist is one copy
 #	    for every playback that claims the same arcs, another netlist a
-#	    copy of its own, other arcs a deck of their own;
+#	    copy of its own, other arcs a deck of their own, one table of
+#	    other indices the same deck;
 #	  - the step rule (deck::time_step): the settle time over the kit's
 #	    settle_steps, within time_step and time_step_max, just inside
 #	    and past each bound;
@@ -109,6 +110,33 @@ test deck-2.2 {verify::plan: a library that claims other arcs (a flipped sense) 
     lsort [lmap j $jobs {dict get $j id}]
 } -result {verify.flip.usc_inv_1 verify.ok.usc_inv_1}
 
+test deck-2.3 {verify::plan: a group's grid is the one most of its four tables share: a library with index_1 and index_2 swapped in one cell_rise table is played back in the plain library's deck, one job for both} -body {
+    set res [::uscal::test::char]
+    set lib [::uscal::liberty::subset [::uscal::liberty::parse_file [dict get $res plain]] usc_xor2_1]
+    # The first timing group of pin X, its cell_rise's indices swapped.
+    set cell [::uscal::liberty::cell $lib usc_xor2_1]
+    set pi [lsearch -exact [lmap k [lindex $cell 3] {lrange $k 1 2}] {pin X}]
+    set ti [lsearch -exact -index 1 [lindex $cell 3 $pi 3] timing]
+    set t [lindex $cell 3 $pi 3 $ti]
+    set gi [lsearch -exact -index 1 [lindex $t 3] cell_rise]
+    set g [lindex $t 3 $gi]
+    set a1 [lsearch -exact -index 1 [lindex $g 3] index_1]
+    set a2 [lsearch -exact -index 1 [lindex $g 3] index_2]
+    lset cell 3 $pi 3 $ti 3 $gi 3 $a1 2 [lindex $g 3 $a2 2]
+    lset cell 3 $pi 3 $ti 3 $gi 3 $a2 2 [lindex $g 3 $a1 2]
+    set swapped [::uscal::liberty::set_cell $lib $cell]
+    set cells [dict create usc_xor2_1 [::uscal::cells::load [::uscal::cells::path sky130A usc_xor2_1]]]
+    lassign [::uscal::verify::plan $::deckTest::kit tt_025C_1v80 [list [list plain $lib $cells]]] alone
+    lassign [::uscal::verify::plan $::deckTest::kit tt_025C_1v80 [list [list plain $lib $cells] \
+	[list swapped $swapped $cells]]] both
+    set tab [lindex [::uscal::liberty::find_groups [lindex [::uscal::liberty::find_groups \
+	[::uscal::liberty::find_path $swapped cell usc_xor2_1 pin X] timing] 0] cell_rise] 0]
+    list [llength $both] [dict get [lindex $both 0] id] \
+	[expr {[dict get [lindex $both 0] deck] eq [dict get [lindex $alone 0] deck]}] \
+	[expr {[::uscal::liberty::table_index $tab 1] eq [::uscal::liberty::table_index \
+	    [lindex [::uscal::liberty::find_groups $t cell_rise] 0] 2]}]
+} -result {1 verify.plain+swapped.usc_xor2_1 1 1}
+
 # --- 3. the step rule -----------------------------------------------------------
 
 test deck-3.1 {the step: the settle time over settle_steps; time_step below, time_step_max above, each just past and inside} -body {
@@ -189,12 +217,13 @@ test deck-5.2 {input energy: each input toggles in the states where the output d
 	[regexp -all -line {^alter cload_y = 5\.000000e-16$} $deck]
 } -result {{{A 0.01 !B} {A 0.0531329 !B} {B 0.01 !A} {B 0.0531329 !A}} 8 16}
 
-test deck-5.3 {max_capacitance: one bisection per arc at its largest slew, from the grid's smallest load to twice its largest (no guess given), in steps enough for 0.5 %; each trial's window as its load needs; both edges judged against default_max_transition} -body {
+test deck-5.3 {max_capacitance: one bisection per arc at the related pin's max_transition (the grid's largest slew, 1.5 ns, the header's default_max_transition), from the grid's smallest load to twice its largest (no guess given), in steps enough for 0.5 %; each trial's window as its load needs; both edges judged against default_max_transition} -body {
     set arcs [::uscal::arcs::of_cell $::deckTest::nand]
     lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
 	$arcs [lrepeat [llength $arcs] {{0.01 1.5} {0.0005 0.295725}}] {} {max_capacitance}] \
 	deck points extras
     list [lmap x $extras {list [dict get $x arc] [dict get $x low] [dict get $x high]}] \
+	[regexp -all -line {^\* 1\.5 ns \(the related pin's max_transition\)} $deck] \
 	[regexp -all -line {^let lo = ln\(5\.000000e-16\)$} $deck] \
 	[regexp -all -line {^let hi = ln\(5\.914500e-13\)$} $deck] \
 	[regexp -all -line {^while step < 11$} $deck] \
@@ -202,7 +231,7 @@ test deck-5.3 {max_capacitance: one bisection per arc at its largest slew, from 
 	[regexp -all -line {^  tran \S+ \$&tstop$} $deck] \
 	[regexp -all -line {^  let tstop = 5\.560000e-09 \+ 2\.028912e\+04 \* cw$} $deck] \
 	[regexp -all -line {^print maxcap$} $deck]
-} -result {{{0 0.0005 0.59145} {1 0.0005 0.59145}} 2 2 2 2 4 2 2}
+} -result {{{0 0.0005 0.59145} {1 0.0005 0.59145}} 2 2 2 2 2 4 2 2}
 
 test deck-5.5 {max_capacitance: a grid's third element, the guess, sets the search's top} -body {
     set arcs [::uscal::arcs::of_cell $::deckTest::nand]
@@ -213,6 +242,23 @@ test deck-5.5 {max_capacitance: a grid's third element, the guess, sets the sear
 	[regexp -all -line {^let hi = ln\(2\.000000e-13\)$} $deck] \
 	[regexp -all -line {^while step < 11$} $deck]
 } -result {{0.2 0.2} 2 2}
+
+test deck-5.6 {max_capacitance: the search's input slew is the related pin's max_transition as the library writes it: the header's default_max_transition (1.5 ns) where the pin's grid runs past it (0.5, 5 ns: between two grid slews), else the grid's largest slew (1.2 ns); the related input's ramps follow it, the other input's level stays} -body {
+    set arcs [::uscal::arcs::of_cell $::deckTest::nand]
+    lassign [::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \
+	$arcs {{{0.01 1.2} {0.0005 0.295725}} {{0.01 0.5 5.0} {0.0005 0.295725}}} {} \
+	{max_capacitance}] deck points extras
+    set out {}
+    foreach x $extras {
+	set i [dict get $x i]
+	regexp "\n(\\* point $i: max_capacitance .*?\nprint maxcap)\n" $deck -> block
+	regexp {input_net_transition\n\* (\S+) ns} $block -> slew
+	lappend out [list [::uscal::arcs::name [lindex $arcs [dict get $x arc]]] $slew \
+	    [regexp -all -line {^alter @vin_(\w)\[pulse\] = \[ (0 1\.8|1\.8 0) 50e-12 (\S+) \3 } $block -> pin - r] \
+	    $pin $r]
+    }
+    set out
+} -result {{{A->Y (negative) [B]} 1.2 2 a 2.000000e-09} {{B->Y (negative) [A]} 1.5 2 b 2.500000e-09}}
 
 test deck-5.4 {an unknown measure beside the grid is refused, naming those there are} -body {
     ::uscal::deck::cell $::deckTest::kit $::deckTest::cond $::deckTest::nand \

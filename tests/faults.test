@@ -21,7 +21,7 @@
 #	      twin's schematic on the falling tables of A->Y.  (The layout
 #	      check cannot see it: the layout's parasitics slow the falls by
 #	      more than the fault does.)
-#	(The independent decks of indep.test catch (c) too.)
+#	(The coverage decks of cover.test catch (c) too.)
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

@@ -12,7 +12,7 @@
 #	    the search is an error (the limit lies outside it).
 #	No ngspice runs here: the gates are fed synthetic values.  The lint
 #	gates are in lint.test, the merge unit check in liberty.test, the
-#	independent-deck tolerance in indep.test.
+#	independent-deck tolerance in cover.test.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 

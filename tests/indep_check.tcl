@@ -1,11 +1,14 @@
 # indep_check.tcl --
 #
-#	The independent check of written libraries (tests/indep.test): the
-#	hand-written decks tests/cases/indep/usc_<cell>.sp measure chosen arcs
-#	of each cell at chosen grid points, plain and extracted, and their
-#	results are compared with the library's tables.
+#	The independent check of written libraries' timing tables and pin
+#	capacitances (tests/cover.test, tests/indep_corner.test): the
+#	hand-written decks tests/cases/indep/cover_<cell>.sp and
+#	usc_<cell>_<corner>.sp measure arcs of each cell at grid points,
+#	and their results are compared with the library's tables.
 #
-#	Each deck carries a table of its instances in lines starting "*|":
+#	Each deck carries a table of its instances in lines starting "*|"
+#	(a coverage deck's timing rows start "*| timing"; its other rows
+#	are indep_power.tcl's):
 #	    id related pin sense when side variant k slew(ns) load(pF) cap
 #	(when "-" for none; side the levels the other inputs are tied to,
 #	"A2=1,B1=0" or "-"; variant plain or extracted; k the grid position,
@@ -102,6 +105,13 @@ proc ::uscal::indep::deck_lines {text} {
 proc ::uscal::indep::rows {file {text {}}} {
     set out {}
     foreach {n line w} [table_lines $file $text] {
+	# A deck of several kinds of rows (indep_power.tcl): its timing
+	# rows, the kind word dropped.
+	if {[lindex $w 0] eq "timing"} {
+	    set w [lrange $w 1 end]
+	} elseif {[lindex $w 0] in {leakage input internal maxcap limit}} {
+	    continue
+	}
 	if {[lindex $w 0] eq "id"} {
 	    continue
 	}
@@ -213,16 +223,18 @@ proc ::uscal::indep::within {kind ref value} {
 #	related pin, timing_sense and when (liberty::timing_match), its four
 #	tables at the row's grid point, and the related pin's rise_ and
 #	fall_capacitance where the row measured them.  Results: {failures
-#	worst}: failures lists messages naming cell, arc, point and what is
-#	wrong; worst maps each table (and capacitance) to {rel abs where} of
-#	its largest relative error.
+#	worst compared}: failures lists messages naming cell, arc, point and
+#	what is wrong; worst maps each table (and capacitance) to {rel abs
+#	where} of its largest relative error; compared lists the library
+#	entries read and compared (entry_key).
 
 proc ::uscal::indep::compare {lib cell variant rows values} {
     variable tables
     set failures {}
     set worst {}
+    set compared {}
     if {[catch {::uscal::liberty::cell $lib $cell} cg]} {
-	return [list [list "$cell: not in the library ($cg)"] {}]
+	return [list [list "$cell: not in the library ($cg)"] {} {}]
     }
     foreach row $rows {
 	if {[dict get $row variant] ne $variant} {
@@ -254,6 +266,8 @@ proc ::uscal::indep::compare {lib cell variant rows values} {
 		continue
 	    }
 	    Check failures worst time $t [dict get $m $t] $v $where $where
+	    lappend compared [entry_key timing [dict get $row related] [dict get $row pin] \
+		[dict get $row sense] [dict get $row when] $t [dict get $row k1],[dict get $row k2]]
 	}
 	foreach t {rise_capacitance fall_capacitance} {
 	    if {[dict get $row cap] ne "yes"} {
@@ -272,9 +286,26 @@ proc ::uscal::indep::compare {lib cell variant rows values} {
 	    }
 	    Check failures worst cap $t [dict get $m $t] $v \
 		"$pin (at instance $id, $variant)" "$pin, $variant"
+	    lappend compared [entry_key capacitance [dict get $row related] $t]
 	}
     }
-    list $failures $worst
+    list $failures $worst $compared
+}
+
+# ::uscal::indep::entry_key --
+#
+#	The name of a library entry, as the coverage lists it: the entry's
+#	kind and its words joined by spaces ("-" for an empty word), e.g.
+#	"timing A->X positive_unate !B cell_rise 4,2" (kind timing: related
+#	pin, pin, sense, when, table, point); "capacitance A
+#	rise_capacitance".
+
+proc ::uscal::indep::entry_key {kind args} {
+    if {$kind eq "timing"} {
+	lassign $args rel pin sense when t pt
+	set args [list $rel->$pin $sense $when $t $pt]
+    }
+    join [concat $kind [lmap a $args {expr {$a eq "" ? "-" : $a}}]] " "
 }
 
 # TableAt --

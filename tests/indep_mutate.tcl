@@ -1,7 +1,7 @@
 # indep_mutate.tcl --
 #
 #	Faulty copies of a written library for the independent check's own
-#	tests (indep.test): every value scaled, two tables of an arc
+#	tests (cover.test, mutants.test): every value scaled, two tables of an arc
 #	swapped, a timing group's `when' or timing_sense changed, one table
 #	value or pin capacitance set.  Trees only (liberty.tcl's format); the
 #	copy is what the check then reads.

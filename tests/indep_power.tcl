@@ -41,6 +41,8 @@
 namespace eval ::uscal::indepp {
     variable vdd 1.8
     variable rel_tol 0.03
+    # An internal energy's floor (pJ): see within.
+    variable energy_floor 2.5e-5
     # The maxcap decks' load just past the stated value, as a factor.
     variable past 1.03
     # The decks' timeline (s): the input edge's start; the transient's
@@ -59,6 +61,7 @@ namespace eval ::uscal::indepp {
 	input    {id pin side variant k slew load}
 	internal {id related pin sense when side variant k slew load last input}
 	maxcap   {id related pin sense side variant slew param}
+	limit    {id cell related pin sense side variant slew low high}
     }
 }
 
@@ -76,6 +79,10 @@ proc ::uscal::indepp::rows {file {text {}}} {
     set out {}
     foreach {n line w} [::uscal::indep::table_lines $file $text] {
 	set kind [lindex $w 0]
+	# Timing rows are indep_check.tcl's (indep::rows).
+	if {$kind eq "timing"} {
+	    continue
+	}
 	if {![dict exists $columns $kind]} {
 	    return -code error "$file:$n: unknown row kind \"$kind\""
 	}
@@ -101,7 +108,7 @@ proc ::uscal::indepp::rows {file {text {}}} {
 	if {[dict exists $row sense] && [dict get $row sense] ni {positive_unate negative_unate}} {
 	    set bad 1
 	}
-	foreach c {slew load last} {
+	foreach c {slew load last low high} {
 	    if {[dict exists $row $c] && ![string is double -strict [dict get $row $c]]} {
 		set bad 1
 	    }
@@ -173,7 +180,7 @@ proc ::uscal::indepp::what {row} {
 	    return "pin [dict get $row pin] internal_power [dict get $row related]->[dict get $row pin]\
 		([expr {$w eq "" ? "no when" : "when $w"}])"
 	}
-	maxcap {
+	maxcap - limit {
 	    return "pin [dict get $row pin] max_capacitance\
 		([dict get $row related]->[dict get $row pin])"
 	}
@@ -215,12 +222,29 @@ proc ::uscal::indepp::measured {cell rows res} {
 	set missing 0
 	switch -- [dict get $row kind] {
 	    leakage {
+		# A flat deck prints i(Vdd_<id>), a coverage deck l_<id>.
 		set src vdd_$id
-		if {![dict exists $res currents $src]} {
-		    lappend errors "$where: no current i(Vdd_$id) printed ($why)"
+		if {[dict exists $res currents $src]} {
+		    set i [dict get $res currents $src]
+		} elseif {[dict exists $res values l_$id]} {
+		    set i [dict get $res values l_$id]
+		} else {
+		    lappend errors "$where: no current i(Vdd_$id) or l_$id printed ($why)"
 		    continue
 		}
-		dict set m leakage [expr {-$vdd * [dict get $res currents $src] * 1e9}]
+		dict set m leakage [expr {-$vdd * $i * 1e9}]
+	    }
+	    limit {
+		foreach l {l h} {
+		    foreach s {r f} {
+			set name t_${id}${l}_$s
+			if {![dict exists $res values $name]} {
+			    lappend errors "$where: measure $name failed ($why)"
+			    continue
+			}
+			dict set m ${l}_$s [expr {[dict get $res values $name] * 1e9}]
+		    }
+		}
 	    }
 	    input - internal {
 		set e {}
@@ -245,6 +269,11 @@ proc ::uscal::indepp::measured {cell rows res} {
 		    set neg [expr {[dict get $row sense] eq "negative_unate"}]
 		    set half [expr {0.5 * [dict get $row load] * $vdd * $vdd}]
 		    set in [dict get $row input]
+		    # "lib": the library's input energy is added on its side
+		    # (compare), nothing is subtracted here.
+		    if {$in eq "lib"} {
+			set in ""
+		    }
 		    if {$in ne "" && ![dict exists $values $in]} {
 			lappend errors "$where: its input row $in has no values"
 			continue
@@ -306,10 +335,26 @@ proc ::uscal::indepp::measured {cell rows res} {
 # ::uscal::indepp::within --
 #
 #	The gate on a value: "" when the library's value lies within 3 % of
-#	the deck's, else by how much it misses ("+3.4 %, limit 3 %").
+#	the deck's, else by how much it misses ("+3.4 %, limit 3 %").  An
+#	internal energy (unit pJ) passes also within 0.025 fJ: an energy is
+#	the supply's less 1/2 C V^2 (0.81 fJ at the grid's smallest load,
+#	0.5 fF, and 1.8 V) and crosses zero; 0.025 fJ is 3 % of that term.
+#	Measured (make_cover.tcl's decks against the libraries at
+#	tt_025C_1v80): the largest difference where 3 % fails is 0.014 fJ
+#	(usc_mux2i_1 A0->Y fall_power at the smallest slew and load, -0.12
+#	fJ), every other within 1.7 %.
 
-proc ::uscal::indepp::within {ref value} {
-    ::uscal::indep::within cap $ref $value
+proc ::uscal::indepp::within {ref value {unit {}}} {
+    variable energy_floor
+    set bad [::uscal::indep::within cap $ref $value]
+    if {$bad ne "" && $unit eq "pJ" && abs($value - $ref) <= $energy_floor} {
+	return ""
+    }
+    if {$bad ne "" && $unit eq "pJ"} {
+	append bad [format " or %g fJ (%+.4f fJ)" [expr {$energy_floor * 1e3}] \
+	    [expr {($value - $ref) * 1e3}]]
+    }
+    return $bad
 }
 
 # Check --
@@ -321,7 +366,7 @@ proc ::uscal::indepp::within {ref value} {
 
 proc ::uscal::indepp::Check {fvar cvar entry ref v unit} {
     upvar 1 $fvar failures $cvar comps
-    set bad [within $ref $v]
+    set bad [within $ref $v $unit]
     if {$bad ne ""} {
 	lappend failures [format "%s: library %.6g %s, deck %.6g %s: %s" \
 	    $entry $v $unit $ref $unit $bad]
@@ -347,12 +392,14 @@ proc ::uscal::indepp::Check {fvar cvar entry ref v unit} {
 proc ::uscal::indepp::compare {lib cell variant rows values} {
     set failures {}
     set comps {}
+    set compared {}
     if {[catch {::uscal::liberty::cell $lib $cell} cg]} {
-	return [list [list "$cell: not in the library ($cg)"] {}]
+	return [list [list "$cell: not in the library ($cg)"] {} {}]
     }
     set states {}
+    set inputs {}
     foreach row $rows {
-	if {[dict get $row variant] ne $variant || [dict get $row kind] eq "maxcap"} {
+	if {[dict get $row variant] ne $variant || [dict get $row kind] in {maxcap limit}} {
 	    continue
 	}
 	set id [dict get $row id]
@@ -367,6 +414,7 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 		dict set states [dict get $row when] [dict get $m leakage]
 		set g [LeakageGroup $cg [dict get $row when]]
 		set v [expr {$g eq "" ? "" : [::uscal::liberty::attr_value $g value {}]}]
+		set g_when [expr {$g eq "" ? "" : [::uscal::liberty::attr_value $g when {}]}]
 		if {![string is double -strict $v]} {
 		    lappend failures "$entry: no leakage_power group with\
 			when [dict get $row when] and a value; the library has\
@@ -374,18 +422,12 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 		    continue
 		}
 		Check failures comps $entry [dict get $m leakage] $v nW
+		lappend compared [::uscal::indep::entry_key leakage $g_when]
 	    }
 	    input {
-		set k [dict get $row k1]
-		set entry "$cell [what $row] at (index_1\[$k\] [dict get $row slew] ns), $variant"
-		set pg [lindex [::uscal::liberty::find_groups $cg pin [dict get $row pin]] 0]
-		set g [expr {$pg eq "" ? "" : [PowerGroup $pg "" ""]}]
-		if {$g eq ""} {
-		    lappend failures "$entry: no internal_power group without\
-			related_pin on pin [dict get $row pin]"
-		    continue
-		}
-		CheckPower failures comps $entry $m $g $row 1
+		# Compared below: the library's value is the mean over the
+		# states in which the pin toggles alone.
+		dict lappend inputs [list [dict get $row pin] [dict get $row k1]] [list $row $m]
 	    }
 	    internal {
 		set entry "$cell [what $row] at (index_1\[[dict get $row k1]\]\
@@ -400,7 +442,22 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 			the library has [PowerGroups $pg [dict get $row related]]"
 		    continue
 		}
-		CheckPower failures comps $entry $m $g $row 2
+		# "lib": the library's input energy of the related pin on the
+		# edge that made the output's (its value at the row's slew)
+		# added to the output's.
+		set add {}
+		if {[dict get $row input] eq "lib"} {
+		    if {[catch {InputEnergy $cg $row} add]} {
+			lappend failures "$entry: $add"
+			continue
+		    }
+		}
+		CheckPower failures comps $entry $m $g $row 2 $add
+		foreach t {rise_power fall_power} {
+		    lappend compared [::uscal::indep::entry_key internal [dict get $row pin] \
+			[dict get $row related] [dict get $row when] $t \
+			[dict get $row k1],[dict get $row k2]]
+		}
 		# The deck's window grew with the grid's largest load.
 		set tab [lindex [::uscal::liberty::find_groups $g rise_power] 0]
 		if {$tab ne "" && ![catch {::uscal::liberty::table_index $tab 2} i2]
@@ -418,6 +475,34 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 	    }
 	}
     }
+    # Input internal power: the mean over the rows of a pin and slew.
+    dict for {key rms} $inputs {
+	lassign [lindex $rms 0] row
+	set k [dict get $row k1]
+	set n [llength $rms]
+	set entry "$cell [what $row] at (index_1\[$k\] [dict get $row slew] ns,\
+	    mean of $n [expr {$n == 1 ? "state" : "states"}]), $variant"
+	set m {}
+	foreach t {rise_power fall_power} {
+	    set xs [lmap rm $rms {
+		expr {[dict exists [lindex $rm 1] $t] ? [dict get [lindex $rm 1] $t] : [continue]}
+	    }]
+	    if {[llength $xs] == $n} {
+		dict set m $t [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+	    }
+	}
+	set pg [lindex [::uscal::liberty::find_groups $cg pin [dict get $row pin]] 0]
+	set g [expr {$pg eq "" ? "" : [PowerGroup $pg "" ""]}]
+	if {$g eq ""} {
+	    lappend failures "$entry: no internal_power group without\
+		related_pin on pin [dict get $row pin]"
+	    continue
+	}
+	CheckPower failures comps $entry $m $g $row 1
+	foreach t {rise_power fall_power} {
+	    lappend compared [::uscal::indep::entry_key internal [dict get $row pin] "" "" $t $k]
+	}
+    }
     # cell_leakage_power: the mean over every input state.
     set pins [lmap p [::uscal::liberty::find_groups $cg pin] {
 	expr {[::uscal::liberty::attr_value $p direction {}] eq "input" ? [lindex $p 2 0] : [continue]}
@@ -430,15 +515,57 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 	    lappend failures "$entry: no cell_leakage_power"
 	} else {
 	    Check failures comps $entry $mean $v nW
+	    lappend compared cell_leakage_power
 	}
     }
-    list $failures $comps
+    list $failures $comps $compared
+}
+
+# InputEnergy --
+#
+#	For an internal row whose input is "lib": {rise_power x fall_power
+#	y}, the library's input internal energy of the row's related pin
+#	(its internal_power group without related_pin) at the row's slew,
+#	each under the output table it adds to: a negative_unate output
+#	rises on the input's falling edge.  Errors: no such group or slew.
+
+proc ::uscal::indepp::InputEnergy {cg row} {
+    set rel [dict get $row related]
+    set rp [lindex [::uscal::liberty::find_groups $cg pin $rel] 0]
+    set g [expr {$rp eq "" ? "" : [PowerGroup $rp "" ""]}]
+    if {$g eq ""} {
+	return -code error "pin $rel has no input internal_power, which the row adds"
+    }
+    set neg [expr {[dict get $row sense] eq "negative_unate"}]
+    set out {}
+    foreach ein {rise_power fall_power} t [expr {$neg ? {fall_power rise_power} : {rise_power fall_power}}] {
+	set tab [lindex [::uscal::liberty::find_groups $g $ein] 0]
+	if {$tab eq ""} {
+	    return -code error "pin $rel's input internal_power has no $ein"
+	}
+	set k [lsearch -exact -real [::uscal::liberty::table_index $tab 1] [dict get $row slew]]
+	if {$k < 0} {
+	    set k 0
+	    foreach x [::uscal::liberty::table_index $tab 1] {
+		if {abs($x - [dict get $row slew]) <= 1e-6 * [dict get $row slew]} {
+		    break
+		}
+		incr k
+	    }
+	}
+	set v [lindex [::uscal::liberty::table_values $tab] 0 $k]
+	if {![string is double -strict $v]} {
+	    return -code error "pin $rel's input $ein has no value at slew [dict get $row slew] ns"
+	}
+	dict set out $t $v
+    }
+    return $out
 }
 
 # ::uscal::indepp::compare_caps --
 #
 #	Compares one library's pin capacitances with the capacitance rows
-#	(cap yes) of an independent deck of indep.test (indep::rows, values
+#	(cap yes) of a coverage deck of cover.test (indep::rows, values
 #	by indep::measured).  Arguments: the library tree, cell name,
 #	variant, rows, values.  For each row of the variant, the related
 #	pin's rise_capacitance and fall_capacitance, and its capacitance
@@ -447,8 +574,9 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 proc ::uscal::indepp::compare_caps {lib cell variant rows values} {
     set failures {}
     set comps {}
+    set compared {}
     if {[catch {::uscal::liberty::cell $lib $cell} cg]} {
-	return [list [list "$cell: not in the library ($cg)"] {}]
+	return [list [list "$cell: not in the library ($cg)"] {} {}]
     }
     foreach row $rows {
 	if {[dict get $row variant] ne $variant || [dict get $row cap] ne "yes"} {
@@ -471,10 +599,11 @@ proc ::uscal::indepp::compare_caps {lib cell variant rows values} {
 		lappend failures "$entry: the library has no value"
 	    } else {
 		Check failures comps $entry [dict get $m $t] $v pF
+		lappend compared [::uscal::indep::entry_key capacitance $p $t]
 	    }
 	}
     }
-    list $failures $comps
+    list $failures $comps $compared
 }
 
 # Terms --  a `when' as a sorted list of its literals ("!A", "B").
@@ -551,7 +680,7 @@ proc ::uscal::indepp::PowerGroups {pg related} {
 #	failures' and comparisons' variable names (caller's), the entry's
 #	name, m, g, the row, dims.
 
-proc ::uscal::indepp::CheckPower {fvar cvar entry m g row dims} {
+proc ::uscal::indepp::CheckPower {fvar cvar entry m g row dims {add {}}} {
     upvar 1 $fvar failures
     foreach t {rise_power fall_power} {
 	if {![dict exists $m $t]} {
@@ -559,6 +688,9 @@ proc ::uscal::indepp::CheckPower {fvar cvar entry m g row dims} {
 	} elseif {[catch {PowerAt $g $t $row $dims} v]} {
 	    lappend failures "$entry: $t: $v"
 	} else {
+	    if {[dict exists $add $t]} {
+		set v [expr {$v + [dict get $add $t]}]
+	    }
 	    uplevel 1 [list ::uscal::indepp::Check $fvar $cvar "$entry: $t" [dict get $m $t] $v pJ]
 	}
     }

@@ -10,9 +10,9 @@
 #	A->X with `when' !B at grid points 1 and 5; maxcap_usc_nand2_2.sp
 #	Y's transition on every arc at the grid's largest slew with the load
 #	at each library's max_capacitance and 1.03 times it (the test sets
-#	its one .param line).  The pin capacitances come from the decks of
-#	indep.test (tests/cases/indep/usc_<cell>.sp, the same runs: cached
-#	once either file has made them).  Every written library (plain and
+#	its one .param line).  The pin capacitances come from the coverage
+#	decks of cover.test (tests/cases/indep/cover_<cell>.sp, the same
+#	runs: cached once either file has made them).  Every written library (plain and
 #	extracted) must agree: every value within 3 %; at max_capacitance
 #	every transition at most default_max_transition and the largest
 #	within 3 % of it, at 1.03 times it the largest above it
@@ -36,11 +36,12 @@ set ipDir [file join $::uscal::test::cases indep]
 # deck -> cell
 set ipDecks {power_usc_nand2_2 usc_nand2_2 power_usc_xor2_1 usc_xor2_1
     maxcap_usc_nand2_2 usc_nand2_2}
-# The cells whose pin capacitances are checked here (indep.test's decks),
-# and the pin whose rise_ and fall_capacitance differ by more than 3 %
-# (nand2's B: by 10 %), with its deck row.
+# The cells whose pin capacitances are checked here (the coverage decks
+# of cover.test, whose runs the cache serves), and the pin whose rise_
+# and fall_capacitance differ by more than 3 % (nand2's B: by 10 %),
+# with its deck row.
 set ipCapCells {usc_nand2_2 usc_xor2_1}
-lassign {usc_nand2_2 B bn2p} ipSwapCell ipSwapPin ipSwapRow
+lassign {usc_nand2_2 B} ipSwapCell ipSwapPin
 foreach n [lsort -unique [concat [dict values $ipDecks] $ipCapCells]] {
     set ipCell($n) [::uscal::cells::load [::uscal::cells::path sky130A $n] $n]
 }
@@ -49,11 +50,14 @@ dict for {d n} $ipDecks {
     set ipRows($d) [::uscal::indepp::rows [file join $ipDir $d.sp]]
 }
 foreach n $ipCapCells {
-    set ipCapDeck($n) [::uscal::util::readfile [file join $ipDir $n.sp]]
-    set ipCapRows($n) [lmap r [::uscal::indep::rows [file join $ipDir $n.sp]] {
+    set ipCapDeck($n) [::uscal::util::readfile [file join $ipDir cover_$n.sp]]
+    set ipCapRows($n) [lmap r [::uscal::indep::rows [file join $ipDir cover_$n.sp]] {
 	expr {[dict get $r cap] eq "yes" ? $r : [continue]}
     }]
 }
+set ipSwapRow [lindex [lmap r $ipCapRows($ipSwapCell) {
+    expr {[dict get $r related] eq $ipSwapPin && [dict get $r variant] eq "plain" ? [dict get $r id] : [continue]}
+}] 0]
 
 # --- 1. each deck says what its table says ---------------------------
 
@@ -162,7 +166,7 @@ dict for {s vals} $ipSets {
 	deck [::uscal::indepp::fill $ipDeck(maxcap_usc_nand2_2) [list \
 	    cmax_plain [lindex $vals 0 1] cmax_extracted [lindex $vals 1 1]]]]
 }
-# indep.test's jobs for the pin capacitances, as it makes them.
+# cover.test's jobs of the two cells, for the pin capacitances (served by the cache).
 foreach n $ipCapCells {
     lappend ipJobs [dict create id $n deck $ipCapDeck($n) files [ipFiles $n]]
 }

@@ -13,7 +13,9 @@
 #	below the header's -- is a case that must fail.  The limits are
 #	those the project measured: max_transition of an input the header's
 #	default_max_transition, max_capacitance of an output the load at
-#	which its own tables reach that transition at the largest slew.
+#	which its own tables reach that transition at an input slew of the
+#	related pin's max_transition (read between two rows of a table
+#	whose slews run past it: a hand-written cell).
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -79,32 +81,93 @@ proc specWithCap {text c} {
 }
 test spec-2-max-capacitance {planted fault: max_capacitance set to the grid's smallest load fails} -body {
     set p [::spec::Problems [specWithCap $ourText(plain) 0.0005] $shipped]
-    list [llength $p] [regexp {^cell usc_inv_1 pin Y max_capacitance: 0.0005, where its transition at the largest slew is [0-9.]+, not within 5 % of default_max_transition 1.5} [lindex $p 0]]
+    list [llength $p] [regexp {^cell usc_inv_1 pin Y max_capacitance: 0.0005, where its transition at the related pin's max_transition \(1\.5\) is [0-9.]+, not within 5 % of default_max_transition 1.5} [lindex $p 0]]
 } -result {1 1}
 
 test spec-2-max-capacitance-gate {max_capacitance: a load whose transition is 6 % over or under the limit fails, 4 % passes} -body {
     set lib [::uscal::liberty::parse_file [dict get $res plain]]
-    # The load at which the table's transition is f times the limit,
-    # found on the same linear read the check makes.
-    set t [lindex [::uscal::liberty::find_groups [lindex [::uscal::liberty::find_groups \
-	[::uscal::liberty::find_path $lib cell usc_inv_1 pin Y] timing] 0] rise_transition] 0]
-    set c0 [specInv1Cap $ourText(plain)]
+    # The load at which the table's transition is f times the limit, at
+    # the input slew of pin A's max_transition, found on the same read
+    # the check makes.
+    set cell [::uscal::liberty::find_path $lib cell usc_inv_1]
+    set slew [::uscal::liberty::attr_value [::uscal::liberty::find_path $cell pin A] max_transition]
+    set t [lindex [::uscal::liberty::find_groups [::uscal::liberty::find_path $cell pin Y] timing] 0]
+    set tabs [list [lindex [::uscal::liberty::find_groups $t rise_transition] 0] \
+	[lindex [::uscal::liberty::find_groups $t fall_transition] 0]]
     lmap f {1.06 0.94 1.04 0.96} {
 	set lo 0.0001
 	set hi 10.0
 	for {set k 0} {$k < 60} {incr k} {
 	    set mid [expr {sqrt($lo * $hi)}]
 	    set tt 0.0
-	    foreach tab [list $t [lindex [::uscal::liberty::find_groups [lindex \
-		    [::uscal::liberty::find_groups [::uscal::liberty::find_path $lib cell usc_inv_1 pin Y] \
-		    timing] 0] fall_transition] 0]] {
-		set tt [expr {max($tt, [::spec::AtLoad $tab $mid])}]
+	    foreach tab $tabs {
+		set tt [expr {max($tt, [::spec::At $tab $slew $mid])}]
 	    }
 	    if {$tt > 1.5 * $f} { set hi $mid } else { set lo $mid }
 	}
 	llength [::spec::Problems [specWithCap $ourText(plain) [format %.6g $lo]] $shipped]
     }
 } -result {1 1 0 0}
+
+# A hand-written cell whose pin A's max_transition, the header's 1.5 ns,
+# lies between two slews of its tables (1.0 and 2.5 ns, a third of the
+# way), every value of a table different: rise_transition's rows at 1.0
+# and 2.5 ns give {0.6 1.3 2.8} at 1.5 ns, which reaches 1.5 ns at load
+# 0.1 + 0.2 * 0.2 / 1.5 = 0.1266667; the last row {1.0 1.7 3.2} would
+# reach it at 0.01 + 0.09 * 0.5 / 0.7 = 0.07428571 (1.9 ns there, 27 %
+# over; 1.1 ns at 1.5 ns and 0.07428571, 27 % under), the row at 1.0 ns
+# gives 1.3 ns at 0.1266667 (13 % under).  fall_transition is smaller
+# throughout.
+proc specOffGridCell {cap} {
+    set head [string range $::ourText(plain) 0 [expr {[string first "\n    cell (" $::ourText(plain)] - 1}]]
+    set idx {
+		    index_1("0.5, 1.0, 2.5");
+		    index_2("0.01, 0.1, 0.3");}
+    append head "
+    cell (\"usc_offgrid\") {
+	area : 1.0;
+	pin (\"A\") {
+	    direction : \"input\";
+	    capacitance : 0.002;
+	    max_transition : 1.5;
+	}
+	pin (\"Y\") {
+	    direction : \"output\";
+	    function : \"(!A)\";
+	    max_capacitance : $cap;
+	    timing () {
+		related_pin : \"A\";
+		timing_sense : \"negative_unate\";
+		timing_type : \"combinational\";
+		cell_rise (\"del_1_7_7\") {$idx
+		    values(\"0.10, 0.50, 1.30\", \"0.15, 0.55, 1.35\", \"0.30, 0.70, 1.50\");
+		}
+		rise_transition (\"del_1_7_7\") {$idx
+		    values(\"0.20, 0.90, 2.40\", \"0.40, 1.10, 2.60\", \"1.00, 1.70, 3.20\");
+		}
+		cell_fall (\"del_1_7_7\") {$idx
+		    values(\"0.08, 0.40, 1.00\", \"0.12, 0.44, 1.04\", \"0.25, 0.57, 1.17\");
+		}
+		fall_transition (\"del_1_7_7\") {$idx
+		    values(\"0.10, 0.60, 1.50\", \"0.25, 0.75, 1.65\", \"0.70, 1.20, 2.10\");
+		}
+	    }
+	}
+    }"
+    # The library group's end (escaped: the proc's body keeps its braces
+    # balanced).
+    append head \n\}\n
+}
+
+test spec-2-max-capacitance-offgrid {max_capacitance read at the related pin's max_transition between two slews of the table: the load its interpolated row reaches the limit at passes, the load the largest slew's row reaches it at fails} -body {
+    set pass [::spec::Problems [specOffGridCell 0.1266667] $shipped]
+    set fail [::spec::Problems [specOffGridCell 0.07428571] $shipped]
+    list $pass [llength $fail] [regexp {^cell usc_offgrid pin Y max_capacitance: 0.07428571, where its transition at the related pin's max_transition \(1\.5\) is 1\.1, not within 5 %} [lindex $fail 0]] \
+	[format %.4g [::spec::At [lindex [::uscal::liberty::find_groups [lindex \
+	    [::uscal::liberty::find_groups [::uscal::liberty::find_path \
+	    [::uscal::liberty::parse_string [specOffGridCell 0.1]] cell usc_offgrid pin Y] timing] 0] \
+	    rise_transition] 0] 2.5 0.1266667]]
+} -result {{} 1 1 1.9}
 
 test spec-2-max-transition {planted fault: an input's max_transition at the grid's smallest slew fails} -body {
     set text [regsub {(cell \("usc_inv_1"\).*?)max_transition : 1\.5;} $ourText(plain) {\1max_transition : 0.01;}]

@@ -134,14 +134,16 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
     # Limits.  An input's max_transition is the header's
     # default_max_transition, and its arcs were characterised up to it.
     # An output's max_capacitance is where its transition reaches
-    # default_max_transition at the largest slew: the largest transition
-    # of its unconditional groups there, read from the library's own
-    # tables (linear in load between the last row's two neighbouring
-    # loads, or beyond its last two), lies within 5 % of the limit (the
-    # statement's bound on a value against direct runs: a max_capacitance
-    # beyond the grid's last load is read by extrapolation, 3.5 % short
-    # on usc_inv_4; the hand-written decks of indep_power.test hold it to
-    # 3 % in ngspice itself).
+    # default_max_transition at an input slew of the related pin's
+    # max_transition: the largest transition of its unconditional groups
+    # there, read from the library's own tables (At: linear in slew
+    # between the two rows around the related pin's max_transition, and
+    # linear in load between the two neighbouring loads, or beyond the
+    # last two), lies within 5 % of the limit (the statement's bound on
+    # a value against direct runs: a max_capacitance beyond the grid's
+    # last load is read by extrapolation, 3.5 % short on usc_inv_4; the
+    # hand-written decks of indep_power.test hold it to 3 % in ngspice
+    # itself).
     set limit [dict get $s default_max_transition]
     set lib [::uscal::liberty::parse_string $ours]
     foreach c [::uscal::liberty::find_groups $lib cell] {
@@ -153,13 +155,18 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
 		dict lappend slews $rel {*}[::uscal::liberty::table_index $tab 1]
 	    }
 	    if {[::uscal::liberty::attr_value $t when {}] eq ""} {
-		dict lappend groups $pin $t
+		dict lappend groups $pin [list $rel $t]
 	    }
+	}
+	set maxtran {}
+	foreach p [::uscal::liberty::find_groups $c pin] {
+	    dict set maxtran [::uscal::liberty::node_name $p] \
+		[::uscal::liberty::attr_value $p max_transition (missing)]
 	}
 	foreach p [::uscal::liberty::find_groups $c pin] {
 	    set pn [::uscal::liberty::node_name $p]
 	    if {[dict exists $slews $pn]} {
-		set have [::uscal::liberty::attr_value $p max_transition (missing)]
+		set have [dict get $maxtran $pn]
 		set top [::uscal::util::max [dict get $slews $pn]]
 		if {![Same $have $limit]} {
 		    lappend out "cell $cn pin $pn max_transition: $have, the shipped\
@@ -175,16 +182,25 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
 		    continue
 		}
 		set worst 0.0
-		foreach t [dict get $groups $pn] {
+		set at {}
+		foreach rt [dict get $groups $pn] {
+		    lassign $rt rel t
+		    set slew [expr {[dict exists $maxtran $rel] ? [dict get $maxtran $rel] : "(missing)"}]
+		    if {![string is double -strict $slew]} {
+			lappend out "cell $cn pin $pn max_capacitance: related pin $rel has\
+			    max_transition $slew"
+			continue
+		    }
+		    lappend at $slew
 		    foreach tab {rise_transition fall_transition} {
 			set g [lindex [::uscal::liberty::find_groups $t $tab] 0]
-			set worst [expr {max($worst, [AtLoad $g $cmax])}]
+			set worst [expr {max($worst, [At $g $slew $cmax])}]
 		    }
 		}
-		if {abs($worst - $limit) > 0.05 * $limit} {
+		if {[llength $at] && abs($worst - $limit) > 0.05 * $limit} {
 		    lappend out "cell $cn pin $pn max_capacitance: $cmax, where its transition\
-			at the largest slew is [format %.4g $worst], not within 5 % of\
-			default_max_transition $limit"
+			at the related pin's max_transition ([join [lsort -unique -real $at] {, }])\
+			is [format %.4g $worst], not within 5 % of default_max_transition $limit"
 		}
 	    }
 	}
@@ -193,22 +209,40 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
 }
 
 
-# ::spec::AtLoad --
-#	A table's last row (the largest slew) at a load: linear between the
-#	two neighbouring index_2 values, or along the last (first) two
-#	beyond the grid's end (start).
-proc ::spec::AtLoad {tab load} {
+# ::spec::At --
+#	A table's value at a slew and a load: along each row linear in load
+#	between the two neighbouring index_2 values, or along the last
+#	(first) two beyond the grid's end (start); across the rows, the row
+#	of the slew where it is an index_1 value, else linear in slew
+#	between the two rows around it (the last or first two beyond).
+proc ::spec::At {tab slew load} {
+    set slews [::uscal::liberty::table_index $tab 1]
+    set rows [::uscal::liberty::table_values $tab]
     set loads [::uscal::liberty::table_index $tab 2]
-    set row [lindex [::uscal::liberty::table_values $tab] end]
+    foreach s $slews row $rows {
+	if {abs($s - $slew) <= 1e-9 * max(abs($slew), 1e-12)} {
+	    return [Lin $loads $row $load]
+	}
+    }
+    if {[llength $slews] < 2} {
+	return [Lin $loads [lindex $rows 0] $load]
+    }
+    Lin $slews [lmap row $rows {Lin $loads $row $load}] $slew
+}
+
+# ::spec::Lin --
+#	y at x, linear between the two neighbouring points of xs, or along
+#	the last (first) two beyond their end (start).
+proc ::spec::Lin {xs ys x} {
     set k 1
-    while {$k < [llength $loads] - 1 && [lindex $loads $k] < $load} {
+    while {$k < [llength $xs] - 1 && [lindex $xs $k] < $x} {
 	incr k
     }
-    set x0 [lindex $loads $k-1]
-    set x1 [lindex $loads $k]
-    set y0 [lindex $row $k-1]
-    set y1 [lindex $row $k]
-    expr {$y0 + ($y1 - $y0) * ($load - $x0) / ($x1 - $x0)}
+    set x0 [lindex $xs $k-1]
+    set x1 [lindex $xs $k]
+    set y0 [lindex $ys $k-1]
+    set y1 [lindex $ys $k]
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}
 }
 
 # ::spec::Asked --

@@ -86,10 +86,11 @@ cap_point {2 2}
 leakage_gmin 1e-18
 spice_gmin   1e-12
 spice_abstol 1e-12
-# max_capacitance: bisection on the logarithm of the load from the
-# grid's smallest load to max_cap_span times the load at which the
-# twin's own table reaches default_max_transition (char::cap_guess; at
-# the scale command's sample corners the target's table, so the search
+# max_capacitance: bisection on the logarithm of the load, at an input
+# slew of the related pin's max_transition, from the grid's smallest
+# load to max_cap_span times the load at which the twin's own table
+# reaches default_max_transition at that slew (char::cap_guess; at the
+# scale command's sample corners the target's table, so the search
 # reaches far below it), in as many steps as leave the last interval
 # max_cap_resolution wide (11 on the tt grids).  A limit outside the
 # search is an error.

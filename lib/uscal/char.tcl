@@ -49,15 +49,18 @@ proc ::uscal::char::grid {kit cname cell arc} {
 #
 #	The guess that sets the top of an arc's max_capacitance search
 #	(library units; deck::MaxCap): the load at which the twin's rise and
-#	fall transitions, the
-#	larger of the two, reach the limit at its table's largest slew --
-#	linear between the two neighbouring index_2 values, or along the
-#	last (first) two beyond the table.  Only a guess: the search
-#	measures the project's own cell from the grid's smallest load to the
-#	kit's max_cap_span times it, and a limit outside that is an error.  Arguments: kit, corner,
-#	cell, arc, the limit (library time units).
+#	fall transitions, the larger of the two, reach the limit at the
+#	search's slew, the related pin's max_transition
+#	(deck::max_transition) -- the table's row at that slew, or linear
+#	in slew between the two rows around it (along the last or first two
+#	beyond the table); along that row linear between the two
+#	neighbouring index_2 values, or along the last (first) two beyond
+#	the table.  Only a guess: the search measures the project's own cell
+#	from the grid's smallest load to the kit's max_cap_span times it,
+#	and a limit outside that is an error.  Arguments: kit, corner, cell,
+#	arc, the limit and the slew (library time units).
 
-proc ::uscal::char::cap_guess {kit cname cell arc limit} {
+proc ::uscal::char::cap_guess {kit cname cell arc limit slew} {
     set twin [::uscal::kit::twin_cell $kit $cname [dict get $cell twin]]
     set t [::uscal::liberty::timing_group $twin [dict get $arc pin] [dict get $arc related]]
     set rows {}
@@ -67,7 +70,8 @@ proc ::uscal::char::cap_guess {kit cname cell arc limit} {
 	    return -code error "twin [dict get $cell twin]: no $tab table for\
 		[dict get $arc related] -> [dict get $arc pin]"
 	}
-	lappend rows [lindex [::uscal::liberty::table_values $g] end]
+	lappend rows [RowAt [::uscal::liberty::table_index $g 1] \
+	    [::uscal::liberty::table_values $g] $slew]
 	set loads [::uscal::liberty::table_index $g 2]
     }
     set row [lmap a [lindex $rows 0] b [lindex $rows 1] {expr {max($a, $b)}}]
@@ -81,6 +85,34 @@ proc ::uscal::char::cap_guess {kit cname cell arc limit} {
     set y1 [lindex $row $k]
     set c [expr {$y1 > $y0 ? $x0 + ($x1 - $x0) * ($limit - $y0) / ($y1 - $y0) : $x1}]
     expr {max($c, [lindex $loads 0])}
+}
+
+# RowAt --
+#
+#	A table's row at a slew: the row of that index_1 value where it is
+#	one, else linear in slew between the two rows around it, or along
+#	the last (first) two beyond the table.  Arguments: index_1, the
+#	rows, the slew.
+
+proc ::uscal::char::RowAt {slews rows slew} {
+    foreach s $slews row $rows {
+	if {abs($s - $slew) <= 1e-9 * max(abs($slew), 1e-12)} {
+	    return $row
+	}
+    }
+    if {[llength $slews] < 2} {
+	return [lindex $rows 0]
+    }
+    set k 1
+    while {$k < [llength $slews] - 1 && [lindex $slews $k] < $slew} {
+	incr k
+    }
+    set s0 [lindex $slews $k-1]
+    set s1 [lindex $slews $k]
+    set w [expr {($slew - $s0) / double($s1 - $s0)}]
+    lmap a [lindex $rows $k-1] b [lindex $rows $k] {
+	expr {$a + ($b - $a) * $w}
+    }
 }
 
 # ::uscal::char::jobs --
@@ -153,11 +185,14 @@ proc ::uscal::char::variant_jobs {kit cnames byvariant {per 0}} {
 		lmap arc $arcs {grid $kit $cn $cell $arc}
 	    }]
 	    # Each arc's grid, and the guess the max_capacitance search's top
-	    # end comes from.
+	    # end comes from, at the search's slew: the related pin's
+	    # max_transition.
 	    set corners [lmap cond $conds gs $gridsets cn $group {
+		set slewsets [lmap g $gs {lindex $g 1}]
 		list $cond [lmap g $gs arc $arcs {
 		    list {*}[lrange $g 1 2] [cap_guess $kit $cn $cell $arc \
-			[dict get $cond max_transition]]
+			[dict get $cond max_transition] [::uscal::deck::max_transition \
+			$cond $arcs $slewsets [dict get $arc related]]]
 		}]
 	    }]
 	    set copies [::uscal::deck::copies $each]

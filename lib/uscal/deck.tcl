@@ -426,12 +426,37 @@ proc ::uscal::deck::InputEnergy {kit cond cell arcs grids inputs outputs sfxs i}
     return $out
 }
 
+# ::uscal::deck::max_transition --
+#
+#	An input pin's max_transition as the library writes it
+#	(libbuild.tcl): the header's default_max_transition where the grids
+#	of the arcs the pin is related to reach it, else the largest slew
+#	they were characterised at.  Arguments: conditions, arcs, for each
+#	arc its slews (library units), the pin.  Results: the slew in
+#	library units (the grid's own value where that is the smaller), ""
+#	for a pin no arc is related to.
+
+proc ::uscal::deck::max_transition {cond arcs slewsets pin} {
+    set top {}
+    foreach arc $arcs slews $slewsets {
+	if {[dict get $arc related] eq $pin
+		&& ($top eq {} || [lindex $slews end] > $top)} {
+	    set top [lindex $slews end]
+	}
+    }
+    if {$top eq {} || $top <= [dict get $cond max_transition]} {
+	return $top
+    }
+    dict get $cond max_transition
+}
+
 # MaxCap --
 #
 #	The max_capacitance points of one corner: per arc, a bisection on
-#	the logarithm of its output's load at the arc's largest slew, for
-#	the largest load at which the output transition on both edges
-#	stays within the header's default_max_transition
+#	the logarithm of its output's load at an input slew of the related
+#	pin's max_transition (deck::max_transition), for the largest load
+#	at which the output transition on both edges stays within the
+#	header's default_max_transition
 #	(templates/maxcap_search.sp, maxcap_copy.sp).  The search runs from
 #	the grid's smallest load to the kit's max_cap_span times the arc's
 #	guess -- the third element of its grid (char::cap_guess), else its
@@ -454,7 +479,8 @@ proc ::uscal::deck::MaxCap {kit cond cell arcs grids inputs outputs sfxs i} {
 	if {$guess eq ""} {
 	    set guess [lindex $loads end]
 	}
-	set slew [lindex $slews end]
+	set slew [max_transition $cond $arcs [lmap g $grids {lindex $g 0}] \
+	    [dict get $arc related]]
 	set cs [dict get $cond cap_scale]
 	set maxload [expr {[lindex $loads end] * $cs}]
 	set low [lindex $loads 0]

@@ -227,23 +227,19 @@ proc ::uscal::libbuild::Cell {kit cond r} {
 		[list attr fall_capacitance [Num $cf]]
 	}
 	# max_capacitance of an output: the measured load at which its
-	# transition reaches the header's default_max_transition at the
-	# largest slew (measure::max_capacitance).  max_transition of an
-	# input: default_max_transition, where its arcs' grids reach it
-	# (else the largest slew they were characterised at).
+	# transition reaches the header's default_max_transition at an
+	# input slew of the related pins' max_transition
+	# (measure::max_capacitance).  max_transition of an input:
+	# default_max_transition, where its arcs' grids reach it (else the
+	# largest slew they were characterised at; deck::max_transition).
 	if {[dict exists $r maxcap $pin]} {
 	    lappend pb [list attr max_capacitance [Num [dict get $r maxcap $pin]]]
 	}
-	set maxtran {}
-	foreach a [dict get $r arcs] {
-	    lassign [dict get $a grid] tpl slews loads
-	    if {[dict get $a arc related] eq $pin} {
-		lappend maxtran [lindex $slews end]
-	    }
-	}
-	if {[llength $maxtran]} {
-	    lappend pb [list attr max_transition [Num [expr {min([dict get $cond max_transition],
-		[::uscal::util::max $maxtran])}]]]
+	set maxtran [::uscal::deck::max_transition $cond \
+	    [lmap a [dict get $r arcs] {dict get $a arc}] \
+	    [lmap a [dict get $r arcs] {lindex [dict get $a grid] 1}] $pin]
+	if {$maxtran ne ""} {
+	    lappend pb [list attr max_transition [Num $maxtran]]
 	}
 	if {[dict exists $r inputs $pin]} {
 	    lappend pb [InputPower [dict get $r inputs $pin] $power]

@@ -15,7 +15,9 @@
 #	  - each table's value against the simulated one -- for the
 #	    unconditional group the largest over its states -- (tolerance:
 #	    5 % or 2 ps, whichever is larger, the statement's bound for
-#	    direct runs).
+#	    direct runs); a table whose indices lack a point of the group's
+#	    grid (the one most of its tables share) fails there, naming the
+#	    index and the value it lacks.
 
 namespace eval ::uscal::verify {
     variable rel_tol 0.05
@@ -30,7 +32,8 @@ namespace eval ::uscal::verify {
 #	verify::checks).  Results: a list of checks, each a dictionary:
 #	cell, arc (its name with sense and when), what (level_rise_input,
 #	level_fall_input or a table name), point ({slew load}), liberty,
-#	spice, tolerance, pass (0/1).
+#	spice, tolerance, pass (0/1); a table without the point has
+#	liberty "none" and problem, the index and the value it lacks.
 
 proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
     lassign [plan $kit $cname [list [list one $lib $cells]]] joblist plans
@@ -43,12 +46,14 @@ proc ::uscal::verify::playback {kit cname lib cells workdir jobs} {
 #	share processes and job slots: a cell's groups that claim the same
 #	arcs on the same grid points in several playbacks are one deck, each
 #	different netlist of the cell a copy of its own in it (deck::copies;
-#	the same netlist is simulated once for all).  Arguments: kit, corner
-#	name, a list of playbacks {tag lib cells}: a tag, a library tree and
-#	its cells (name -> cell dictionary).  Results: {joblist plans}: the
-#	jobs (ids verify.<tags>.<cell>) and, per tag, the plan that
-#	verify::checks takes.  Errors: a cell of a library without a
-#	netlist, a group whose arc the netlist's function lacks.
+#	the same netlist is simulated once for all); a group's grid points
+#	are those of the indices most of its tables share (Grid).
+#	Arguments: kit, corner name, a list of playbacks {tag lib cells}: a
+#	tag, a library tree and its cells (name -> cell dictionary).
+#	Results: {joblist plans}: the jobs (ids verify.<tags>.<cell>) and,
+#	per tag, the plan that verify::checks takes.  Errors: a cell of a
+#	library without a netlist, a group whose arc the netlist's function
+#	lacks.
 
 proc ::uscal::verify::plan {kit cname cases} {
     set cond [::uscal::kit::conditions $kit $cname]
@@ -69,9 +74,7 @@ proc ::uscal::verify::plan {kit cname cases} {
 	    set grids {}
 	    set groups {}
 	    foreach {pin rel t} [::uscal::liberty::timing_groups $cg] {
-		set tab [lindex [::uscal::liberty::find_groups $t cell_rise] 0]
-		set grid [list [Pick [::uscal::liberty::table_index $tab 1]] \
-		    [Pick [::uscal::liberty::table_index $tab 2]]]
+		set grid [Grid $name $pin $rel $t]
 		set members {}
 		foreach a [Claimed $name $pin $rel $t $derived] {
 		    set k [lsearch -exact $arcs $a]
@@ -208,6 +211,45 @@ proc ::uscal::verify::WhenState {name rel pin when sides} {
     return $out
 }
 
+# Grid --
+#
+#	The grid points a timing group is played back at: the first,
+#	middle and last index values (Pick) of the index_1 and index_2 that
+#	most of its four tables (cell_rise, cell_fall, rise_transition,
+#	fall_transition) share, compared as numbers, cell_rise's among
+#	equals; so that a table of other indices fails alone (Judge).
+#	Arguments: cell name, pin, related pin, the timing group.  Results:
+#	{slews loads}.  Errors: a group with none of the four tables.
+
+proc ::uscal::verify::Grid {name pin rel t} {
+    set count {}
+    set first {}
+    foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+	set g [lindex [::uscal::liberty::find_groups $t $tab] 0]
+	if {$g eq {}} {
+	    continue
+	}
+	set idx [list [::uscal::liberty::table_index $g 1] [::uscal::liberty::table_index $g 2]]
+	set key [lmap i $idx {lmap v $i {format %.9g $v}}]
+	if {![dict exists $first $key]} {
+	    dict set first $key $idx
+	}
+	dict incr count $key
+    }
+    set best {}
+    dict for {key n} $count {
+	if {$best eq {} || $n > [dict get $count $best]} {
+	    set best $key
+	}
+    }
+    if {$best eq {}} {
+	return -code error "playback: cell $name arc $rel->$pin has no delay or\
+	    transition table"
+    }
+    lassign [dict get $first $best] slews loads
+    list [Pick $slews] [Pick $loads]
+}
+
 # Pick -- first, middle and last index values.
 
 proc ::uscal::verify::Pick {index} {
@@ -286,7 +328,17 @@ proc ::uscal::verify::Judge {cond kit name arcs t members points res} {
     }
     dict for {key vs} $sims {
 	lassign $key tab slew load
-	set lv [Lookup $t $tab $slew $load]
+	# A table without the group's grid point fails, saying which index
+	# lacks which value; the other tables are judged as ever.
+	try {
+	    set lv [Lookup $t $tab $slew $load]
+	} trap {USCAL PLAYBACK INDEX} {msg} {
+	    lappend checks [dict merge $base [dict create what $tab \
+		point [list $slew $load] liberty none \
+		spice [expr {"none" in $vs ? "no edge" : [::uscal::util::max $vs]}] \
+		tolerance {} pass 0 problem $msg]]
+	    continue
+	}
 	if {"none" in $vs} {
 	    lappend checks [dict merge $base [dict create what $tab \
 		point [list $slew $load] liberty $lv spice "no edge" \
@@ -304,14 +356,31 @@ proc ::uscal::verify::Judge {cond kit name arcs t members points res} {
 
 # Lookup --
 #
-#	A table's value at a grid point of its own indices.
+#	A table's value at a grid point of its own indices.  Errors (code
+#	USCAL PLAYBACK INDEX): no such table, or an index without the
+#	point's value, naming which index lacks which value.
 
 proc ::uscal::verify::Lookup {t tab slew load} {
     set g [lindex [::uscal::liberty::find_groups $t $tab] 0]
+    if {$g eq {}} {
+	return -code error -errorcode {USCAL PLAYBACK INDEX} "no $tab table"
+    }
     set i [Index [::uscal::liberty::table_index $g 1] $slew]
     set j [Index [::uscal::liberty::table_index $g 2] $load]
+    set lacks {}
+    if {$i < 0} {
+	lappend lacks "index_1 lacks the slew $slew"
+    }
+    if {$j < 0} {
+	lappend lacks "index_2 lacks the load $load"
+    }
+    if {[llength $lacks]} {
+	return -code error -errorcode {USCAL PLAYBACK INDEX} [join $lacks ", "]
+    }
     lindex [::uscal::liberty::table_values $g] $i $j
 }
+
+# Index --  the position of a value in an index list, -1 where it is none.
 
 proc ::uscal::verify::Index {index x} {
     set k 0
@@ -321,7 +390,7 @@ proc ::uscal::verify::Index {index x} {
 	}
 	incr k
     }
-    return -code error "playback: $x is no index value"
+    return -1
 }
 
 # ::uscal::verify::failures --
@@ -333,7 +402,11 @@ proc ::uscal::verify::failures {checks} {
     set out {}
     foreach c $checks {
 	if {![dict get $c pass]} {
-	    if {[string is double -strict [dict get $c spice]]} {
+	    if {[dict exists $c problem]} {
+		lappend out [format "cell %s arc %s %s at %s: %s" \
+		    [dict get $c cell] [dict get $c arc] [dict get $c what] \
+		    [dict get $c point] [dict get $c problem]]
+	    } elseif {[string is double -strict [dict get $c spice]]} {
 		lappend out [format "cell %s arc %s %s at %s: liberty %.5g, ngspice %.5g, tolerance %.3g" \
 		    [dict get $c cell] [dict get $c arc] [dict get $c what] \
 		    [dict get $c point] [dict get $c liberty] [dict get $c spice] \

@@ -1,333 +1,0 @@
-* usc_nand2_2 -- independent check deck, written by hand (tests/indep.test).
-* Nothing of lib/uscal/ or templates/ made it.  The test writes into the
-* run folder models.sp (the kit's .lib line, tt section), cell.sp (the
-* plain netlist cells/sky130A/usc_nand2_2.sp) and cell_x.sp (the netlist
-* extracted from the twin's layout, its subcircuit renamed usc_nand2_2_x), so
-* one ngspice process checks both variants.
-*
-* What it measures.  Each row of the table below is one arc, grid point
-* and variant, and two instances of the cell, each with its own input
-* source and load, all in one transient: in <id>_r the arc's related
-* input rises from 0 to 1.8 V at 0.1 ns, in <id>_f it falls from 1.8 V
-* to 0 at 0.1 ns; the other inputs are tied to vdd (1) or 0 (0) as the
-* row's side levels (its `when') say.  Both edges start from the DC
-* operating point, so every internal node has its settled level:
-* usc_a22oi_1's pull-up node between the A and B pfets, left floating
-* near 0.8 V by a rising A1, leaks away over microseconds, and the A1->Y
-* rising delay at point 0 grows from 39.6 ps 0.27 ns after that edge to
-* 41.8 ps after 10 ns and 43.2 ps from DC (measured once).  Per row:
-*   d_<id>_r, d_<id>_f  delay from the input's 50 % crossing on its rising
-*                       (r) or falling (f) edge to the output's 50 % crossing
-*   t_<id>_r, t_<id>_f  output transition: 20 % -> 80 % when it rises,
-*                       80 % -> 20 % when it falls
-*   q_<id>_r, q_<id>_f  (capacitance points only) charge the input source
-*                       delivers while its ramp is between 20 % and 80 %
-*                       of 1.8 V ("charge window" below);
-*                       |q| / (0.6 * 1.8 V) is rise_ / fall_capacitance.
-* A negative_unate arc's output falls on r (cell_fall, fall_transition)
-* and rises on f (cell_rise, rise_transition); positive_unate the reverse.
-*
-* Arcs: A->Y negative_unate (no when);
-*   B->Y negative_unate (no when)
-* Why these: Y = !(A&B): each input moves Y only with the other at 1, so the
-*   library has one group per input, without `when'; the side input is
-*   tied to vdd.
-* Points: (index_1[k], index_2[k]) of the arc's table for k = 0, 3, 6
-* (both grid corners and the middle); k = 2 also, for every input, for the
-* pin capacitance (the point the library measures it at).
-*
-* Why each number is what it is (the kit's hd library header, tt_025C_1v80):
-*   1.8 V, .temp 25   operating_conditions voltage 1.8, temperature 25;
-*                     VPWR, VPB on vdd (1.8 V), VGND, VNB on 0
-*   0.9 V             input_ and output_threshold_pct_rise/fall 50 %
-*   0.36 V, 1.44 V    slew_lower_ / slew_upper_threshold_pct 20 %, 80 %
-*   input ramps       linear, 0-100 % in slew / (0.8 - 0.2), since
-*                     slew_derate_from_library is 1: index_1 0.01,
-*                     0.0531329, 0.122474, 1.5 ns -> 16.66667, 88.55483,
-*                     204.1233, 2500 ps
-*   loads             index_2[0] 0.0005 pF = 5e-16 F
-*                     index_2[2] 0.00419704 pF = 4.19704e-15 F
-*                     index_2[3] 0.0121599 pF = 1.21599e-14 F
-*                     index_2[6] 0.295725 pF = 2.95725e-13 F
-*   window            6 ns (edge at 0.1 ns, end 6.1 ns): the last
-*                     crossing any measure of the six decks reads is at
-*                     4.08 ns; against a 10 ns window every delay and
-*                     transition is the same to 0.0001 ps
-*   charge window     the ramp's 20 % and 80 % crossings at index_1[2]
-*                     0.0531329 ns (ramp 88.55483 ps): from 0.1 ns +
-*                     0.2 * 88.55483 ps = 117.7110 ps to 0.1 ns + 0.8 *
-*                     88.55483 ps = 170.8439 ps, on both edges (a
-*                     falling input crosses 80 % first); ngspice's integ
-*                     interpolates at both ends (a 1 fF capacitor on
-*                     such a ramp gives 1.08 fC to 5 digits with 1 ps or
-*                     7 ps steps)
-*   tran 1p           largest internal step 1p; with tran 0.5p no delay
-*                     or transition of the six decks changes by more than
-*                     0.1 ps (largest 0.070 ps), no capacitance by more
-*                     than 0.2 % (largest 0.18 %, usc_nand2_2's B)
-*
-* The table of instances, read by tests/indep_check.tcl:
-*|  id    rel pin sense           when        side           variant   k slew(ns)  load(pF)   cap
-*| an0p   A   Y  negative_unate  -           B=1            plain     0 0.01      0.0005     no
-*| an0x   A   Y  negative_unate  -           B=1            extracted 0 0.01      0.0005     no
-*| an2p   A   Y  negative_unate  -           B=1            plain     2 0.0531329 0.00419704 yes
-*| an2x   A   Y  negative_unate  -           B=1            extracted 2 0.0531329 0.00419704 yes
-*| an3p   A   Y  negative_unate  -           B=1            plain     3 0.122474  0.0121599  no
-*| an3x   A   Y  negative_unate  -           B=1            extracted 3 0.122474  0.0121599  no
-*| an6p   A   Y  negative_unate  -           B=1            plain     6 1.5       0.295725   no
-*| an6x   A   Y  negative_unate  -           B=1            extracted 6 1.5       0.295725   no
-*| bn0p   B   Y  negative_unate  -           A=1            plain     0 0.01      0.0005     no
-*| bn0x   B   Y  negative_unate  -           A=1            extracted 0 0.01      0.0005     no
-*| bn2p   B   Y  negative_unate  -           A=1            plain     2 0.0531329 0.00419704 yes
-*| bn2x   B   Y  negative_unate  -           A=1            extracted 2 0.0531329 0.00419704 yes
-*| bn3p   B   Y  negative_unate  -           A=1            plain     3 0.122474  0.0121599  no
-*| bn3x   B   Y  negative_unate  -           A=1            extracted 3 0.122474  0.0121599  no
-*| bn6p   B   Y  negative_unate  -           A=1            plain     6 1.5       0.295725   no
-*| bn6x   B   Y  negative_unate  -           A=1            extracted 6 1.5       0.295725   no
-
-.include "models.sp"
-.include "cell.sp"
-.include "cell_x.sp"
-.temp 25
-Vvdd vdd 0 1.8
-
-* an0p: A->Y negative_unate, no when, plain;
-* index_1[0] 0.01 ns (ramp 16.66667 ps), index_2[0] 0.0005 pF
-Vin_an0p_r in_an0p_r 0 PWL(0 0 1e-10 0 1.166666667e-10 1.8)
-Xan0p_r in_an0p_r vdd 0 0 vdd vdd out_an0p_r usc_nand2_2
-Cl_an0p_r out_an0p_r 0 5e-16
-Vin_an0p_f in_an0p_f 0 PWL(0 1.8 1e-10 1.8 1.166666667e-10 0)
-Xan0p_f in_an0p_f vdd 0 0 vdd vdd out_an0p_f usc_nand2_2
-Cl_an0p_f out_an0p_f 0 5e-16
-
-* an0x: A->Y negative_unate, no when, extracted;
-* index_1[0] 0.01 ns (ramp 16.66667 ps), index_2[0] 0.0005 pF
-Vin_an0x_r in_an0x_r 0 PWL(0 0 1e-10 0 1.166666667e-10 1.8)
-Xan0x_r in_an0x_r vdd 0 0 vdd vdd out_an0x_r usc_nand2_2_x
-Cl_an0x_r out_an0x_r 0 5e-16
-Vin_an0x_f in_an0x_f 0 PWL(0 1.8 1e-10 1.8 1.166666667e-10 0)
-Xan0x_f in_an0x_f vdd 0 0 vdd vdd out_an0x_f usc_nand2_2_x
-Cl_an0x_f out_an0x_f 0 5e-16
-
-* an2p: A->Y negative_unate, no when, plain;
-* index_1[2] 0.0531329 ns (ramp 88.55483 ps), index_2[2] 0.00419704 pF
-Vin_an2p_r in_an2p_r 0 PWL(0 0 1e-10 0 1.885548333e-10 1.8)
-Xan2p_r in_an2p_r vdd 0 0 vdd vdd out_an2p_r usc_nand2_2
-Cl_an2p_r out_an2p_r 0 4.19704e-15
-Vin_an2p_f in_an2p_f 0 PWL(0 1.8 1e-10 1.8 1.885548333e-10 0)
-Xan2p_f in_an2p_f vdd 0 0 vdd vdd out_an2p_f usc_nand2_2
-Cl_an2p_f out_an2p_f 0 4.19704e-15
-
-* an2x: A->Y negative_unate, no when, extracted;
-* index_1[2] 0.0531329 ns (ramp 88.55483 ps), index_2[2] 0.00419704 pF
-Vin_an2x_r in_an2x_r 0 PWL(0 0 1e-10 0 1.885548333e-10 1.8)
-Xan2x_r in_an2x_r vdd 0 0 vdd vdd out_an2x_r usc_nand2_2_x
-Cl_an2x_r out_an2x_r 0 4.19704e-15
-Vin_an2x_f in_an2x_f 0 PWL(0 1.8 1e-10 1.8 1.885548333e-10 0)
-Xan2x_f in_an2x_f vdd 0 0 vdd vdd out_an2x_f usc_nand2_2_x
-Cl_an2x_f out_an2x_f 0 4.19704e-15
-
-* an3p: A->Y negative_unate, no when, plain;
-* index_1[3] 0.122474 ns (ramp 204.1233 ps), index_2[3] 0.0121599 pF
-Vin_an3p_r in_an3p_r 0 PWL(0 0 1e-10 0 3.041233333e-10 1.8)
-Xan3p_r in_an3p_r vdd 0 0 vdd vdd out_an3p_r usc_nand2_2
-Cl_an3p_r out_an3p_r 0 1.21599e-14
-Vin_an3p_f in_an3p_f 0 PWL(0 1.8 1e-10 1.8 3.041233333e-10 0)
-Xan3p_f in_an3p_f vdd 0 0 vdd vdd out_an3p_f usc_nand2_2
-Cl_an3p_f out_an3p_f 0 1.21599e-14
-
-* an3x: A->Y negative_unate, no when, extracted;
-* index_1[3] 0.122474 ns (ramp 204.1233 ps), index_2[3] 0.0121599 pF
-Vin_an3x_r in_an3x_r 0 PWL(0 0 1e-10 0 3.041233333e-10 1.8)
-Xan3x_r in_an3x_r vdd 0 0 vdd vdd out_an3x_r usc_nand2_2_x
-Cl_an3x_r out_an3x_r 0 1.21599e-14
-Vin_an3x_f in_an3x_f 0 PWL(0 1.8 1e-10 1.8 3.041233333e-10 0)
-Xan3x_f in_an3x_f vdd 0 0 vdd vdd out_an3x_f usc_nand2_2_x
-Cl_an3x_f out_an3x_f 0 1.21599e-14
-
-* an6p: A->Y negative_unate, no when, plain;
-* index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF
-Vin_an6p_r in_an6p_r 0 PWL(0 0 1e-10 0 2.6e-09 1.8)
-Xan6p_r in_an6p_r vdd 0 0 vdd vdd out_an6p_r usc_nand2_2
-Cl_an6p_r out_an6p_r 0 2.95725e-13
-Vin_an6p_f in_an6p_f 0 PWL(0 1.8 1e-10 1.8 2.6e-09 0)
-Xan6p_f in_an6p_f vdd 0 0 vdd vdd out_an6p_f usc_nand2_2
-Cl_an6p_f out_an6p_f 0 2.95725e-13
-
-* an6x: A->Y negative_unate, no when, extracted;
-* index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF
-Vin_an6x_r in_an6x_r 0 PWL(0 0 1e-10 0 2.6e-09 1.8)
-Xan6x_r in_an6x_r vdd 0 0 vdd vdd out_an6x_r usc_nand2_2_x
-Cl_an6x_r out_an6x_r 0 2.95725e-13
-Vin_an6x_f in_an6x_f 0 PWL(0 1.8 1e-10 1.8 2.6e-09 0)
-Xan6x_f in_an6x_f vdd 0 0 vdd vdd out_an6x_f usc_nand2_2_x
-Cl_an6x_f out_an6x_f 0 2.95725e-13
-
-* bn0p: B->Y negative_unate, no when, plain;
-* index_1[0] 0.01 ns (ramp 16.66667 ps), index_2[0] 0.0005 pF
-Vin_bn0p_r in_bn0p_r 0 PWL(0 0 1e-10 0 1.166666667e-10 1.8)
-Xbn0p_r vdd in_bn0p_r 0 0 vdd vdd out_bn0p_r usc_nand2_2
-Cl_bn0p_r out_bn0p_r 0 5e-16
-Vin_bn0p_f in_bn0p_f 0 PWL(0 1.8 1e-10 1.8 1.166666667e-10 0)
-Xbn0p_f vdd in_bn0p_f 0 0 vdd vdd out_bn0p_f usc_nand2_2
-Cl_bn0p_f out_bn0p_f 0 5e-16
-
-* bn0x: B->Y negative_unate, no when, extracted;
-* index_1[0] 0.01 ns (ramp 16.66667 ps), index_2[0] 0.0005 pF
-Vin_bn0x_r in_bn0x_r 0 PWL(0 0 1e-10 0 1.166666667e-10 1.8)
-Xbn0x_r vdd in_bn0x_r 0 0 vdd vdd out_bn0x_r usc_nand2_2_x
-Cl_bn0x_r out_bn0x_r 0 5e-16
-Vin_bn0x_f in_bn0x_f 0 PWL(0 1.8 1e-10 1.8 1.166666667e-10 0)
-Xbn0x_f vdd in_bn0x_f 0 0 vdd vdd out_bn0x_f usc_nand2_2_x
-Cl_bn0x_f out_bn0x_f 0 5e-16
-
-* bn2p: B->Y negative_unate, no when, plain;
-* index_1[2] 0.0531329 ns (ramp 88.55483 ps), index_2[2] 0.00419704 pF
-Vin_bn2p_r in_bn2p_r 0 PWL(0 0 1e-10 0 1.885548333e-10 1.8)
-Xbn2p_r vdd in_bn2p_r 0 0 vdd vdd out_bn2p_r usc_nand2_2
-Cl_bn2p_r out_bn2p_r 0 4.19704e-15
-Vin_bn2p_f in_bn2p_f 0 PWL(0 1.8 1e-10 1.8 1.885548333e-10 0)
-Xbn2p_f vdd in_bn2p_f 0 0 vdd vdd out_bn2p_f usc_nand2_2
-Cl_bn2p_f out_bn2p_f 0 4.19704e-15
-
-* bn2x: B->Y negative_unate, no when, extracted;
-* index_1[2] 0.0531329 ns (ramp 88.55483 ps), index_2[2] 0.00419704 pF
-Vin_bn2x_r in_bn2x_r 0 PWL(0 0 1e-10 0 1.885548333e-10 1.8)
-Xbn2x_r vdd in_bn2x_r 0 0 vdd vdd out_bn2x_r usc_nand2_2_x
-Cl_bn2x_r out_bn2x_r 0 4.19704e-15
-Vin_bn2x_f in_bn2x_f 0 PWL(0 1.8 1e-10 1.8 1.885548333e-10 0)
-Xbn2x_f vdd in_bn2x_f 0 0 vdd vdd out_bn2x_f usc_nand2_2_x
-Cl_bn2x_f out_bn2x_f 0 4.19704e-15
-
-* bn3p: B->Y negative_unate, no when, plain;
-* index_1[3] 0.122474 ns (ramp 204.1233 ps), index_2[3] 0.0121599 pF
-Vin_bn3p_r in_bn3p_r 0 PWL(0 0 1e-10 0 3.041233333e-10 1.8)
-Xbn3p_r vdd in_bn3p_r 0 0 vdd vdd out_bn3p_r usc_nand2_2
-Cl_bn3p_r out_bn3p_r 0 1.21599e-14
-Vin_bn3p_f in_bn3p_f 0 PWL(0 1.8 1e-10 1.8 3.041233333e-10 0)
-Xbn3p_f vdd in_bn3p_f 0 0 vdd vdd out_bn3p_f usc_nand2_2
-Cl_bn3p_f out_bn3p_f 0 1.21599e-14
-
-* bn3x: B->Y negative_unate, no when, extracted;
-* index_1[3] 0.122474 ns (ramp 204.1233 ps), index_2[3] 0.0121599 pF
-Vin_bn3x_r in_bn3x_r 0 PWL(0 0 1e-10 0 3.041233333e-10 1.8)
-Xbn3x_r vdd in_bn3x_r 0 0 vdd vdd out_bn3x_r usc_nand2_2_x
-Cl_bn3x_r out_bn3x_r 0 1.21599e-14
-Vin_bn3x_f in_bn3x_f 0 PWL(0 1.8 1e-10 1.8 3.041233333e-10 0)
-Xbn3x_f vdd in_bn3x_f 0 0 vdd vdd out_bn3x_f usc_nand2_2_x
-Cl_bn3x_f out_bn3x_f 0 1.21599e-14
-
-* bn6p: B->Y negative_unate, no when, plain;
-* index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF
-Vin_bn6p_r in_bn6p_r 0 PWL(0 0 1e-10 0 2.6e-09 1.8)
-Xbn6p_r vdd in_bn6p_r 0 0 vdd vdd out_bn6p_r usc_nand2_2
-Cl_bn6p_r out_bn6p_r 0 2.95725e-13
-Vin_bn6p_f in_bn6p_f 0 PWL(0 1.8 1e-10 1.8 2.6e-09 0)
-Xbn6p_f vdd in_bn6p_f 0 0 vdd vdd out_bn6p_f usc_nand2_2
-Cl_bn6p_f out_bn6p_f 0 2.95725e-13
-
-* bn6x: B->Y negative_unate, no when, extracted;
-* index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF
-Vin_bn6x_r in_bn6x_r 0 PWL(0 0 1e-10 0 2.6e-09 1.8)
-Xbn6x_r vdd in_bn6x_r 0 0 vdd vdd out_bn6x_r usc_nand2_2_x
-Cl_bn6x_r out_bn6x_r 0 2.95725e-13
-Vin_bn6x_f in_bn6x_f 0 PWL(0 1.8 1e-10 1.8 2.6e-09 0)
-Xbn6x_f vdd in_bn6x_f 0 0 vdd vdd out_bn6x_f usc_nand2_2_x
-Cl_bn6x_f out_bn6x_f 0 2.95725e-13
-
-* an0p
-.meas tran d_an0p_r trig v(in_an0p_r) val=0.9 rise=1 targ v(out_an0p_r) val=0.9 fall=1
-.meas tran t_an0p_r trig v(out_an0p_r) val=1.44 fall=1 targ v(out_an0p_r) val=0.36 fall=1
-.meas tran d_an0p_f trig v(in_an0p_f) val=0.9 fall=1 targ v(out_an0p_f) val=0.9 rise=1
-.meas tran t_an0p_f trig v(out_an0p_f) val=0.36 rise=1 targ v(out_an0p_f) val=1.44 rise=1
-* an0x
-.meas tran d_an0x_r trig v(in_an0x_r) val=0.9 rise=1 targ v(out_an0x_r) val=0.9 fall=1
-.meas tran t_an0x_r trig v(out_an0x_r) val=1.44 fall=1 targ v(out_an0x_r) val=0.36 fall=1
-.meas tran d_an0x_f trig v(in_an0x_f) val=0.9 fall=1 targ v(out_an0x_f) val=0.9 rise=1
-.meas tran t_an0x_f trig v(out_an0x_f) val=0.36 rise=1 targ v(out_an0x_f) val=1.44 rise=1
-* an2p
-.meas tran d_an2p_r trig v(in_an2p_r) val=0.9 rise=1 targ v(out_an2p_r) val=0.9 fall=1
-.meas tran t_an2p_r trig v(out_an2p_r) val=1.44 fall=1 targ v(out_an2p_r) val=0.36 fall=1
-.meas tran q_an2p_r integ i(Vin_an2p_r) from=1.177109667e-10 to=1.708438667e-10
-.meas tran d_an2p_f trig v(in_an2p_f) val=0.9 fall=1 targ v(out_an2p_f) val=0.9 rise=1
-.meas tran t_an2p_f trig v(out_an2p_f) val=0.36 rise=1 targ v(out_an2p_f) val=1.44 rise=1
-.meas tran q_an2p_f integ i(Vin_an2p_f) from=1.177109667e-10 to=1.708438667e-10
-* an2x
-.meas tran d_an2x_r trig v(in_an2x_r) val=0.9 rise=1 targ v(out_an2x_r) val=0.9 fall=1
-.meas tran t_an2x_r trig v(out_an2x_r) val=1.44 fall=1 targ v(out_an2x_r) val=0.36 fall=1
-.meas tran q_an2x_r integ i(Vin_an2x_r) from=1.177109667e-10 to=1.708438667e-10
-.meas tran d_an2x_f trig v(in_an2x_f) val=0.9 fall=1 targ v(out_an2x_f) val=0.9 rise=1
-.meas tran t_an2x_f trig v(out_an2x_f) val=0.36 rise=1 targ v(out_an2x_f) val=1.44 rise=1
-.meas tran q_an2x_f integ i(Vin_an2x_f) from=1.177109667e-10 to=1.708438667e-10
-* an3p
-.meas tran d_an3p_r trig v(in_an3p_r) val=0.9 rise=1 targ v(out_an3p_r) val=0.9 fall=1
-.meas tran t_an3p_r trig v(out_an3p_r) val=1.44 fall=1 targ v(out_an3p_r) val=0.36 fall=1
-.meas tran d_an3p_f trig v(in_an3p_f) val=0.9 fall=1 targ v(out_an3p_f) val=0.9 rise=1
-.meas tran t_an3p_f trig v(out_an3p_f) val=0.36 rise=1 targ v(out_an3p_f) val=1.44 rise=1
-* an3x
-.meas tran d_an3x_r trig v(in_an3x_r) val=0.9 rise=1 targ v(out_an3x_r) val=0.9 fall=1
-.meas tran t_an3x_r trig v(out_an3x_r) val=1.44 fall=1 targ v(out_an3x_r) val=0.36 fall=1
-.meas tran d_an3x_f trig v(in_an3x_f) val=0.9 fall=1 targ v(out_an3x_f) val=0.9 rise=1
-.meas tran t_an3x_f trig v(out_an3x_f) val=0.36 rise=1 targ v(out_an3x_f) val=1.44 rise=1
-* an6p
-.meas tran d_an6p_r trig v(in_an6p_r) val=0.9 rise=1 targ v(out_an6p_r) val=0.9 fall=1
-.meas tran t_an6p_r trig v(out_an6p_r) val=1.44 fall=1 targ v(out_an6p_r) val=0.36 fall=1
-.meas tran d_an6p_f trig v(in_an6p_f) val=0.9 fall=1 targ v(out_an6p_f) val=0.9 rise=1
-.meas tran t_an6p_f trig v(out_an6p_f) val=0.36 rise=1 targ v(out_an6p_f) val=1.44 rise=1
-* an6x
-.meas tran d_an6x_r trig v(in_an6x_r) val=0.9 rise=1 targ v(out_an6x_r) val=0.9 fall=1
-.meas tran t_an6x_r trig v(out_an6x_r) val=1.44 fall=1 targ v(out_an6x_r) val=0.36 fall=1
-.meas tran d_an6x_f trig v(in_an6x_f) val=0.9 fall=1 targ v(out_an6x_f) val=0.9 rise=1
-.meas tran t_an6x_f trig v(out_an6x_f) val=0.36 rise=1 targ v(out_an6x_f) val=1.44 rise=1
-* bn0p
-.meas tran d_bn0p_r trig v(in_bn0p_r) val=0.9 rise=1 targ v(out_bn0p_r) val=0.9 fall=1
-.meas tran t_bn0p_r trig v(out_bn0p_r) val=1.44 fall=1 targ v(out_bn0p_r) val=0.36 fall=1
-.meas tran d_bn0p_f trig v(in_bn0p_f) val=0.9 fall=1 targ v(out_bn0p_f) val=0.9 rise=1
-.meas tran t_bn0p_f trig v(out_bn0p_f) val=0.36 rise=1 targ v(out_bn0p_f) val=1.44 rise=1
-* bn0x
-.meas tran d_bn0x_r trig v(in_bn0x_r) val=0.9 rise=1 targ v(out_bn0x_r) val=0.9 fall=1
-.meas tran t_bn0x_r trig v(out_bn0x_r) val=1.44 fall=1 targ v(out_bn0x_r) val=0.36 fall=1
-.meas tran d_bn0x_f trig v(in_bn0x_f) val=0.9 fall=1 targ v(out_bn0x_f) val=0.9 rise=1
-.meas tran t_bn0x_f trig v(out_bn0x_f) val=0.36 rise=1 targ v(out_bn0x_f) val=1.44 rise=1
-* bn2p
-.meas tran d_bn2p_r trig v(in_bn2p_r) val=0.9 rise=1 targ v(out_bn2p_r) val=0.9 fall=1
-.meas tran t_bn2p_r trig v(out_bn2p_r) val=1.44 fall=1 targ v(out_bn2p_r) val=0.36 fall=1
-.meas tran q_bn2p_r integ i(Vin_bn2p_r) from=1.177109667e-10 to=1.708438667e-10
-.meas tran d_bn2p_f trig v(in_bn2p_f) val=0.9 fall=1 targ v(out_bn2p_f) val=0.9 rise=1
-.meas tran t_bn2p_f trig v(out_bn2p_f) val=0.36 rise=1 targ v(out_bn2p_f) val=1.44 rise=1
-.meas tran q_bn2p_f integ i(Vin_bn2p_f) from=1.177109667e-10 to=1.708438667e-10
-* bn2x
-.meas tran d_bn2x_r trig v(in_bn2x_r) val=0.9 rise=1 targ v(out_bn2x_r) val=0.9 fall=1
-.meas tran t_bn2x_r trig v(out_bn2x_r) val=1.44 fall=1 targ v(out_bn2x_r) val=0.36 fall=1
-.meas tran q_bn2x_r integ i(Vin_bn2x_r) from=1.177109667e-10 to=1.708438667e-10
-.meas tran d_bn2x_f trig v(in_bn2x_f) val=0.9 fall=1 targ v(out_bn2x_f) val=0.9 rise=1
-.meas tran t_bn2x_f trig v(out_bn2x_f) val=0.36 rise=1 targ v(out_bn2x_f) val=1.44 rise=1
-.meas tran q_bn2x_f integ i(Vin_bn2x_f) from=1.177109667e-10 to=1.708438667e-10
-* bn3p
-.meas tran d_bn3p_r trig v(in_bn3p_r) val=0.9 rise=1 targ v(out_bn3p_r) val=0.9 fall=1
-.meas tran t_bn3p_r trig v(out_bn3p_r) val=1.44 fall=1 targ v(out_bn3p_r) val=0.36 fall=1
-.meas tran d_bn3p_f trig v(in_bn3p_f) val=0.9 fall=1 targ v(out_bn3p_f) val=0.9 rise=1
-.meas tran t_bn3p_f trig v(out_bn3p_f) val=0.36 rise=1 targ v(out_bn3p_f) val=1.44 rise=1
-* bn3x
-.meas tran d_bn3x_r trig v(in_bn3x_r) val=0.9 rise=1 targ v(out_bn3x_r) val=0.9 fall=1
-.meas tran t_bn3x_r trig v(out_bn3x_r) val=1.44 fall=1 targ v(out_bn3x_r) val=0.36 fall=1
-.meas tran d_bn3x_f trig v(in_bn3x_f) val=0.9 fall=1 targ v(out_bn3x_f) val=0.9 rise=1
-.meas tran t_bn3x_f trig v(out_bn3x_f) val=0.36 rise=1 targ v(out_bn3x_f) val=1.44 rise=1
-* bn6p
-.meas tran d_bn6p_r trig v(in_bn6p_r) val=0.9 rise=1 targ v(out_bn6p_r) val=0.9 fall=1
-.meas tran t_bn6p_r trig v(out_bn6p_r) val=1.44 fall=1 targ v(out_bn6p_r) val=0.36 fall=1
-.meas tran d_bn6p_f trig v(in_bn6p_f) val=0.9 fall=1 targ v(out_bn6p_f) val=0.9 rise=1
-.meas tran t_bn6p_f trig v(out_bn6p_f) val=0.36 rise=1 targ v(out_bn6p_f) val=1.44 rise=1
-* bn6x
-.meas tran d_bn6x_r trig v(in_bn6x_r) val=0.9 rise=1 targ v(out_bn6x_r) val=0.9 fall=1
-.meas tran t_bn6x_r trig v(out_bn6x_r) val=1.44 fall=1 targ v(out_bn6x_r) val=0.36 fall=1
-.meas tran d_bn6x_f trig v(in_bn6x_f) val=0.9 fall=1 targ v(out_bn6x_f) val=0.9 rise=1
-.meas tran t_bn6x_f trig v(out_bn6x_f) val=0.36 rise=1 targ v(out_bn6x_f) val=1.44 rise=1
-
-.control
-set num_threads=1
-tran 1p 6.1e-09
-echo "@@done"
-quit
-.endc
-.end

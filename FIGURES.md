@@ -7,6 +7,10 @@ leaves only when a test asserts its figure, or when its cell passes the
 reference gate at every corner it names.  No release is cut while a
 row is here.
 
+Rows 23 to 30: the mutants of `tests/mutants/list.txt` that no check
+kills (`mutants.test` checks that these rows name its survivors, no
+more and no fewer).
+
 Rows 16 to 22: the cells that `char`'s reference gate leaves out of a
 shipped corner's library (a timing class's median error against the
 twins' tables past its bound), per variant, with the corners where it
@@ -32,3 +36,11 @@ CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) task
 | 20 | Left out of the plain libraries: usc_mux2i_1 | at ss_n40C_1v28, ss_n40C_1v35, ss_n40C_1v40, ss_n40C_1v44, ss_n40C_1v60: worst median rise_transition 44.6 % (ss_n40C_1v28), `make corners` | 25 % (plain) |
 | 21 | Left out of the extracted libraries: usc_a22oi_1 | at ff_100C_1v65, ff_100C_1v95, ff_n40C_1v56, ff_n40C_1v65, ff_n40C_1v76, ff_n40C_1v95: worst median rise_transition 30.5 % (ff_n40C_1v56), `make corners` | 10 % (extracted) |
 | 22 | Left out of the extracted libraries: usc_mux2i_1 | at ss_n40C_1v76: worst median fall_transition 11.2 % (ss_n40C_1v76), `make corners` | 10 % (extracted) |
+| 23 | Mutant inv_1.entry_x1.5 survives: usc_inv_1 A->Y cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
+| 24 | Mutant inv_4.entry_x1.5 survives: usc_inv_4 A->Y cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
+| 25 | Mutant nand2_2.entry_x1.5 survives: usc_nand2_2 A->Y cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
+| 26 | Mutant a22oi_1.entry_x1.5 survives: usc_a22oi_1 A1->Y (when A2&!B1&!B2) cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
+| 27 | Mutant mux2i_1.entry_x1.5 survives: usc_mux2i_1 A0->Y (when !A1&!S) cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
+| 28 | Mutant xor2_1.entry_x1.5 survives: usc_xor2_1 A->X (when !B) cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
+| 29 | Mutant nand2_2.swap_capacitance survives: usc_nand2_2 pin A rise_capacitance and fall_capacitance swapped | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): they differ by 1.5 %, inside the decks' 3 % | killed by a check |
+| 30 | Mutant a22oi_1.swap_capacitance survives: usc_a22oi_1 pin A1 rise_capacitance and fall_capacitance swapped | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): they differ by 0.4 %, inside the decks' 3 % | killed by a check |

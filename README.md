@@ -486,21 +486,24 @@ the hd headers), as OpenSTA reads `internal_power` tables.
   level, the mean over every such state; `rise_power` and `fall_power`
   of a group without `when` on the input pin.  An input that always
   moves an output (the inverters, usc_xor2_1) has none, as its twin.
-- **Limits**: an output's `max_capacitance` is the largest load at
-  which its transition at the grid's largest slew stays within the
-  header's `default_max_transition` on both edges, the smallest over its
-  arcs: a bisection on the logarithm of the load from the grid's
-  smallest load to twice the load at which the twin's own table reaches
-  the limit (a guess that only sets the search's top: at ss the twins'
-  grids run on to about 5 ns, so their largest load is no guide, and
-  `scale`'s sample corners take the target's grid), in as many steps as
-  leave the last interval 0.5 % wide (11 on the tt grids), each trial's
-  window as long as its load needs; the lower end of the last interval
-  is written, and a limit outside the search is an error.
-  An input's `max_transition` is the header's `default_max_transition`,
-  which the grid's largest slew reaches.  No `min_capacitance`: the
-  twins have none, and no cell of the set has a load below which it
-  fails.
+- **Limits**: an input's `max_transition` is the header's
+  `default_max_transition` where its arcs' grids reach it (at every
+  corner of the kit; at ss_100C_1v60 and ss_n40C_1v60 the grids run on
+  to 5 ns, past its 1.5 ns), else the largest slew they were
+  characterised at.  An output's `max_capacitance` is the largest load
+  at which its transition, at an input slew of the related pins'
+  `max_transition`, stays within `default_max_transition` on both
+  edges, the smallest over its arcs (at the grid's largest slew, a 5 ns
+  input, it came out 1.7 to 2.6 times smaller at ss_100C_1v60): a
+  bisection on the logarithm of the load from the grid's smallest load
+  to twice the load at which the twin's own table reaches the limit at
+  that slew (a guess that only sets the search's top: at ss the grids'
+  largest load is no guide, and `scale`'s sample corners take the
+  target's grid), in as many steps as leave the last interval 0.5 %
+  wide (11 on the tt grids), each trial's window as long as its load
+  needs; the lower end of the last interval is written, and a limit
+  outside the search is an error.  No `min_capacitance`: the twins have
+  none, and no cell of the set has a load below which it fails.
 
 Against the twins' shipped values at tt_025C_1v80 (`make`, report.md;
 median of each cell's class, plain / extracted):
@@ -712,9 +715,12 @@ Every library written gets every check (`tests/`):
   voltage map and limits against the shipped header, read by a reader
   of the test's own (`spec.test`), and the values the decks use: every
   input's `max_transition` is `default_max_transition`, every output's
-  `max_capacitance` the load at which its own tables reach it at the
-  largest slew (within 5 %: beyond the grid the tables are read by
-  extrapolation; the smallest load, 6 % past either way, and a smaller
+  `max_capacitance` the load at which its own tables reach it at an
+  input slew of the related pin's `max_transition` (within 5 %: between
+  the two rows around that slew where it is no grid slew, beyond the
+  grid's loads by extrapolation; the smallest load, 6 % past either
+  way, the load the last row gives in a hand-written table whose
+  `max_transition` lies between two of its slews, and a smaller
   `max_transition` fail, 4 % passes); the header the project
   writes for each of the 16 shipped corners against its file, and an
   off-grid corner's against the values asked for (`spec_corners.test`);
@@ -769,19 +775,60 @@ Every library written gets every check (`tests/`):
   pin and state, input power exactly where an input can toggle alone,
   and a `max_capacitance` that is no grid end point;
 - playback against the transistor netlists, and of the plain library
-  against the twins' schematics (`playback.test`): 5 % or 2 ps;
-- independent hand-written decks (`tests/cases/indep/`, `indep.test`):
-  3 % or 1 ps on all four tables, 3 % on pin capacitance (the input
-  source's charge between its ramp's 20 and 80 % crossings); and for the
-  power entries (`indep_power.test`), every instance on a supply of its
-  own, 3 % on `usc_nand2_2`'s leakage in all four input states (DC
-  operating points at gmin and abstol 1e-18) and `cell_leakage_power`,
-  its pin A's input internal power and A->Y's internal power at one grid
-  point (less 1/2 C V^2 and that input energy), `usc_xor2_1`'s A->X
-  internal power (`when` !B) at two points, and `usc_nand2_2`'s
-  `max_capacitance`: every arc's transition at the largest slew at most
-  `default_max_transition` and within 3 % of it there, above it at 1.03
-  times the value;
+  against the twins' schematics (`playback.test`): 5 % or 2 ps; a table
+  whose indices are not its group's grid (the one most of the group's
+  tables share: usc_xor2_1's B->X `fall_transition` with index_1 and
+  index_2 swapped) fails at each point, naming cell, arc, table and the
+  value each index lacks, while every other check keeps its verdict;
+- independent hand-written decks of every entry (`cover.test`): one
+  deck per default cell, `tests/cases/indep/cover_<cell>.sp`, written by
+  `tests/cases/indep/make_cover.tcl` (the states from the cell's
+  `function`, the points and the groups from the library it reads;
+  nothing of `deck.tcl`, `measure.tcl` or `templates/`), plain and
+  extracted copies side by side, one transient per state and point, each
+  from its own operating point, every input and every supply a source of
+  its own (table below).  Gates: times 3 % or 1 ps; pin capacitance and
+  leakage 3 %; internal energies 3 % or 0.025 fJ (an energy is the
+  supply's less 1/2 C V^2, 0.81 fJ at the grid's smallest load, and
+  crosses zero; the largest miss of 3 % measured, 0.014 fJ, is usc_mux2i_1
+  A0->Y `fall_power` at the smallest slew and load, -0.12 fJ; every other
+  energy within 1.7 %); a group without `when` against the largest of
+  its states (timing) or their mean (internal power); an input's
+  internal power against the mean over the states in which it toggles
+  alone; `max_capacitance` against the deck's bracket (at the library's
+  value when the deck was written every arc's transition at the inputs'
+  `max_transition` within `default_max_transition` and the largest
+  within 3 % of it, at 1.03 times it one past it), the library's value
+  within 0.97 times the low end to 1.03 times the high end.  Every
+  comparison names the entry it read, and every entry of every library
+  must be among them (`cover::missing`): a table at three points or more
+  with a grid corner, an interior point off the diagonal and the point
+  where its rise and fall tables differ most, a scalar once; a list
+  without one entry's points fails, naming it.  Each deck's timing gate
+  just past 3 % fails and just inside passes on its own cell alone, on
+  each side; an empty, truncated or garbled ngspice output fails, naming
+  the deck and the measure.  At ss_100C_1v60 (`cover_corners.test`),
+  `tests/cases/indep/limit_ss_100C_1v60.sp` holds usc_inv_1's and
+  usc_nand2_2's `max_capacitance`, plain and extracted, at the inputs'
+  `max_transition` (1.5 ns, where the grid runs to 5 ns); a limit found
+  at 5 ns (0.4 times it) fails on every cell and variant;
+- the power decks (`indep_power.test`), every instance on a supply of
+  its own: `usc_nand2_2`'s leakage in all four input states,
+  `cell_leakage_power`, its pin A's input internal power and A->Y's
+  internal power at one grid point, `usc_xor2_1`'s A->X internal power
+  (`when` !B) at two points, and `usc_nand2_2`'s `max_capacitance` run at
+  each library's value: every arc's transition at the largest slew at
+  most `default_max_transition` and within 3 % of it there, above it at
+  1.03 times the value;
+- mutants (`mutants.test`): the fixed list `tests/mutants/list.txt`,
+  each a small edit of a copy of the plain library at tt_025C_1v80 at a
+  place the list fixes by one rule per kind, run through the coverage
+  decks' checks; killed when a check fails with a line naming the
+  mutant's cell, arc or pin and table that the unmutated library does
+  not give (a check that stops with an error does not kill); every
+  verdict printed; the survivors are FIGURES.md's mutant rows, no more
+  and no fewer; a mutant whose only change is a comment survives (list
+  below);
 - the layout check (`char.test`): per table, the median share of delay
   or transition the layout adds over the plain netlist lies between 0
   (a plain table slower than its layout) and 40 % (measured: 8 % to
@@ -849,6 +896,68 @@ Every library written gets every check (`tests/`):
   check at the end of `tests/all.tcl` over the run's own table); each of
   the statement's CI items ran (`ci_items.test`, and the same check);
   `FIGURES.md`'s budget line is within the budget (`ci_items.test`).
+
+### What the independent decks cover
+
+Per cell, the entries of the plain library at tt_025C_1v80 that
+`cover.test` compares, as entries x points per entry (the extracted
+library's are the same), and the deck's ngspice work (each transient
+drives the plain and the extracted copy at once; `tclsh
+tests/all.tcl cover.test` prints the list):
+
+| entry | usc_inv_1 | usc_inv_4 | usc_nand2_2 | usc_a22oi_1 | usc_mux2i_1 | usc_xor2_1 |
+|---|---|---|---|---|---|---|
+| timing tables, groups with `when` | - | - | - | 48 x 5-8 | 24 x 5-9 | 16 x 6-7 |
+| timing tables, groups without `when` | 4 x 7 | 4 x 7 | 8 x 6 | 16 x 5-6 | 16 x 4-9 | 16 x 6-7 |
+| output internal_power tables, with `when` | - | - | - | 24 x 5-8 | 12 x 5-9 | 8 x 6-7 |
+| output internal_power tables, without `when` | 2 x 7 | 2 x 7 | 4 x 6 | 8 x 5-6 | 6 x 4-6 | 4 x 5-6 |
+| input internal_power tables (slews) | - | - | 4 x 3 | 8 x 3 | 6 x 3 | - |
+| leakage_power states | 2 | 2 | 4 | 16 | 8 | 4 |
+| cell_leakage_power | 1 | 1 | 1 | 1 | 1 | 1 |
+| pin capacitances (rise, fall, mean) | 3 | 3 | 6 | 12 | 9 | 6 |
+| max_capacitance | 1 | 1 | 1 | 1 | 1 | 1 |
+| transients, operating points | 9, 1 | 9, 1 | 22, 2 | 160, 8 | 69, 4 | 34, 2 |
+
+The points of a table: the one where its rise and fall tables differ
+most, a grid corner and an interior point off the diagonal drawn with
+seed 34, and, for a state every group without `when` reads, those of
+the other groups; the capacitance at (index_1[2], index_2[2]) on the
+state of the pin's first timing group.  Not covered by a deck: the
+corners other than tt_025C_1v80, except `max_capacitance` at
+ss_100C_1v60 (usc_inv_1 and usc_nand2_2) and the off-grid decks of
+`indep_corner.test` (three points of usc_inv_1 and usc_nand2_2 at
+tt_063C_1v47).
+
+The mutants (`tests/mutants/list.txt`, places by one rule per kind; each
+cell: the check that kills it, as `tclsh tests/all.tcl mutants.test`
+printed it on this tree; "-": the kind does not apply to the cell):
+
+| mutant | usc_inv_1 | usc_inv_4 | usc_nand2_2 | usc_a22oi_1 | usc_mux2i_1 | usc_xor2_1 |
+|---|---|---|---|---|---|---|
+| table_x2 | timing | timing | timing | timing | timing | timing |
+| entry_x1.5 | **survived** (FIGURES.md) | **survived** (FIGURES.md) | **survived** (FIGURES.md) | **survived** (FIGURES.md) | **survived** (FIGURES.md) | **survived** (FIGURES.md) |
+| swap_delay | timing | timing | timing | timing | timing | timing |
+| swap_transition | timing | timing | timing | timing | timing | timing |
+| swap_power | power | power | power | power | power | power |
+| swap_capacitance | timing | timing | **survived** (FIGURES.md) | **survived** (FIGURES.md) | timing | timing |
+| sense_flip | timing | timing | timing | timing | timing | timing |
+| related_pin | timing | timing | timing | timing | timing | timing |
+| when_negated | power | power | power | timing | timing | timing |
+| index_swap | timing | timing | timing | timing | timing | timing |
+| maxcap_x2 | limit | limit | limit | limit | limit | limit |
+| maxcap_x0.5 | limit | limit | limit | limit | limit | limit |
+| leakage_x2 | power | power | power | power | power | power |
+| leakage_least | power | power | power | power | power | power |
+| nowhen_least | - | - | - | states | states | - |
+| b_nowhen_index_swap | - | - | - | - | - | states |
+| a_nowhen_fall_power_x0.5 | - | - | - | - | - | states |
+
+The kill words of each: the cell, the arc (or pin) and the table the
+edit touched.  Of 88, 80 are killed; the 8 survivors stand in
+FIGURES.md: one interior entry x 1.5 at index (4, 2), which no deck reads,
+on every cell, and the pin capacitances swapped where rise and fall
+differ by less than the decks' 3 % (usc_nand2_2 A, 1.5 %; usc_a22oi_1 A1,
+0.4 %).
 
 ## CI and its time table
 

@@ -174,6 +174,68 @@ foreach n $coverCells {
     } -result [list $n $n {} {}]
 }
 
+# The plain library with one internal energy of cell n set to the deck's
+# value times factor: of the output's internal rows, the one whose
+# rise_power is the largest in size (far above the 0.025 fJ floor).
+proc coverNudgePower {n factor} {
+    set best {}
+    foreach r [dict get $::coverDecks $n prows] {
+	if {[dict get $r kind] ne "internal" || [dict get $r variant] ne "plain"
+		|| ![dict exists $::coverP($n) [dict get $r id] rise_power]} {
+	    continue
+	}
+	set x [dict get $::coverP($n) [dict get $r id] rise_power]
+	if {$best eq "" || abs($x) > abs([lindex $best 1])} {
+	    set best [list $r $x]
+	}
+    }
+    lassign $best row ref
+    set add 0.0
+    if {[dict get $row input] eq "lib"} {
+	set cg [::uscal::liberty::cell $::coverLib(plain) $n]
+	set add [dict get [::uscal::indepp::InputEnergy $cg $row] rise_power]
+    }
+    ::uscal::indepp::set_power $::coverLib(plain) $n [dict get $row pin] \
+	[dict get $row related] [dict get $row when] rise_power \
+	[dict get $row k1] [dict get $row k2] [format %.10g [expr {$ref * $factor - $add}]]
+}
+
+# The plain library with the leakage of cell n's first state set to the
+# deck's value times factor.
+proc coverNudgeLeakage {n factor} {
+    foreach r [dict get $::coverDecks $n prows] {
+	if {[dict get $r kind] eq "leakage" && [dict get $r variant] eq "plain"} {
+	    set ref [dict get $::coverP($n) [dict get $r id] leakage]
+	    return [::uscal::indepp::set_leakage $::coverLib(plain) $n [dict get $r when] \
+		[format %.10g [expr {$ref * $factor}]]]
+	}
+    }
+}
+
+# The cells with a new failure in a library, against the written one.
+proc coverNewCells {lib} {
+    set base [coverFailures $::coverLib(plain) plain]
+    set got [coverFailures $lib plain]
+    set new {}
+    dict for {c lines} $got {
+	foreach l $lines {
+	    if {![dict exists $base $c] || $l ni [dict get $base $c]} {
+		lappend new $c
+	    }
+	}
+    }
+    lsort -unique $new
+}
+
+foreach n $coverCells {
+    test cover-5.$n-power "deck cover_$n.sp: an internal energy 3.1 % off either way fails on $n alone, 2.9 % passes" -body {
+	lmap f {1.031 0.969 1.029 0.971} {coverNewCells [coverNudgePower $n $f]}
+    } -result [list $n $n {} {}]
+    test cover-5.$n-leakage "deck cover_$n.sp: a leakage state 3.1 % off either way fails on $n alone, 2.9 % passes" -body {
+	lmap f {1.031 0.969 1.029 0.971} {coverNewCells [coverNudgeLeakage $n $f]}
+    } -result [list $n $n {} {}]
+}
+
 test cover-5.10 {the max_capacitance gate: past 0.97 low or 1.03 high fails, just inside passes} -body {
     set at {a 1.49}
     set over {a 1.52}

@@ -497,15 +497,26 @@ proc ::uscal::cover::jobs {decks plain extracted} {
 
 # ::uscal::cover::measured --
 #
-#	What a coverage deck measured, from ngspice's output text.
-#	Results: {tvalues pvalues errors}, errors naming the deck and the
-#	measure (indep::measured, indepp::measured).
+#	What a coverage deck measured, from ngspice's output text, at the
+#	deck's supply (V; 1.8 at the typical corner).  Results: {tvalues
+#	pvalues errors}, errors naming the deck and the measure
+#	(indep::measured, indepp::measured).
 
-proc ::uscal::cover::measured {n deck text} {
+proc ::uscal::cover::measured {n deck text {vdd 1.8}} {
     set name "[file tail [dict get $deck file]] ($n)"
     set res [::uscal::indepp::parse $text]
-    lassign [::uscal::indep::measured $name [dict get $deck trows] $res] tv e1
-    lassign [::uscal::indepp::measured $name [dict get $deck prows] $res] pv e2
+    # The supply the thresholds, charges and energies are taken at.
+    set saved [list $::uscal::indep::vdd $::uscal::indepp::vdd]
+    set ::uscal::indep::vdd $vdd
+    set ::uscal::indepp::vdd $vdd
+    set code [catch {
+	lassign [::uscal::indep::measured $name [dict get $deck trows] $res] tv e1
+	lassign [::uscal::indepp::measured $name [dict get $deck prows] $res] pv e2
+    } msg opts]
+    lassign $saved ::uscal::indep::vdd ::uscal::indepp::vdd
+    if {$code} {
+	return -options $opts $msg
+    }
     if {![string match *@@done* $text]} {
 	lappend e2 "$name: ngspice's output does not end with the deck's @@done"
     }
@@ -541,4 +552,28 @@ proc ::uscal::cover::check {lib cell variant deck tvalues pvalues} {
 	lappend compared {*}[lindex $res end]
     }
     list $failures $compared
+}
+
+# ::uscal::cover::load_file --  a deck as load gives it, from its file.
+
+proc ::uscal::cover::load_file {f} {
+    set text [::uscal::util::readfile $f]
+    dict create file $f text $text \
+	trows [::uscal::indep::rows $f $text] prows [::uscal::indepp::rows $f $text]
+}
+
+# ::uscal::cover::subset --
+#
+#	A deck of several cells (make_cover.tcl's corner decks) cut to one
+#	cell's rows: those whose id starts with the cell's prefix (its name
+#	without "usc_" and "_", then "_": inv1_, nand22_).
+
+proc ::uscal::cover::subset {deck cell} {
+    set pre "[string map {usc_ "" _ ""} $cell]_"
+    foreach k {trows prows} {
+	dict set deck $k [lmap r [dict get $deck $k] {
+	    expr {[string match $pre* [dict get $r id]] ? $r : [continue]}
+	}]
+    }
+    return $deck
 }

@@ -1,14 +1,17 @@
 # cover_corners.test --
 #
-#	max_capacitance at an ss corner of the corner sample, under an
-#	independent deck: tests/cases/indep/limit_ss_100C_1v60.sp (written by
-#	tests/cases/indep/make_cover.tcl) measures every arc of usc_inv_1's
-#	and usc_nand2_2's output at the inputs' max_transition (1.5 ns,
-#	where the grid's largest slew is 5 ns), plain and extracted, with
-#	the load at the low end of a bracket and at 1.03 times it; each
-#	library the corner run writes there must state a max_capacitance
-#	within 3 % of the bracket (cover::limit_check).  Also: the same
-#	check with the limit found at the grid's largest slew fails.
+#	Every entry of the corner sample's libraries under an independent
+#	deck: tests/cases/indep/cover_<corner>.sp (written by
+#	tests/cases/indep/make_cover.tcl, as the typical corner's decks of
+#	cover.test) measures usc_inv_1 and usc_nand2_2, plain and extracted,
+#	at each corner the corner run writes (tt_100C_1v80, ff_n40C_1v95,
+#	ss_100C_1v60 and the off-grid tt_063C_1v47): every timing and
+#	internal_power group at three points or more, the input power, every
+#	leakage state, the pin capacitances and max_capacitance at the
+#	inputs' max_transition (1.5 ns; at ss the grid runs to 5 ns).  Every
+#	library of those corners must agree with its deck, and every entry
+#	of it must have been compared (cover::missing).  Also: a
+#	max_capacitance found at the grid's largest slew fails at ss.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] indep_check.tcl]
@@ -17,60 +20,108 @@ source [file join [file dirname [file normalize [info script]]] cover_check.tcl]
 
 set res [::uscal::test::corners]
 set kit [::uscal::kit::load sky130A]
-set ccCorner ss_100C_1v60
 set ccCells $::uscal::test::sampleCells
-set ccFile [file join $::uscal::test::cases indep limit_$ccCorner.sp]
-set ccDeck [::uscal::util::readfile $ccFile]
-set ccRows [::uscal::indepp::rows $ccFile $ccDeck]
-set ccFiles [dict create models.sp ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice\" ss\n"]
-foreach n $ccCells {
-    dict set ccFiles $n.sp [dict get [::uscal::cells::load [::uscal::cells::path sky130A $n]] netlist]
-    dict set ccFiles ${n}_x.sp [::uscal::indep::rename_subckt \
-	[dict get $res netlists extracted ss $n netlist] $n ${n}_x "extracted $n"]
+# corner, model section, supply (V)
+set ccCorners {tt_100C_1v80 {tt 1.8} ff_n40C_1v95 {ff 1.95} ss_100C_1v60 {ss 1.6}
+    tt_063C_1v47 {tt 1.47}}
+set ccJobs {}
+foreach {cn sv} $ccCorners {
+    lassign $sv section
+    set ccDeck($cn) [::uscal::cover::load_file \
+	[file join $::uscal::test::cases indep cover_$cn.sp]]
+    set files [dict create models.sp \
+	".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice\" $section\n"]
+    foreach n $ccCells {
+	dict set files $n.sp [dict get [::uscal::cells::load [::uscal::cells::path sky130A $n]] netlist]
+	dict set files ${n}_x.sp [::uscal::indep::rename_subckt \
+	    [dict get $res netlists extracted $section $n netlist] $n ${n}_x "extracted $n"]
+    }
+    lappend ccJobs [dict create id cover.$cn deck [dict get $ccDeck($cn) text] files $files]
 }
-if {[catch {::uscal::runner::run_all $kit [::uscal::test::dir cover_corners] \
-	[list [dict create id limit.$ccCorner deck $ccDeck files $ccFiles]] \
+if {[catch {::uscal::runner::run_all $kit [::uscal::test::dir cover_corners] $ccJobs \
 	$::uscal::test::jobs} ccOut]} {
     set ccRunError $ccOut
     set ccOut {}
 } else {
     set ccRunError {}
 }
-set ccText [expr {[dict exists $ccOut limit.$ccCorner] ? [dict get $ccOut limit.$ccCorner] : ""}]
-lassign [::uscal::indepp::measured "limit_$ccCorner.sp" $ccRows [::uscal::indepp::parse $ccText]] \
-    ccValues ccErrors
-if {![string match *@@done* $ccText]} {
-    lappend ccErrors "limit_$ccCorner.sp: ngspice's output does not end with the deck's @@done"
+set ccErrors {}
+foreach {cn sv} $ccCorners {
+    set text [expr {[dict exists $ccOut cover.$cn] ? [dict get $ccOut cover.$cn] : ""}]
+    lassign [::uscal::cover::measured $cn $ccDeck($cn) $text [lindex $sv 1]] ccT($cn) ccP($cn) errs
+    lappend ccErrors {*}$errs
 }
 
-test cover-corners-1.0 "the deck at $ccCorner ran and every measure has a value" -body {
+test cover-corners-1.0 "the corner decks ran and every measure has a value" -body {
     list $ccRunError [lrange $ccErrors 0 4] [llength $ccErrors]
 } -result {{} {} 0}
 
-foreach v {plain extracted} {
-    set ccLib($v) [::uscal::liberty::parse_file [dict get $res libraries $ccCorner $v]]
-    foreach n $ccCells {
-	test cover-corners-2.$n-$v "$ccCorner $v library: $n's max_capacitance within 3 % of the deck's bracket" -body {
-	    lassign [::uscal::cover::limit_check $ccLib($v) $n $v $ccRows $ccValues] f c
-	    list $f $c
-	} -result [list {} [list "max_capacitance [expr {$n eq "usc_xor2_1" ? "X" : "Y"}]"]]
+# The misses FIGURES.md holds, each a failure line the comparison gives
+# (a glob) under its corner, cell, variant and check, and the row: they
+# stay in the run, listed and not failing it, until they pass.
+set ccHeld {
+    {ff_n40C_1v95 usc_nand2_2 extracted power}
+	{{usc_nand2_2 leakage_power (when A&!B), extracted: library * nW, deck * nW: *} 31}
+}
+
+foreach {cn sv} $ccCorners {
+    foreach v {plain extracted} {
+	set ccLib($cn,$v) [::uscal::liberty::parse_file [dict get $res libraries $cn $v]]
+	foreach n $ccCells {
+	    set d [::uscal::cover::subset $ccDeck($cn) $n]
+	    lassign [::uscal::cover::check $ccLib($cn,$v) $n $v $d $ccT($cn) $ccP($cn)] f c
+	    dict for {check lines} $f {
+		set held [expr {[dict exists $ccHeld [list $cn $n $v $check]]
+		    ? [dict get $ccHeld [list $cn $n $v $check]] : {}}]
+		test cover-corners-2.$cn-$n-$v-$check "$cn $v library, $n: the $check comparison with cover_$cn.sp[expr {[llength $held] ? " (held: FIGURES.md row [lindex $held 1])" : ""}]" -body {
+		    # A held miss must still be there, once; nothing else may.
+		    set rest [lmap l $lines {
+			expr {[llength $held] && [string match [lindex $held 0] $l] ? [continue] : $l}
+		    }]
+		    list $rest [expr {[llength $lines] - [llength $rest]}]
+		} -result [list {} [expr {[llength $held] ? 1 : 0}]]
+		if {[llength $held]} {
+		    puts "held (FIGURES.md row [lindex $held 1]): [join [lsearch -all -inline -glob $lines [lindex $held 0]] {; }]"
+		}
+	    }
+	    test cover-corners-3.$cn-$n-$v "$cn $v library, $n: every entry compared at its points" -body {
+		::uscal::cover::missing $ccLib($cn,$v) $n $c
+	    } -result {}
+	}
     }
 }
 
-test cover-corners-3.1 "the deck's slew is every input's max_transition, not the grid's largest slew (5 ns at $ccCorner)" -body {
-    set g [::uscal::liberty::timing_match [::uscal::liberty::cell $ccLib(plain) usc_inv_1] Y A negative_unate ""]
+test cover-corners-5.1 {every held miss stands in FIGURES.md under its row, naming cell, entry and corner} -body {
+    set fig [::uscal::util::readfile [file join $::uscal::root FIGURES.md]]
+    set out {}
+    dict for {key held} $ccHeld {
+	lassign $key cn n v
+	lassign $held pat row
+	regexp {leakage_power \(when ([^)]*)\)} $pat -> state
+	set line [lsearch -inline -regexp [split $fig \n] "^\\| $row \\|"]
+	lappend out [expr {[string first $n $line] >= 0 && [string first $cn $line] >= 0
+	    && [string first $state $line] >= 0 && [string first $v $line] >= 0}]
+    }
+    set out
+} -result 1
+
+set ccSs ss_100C_1v60
+test cover-corners-4.1 "the max_capacitance rows' slew at $ccSs is every input's max_transition, not the grid's largest slew" -body {
+    set g [::uscal::liberty::timing_match [::uscal::liberty::cell $ccLib($ccSs,plain) usc_inv_1] Y A negative_unate ""]
     set largest [lindex [::uscal::liberty::table_index [lindex [::uscal::liberty::find_groups $g cell_rise] 0] 1] end]
-    list [lsort -unique [lmap r $ccRows {dict get $r slew}]] [expr {$largest > 4}]
+    list [lsort -unique [lmap r [dict get $ccDeck($ccSs) prows] {
+	expr {[dict get $r kind] eq "limit" ? [dict get $r slew] : [continue]}
+    }]] [expr {$largest > 4}]
 } -result {1.5 1}
 
-test cover-corners-3.2 "a max_capacitance found at the grid's largest slew (the limit at 5 ns, about 40 % of the deck's) fails on every cell and variant" -body {
+test cover-corners-4.2 "at $ccSs a max_capacitance found at the grid's largest slew (0.4 times the deck's) fails on every cell and variant" -body {
     set out {}
     foreach v {plain extracted} {
 	foreach n $ccCells {
-	    set pg [::uscal::liberty::find_path $ccLib($v) cell $n pin Y]
+	    set pg [::uscal::liberty::find_path $ccLib($ccSs,$v) cell $n pin Y]
 	    set c [::uscal::liberty::attr_value $pg max_capacitance]
-	    set bad [::uscal::indep::set_pin_attr $ccLib($v) $n Y max_capacitance [expr {0.4 * $c}]]
-	    lassign [::uscal::cover::limit_check $bad $n $v $ccRows $ccValues] f
+	    set bad [::uscal::indep::set_pin_attr $ccLib($ccSs,$v) $n Y max_capacitance [expr {0.4 * $c}]]
+	    lassign [::uscal::cover::limit_check $bad $n $v [dict get $ccDeck($ccSs) prows] $ccP($ccSs)] f
 	    lappend out [llength [lsearch -all -glob $f "$n pin Y max_capacitance, $v: max_capacitance library *"]]
 	}
     }

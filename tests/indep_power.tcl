@@ -212,6 +212,13 @@ proc ::uscal::indepp::measured {cell rows res} {
     if {$why eq ""} {
 	set why "no result printed"
     }
+    # The internal rows of one point and state, by variant.
+    set sib {}
+    foreach row $rows {
+	if {[dict get $row kind] eq "internal"} {
+	    dict lappend sib [SibKey $row] [dict get $row id]
+	}
+    }
     # The input rows first, whose energies the internal rows subtract.
     foreach row [lsort -command {apply {{a b} {
 	expr {([dict get $a kind] ne "input") - ([dict get $b kind] ne "input")}
@@ -247,9 +254,22 @@ proc ::uscal::indepp::measured {cell rows res} {
 		}
 	    }
 	    input - internal {
+		# The window per edge: the first at which this row's output
+		# and its other variant's have settled (the characterisation
+		# runs both variants' copies in one window, and again with a
+		# longer one when either has not settled); the first where
+		# the deck measured one window only.
+		set ks {r {} f {}}
+		if {[dict get $row kind] eq "internal"} {
+		    set neg [expr {[dict get $row sense] eq "negative_unate"}]
+		    set ids [dict get $sib [SibKey $row]]
+		    foreach s {r f} out [expr {$neg ? {fall rise} : {rise fall}}] {
+			dict set ks $s [Settled $res $ids $s [expr {$out eq "rise" ? $vdd : 0.0}]]
+		    }
+		}
 		set e {}
 		foreach s {r f} {
-		    set name e_${id}_$s
+		    set name e_${id}_$s[dict get $ks $s]
 		    if {![dict exists $res values $name]} {
 			lappend errors "$where: measure $name failed ($why)"
 			set missing 1
@@ -299,7 +319,7 @@ proc ::uscal::indepp::measured {cell rows res} {
 			dict set m ${out}_power [expr {[dict get $e $s] - $half - $sub}]
 			# Settled: at the window's end the output is at its
 			# rail (high after a rise, low after a fall).
-			set name v_${id}_$s
+			set name v_${id}_$s[dict get $ks $s]
 			if {![dict exists $res values $name]} {
 			    lappend errors "$where: measure $name failed ($why)"
 			    continue
@@ -332,6 +352,42 @@ proc ::uscal::indepp::measured {cell rows res} {
     list $values $errors
 }
 
+# SibKey --  an internal row's point and state, without its variant.
+
+proc ::uscal::indepp::SibKey {row} {
+    lmap k {related pin sense when side k1 k2 slew load} {dict get $row $k}
+}
+
+# Settled --
+#
+#	The suffix of the first window ("", 1, 2: v_<id>_<edge><suffix>)
+#	at which every row of ids has its output within the settle
+#	tolerance of rail on an edge (r, f); the last the deck measured
+#	where none has, "" where it measured none.
+
+proc ::uscal::indepp::Settled {res ids s rail} {
+    variable vdd
+    variable settle
+    set last {}
+    foreach k {{} 1 2} {
+	set all 1
+	foreach id $ids {
+	    set name v_${id}_$s$k
+	    if {![dict exists $res values $name]} {
+		return $last
+	    }
+	    if {abs([dict get $res values $name] - $rail) > $settle * $vdd} {
+		set all 0
+	    }
+	}
+	if {$all} {
+	    return $k
+	}
+	set last $k
+    }
+    return $last
+}
+
 # ::uscal::indepp::within --
 #
 #	The gate on a value: "" when the library's value lies within 3 % of
@@ -349,10 +405,6 @@ proc ::uscal::indepp::within {ref value {unit {}}} {
     set bad [::uscal::indep::within cap $ref $value]
     if {$bad ne "" && $unit eq "pJ" && abs($value - $ref) <= $energy_floor} {
 	return ""
-    }
-    if {$bad ne "" && $unit eq "pJ"} {
-	append bad [format " or %g fJ (%+.4f fJ)" [expr {$energy_floor * 1e3}] \
-	    [expr {($value - $ref) * 1e3}]]
     }
     return $bad
 }
@@ -480,8 +532,7 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
 	lassign [lindex $rms 0] row
 	set k [dict get $row k1]
 	set n [llength $rms]
-	set entry "$cell [what $row] at (index_1\[$k\] [dict get $row slew] ns,\
-	    mean of $n [expr {$n == 1 ? "state" : "states"}]), $variant"
+	set entry "$cell [what $row] at (index_1\[$k\] [dict get $row slew] ns[expr {$n > 1 ? ", mean of $n states" : ""}]), $variant"
 	set m {}
 	foreach t {rise_power fall_power} {
 	    set xs [lmap rm $rms {

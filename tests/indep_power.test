@@ -55,9 +55,11 @@ foreach n $ipCapCells {
 	expr {[dict get $r cap] eq "yes" ? $r : [continue]}
     }]
 }
-set ipSwapRow [lindex [lmap r $ipCapRows($ipSwapCell) {
-    expr {[dict get $r related] eq $ipSwapPin && [dict get $r variant] eq "plain" ? [dict get $r id] : [continue]}
-}] 0]
+foreach {v var} {plain ipSwapRow extracted ipSwapRowX} {
+    set $var [lindex [lmap r $ipCapRows($ipSwapCell) {
+	expr {[dict get $r related] eq $ipSwapPin && [dict get $r variant] eq $v ? [dict get $r id] : [continue]}
+    }] 0]
+}
 
 # --- 1. each deck says what its table says ---------------------------
 
@@ -412,7 +414,7 @@ test ipower-4.6 {gate through the comparison: nand2 pin B fall_capacitance 3.1 %
 	ipOne extracted "usc_nand2_2 pin B (at instance *, extracted): fall_capacitance: library *" \
 	    [list apply {{f lib} {
 		::uscal::indep::set_pin_attr $lib usc_nand2_2 B fall_capacitance \
-		    [format %.10g [expr {$f * [ipDeckValue usc_nand2_2 bn2x fall_capacitance]}]]
+		    [format %.10g [expr {$f * [ipDeckValue usc_nand2_2 $::ipSwapRowX fall_capacitance]}]]
 	    }} $f]
     }
 } -result {1 1 0 0}

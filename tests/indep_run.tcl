@@ -46,7 +46,7 @@ proc ::uscal::indep::parse {text} {
     set values {}
     set failures {}
     foreach line [split $text \n] {
-	if {[regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> name value]
+	if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]
 		&& [string is double -strict $value]} {
 	    dict set values [string tolower $name] $value
 	} elseif {[regexp -nocase {meas.*(fail|error)|out of interval|not found} $line]} {

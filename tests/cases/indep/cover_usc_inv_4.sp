@@ -40,7 +40,9 @@
 *   q_<id>_r/f  (cap yes) the input source's charge between the ramp's
 *               20 % and 80 % crossings
 *   e_<id>_r/f  the supply's charge from 0.1 ns to the window's end
-*   v_<id>_r/f  the output at the window's end
+*   v_<id>_r/f  the output at the window's end; where the output may
+*               not have settled by then, also e_<id>_r1/f1, v_<id>_r1/f1
+*               (and r2/f2) at the ends of the longer windows
 *   l_<id>      the supply's current at the operating point
 *   t_<id>l_r/f, t_<id>h_r/f  the output's transition at the bracket's ends
 *
@@ -112,7 +114,7 @@ Cl_xf y_xf 0 1e-15
 
 .control
 set num_threads=1
-* as0i0j6: A->Y negative_unate, no when, side -; index_1[0] 0.01 ns (ramp 16.66666667 ps), index_2[6] 0.563059 pF; window to 6.633333333e-09 s
+* as0i0j6: A->Y negative_unate, no when, side -; index_1[0] 0.01 ns (ramp 16.66666667 ps), index_2[6] 0.563059 pF; windows to 6.633333333e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.166666667e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.166666667e-10 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 1.166666667e-10 1.8 ]
@@ -139,7 +141,7 @@ meas tran t_as0i0j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i0j6x_f integ i(vdd_xf) from=1e-10 to=6.633333333e-09
 meas tran v_as0i0j6x_f find v(y_xf) at=6.633333333e-09
 destroy all
-* as0i2j2: A->Y negative_unate, no when, side -; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[2] 0.00520193 pF; window to 8.325418327e-10 s
+* as0i2j2: A->Y negative_unate, no when, side -; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[2] 0.00520193 pF; windows to 8.325418327e-10 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.885548333e-10 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
@@ -170,7 +172,7 @@ meas tran q_as0i2j2x_f integ i(va_xf) from=1.177109667e-10 to=1.708438667e-10
 meas tran e_as0i2j2x_f integ i(vdd_xf) from=1e-10 to=8.325418327e-10
 meas tran v_as0i2j2x_f find v(y_xf) at=8.325418327e-10
 destroy all
-* as0i2j6: A->Y negative_unate, no when, side -; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[6] 0.563059 pF; window to 6.777109667e-09 s
+* as0i2j6: A->Y negative_unate, no when, side -; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[6] 0.563059 pF; windows to 6.777109667e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.885548333e-10 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
@@ -197,7 +199,7 @@ meas tran t_as0i2j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i2j6x_f integ i(vdd_xf) from=1e-10 to=6.777109667e-09
 meas tran v_as0i2j6x_f find v(y_xf) at=6.777109667e-09
 destroy all
-* as0i3j6: A->Y negative_unate, no when, side -; index_1[3] 0.122474 ns (ramp 204.1233333 ps), index_2[6] 0.563059 pF; window to 7.008246667e-09 s
+* as0i3j6: A->Y negative_unate, no when, side -; index_1[3] 0.122474 ns (ramp 204.1233333 ps), index_2[6] 0.563059 pF; windows to 7.008246667e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 3.041233333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 3.041233333e-10 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 3.041233333e-10 1.8 ]
@@ -224,7 +226,7 @@ meas tran t_as0i3j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i3j6x_f integ i(vdd_xf) from=1e-10 to=7.008246667e-09
 meas tran v_as0i3j6x_f find v(y_xf) at=7.008246667e-09
 destroy all
-* as0i4j1: A->Y negative_unate, no when, side -; index_1[4] 0.282311 ns (ramp 470.5183333 ps), index_2[1] 0.00161275 pF; window to 1.558222255e-09 s
+* as0i4j1: A->Y negative_unate, no when, side -; index_1[4] 0.282311 ns (ramp 470.5183333 ps), index_2[1] 0.00161275 pF; windows to 1.558222255e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 5.705183333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 5.705183333e-10 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 5.705183333e-10 1.8 ]
@@ -251,7 +253,7 @@ meas tran t_as0i4j1x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i4j1x_f integ i(vdd_xf) from=1e-10 to=1.558222255e-09
 meas tran v_as0i4j1x_f find v(y_xf) at=1.558222255e-09
 destroy all
-* as0i4j6: A->Y negative_unate, no when, side -; index_1[4] 0.282311 ns (ramp 470.5183333 ps), index_2[6] 0.563059 pF; window to 7.541036667e-09 s
+* as0i4j6: A->Y negative_unate, no when, side -; index_1[4] 0.282311 ns (ramp 470.5183333 ps), index_2[6] 0.563059 pF; windows to 7.541036667e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 5.705183333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 5.705183333e-10 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 5.705183333e-10 1.8 ]
@@ -278,7 +280,7 @@ meas tran t_as0i4j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i4j6x_f integ i(vdd_xf) from=1e-10 to=7.541036667e-09
 meas tran v_as0i4j6x_f find v(y_xf) at=7.541036667e-09
 destroy all
-* as0i6j6: A->Y negative_unate, no when, side -; index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.563059 pF; window to 1.16e-08 s
+* as0i6j6: A->Y negative_unate, no when, side -; index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.563059 pF; windows to 1.16e-08 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 2.6e-09 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 2.6e-09 0 ]
 alter @va_xr[pwl] = [ 0 0 1e-10 0 2.6e-09 1.8 ]

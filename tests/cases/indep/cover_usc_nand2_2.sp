@@ -40,7 +40,9 @@
 *   q_<id>_r/f  (cap yes) the input source's charge between the ramp's
 *               20 % and 80 % crossings
 *   e_<id>_r/f  the supply's charge from 0.1 ns to the window's end
-*   v_<id>_r/f  the output at the window's end
+*   v_<id>_r/f  the output at the window's end; where the output may
+*               not have settled by then, also e_<id>_r1/f1, v_<id>_r1/f1
+*               (and r2/f2) at the ends of the longer windows
 *   l_<id>      the supply's current at the operating point
 *   t_<id>l_r/f, t_<id>h_r/f  the output's transition at the bracket's ends
 *
@@ -154,7 +156,7 @@ Cl_xf y_xf 0 1e-15
 
 .control
 set num_threads=1
-* as0i0j6: A->Y negative_unate, no when, side B=1; index_1[0] 0.01 ns (ramp 16.66666667 ps), index_2[6] 0.295725 pF; window to 6.633333333e-09 s
+* as0i0j6: A->Y negative_unate, no when, side B=1; index_1[0] 0.01 ns (ramp 16.66666667 ps), index_2[6] 0.295725 pF; windows to 6.633333333e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.166666667e-10 1.8 ]
 alter @vb_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.166666667e-10 0 ]
@@ -185,7 +187,7 @@ meas tran t_as0i0j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i0j6x_f integ i(vdd_xf) from=1e-10 to=6.633333333e-09
 meas tran v_as0i0j6x_f find v(y_xf) at=6.633333333e-09
 destroy all
-* as0i1j5: A->Y negative_unate, no when, side B=1; index_1[1] 0.0230506 ns (ramp 38.41766667 ps), index_2[5] 0.102071 pF; window to 2.747766097e-09 s
+* as0i1j5: A->Y negative_unate, no when, side B=1; index_1[1] 0.0230506 ns (ramp 38.41766667 ps), index_2[5] 0.102071 pF; windows to 2.747766097e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.384176667e-10 1.8 ]
 alter @vb_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.384176667e-10 0 ]
@@ -216,7 +218,7 @@ meas tran t_as0i1j5x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i1j5x_f integ i(vdd_xf) from=1e-10 to=2.747766097e-09
 meas tran v_as0i1j5x_f find v(y_xf) at=2.747766097e-09
 destroy all
-* as0i2j2: A->Y negative_unate, no when, side B=1; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[2] 0.00419704 pF; window to 8.622639147e-10 s
+* as0i2j2: A->Y negative_unate, no when, side B=1; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[2] 0.00419704 pF; windows to 8.622639147e-10 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
 alter @vb_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.885548333e-10 0 ]
@@ -251,7 +253,7 @@ meas tran q_as0i2j2x_f integ i(va_xf) from=1.177109667e-10 to=1.708438667e-10
 meas tran e_as0i2j2x_f integ i(vdd_xf) from=1e-10 to=8.622639147e-10
 meas tran v_as0i2j2x_f find v(y_xf) at=8.622639147e-10
 destroy all
-* as0i2j6: A->Y negative_unate, no when, side B=1; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[6] 0.295725 pF; window to 6.777109667e-09 s
+* as0i2j6: A->Y negative_unate, no when, side B=1; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[6] 0.295725 pF; windows to 6.777109667e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
 alter @vb_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 1.885548333e-10 0 ]
@@ -282,7 +284,7 @@ meas tran t_as0i2j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i2j6x_f integ i(vdd_xf) from=1e-10 to=6.777109667e-09
 meas tran v_as0i2j6x_f find v(y_xf) at=6.777109667e-09
 destroy all
-* as0i6j0: A->Y negative_unate, no when, side B=1; index_1[6] 1.5 ns (ramp 2500 ps), index_2[0] 0.0005 pF; window to 5.61014456e-09 s
+* as0i6j0: A->Y negative_unate, no when, side B=1; index_1[6] 1.5 ns (ramp 2500 ps), index_2[0] 0.0005 pF; windows to 5.61014456e-09 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 2.6e-09 1.8 ]
 alter @vb_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 2.6e-09 0 ]
@@ -313,7 +315,7 @@ meas tran t_as0i6j0x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_as0i6j0x_f integ i(vdd_xf) from=1e-10 to=5.61014456e-09
 meas tran v_as0i6j0x_f find v(y_xf) at=5.61014456e-09
 destroy all
-* as0i6j6: A->Y negative_unate, no when, side B=1; index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF; window to 1.16e-08 s
+* as0i6j6: A->Y negative_unate, no when, side B=1; index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF; windows to 1.16e-08 s
 alter @va_pr[pwl] = [ 0 0 1e-10 0 2.6e-09 1.8 ]
 alter @vb_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1e-10 1.8 2.6e-09 0 ]
@@ -401,7 +403,7 @@ meas tran e_an0k5p_f integ i(vdd_pf) from=1e-10 to=2.769143333e-09
 meas tran e_an0k5x_r integ i(vdd_xr) from=1e-10 to=2.769143333e-09
 meas tran e_an0k5x_f integ i(vdd_xf) from=1e-10 to=2.769143333e-09
 destroy all
-* bs0i0j0: B->Y negative_unate, no when, side A=1; index_1[0] 0.01 ns (ramp 16.66666667 ps), index_2[0] 0.0005 pF; window to 6.434778933e-10 s
+* bs0i0j0: B->Y negative_unate, no when, side A=1; index_1[0] 0.01 ns (ramp 16.66666667 ps), index_2[0] 0.0005 pF; windows to 6.434778933e-10 s
 alter @va_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @vb_pr[pwl] = [ 0 0 1e-10 0 1.166666667e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1 1.8 ]
@@ -432,7 +434,7 @@ meas tran t_bs0i0j0x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_bs0i0j0x_f integ i(vdd_xf) from=1e-10 to=6.434778933e-10
 meas tran v_bs0i0j0x_f find v(y_xf) at=6.434778933e-10
 destroy all
-* bs0i1j2: B->Y negative_unate, no when, side A=1; index_1[1] 0.0230506 ns (ramp 38.41766667 ps), index_2[2] 0.00419704 pF; window to 7.619895814e-10 s
+* bs0i1j2: B->Y negative_unate, no when, side A=1; index_1[1] 0.0230506 ns (ramp 38.41766667 ps), index_2[2] 0.00419704 pF; windows to 7.619895814e-10 s
 alter @va_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @vb_pr[pwl] = [ 0 0 1e-10 0 1.384176667e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1 1.8 ]
@@ -463,7 +465,7 @@ meas tran t_bs0i1j2x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_bs0i1j2x_f integ i(vdd_xf) from=1e-10 to=7.619895814e-10
 meas tran v_bs0i1j2x_f find v(y_xf) at=7.619895814e-10
 destroy all
-* bs0i1j6: B->Y negative_unate, no when, side A=1; index_1[1] 0.0230506 ns (ramp 38.41766667 ps), index_2[6] 0.295725 pF; window to 6.676835333e-09 s
+* bs0i1j6: B->Y negative_unate, no when, side A=1; index_1[1] 0.0230506 ns (ramp 38.41766667 ps), index_2[6] 0.295725 pF; windows to 6.676835333e-09 s
 alter @va_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @vb_pr[pwl] = [ 0 0 1e-10 0 1.384176667e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1 1.8 ]
@@ -494,7 +496,7 @@ meas tran t_bs0i1j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_bs0i1j6x_f integ i(vdd_xf) from=1e-10 to=6.676835333e-09
 meas tran v_bs0i1j6x_f find v(y_xf) at=6.676835333e-09
 destroy all
-* bs0i2j2: B->Y negative_unate, no when, side A=1; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[2] 0.00419704 pF; window to 8.622639147e-10 s
+* bs0i2j2: B->Y negative_unate, no when, side A=1; index_1[2] 0.0531329 ns (ramp 88.55483333 ps), index_2[2] 0.00419704 pF; windows to 8.622639147e-10 s
 alter @va_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @vb_pr[pwl] = [ 0 0 1e-10 0 1.885548333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1 1.8 ]
@@ -529,7 +531,7 @@ meas tran q_bs0i2j2x_f integ i(vb_xf) from=1.177109667e-10 to=1.708438667e-10
 meas tran e_bs0i2j2x_f integ i(vdd_xf) from=1e-10 to=8.622639147e-10
 meas tran v_bs0i2j2x_f find v(y_xf) at=8.622639147e-10
 destroy all
-* bs0i4j6: B->Y negative_unate, no when, side A=1; index_1[4] 0.282311 ns (ramp 470.5183333 ps), index_2[6] 0.295725 pF; window to 7.541036667e-09 s
+* bs0i4j6: B->Y negative_unate, no when, side A=1; index_1[4] 0.282311 ns (ramp 470.5183333 ps), index_2[6] 0.295725 pF; windows to 7.541036667e-09 s
 alter @va_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @vb_pr[pwl] = [ 0 0 1e-10 0 5.705183333e-10 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1 1.8 ]
@@ -560,7 +562,7 @@ meas tran t_bs0i4j6x_f trig v(y_xf) val=0.36 rise=1 targ v(y_xf) val=1.44 rise=1
 meas tran e_bs0i4j6x_f integ i(vdd_xf) from=1e-10 to=7.541036667e-09
 meas tran v_bs0i4j6x_f find v(y_xf) at=7.541036667e-09
 destroy all
-* bs0i6j6: B->Y negative_unate, no when, side A=1; index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF; window to 1.16e-08 s
+* bs0i6j6: B->Y negative_unate, no when, side A=1; index_1[6] 1.5 ns (ramp 2500 ps), index_2[6] 0.295725 pF; windows to 1.16e-08 s
 alter @va_pr[pwl] = [ 0 1.8 1 1.8 ]
 alter @vb_pr[pwl] = [ 0 0 1e-10 0 2.6e-09 1.8 ]
 alter @va_pf[pwl] = [ 0 1.8 1 1.8 ]

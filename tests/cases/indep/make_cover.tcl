@@ -29,10 +29,17 @@
 #	    written) and at its high end, 1.03 times it: the deck's run
 #	    shows whether the limit lies between them.
 #
+#	The decks of the corner sample's corners, cover_<corner>.sp, measure
+#	usc_inv_1 and usc_nand2_2 the same way, each in one deck (corner).
+#
 #	Usage (from the project root):
 #	    bin/uscal char --out DIR
 #	    tclsh tests/cases/indep/make_cover.tcl DIR/uscal_sky130A_tt_025C_1v80.lib \
 #		DIR/uscal_sky130A_tt_025C_1v80_extracted.lib
+#	    bin/uscal char --corners CORNER --cells usc_inv_1,usc_nand2_2 --out DIR
+#	    tclsh tests/cases/indep/make_cover.tcl corner CORNER SECTION VDD TEMP \
+#		DIR/uscal_sky130A_CORNER.lib DIR/uscal_sky130A_CORNER_extracted.lib \
+#		"usc_inv_1 usc_nand2_2"
 
 lappend auto_path [file join [file dirname [file dirname [file dirname \
     [file dirname [file normalize [info script]]]]]] lib]
@@ -275,7 +282,7 @@ proc ::cover::Tran {stop} {
 
 # Deck --  the text of one cell's coverage deck.
 
-proc ::cover::Deck {cell libs limits} {
+proc ::cover::Body {cell libs limits pre} {
     variable copies
     variable vdd
     variable capPoint
@@ -386,9 +393,10 @@ proc ::cover::Deck {cell libs limits} {
 		set slew [lindex $idx1 $i]
 		set load [lindex $idx2 $j]
 		set ramp [Ramp $slew]
-		set base [string tolower $rel]s${sn}i${i}j${j}
+		set base $pre[string tolower $rel]s${sn}i${i}j${j}
 		set cap [expr {$f eq $capState && $pt eq $capPoint ? "yes" : "no"}]
-		set wend [expr {1e-10 + 2 * $ramp + 0.5e-9 + 6e-9 * $load / $last}]
+		set windows [Window $cgs $out $rel $sense $i $j $ramp $load $last]
+		set wend [lindex $windows end]
 		foreach v {plain extracted} vc {p x} {
 		    set id $base$vc
 		    lappend rows [list timing $id $rel $out $sense \
@@ -399,13 +407,13 @@ proc ::cover::Deck {cell libs limits} {
 		}
 		lappend ctl "* $base: $rel->$out $sense, [expr {$when eq {} ? {no when} : "when $when"}],\
 		    side $sideText; index_1\[$i\] $slew ns (ramp [Num [expr {$ramp * 1e12}]] ps),\
-		    index_2\[$j\] $load pF; window to [Num $wend] s"
+		    index_2\[$j\] $load pF; windows to [join [lmap w $windows {Num $w}] {, }] s"
 		foreach c $copies {
 		    set edge [string index $c 1]
-		    lappend ctl {*}[Drive $ins $c $rel $edge $ramp $side]
+		    lappend ctl {*}[Drive $ins $pre$c $rel $edge $ramp $side]
 		}
 		foreach c $copies {
-		    lappend ctl "alter cl_$c [Num [expr {$load * 1e-12}]]"
+		    lappend ctl "alter cl_$pre$c [Num [expr {$load * 1e-12}]]"
 		}
 		lappend ctl [Tran $wend]
 		foreach c $copies vc {p p x x} {
@@ -414,21 +422,23 @@ proc ::cover::Deck {cell libs limits} {
 		    set inEdge [expr {$edge eq "r" ? "rise" : "fall"}]
 		    set outEdge [expr {($edge eq "r") != $neg ? "rise" : "fall"}]
 		    set r [string tolower $rel]
-		    lappend ctl "meas tran d_${id}_$edge trig v(${r}_$c) val=[expr {$vdd / 2}] $inEdge=1\
-			targ v(${o}_$c) val=[expr {$vdd / 2}] $outEdge=1"
+		    lappend ctl "meas tran d_${id}_$edge trig v(${r}_$pre$c) val=[expr {$vdd / 2}] $inEdge=1\
+			targ v(${o}_$pre$c) val=[expr {$vdd / 2}] $outEdge=1"
 		    if {$outEdge eq "rise"} {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$c) val=[Num [expr {0.2 * $vdd}]] rise=1\
-			    targ v(${o}_$c) val=[Num [expr {0.8 * $vdd}]] rise=1"
+			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] rise=1\
+			    targ v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] rise=1"
 		    } else {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$c) val=[Num [expr {0.8 * $vdd}]] fall=1\
-			    targ v(${o}_$c) val=[Num [expr {0.2 * $vdd}]] fall=1"
+			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] fall=1\
+			    targ v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] fall=1"
 		    }
 		    if {$cap eq "yes"} {
-			lappend ctl "meas tran q_${id}_$edge integ i(v${r}_$c)\
+			lappend ctl "meas tran q_${id}_$edge integ i(v${r}_$pre$c)\
 			    from=[Num [expr {1e-10 + 0.2 * $ramp}]] to=[Num [expr {1e-10 + 0.8 * $ramp}]]"
 		    }
-		    lappend ctl "meas tran e_${id}_$edge integ i(vdd_$c) from=1e-10 to=[Num $wend]"
-		    lappend ctl "meas tran v_${id}_$edge find v(${o}_$c) at=[Num $wend]"
+		    foreach w $windows k [lrange {{} 1 2} 0 [llength $windows]-1] {
+			lappend ctl "meas tran e_${id}_$edge$k integ i(vdd_$pre$c) from=1e-10 to=[Num $w]"
+			lappend ctl "meas tran v_${id}_$edge$k find v(${o}_$pre$c) at=[Num $w]"
+		    }
 		}
 		lappend ctl "destroy all"
 		incr tcount
@@ -458,7 +468,7 @@ proc ::cover::Deck {cell libs limits} {
 		    set slew [lindex $islews $k]
 		    set ramp [Ramp $slew]
 		    set load [lindex $idx2 0]
-		    set base [string tolower $rel]n${sn}k$k
+		    set base $pre[string tolower $rel]n${sn}k$k
 		    set wend [expr {1e-10 + 2 * $ramp + 0.5e-9}]
 		    foreach v {plain extracted} vc {p x} {
 			lappend rows [list input $base$vc $rel $sideText $v $k $slew $load]
@@ -467,15 +477,15 @@ proc ::cover::Deck {cell libs limits} {
 			index_1\[$k\] $slew ns (ramp [Num [expr {$ramp * 1e12}]] ps),\
 			load index_2\[0\] $load pF; window to [Num $wend] s"
 		    foreach c $copies {
-			lappend ctl {*}[Drive $ins $c $rel [string index $c 1] $ramp $side]
+			lappend ctl {*}[Drive $ins $pre$c $rel [string index $c 1] $ramp $side]
 		    }
 		    foreach c $copies {
-			lappend ctl "alter cl_$c [Num [expr {$load * 1e-12}]]"
+			lappend ctl "alter cl_$pre$c [Num [expr {$load * 1e-12}]]"
 		    }
 		    lappend ctl [Tran $wend]
 		    foreach c $copies vc {p p x x} {
 			set edge [string index $c 1]
-			lappend ctl "meas tran e_${base}${vc}_$edge integ i(vdd_$c) from=1e-10 to=[Num $wend]"
+			lappend ctl "meas tran e_${base}${vc}_$edge integ i(vdd_$pre$c) from=1e-10 to=[Num $wend]"
 		    }
 		    lappend ctl "destroy all"
 		    incr tcount
@@ -496,18 +506,18 @@ proc ::cover::Deck {cell libs limits} {
 	foreach s $pair c1 {pr pf} c2 {xr xf} {
 	    set w [LeakWhen $cg $s]
 	    set sideText [join [lmap {p v} $s {format %s=%s $p $v}] ,]
-	    set base l[join [dict values $s] ""]
+	    set base ${pre}l[join [dict values $s] ""]
 	    foreach v {plain extracted} vc {p x} c [list $c1 $c2] {
 		lappend rows [list leakage $base$vc $w $sideText $v]
 		foreach p $ins {
-		    lappend ctl "alter @v[string tolower $p]_$c\[pwl\] = [Level [dict get $s $p]]"
+		    lappend ctl "alter @v[string tolower $p]_$pre$c\[pwl\] = [Level [dict get $s $p]]"
 		}
 		lappend ids $base$vc $c
 	    }
 	}
 	lappend ctl "op"
 	foreach {id c} $ids {
-	    lappend ctl "let l_$id = i(vdd_$c)" "print l_$id"
+	    lappend ctl "let l_$id = i(vdd_$pre$c)" "print l_$id"
 	}
 	lappend ctl "destroy all"
     }
@@ -525,7 +535,7 @@ proc ::cover::Deck {cell libs limits} {
 		set sideText -
 	    }
 	    set ramp [Ramp $mt]
-	    set base [string tolower $rel]m$sn
+	    set base $pre[string tolower $rel]m$sn
 	    foreach v {plain extracted} vc {p x} {
 		set lo [dict get $limits $v]
 		lappend rows [list limit $base$vc $cell $rel $out $sense $sideText $v $mt \
@@ -536,12 +546,12 @@ proc ::cover::Deck {cell libs limits} {
 		lappend ctl "* $base$lh: $rel->$out $sense, side $sideText; slew $mt ns\
 		    (ramp [Num [expr {$ramp * 1e12}]] ps), load the [expr {$lh eq "l" ? "bracket's low end" : "bracket's high end"}]"
 		foreach c $copies {
-		    lappend ctl {*}[Drive $ins $c $rel [string index $c 1] $ramp $side]
+		    lappend ctl {*}[Drive $ins $pre$c $rel [string index $c 1] $ramp $side]
 		}
 		foreach c $copies v {plain plain extracted extracted} {
 		    set lo [dict get $limits $v]
 		    set ld [expr {$lh eq "l" ? $lo : $lo * $past}]
-		    lappend ctl "alter cl_$c [Num [expr {$ld * 1e-12}]]"
+		    lappend ctl "alter cl_$pre$c [Num [expr {$ld * 1e-12}]]"
 		}
 		lappend ctl [Tran $stop]
 		foreach c $copies vc {p p x x} {
@@ -549,11 +559,11 @@ proc ::cover::Deck {cell libs limits} {
 		    set outEdge [expr {($edge eq "r") != $neg ? "rise" : "fall"}]
 		    set id $base$vc$lh
 		    if {$outEdge eq "rise"} {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$c) val=[Num [expr {0.2 * $vdd}]] rise=1\
-			    targ v(${o}_$c) val=[Num [expr {0.8 * $vdd}]] rise=1"
+			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] rise=1\
+			    targ v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] rise=1"
 		    } else {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$c) val=[Num [expr {0.8 * $vdd}]] fall=1\
-			    targ v(${o}_$c) val=[Num [expr {0.2 * $vdd}]] fall=1"
+			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] fall=1\
+			    targ v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] fall=1"
 		    }
 		}
 		lappend ctl "destroy all"
@@ -570,15 +580,67 @@ proc ::cover::Deck {cell libs limits} {
 	foreach p $ports {
 	    switch -- $p {
 		VGND - VNB {lappend nodes 0}
-		VPB - VPWR {lappend nodes vdd_$c}
-		default {lappend nodes [string tolower $p]_$c}
+		VPB - VPWR {lappend nodes vdd_$pre$c}
+		default {lappend nodes [string tolower $p]_$pre$c}
 	    }
 	}
 	foreach p $ins {
-	    lappend net "V[string tolower $p]_$c [string tolower $p]_$c 0 PWL(0 0 1 0)"
+	    lappend net "V[string tolower $p]_$pre$c [string tolower $p]_$pre$c 0 PWL(0 0 1 0)"
 	}
-	lappend net "Vdd_$c vdd_$c 0 $vdd" "X$c [join $nodes] $sub" "Cl_$c ${o}_$c 0 1e-15"
+	lappend net "Vdd_$pre$c vdd_$pre$c 0 $vdd" "X$pre$c [join $nodes] $sub" "Cl_$pre$c ${o}_$pre$c 0 1e-15"
     }
+    list $rows $ctl $net $tcount
+}
+
+# Window --
+#
+#	The ends (s) of the windows an edge's energy is measured to, as the
+#	characterisation makes them: 0.1 ns, 2 ramps and a settle time of
+#	0.5 ns plus 6 ns times the load's share of the grid's largest load;
+#	where the output has not settled within 2 % of its rail by then,
+#	the settle time 4 times longer, at most twice (kit.tcl's
+#	settle_base, settle_at_max_load, settle_tolerance, settle_growth,
+#	settle_retries).  The deck measures the energy and the output's
+#	level at the first window and at each longer one the output may
+#	need, and the checker takes the first at which it has settled
+#	(indepp::measured): the first window alone, or all three where the
+#	output may not have settled by the first's end, judged from the
+#	libraries' own tables of the arc's group without `when' at the
+#	point, the larger of the two variants': the output's 50 % crossing,
+#	0.1 ns + half a ramp + the delay, and from there 2.32 transitions
+#	(ln 25 / ln 4, an exponential's 50 % to 98 % over its 20 % to 80 %;
+#	the outputs measured settle sooner).
+
+proc ::cover::Window {cgs out rel sense i j ramp load last} {
+    set d 0.0
+    set tr 0.0
+    foreach v {plain extracted} {
+	set g [::uscal::liberty::timing_match [dict get $cgs $v] $out $rel $sense ""]
+	foreach t {cell_rise cell_fall} {
+	    set d [expr {max($d, [lindex [::uscal::liberty::table_values \
+		[lindex [::uscal::liberty::find_groups $g $t] 0]] $i $j])}]
+	}
+	foreach t {rise_transition fall_transition} {
+	    set tr [expr {max($tr, [lindex [::uscal::liberty::table_values \
+		[lindex [::uscal::liberty::find_groups $g $t] 0]] $i $j])}]
+	}
+    }
+    set settled [expr {1e-10 + $ramp / 2 + ($d + 2.32 * $tr) * 1e-9}]
+    set settle [expr {0.5e-9 + 6e-9 * $load / $last}]
+    set out [list [expr {1e-10 + 2 * $ramp + $settle}]]
+    if {$settled > [lindex $out 0]} {
+	foreach k {1 2} {
+	    set settle [expr {4 * $settle}]
+	    lappend out [expr {1e-10 + 2 * $ramp + $settle}]
+	}
+    }
+    return $out
+}
+
+# Deck --  the text of one cell's coverage deck at the typical corner.
+
+proc ::cover::Deck {cell libs limits} {
+    lassign [Body $cell $libs $limits ""] rows ctl net tcount
     set hdr [Header $cell $tcount]
     set table {}
     foreach r $rows {
@@ -645,7 +707,9 @@ proc ::cover::Header {cell n} {
 *   q_<id>_r/f  (cap yes) the input source's charge between the ramp's
 *               20 % and 80 % crossings
 *   e_<id>_r/f  the supply's charge from 0.1 ns to the window's end
-*   v_<id>_r/f  the output at the window's end
+*   v_<id>_r/f  the output at the window's end; where the output may
+*               not have settled by then, also e_<id>_r1/f1, v_<id>_r1/f1
+*               (and r2/f2) at the ends of the longer windows
 *   l_<id>      the supply's current at the operating point
 *   t_<id>l_r/f, t_<id>h_r/f  the output's transition at the bracket's ends
 *
@@ -661,19 +725,20 @@ proc ::cover::Header {cell n} {
     }]]
 }
 
-# ::cover::limits --
+# ::cover::corner --
 #
-#	The max_capacitance deck of a corner: limit_<corner>.sp, for the
-#	given cells, plain and extracted, every arc of each output at the
-#	inputs' max_transition with the load at the low end of the bracket
-#	(the max_capacitance each library states when the deck is written)
-#	and at 1.03 times it.  Arguments: corner name, process section,
-#	supply (V), temperature (C), the plain and extracted libraries of
-#	that corner, the cells.
+#	The coverage deck of a corner of the corner sample: cover_<corner>.sp,
+#	for the given cells, plain and extracted, as the typical corner's
+#	decks measure one cell (Body), each cell's copies and rows named
+#	with its own prefix (inv1_, nand22_).  Arguments: corner name,
+#	process section, supply (V), temperature (C), the plain and
+#	extracted libraries written at that corner, the cells.
 
-proc ::cover::limits {corner section vdd temp plain extracted cells} {
-    variable copies
-    variable past
+proc ::cover::corner {corner section v temp plain extracted cells} {
+    variable vdd
+    variable seed
+    set vdd $v
+    expr {srand($seed)}
     set libs [dict create plain [::uscal::liberty::parse_file $plain] \
 	extracted [::uscal::liberty::parse_file $extracted]]
     set rows {}
@@ -681,105 +746,31 @@ proc ::cover::limits {corner section vdd temp plain extracted cells} {
     set net {}
     set inc {}
     set tcount 0
-    set lo [Num [expr {0.2 * $vdd}]]
-    set hi [Num [expr {0.8 * $vdd}]]
-    set mid [Num [expr {0.5 * $vdd}]]
     foreach cell $cells {
-	lassign [Pins $cell] ports ins outs
-	set out [lindex $outs 0]
-	set o [string tolower $out]
-	set pre [string map {usc_ "" _ ""} $cell]
+	set out [lindex [lindex [Pins $cell] 2] 0]
+	set limits {}
+	foreach var {plain extracted} {
+	    set cg [::uscal::liberty::cell [dict get $libs $var] $cell]
+	    dict set limits $var [format %.4g [::uscal::liberty::attr_value \
+		[lindex [::uscal::liberty::find_groups $cg pin $out] 0] max_capacitance]]
+	}
+	lassign [Body $cell $libs $limits [Prefix $cell]] r c n k
+	lappend rows {*}$r
+	lappend ctl {*}$c
+	lappend net {*}$n
+	incr tcount $k
 	lappend inc ".include \"$cell.sp\"" ".include \"${cell}_x.sp\""
-	set cg [::uscal::liberty::cell [dict get $libs plain] $cell]
-	set func [::uscal::liberty::attr_value [lindex [::uscal::liberty::find_groups $cg pin $out] 0] function]
-	set mt [::uscal::liberty::attr_value [lindex [::uscal::liberty::find_groups $cg pin [lindex $ins 0]] 0] max_transition]
-	set low {}
-	foreach v {plain extracted} {
-	    set c [::uscal::liberty::cell [dict get $libs $v] $cell]
-	    dict set low $v [format %.4g [::uscal::liberty::attr_value \
-		[lindex [::uscal::liberty::find_groups $c pin $out] 0] max_capacitance]]
-	}
-	foreach c $copies {
-	    set cc $pre$c
-	    set sub [expr {[string index $c 0] eq "x" ? "${cell}_x" : $cell}]
-	    set nodes {}
-	    foreach p $ports {
-		switch -- $p {
-		    VGND - VNB {lappend nodes 0}
-		    VPB - VPWR {lappend nodes vdd_$cc}
-		    default {lappend nodes [string tolower $p]_$cc}
-		}
-	    }
-	    foreach p $ins {
-		lappend net "V[string tolower $p]_$cc [string tolower $p]_$cc 0 PWL(0 0 1 0)"
-	    }
-	    lappend net "Vdd_$cc vdd_$cc 0 $vdd" "X$cc [join $nodes] $sub" "Cl_$cc ${o}_$cc 0 1e-15"
-	}
-	foreach rel $ins {
-	    lassign [Arcs $func $ins $rel] follow
-	    set sn 0
-	    foreach f $follow {
-		lassign $f side sense
-		set neg [expr {$sense eq "negative_unate"}]
-		set sideText [join [lmap {p v} $side {format %s=%s $p $v}] ,]
-		if {$sideText eq ""} {
-		    set sideText -
-		}
-		set ramp [Ramp $mt]
-		set base $pre[string tolower $rel]m$sn
-		foreach v {plain extracted} vc {p x} {
-		    set l [dict get $low $v]
-		    lappend rows [list limit $base$vc $cell $rel $out $sense $sideText $v $mt \
-			$l [Num [expr {$l * $past}]]]
-		}
-		foreach lh {l h} {
-		    set stop [expr {1e-10 + $ramp + 12e-9}]
-		    lappend ctl "* $base$lh: $cell $rel->$out $sense, side $sideText; slew $mt ns\
-			(ramp [Num [expr {$ramp * 1e12}]] ps), load the bracket's\
-			[expr {$lh eq "l" ? "low" : "high"}] end"
-		    foreach c $copies {
-			set cc $pre$c
-			foreach p $ins {
-			    set src v[string tolower $p]_$cc
-			    if {$p eq $rel} {
-				set e [string index $c 1]
-				set t2 [Num [expr {1e-10 + $ramp}]]
-				lappend ctl "alter @$src\[pwl\] = [expr {$e eq "r" ? "\[ 0 0 1e-10 0 $t2 $vdd \]" : "\[ 0 $vdd 1e-10 $vdd $t2 0 \]"}]"
-			    } else {
-				set x [expr {[dict get $side $p] ? $vdd : 0}]
-				lappend ctl "alter @$src\[pwl\] = \[ 0 $x 1 $x \]"
-			    }
-			}
-		    }
-		    foreach c $copies v {plain plain extracted extracted} {
-			set l [dict get $low $v]
-			lappend ctl "alter cl_$pre$c [Num [expr {($lh eq "l" ? $l : $l * $past) * 1e-12}]]"
-		    }
-		    lappend ctl [Tran $stop]
-		    foreach c $copies vc {p p x x} {
-			set cc $pre$c
-			set edge [string index $c 1]
-			set outEdge [expr {($edge eq "r") != $neg ? "rise" : "fall"}]
-			set id $base$vc$lh
-			if {$outEdge eq "rise"} {
-			    lappend ctl "meas tran t_${id}_$edge trig v(${o}_$cc) val=$lo rise=1 targ v(${o}_$cc) val=$hi rise=1"
-			} else {
-			    lappend ctl "meas tran t_${id}_$edge trig v(${o}_$cc) val=$hi fall=1 targ v(${o}_$cc) val=$lo fall=1"
-			}
-		    }
-		    lappend ctl "destroy all"
-		    incr tcount
-		}
-		incr sn
-	    }
-	}
     }
     set table [join [lmap r $rows {format "*| %s" [join $r]}] \n]
     set inc [join $inc \n]
     set net [join $net \n]
     set ctl [join $ctl \n]
+    set lo [Num [expr {0.2 * $vdd}]]
+    set hi [Num [expr {0.8 * $vdd}]]
+    set mid [Num [expr {0.5 * $vdd}]]
+    set prefixes [join [lmap c $cells {Prefix $c}] {, }]
     set text [string trim [subst -nocommands {
-* limit_$corner -- independent check deck of max_capacitance at $corner,
+* cover_$corner -- coverage deck of the independent check at $corner,
 * written by tests/cases/indep/make_cover.tcl (tests/cover_corners.test).
 * Nothing of lib/uscal/ or templates/ made it.  The test writes into the
 * run folder models.sp (the kit's .lib line, section $section) and, per
@@ -787,27 +778,35 @@ proc ::cover::limits {corner section vdd temp plain extracted cells} {
 * extracted from the twin's layout in the section's RC style, its
 * subcircuit renamed <cell>_x).
 *
-* The circuit: per cell four copies, plain (pr, pf) and extracted (xr,
-* xf), each input on a source of its own, a supply of its own on VPWR
-* and VPB, a load of its own.  Per row (an arc of the output and a
-* variant): the output's transition on both input edges at the inputs'
-* max_transition ($mt ns, the header's default_max_transition), with the
-* load at the low end of the bracket (the max_capacitance the library
-* stated when the deck was written) and at its high end, 1.03 times it.
-* The check: at the low end every transition within
-* default_max_transition and the largest within 3 % of it, at the high
-* end the largest past it, and the library's max_capacitance within 3 %
-* of the bracket.
+* The circuit and the measures are those of the typical corner's decks
+* (cover_<cell>.sp), per cell: four copies, pr and pf plain, xr and xf
+* extracted, named with the cell's prefix ($prefixes),
+* each input on a source of its own, a supply of its own on VPWR and VPB,
+* a load of its own; $tcount transients and the leakage operating points.
 *
-* Why each number is what it is (the kit's hd library header, $corner):
-*   $vdd V, .temp $temp  operating_conditions voltage and temperature
-*   $lo V, $hi V       slew_lower_ / slew_upper_threshold_pct 20 %, 80 %
+* Why each number is what it is (the kit's hd library header of the
+* corner; an off-grid corner's is its shipped neighbour's with the
+* corner's own voltage and temperature):
+*   $v V, .temp $temp  operating_conditions voltage and temperature
+*   $mid V           input_ and output_threshold_pct_rise/fall 50 %
+*   $lo V, $hi V   slew_lower_ / slew_upper_threshold_pct 20 %, 80 %
 *   input ramps       linear from 0.1 ns, 0-100 % in slew / 0.6
-*   window            the input's ramp and 12 ns after it
-*   step              the transient's stop time over 1000
+*   window            0.1 ns + 2 ramps + 0.5 ns + 6 ns times the load's
+*                     share of the grid's largest load (an input's own
+*                     energy: without the last term); the transient stops
+*                     10 ps after it, its largest step the stop time over
+*                     1000
+*   leakage           an operating point per input state at gmin and
+*                     abstol 1e-18
+*   max_capacitance   the output's transition at the inputs'
+*                     max_transition, the load at the low end of the
+*                     bracket (the max_capacitance the library stated when
+*                     the deck was written) and at 1.03 times it
 *
-* Measures t_<id>l_r/f, t_<id>h_r/f: the output's transition at the low
-* and the high end, the related input rising (r) and falling (f).
+*| timing   id related pin sense when side variant k slew(ns) load(pF) cap
+*| internal id related pin sense when side variant k slew(ns) load(pF) last(pF) input
+*| input    id pin side variant k slew(ns) load(pF)
+*| leakage  id when side variant
 *| limit    id cell related pin sense side variant slew(ns) low(pF) high(pF)
 $table
 
@@ -825,16 +824,22 @@ quit
 .endc
 .end
     }]]\n
-    set f [file join $::cover::here limit_$corner.sp]
+    set f [file join $::cover::here cover_$corner.sp]
     set ch [open $f w]
     puts -nonewline $ch $text
     close $ch
     puts "wrote $f ($tcount transients)"
 }
 
+# ::cover::Prefix --  a cell's prefix in a deck of several cells.
+
+proc ::cover::Prefix {cell} {
+    return "[string map {usc_ "" _ ""} $cell]_"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] eq "limits"} {
-	::cover::limits {*}[lrange $argv 1 end]
+    if {[lindex $argv 0] eq "corner"} {
+	::cover::corner {*}[lrange $argv 1 end]
     } else {
 	::cover::main $argv
     }

@@ -7,6 +7,11 @@ leaves only when a test asserts its figure, or when its cell passes the
 reference gate at every corner it names.  No release is cut while a
 row is here.
 
+Row 31: an entry of a written library that its hand-written deck does
+not confirm (`cover_corners.test` holds it, listed, and fails when it
+passes or another appears).  Row 32: libraries CI writes that no
+coverage deck reads yet.
+
 Rows 23 to 30: the mutants of `tests/mutants/list.txt` that no check
 kills (`mutants.test` checks that these rows name its survivors, no
 more and no fewer).
@@ -44,3 +49,5 @@ CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) task
 | 28 | Mutant xor2_1.entry_x1.5 survives: usc_xor2_1 A->X (when !B) cell_rise[4][2] x 1.5 | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): no deck reads that entry | killed by a check |
 | 29 | Mutant nand2_2.swap_capacitance survives: usc_nand2_2 pin A rise_capacitance and fall_capacitance swapped | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): they differ by 1.5 %, inside the decks' 3 % | killed by a check |
 | 30 | Mutant a22oi_1.swap_capacitance survives: usc_a22oi_1 pin A1 rise_capacitance and fall_capacitance swapped | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): they differ by 0.4 %, inside the decks' 3 % | killed by a check |
+| 31 | usc_nand2_2 extracted, leakage_power (when A&!B) at ff_n40C_1v95 against its hand-written deck | library 0.0540 pW, deck 0.0818 pW: -33.9 % (`tclsh tests/all.tcl cover_corners.test`); the deck's value is the same DC operating point run alone, and the library's own state !A&B (0.0818 pW) is the deck's too: the characterisation's operating point of that state, after the others in one process, lands elsewhere | 3 % |
+| 32 | Hand-written decks of every entry for the libraries CI characterises besides the shared char and corner runs: `scale.test`'s hold-out corners (usc_nand2_2 plain at tt_076C_1v90, tt_080C_1v52) and `gate_run.test`'s ff_n40C_1v56 (usc_inv_1, usc_a22oi_1 extracted) | not built; those libraries are checked against `char` (scale) and by the reference gate | every entry compared at three points or more |

@@ -807,11 +807,11 @@ Every library written gets every check (`tests/`):
   without one entry's points fails, naming it.  Each deck's timing gate
   just past 3 % fails and just inside passes on its own cell alone, on
   each side; an empty, truncated or garbled ngspice output fails, naming
-  the deck and the measure.  At ss_100C_1v60 (`cover_corners.test`),
-  `tests/cases/indep/limit_ss_100C_1v60.sp` holds usc_inv_1's and
-  usc_nand2_2's `max_capacitance`, plain and extracted, at the inputs'
-  `max_transition` (1.5 ns, where the grid runs to 5 ns); a limit found
-  at 5 ns (0.4 times it) fails on every cell and variant;
+  the deck and the measure.  The corner sample's libraries get the same
+  (`cover_corners.test`, `tests/cases/indep/cover_<corner>.sp`), among
+  them usc_inv_1's and usc_nand2_2's `max_capacitance` at ss_100C_1v60
+  at the inputs' `max_transition` (1.5 ns, where the grid runs to 5 ns):
+  a limit found at 5 ns (0.4 times it) fails on every cell and variant;
 - the power decks (`indep_power.test`), every instance on a supply of
   its own: `usc_nand2_2`'s leakage in all four input states,
   `cell_leakage_power`, its pin A's input internal power and A->Y's
@@ -922,11 +922,18 @@ The points of a table: the one where its rise and fall tables differ
 most, a grid corner and an interior point off the diagonal drawn with
 seed 34, and, for a state every group without `when` reads, those of
 the other groups; the capacitance at (index_1[2], index_2[2]) on the
-state of the pin's first timing group.  Not covered by a deck: the
-corners other than tt_025C_1v80, except `max_capacitance` at
-ss_100C_1v60 (usc_inv_1 and usc_nand2_2) and the off-grid decks of
-`indep_corner.test` (three points of usc_inv_1 and usc_nand2_2 at
-tt_063C_1v47).
+state of the pin's first timing group.  The corner sample's libraries
+(usc_inv_1 and usc_nand2_2, plain and extracted, at tt_100C_1v80,
+ff_n40C_1v95, ss_100C_1v60 and the off-grid tt_063C_1v47) get decks of
+their own made the same way, one per corner (`cover_<corner>.sp`,
+`cover_corners.test`: 27 to 31 transients each), every entry compared;
+at ss the energy windows follow the characterisation's longer ones
+where an output settles late (the deck measures each and the checker
+takes the first at which both variants' outputs have settled, as the
+characterisation does).  One entry there misses (FIGURES.md row 31).
+Not covered by a deck: the libraries `scale.test` characterises at its
+hold-out corners (usc_nand2_2 plain at tt_076C_1v90 and tt_080C_1v52)
+and `gate_run.test`'s at ff_n40C_1v56 (FIGURES.md row 32).
 
 The mutants (`tests/mutants/list.txt`, places by one rule per kind; each
 cell: the check that kills it, as `tclsh tests/all.tcl mutants.test`
@@ -989,7 +996,9 @@ that needs it (`tests/common.tcl`):
 Besides these, the tests run their own decks: playback at the corners
 and centre of every grid (one process per cell, the plain, extracted
 and schematic netlists side by side), the hand-written decks
-(`indep.test`, `indep_corner.test`, `indep_power.test`), the design
+(`cover.test`, whose runs `mutants.test` and `indep_power.test` read
+again from the cache, `cover_corners.test`, `indep_corner.test`,
+`indep_power.test`), the design
 whose power OpenSTA reports (`power.test`), the timed paths
 (`sta.test`, `scale.test`, `merge_fault.test`), the command's own runs
 (`cli.test`, and `gate_run.test`'s: `usc_inv_1` and `usc_a22oi_1`

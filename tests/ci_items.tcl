@@ -25,7 +25,7 @@ namespace eval ::uscal::ci {
 	"the reference bound against the kit's shipped tables (25 % plain, 10 % extracted)"
 	    {char.test char_corners.test}
 	"the independent reference: direct transistor-level runs, points the fit never saw, whole paths"
-	    {cover.test indep_corner.test indep_power.test scale.test sta.test}
+	    {cover.test cover_corners.test scale.test sta.test}
 	"the planted faults, each caught by a value on its arc"
 	    {faults.test merge_fault.test scale.test mutants.test}
     }

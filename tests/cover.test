@@ -24,6 +24,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] indep_check.tcl]
 source [file join [file dirname [file normalize [info script]]] indep_power.tcl]
 source [file join [file dirname [file normalize [info script]]] cover_check.tcl]
+source [file join [file dirname [file normalize [info script]]] cover_lint.tcl]
 
 set res [::uscal::test::char]
 set kit [::uscal::kit::load sky130A]
@@ -32,6 +33,47 @@ set coverDecks [::uscal::cover::load $coverCells]
 foreach variant {plain extracted} {
     set coverLib($variant) [::uscal::liberty::parse_file [dict get $res $variant]]
 }
+
+# --- 0. each deck says what its table says ------------------------------
+
+set coverPorts [::uscal::coverlint::ports $coverCells]
+foreach n $coverCells {
+    test cover-0.$n "deck cover_$n.sp: sources, loads, steps and measures as its table says" -body {
+	::uscal::coverlint::check [dict get $coverDecks $n text] cover_$n.sp 1.8 25 $coverPorts
+    } -result {}
+}
+
+# An edit of usc_inv_1's deck (the text from replaced by to): the number
+# of problems the check finds.  Errors: from not in the deck.
+proc coverLintEdit {from to} {
+    set text [dict get $::coverDecks usc_inv_1 text]
+    set t [string map [list $from $to] $text]
+    if {$t eq $text} {
+	error "edit \"$from\" not found"
+    }
+    llength [::uscal::coverlint::check $t cover_usc_inv_1.sp 1.8 25 $::coverPorts]
+}
+test cover-0.10 {deck check: a ramp 2e-6 too long or too short fails, 5e-7 passes} -body {
+    # as0i0j6's ramp: 0.01 ns / 0.6 from 0.1 ns
+    set ramp [expr {0.01e-9 / 0.6}]
+    lmap f {2e-6 -2e-6 5e-7 -5e-7} {
+	expr {[coverLintEdit "alter @va_pr\[pwl\] = \[ 0 0 1e-10 0 1.166666667e-10 1.8 \]" \
+	    "alter @va_pr\[pwl\] = \[ 0 0 1e-10 0 [format %.12g [expr {1e-10 + $ramp * (1 + $f)}]] 1.8 \]"] > 0}
+    }
+} -result {1 1 0 0}
+test cover-0.11 {deck check: a load of another point, an output edge swapped, a window without the load's share fail} -body {
+    list [expr {[coverLintEdit "alter cl_pf 1.81284e-13" "alter cl_pf 1.81284e-14"] > 0}] \
+	[expr {[coverLintEdit "targ v(y_pr) val=0.9 fall=1" "targ v(y_pr) val=0.9 rise=1"] > 0}] \
+	[coverLintEdit "e_as0i0j6p_r integ i(vdd_pr) from=1e-10 to=6.633333333e-09" \
+	    "e_as0i0j6p_r integ i(vdd_pr) from=1e-10 to=6.333333333e-10"]
+} -result {1 1 1}
+test cover-0.12 {deck check: leakage at ngspice's default gmin, two threads, another supply or temperature, a measure of the other variant's copy fail} -body {
+    list [expr {[coverLintEdit "option gmin=1e-18 abstol=1e-18" ""] > 0}] \
+	[coverLintEdit "set num_threads=1" "set num_threads=2"] \
+	[coverLintEdit "Vdd_pr vdd_pr 0 1.8" "Vdd_pr vdd_pr 0 1.6"] \
+	[coverLintEdit ".temp 25" ".temp 27"] \
+	[coverLintEdit "meas tran d_as0i0j6p_r trig v(a_pr)" "meas tran d_as0i0j6p_r trig v(a_xr)"]
+} -result {1 1 1 1 1}
 
 # --- 1. run the decks ---------------------------------------------------
 

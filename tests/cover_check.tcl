@@ -577,3 +577,57 @@ proc ::uscal::cover::subset {deck cell} {
     }
     return $deck
 }
+
+# ::uscal::cover::corners --
+#
+#	The corner sample's coverage decks (cover_<corner>.sp) and their
+#	runner jobs: models.sp (the corner's model section) and, per cell,
+#	<cell>.sp (its plain netlist) and <cell>_x.sp (the extracted
+#	netlist the corner run simulated in that section, renamed
+#	<cell>_x).  Arguments: the corner run's result (test::corners), the
+#	cells.  Results: a dictionary corner -> {deck DECK job JOB vdd V
+#	temp C}, the supply and temperature the deck is written for.
+
+proc ::uscal::cover::corners {res cells} {
+    set out {}
+    foreach {cn section vdd temp} {tt_100C_1v80 tt 1.8 100 ff_n40C_1v95 ff 1.95 -40
+	    ss_100C_1v60 ss 1.6 100 tt_063C_1v47 tt 1.47 63} {
+	set deck [load_file [file join $::uscal::test::cases indep cover_$cn.sp]]
+	set files [dict create models.sp \
+	    ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice\" $section\n"]
+	foreach n $cells {
+	    dict set files $n.sp [dict get [::uscal::cells::load [::uscal::cells::path sky130A $n]] netlist]
+	    dict set files ${n}_x.sp [::uscal::indep::rename_subckt \
+		[dict get $res netlists extracted $section $n netlist] $n ${n}_x "extracted $n"]
+	}
+	dict set out $cn [dict create deck $deck vdd $vdd temp $temp \
+	    job [dict create id cover.$cn deck [dict get $deck text] files $files]]
+    }
+    return $out
+}
+
+# ::uscal::cover::misses --
+#
+#	Every timing table value of a cell's library against a deck's
+#	timing rows of one variant: {id table library deck units}, units
+#	the difference in units of the independent gate's limit (3 % or
+#	1 ps).  Errors: a group or table the library lacks.
+
+proc ::uscal::cover::misses {lib cell variant rows values} {
+    set out {}
+    set cg [::uscal::liberty::cell $lib $cell]
+    foreach row $rows {
+	if {[dict get $row variant] ne $variant} {
+	    continue
+	}
+	set g [::uscal::liberty::timing_match $cg [dict get $row pin] \
+	    [dict get $row related] [dict get $row sense] [dict get $row when]]
+	foreach t $::uscal::indep::tables {
+	    set v [::uscal::indep::TableAt $g $t $row]
+	    set ref [dict get $values [dict get $row id] $t]
+	    set lim [expr {max($::uscal::indep::rel_tol * abs($ref), $::uscal::indep::abs_tol)}]
+	    lappend out [list [dict get $row id] $t $v $ref [expr {($v - $ref) / $lim}]]
+	}
+    }
+    return $out
+}

@@ -17,27 +17,33 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] indep_check.tcl]
 source [file join [file dirname [file normalize [info script]]] indep_power.tcl]
 source [file join [file dirname [file normalize [info script]]] cover_check.tcl]
+source [file join [file dirname [file normalize [info script]]] cover_lint.tcl]
 
 set res [::uscal::test::corners]
 set kit [::uscal::kit::load sky130A]
 set ccCells $::uscal::test::sampleCells
-# corner, model section, supply (V)
-set ccCorners {tt_100C_1v80 {tt 1.8} ff_n40C_1v95 {ff 1.95} ss_100C_1v60 {ss 1.6}
-    tt_063C_1v47 {tt 1.47}}
-set ccJobs {}
-foreach {cn sv} $ccCorners {
-    lassign $sv section
-    set ccDeck($cn) [::uscal::cover::load_file \
-	[file join $::uscal::test::cases indep cover_$cn.sp]]
-    set files [dict create models.sp \
-	".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice\" $section\n"]
-    foreach n $ccCells {
-	dict set files $n.sp [dict get [::uscal::cells::load [::uscal::cells::path sky130A $n]] netlist]
-	dict set files ${n}_x.sp [::uscal::indep::rename_subckt \
-	    [dict get $res netlists extracted $section $n netlist] $n ${n}_x "extracted $n"]
-    }
-    lappend ccJobs [dict create id cover.$cn deck [dict get $ccDeck($cn) text] files $files]
+set ccC [::uscal::cover::corners $res $ccCells]
+set ccCorners [dict keys $ccC]
+set ccJobs [lmap cn $ccCorners {dict get $ccC $cn job}]
+foreach cn $ccCorners {
+    set ccDeck($cn) [dict get $ccC $cn deck]
 }
+set ccPorts [::uscal::coverlint::ports $ccCells]
+foreach cn $ccCorners {
+    set vdd [dict get $ccC $cn vdd]
+    set temp [dict get $ccC $cn temp]
+    test cover-corners-0.$cn "deck cover_$cn.sp says what its table says, at $vdd V and $temp C" -body {
+	::uscal::coverlint::check [dict get $ccDeck($cn) text] cover_$cn.sp $vdd $temp $ccPorts
+    } -result {}
+}
+test cover-corners-0.10 {the corners' supply and temperature are the library headers' (an off-grid corner's its own)} -body {
+    lmap cn $ccCorners {
+	set lib [::uscal::liberty::parse_file [dict get $res libraries $cn plain]]
+	set oc [lindex [::uscal::liberty::find_groups $lib operating_conditions] 0]
+	list [expr {abs([::uscal::liberty::attr_value $oc voltage] - [dict get $ccC $cn vdd]) < 1e-9}] \
+	    [expr {abs([::uscal::liberty::attr_value $oc temperature] - [dict get $ccC $cn temp]) < 1e-9}]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1}}
 if {[catch {::uscal::runner::run_all $kit [::uscal::test::dir cover_corners] $ccJobs \
 	$::uscal::test::jobs} ccOut]} {
     set ccRunError $ccOut
@@ -46,9 +52,10 @@ if {[catch {::uscal::runner::run_all $kit [::uscal::test::dir cover_corners] $cc
     set ccRunError {}
 }
 set ccErrors {}
-foreach {cn sv} $ccCorners {
+foreach cn $ccCorners {
     set text [expr {[dict exists $ccOut cover.$cn] ? [dict get $ccOut cover.$cn] : ""}]
-    lassign [::uscal::cover::measured $cn $ccDeck($cn) $text [lindex $sv 1]] ccT($cn) ccP($cn) errs
+    lassign [::uscal::cover::measured $cn $ccDeck($cn) $text [dict get $ccC $cn vdd]] \
+	ccT($cn) ccP($cn) errs
     lappend ccErrors {*}$errs
 }
 
@@ -64,7 +71,7 @@ set ccHeld {
 	{{usc_nand2_2 leakage_power (when A&!B), extracted: library * nW, deck * nW: *} 31}
 }
 
-foreach {cn sv} $ccCorners {
+foreach cn $ccCorners {
     foreach v {plain extracted} {
 	set ccLib($cn,$v) [::uscal::liberty::parse_file [dict get $res libraries $cn $v]]
 	foreach n $ccCells {
@@ -104,6 +111,19 @@ test cover-corners-5.1 {every held miss stands in FIGURES.md under its row, nami
     }
     set out
 } -result 1
+
+test cover-corners-6.1 {a library of another corner fails the deck's timing comparison on values: tt_100C_1v80's against tt_063C_1v47's deck and back (the same grids)} -body {
+    set out {}
+    foreach {lc dc} {tt_100C_1v80 tt_063C_1v47 tt_063C_1v47 tt_100C_1v80} {
+	foreach n $ccCells {
+	    set d [::uscal::cover::subset $ccDeck($dc) $n]
+	    lassign [::uscal::indep::compare $ccLib($lc,plain) $n plain [dict get $d trows] $ccT($dc)] f
+	    lappend out [expr {[llength $f] > 0
+		&& [llength [lsearch -all -inline -regexp $f {library \S+ (ns|pF), deck \S+ (ns|pF): [-+]}]] == [llength $f]}]
+	}
+    }
+    set out
+} -result {1 1 1 1}
 
 set ccSs ss_100C_1v60
 test cover-corners-4.1 "the max_capacitance rows' slew at $ccSs is every input's max_transition, not the grid's largest slew" -body {

@@ -1,10 +1,10 @@
 # indep_check.tcl --
 #
 #	The independent check of written libraries' timing tables and pin
-#	capacitances (tests/cover.test, tests/indep_corner.test): the
+#	capacitances (tests/cover.test, cover_corners.test, scale.test): the
 #	hand-written decks tests/cases/indep/cover_<cell>.sp and
-#	usc_<cell>_<corner>.sp measure arcs of each cell at grid points,
-#	and their results are compared with the library's tables.
+#	cover_<corner>.sp measure arcs of each cell at grid points, and
+#	their results are compared with the library's tables.
 #
 #	Each deck carries a table of its instances in lines starting "*|"
 #	(a coverage deck's timing rows start "*| timing"; its other rows
@@ -32,7 +32,7 @@ namespace eval ::uscal::indep {
     variable abs_tol 0.001
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
-foreach ::uscal::indep::f {indep_run.tcl indep_deck.tcl indep_mutate.tcl} {
+foreach ::uscal::indep::f {indep_run.tcl indep_mutate.tcl} {
     source [file join [file dirname [file normalize [info script]]] $::uscal::indep::f]
 }
 unset ::uscal::indep::f
@@ -109,7 +109,7 @@ proc ::uscal::indep::rows {file {text {}}} {
 	# rows, the kind word dropped.
 	if {[lindex $w 0] eq "timing"} {
 	    set w [lrange $w 1 end]
-	} elseif {[lindex $w 0] in {leakage input internal maxcap limit}} {
+	} elseif {[lindex $w 0] in {leakage input internal limit}} {
 	    continue
 	}
 	if {[lindex $w 0] eq "id"} {

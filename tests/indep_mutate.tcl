@@ -129,6 +129,13 @@ proc ::uscal::indep::set_value {lib match table k1 k2 value} {
 proc ::uscal::indep::SetValue {k1 k2 value node ctx} {
     set rows [::uscal::liberty::table_values $node]
     lset rows $k1 $k2 $value
+    set_rows $node $rows
+}
+
+# ::uscal::indep::set_rows --  a table group with its values set to rows
+#	(a list of rows, each a list of numbers).
+
+proc ::uscal::indep::set_rows {node rows} {
     set kids {}
     foreach kid [lindex $node 3] {
 	if {[lindex $kid 0] eq "complex" && [lindex $kid 1] eq "values"} {

@@ -1,73 +1,64 @@
 # indep_power.tcl --
 #
 #	The independent check of the power entries and of max_capacitance in
-#	written libraries (tests/indep_power.test).  Hand-written decks:
-#	tests/cases/indep/power_usc_<cell>.sp measure leakage (a DC operating
-#	point per input state), output internal power (the energy an
-#	instance's own supply delivers over an edge) and input pin internal
-#	power; maxcap_usc_<cell>.sp the output's transitions at the grid's
-#	largest slew with the load at a library's max_capacitance and at 1.03
-#	times it.  Each deck explains its numbers in its header.
+#	written libraries, the rows of the coverage decks other than their
+#	timing rows (tests/cases/indep/cover_*.sp, written by
+#	make_cover.tcl; tests/cover.test, cover_corners.test): leakage (a DC
+#	operating point per input state), output internal power (the energy
+#	a copy's own supply delivers over an edge), input pin internal power
+#	and the output's transition at the inputs' max_transition with the
+#	load at the ends of a bracket of max_capacitance.
 #
-#	Each deck carries a table of rows in lines starting "*|", the row's
+#	A deck carries a table of rows in lines starting "*|", the row's
 #	kind first; a line whose second word is "id" names the columns:
 #	    leakage  id when side variant
 #	    input    id pin side variant k slew(ns) load(pF)
 #	    internal id related pin sense when side variant k slew(ns) load(pF) last(pF) input
-#	    maxcap   id related pin sense side variant slew(ns) parameter
-#	(when "-" for none; side the levels of the other inputs, "A=1,B=0";
-#	variant plain or extracted; k the grid position, k or i,j; input the
-#	id of the input row whose energy an internal row subtracts, "-" for
-#	none; last the grid's largest load, index_2[end], which the edge's
-#	window grows with; parameter the .param the loads of a maxcap row
-#	read).  What the deck measures, per kind (supplies Vdd_<instance>
-#	of their own; energy E = -vdd * charge, power P = -vdd * current):
-#	    leakage   "print i(Vdd_<id>)" after its operating point
+#	    limit    id cell related pin sense side variant slew(ns) low(pF) high(pF)
+#	(timing rows are indep_check.tcl's; when "-" for none; side the
+#	levels of the other inputs, "A=1,B=0"; variant plain or extracted;
+#	k the grid position, k or i,j; input the id of the input row whose
+#	energy an internal row subtracts, "lib" to add the library's input
+#	energy to the library's side, "-" for none; last the grid's largest
+#	load, index_2[end], which the edge's window grows with).  What the
+#	deck measures, per kind (supplies of their own; energy E = -vdd *
+#	charge, power P = -vdd * current):
+#	    leakage   l_<id> (or i(Vdd_<id>)): the supply's current at the
+#	              operating point
 #	    input     e_<id>_r, e_<id>_f: the supply's charge over the
 #	              input's rising and falling edge
 #	    internal  e_<id>_r, e_<id>_f the same over the related input's
 #	              rising and falling edge; v_<id>_r, v_<id>_f the output
-#	              at the window's end
-#	    maxcap    t_<id>s_r/f, t_<id>o_r/f: the output's transition on
+#	              at the window's end; with suffixes 1 and 2 the same at
+#	              the ends of longer windows
+#	    limit     t_<id>l_r/f, t_<id>h_r/f: the output's transition on
 #	              the related input's rising and falling edge, load at
-#	              the parameter (s) and 1.03 times it (o)
+#	              the bracket's low and high end
 #
-#	The gate: every value within 3 % of the deck's (indep::within);
-#	max_capacitance: at the stated value every transition at most the
-#	library's default_max_transition and the largest within 3 % of it,
-#	at 1.03 times it the largest above it (maxcap_verdict).  Faulty
-#	library copies: the procs at the end.  Sourced after indep_check.tcl.
+#	The gate: every value within 3 % of the deck's (indep::within), an
+#	internal energy also within 0.025 fJ; max_capacitance:
+#	cover_check.tcl's limit_check.  Faulty library copies: the procs at
+#	the end.  Sourced after indep_check.tcl.
 
 namespace eval ::uscal::indepp {
     variable vdd 1.8
     variable rel_tol 0.03
     # An internal energy's floor (pJ): see within.
     variable energy_floor 2.5e-5
-    # The maxcap decks' load just past the stated value, as a factor.
-    variable past 1.03
-    # The decks' timeline (s): the input edge's start; the transient's
-    # stop time, per deck kind.
-    variable t1 1e-10
-    variable tend {power 6.1e-09 maxcap 8.1e-09}
     # An output settled: within this fraction of vdd of its rail.
     variable settle 0.02
-    # gmin and abstol of the leakage operating points, and ngspice's
-    # defaults the transient runs with.
-    variable leak_gmin 1e-18
-    variable spice_gmin 1e-12
     # Columns of each kind's rows, after the kind.
     variable columns {
 	leakage  {id when side variant}
 	input    {id pin side variant k slew load}
 	internal {id related pin sense when side variant k slew load last input}
-	maxcap   {id related pin sense side variant slew param}
 	limit    {id cell related pin sense side variant slew low high}
     }
 }
 
 # ::uscal::indepp::rows --
 #
-#	The rows of a power or maxcap deck (or, given, of its text).
+#	The rows of a deck other than its timing rows (or, given, of its text).
 #	Results: a list of dictionaries with the keys of the row's kind
 #	(columns) and kind, line (its line number), side as a dictionary pin
 #	-> 0/1, when "" for "-", input "" for "-", and for rows with a k,
@@ -180,7 +171,7 @@ proc ::uscal::indepp::what {row} {
 	    return "pin [dict get $row pin] internal_power [dict get $row related]->[dict get $row pin]\
 		([expr {$w eq "" ? "no when" : "when $w"}])"
 	}
-	maxcap - limit {
+	limit {
 	    return "pin [dict get $row pin] max_capacitance\
 		([dict get $row related]->[dict get $row pin])"
 	}
@@ -195,7 +186,7 @@ proc ::uscal::indepp::what {row} {
 #	(nW); input {rise_power fall_power} (pJ, the pin's energy over its
 #	rising and falling edge); internal {rise_power fall_power} (pJ, the
 #	output's rising and falling edge, less C vdd^2 / 2 and the input
-#	row's energy for the same input edge); maxcap {s_r s_f o_r o_f}
+#	row's energy for the same input edge); limit {l_r l_f h_r h_f}
 #	(ns).  errors lists what failed: a measure without a value, an
 #	output not settled at the window's end, a solution that did not
 #	converge, naming cell, row and the reason.
@@ -240,18 +231,6 @@ proc ::uscal::indepp::measured {cell rows res} {
 		    continue
 		}
 		dict set m leakage [expr {-$vdd * $i * 1e9}]
-	    }
-	    limit {
-		foreach l {l h} {
-		    foreach s {r f} {
-			set name t_${id}${l}_$s
-			if {![dict exists $res values $name]} {
-			    lappend errors "$where: measure $name failed ($why)"
-			    continue
-			}
-			dict set m ${l}_$s [expr {[dict get $res values $name] * 1e9}]
-		    }
-		}
 	    }
 	    input - internal {
 		# The window per edge: the first at which this row's output
@@ -334,8 +313,9 @@ proc ::uscal::indepp::measured {cell rows res} {
 		    }
 		}
 	    }
-	    maxcap {
-		foreach l {s o} {
+	    limit {
+		# The transitions at the bracket's low and high end.
+		foreach l {l h} {
 		    foreach s {r f} {
 			set name t_${id}${l}_$s
 			if {![dict exists $res values $name]} {
@@ -429,7 +409,7 @@ proc ::uscal::indepp::Check {fvar cvar entry ref v unit} {
 # ::uscal::indepp::compare --
 #
 #	Compares one library with one variant's leakage, input and internal
-#	rows (maxcap rows: maxcap_check).  Arguments: the library tree, cell
+#	rows (limit rows: cover::limit_check).  Arguments: the library tree, cell
 #	name, variant, rows, measured values (measured).  For a leakage
 #	row, the leakage_power group of its `when'; for all of a variant's
 #	states when the rows cover every one, cell_leakage_power against
@@ -451,7 +431,7 @@ proc ::uscal::indepp::compare {lib cell variant rows values} {
     set states {}
     set inputs {}
     foreach row $rows {
-	if {[dict get $row variant] ne $variant || [dict get $row kind] in {maxcap limit}} {
+	if {[dict get $row variant] ne $variant || [dict get $row kind] eq "limit"} {
 	    continue
 	}
 	set id [dict get $row id]
@@ -770,429 +750,7 @@ proc ::uscal::indepp::PowerAt {g t row dims} {
     return $v
 }
 
-# ::uscal::indepp::fill --
-#
-#	A maxcap deck's text with its .param line set to the loads given:
-#	a dictionary parameter -> value (pF).  Errors: not exactly one
-#	".param" line, or one that sets other parameters than those given.
-
-proc ::uscal::indepp::fill {text loads} {
-    set lines [split $text \n]
-    set at [lsearch -all -regexp $lines {^\.param\s}]
-    if {[llength $at] != 1} {
-	return -code error "maxcap deck: [llength $at] .param lines, expected one"
-    }
-    set have [lsort [regexp -all -inline {\w+(?==)} [lindex $lines $at]]]
-    if {$have ne [lsort [dict keys $loads]]} {
-	return -code error "maxcap deck: the .param line sets [join $have ,],\
-	    the test gives [join [dict keys $loads] ,]"
-    }
-    set words [lmap {p v} $loads {format "%s=%.10g" $p [expr {$v * 1e-12}]}]
-    join [lreplace $lines $at $at ".param [join $words]"] \n
-}
-
-# ::uscal::indepp::maxcap_verdict --
-#
-#	The gate on max_capacitance.  Arguments: the limit (ns), the stated
-#	value (pF), and the transitions at the stated value and at 1.03
-#	times it, each a dictionary name -> ns.  Results: a list of
-#	problems (empty: passes): a transition at the stated value above
-#	the limit; the largest there more than 3 % below it; the largest at
-#	1.03 times the stated value not above it.
-
-proc ::uscal::indepp::maxcap_verdict {limit stated at over} {
-    variable rel_tol
-    variable past
-    set out {}
-    set top {}
-    dict for {name t} $at {
-	if {$t > $limit} {
-	    lappend out [format "%s at max_capacitance %.6g pF: %.6g ns, above\
-		default_max_transition %g ns (%+.2f %%)" $name $stated $t $limit \
-		[expr {100 * ($t - $limit) / $limit}]]
-	}
-	if {$top eq "" || $t > [lindex $top 1]} {
-	    set top [list $name $t]
-	}
-    }
-    lassign $top name t
-    if {$t ne "" && $t < (1 - $rel_tol) * $limit} {
-	lappend out [format "largest transition at max_capacitance %.6g pF: %.6g ns\
-	    (%s), more than 3 %% below default_max_transition %g ns (%+.2f %%)" \
-	    $stated $t $name $limit [expr {100 * ($t - $limit) / $limit}]]
-    }
-    set top {}
-    dict for {name t} $over {
-	if {$top eq "" || $t > [lindex $top 1]} {
-	    set top [list $name $t]
-	}
-    }
-    lassign $top name t
-    if {$t ne "" && $t <= $limit} {
-	lappend out [format "largest transition at %g x max_capacitance (%.6g pF):\
-	    %.6g ns (%s), not above default_max_transition %g ns (%+.2f %%)" \
-	    $past [expr {$past * $stated}] $t $name $limit \
-	    [expr {100 * ($t - $limit) / $limit}]]
-    }
-    return $out
-}
-
-# ::uscal::indepp::maxcap_check --
-#
-#	Compares one library's max_capacitance with a maxcap deck's run.
-#	Arguments: the library tree, cell name, variant, the deck's rows,
-#	the measured values (measured) of a run whose parameters were set
-#	from this library, and the value (pF) that run gave the variant's
-#	parameter.  Each row's arc must have the slew in its index_1 as
-#	the largest; the library's max_capacitance on the rows' pin must be
-#	the value the run used.  Results: {failures comparisons}: failures
-#	name cell, pin, the arc and edge, and the transition or why no
-#	check was made; comparisons {entry limit transition rel ns past}
-#	per arc and output edge: the transition at the stated value, rel
-#	against the limit, past the transition at 1.03 times the value.
-
-proc ::uscal::indepp::maxcap_check {lib cell variant rows values ran} {
-    set failures {}
-    set comps {}
-    if {[catch {::uscal::liberty::cell $lib $cell} cg]} {
-	return [list [list "$cell: not in the library ($cg)"] {}]
-    }
-    set limit [::uscal::liberty::attr_value $lib default_max_transition {}]
-    set at {}
-    set past {}
-    set pin {}
-    foreach row $rows {
-	if {[dict get $row kind] ne "maxcap" || [dict get $row variant] ne $variant} {
-	    continue
-	}
-	set pin [dict get $row pin]
-	set arc "[dict get $row related]->$pin"
-	set g [::uscal::liberty::timing_match $cg $pin [dict get $row related] \
-	    [dict get $row sense] ""]
-	set slews [expr {$g eq "" ? {} : [::uscal::liberty::table_index \
-	    [lindex [::uscal::liberty::find_groups $g cell_rise] 0] 1]}]
-	if {![llength $slews] || abs([lindex $slews end] - [dict get $row slew]) > 1e-6 * [dict get $row slew]} {
-	    lappend failures "$cell pin $pin max_capacitance ($arc), $variant: the\
-		deck's slew [dict get $row slew] ns is not the arc's largest\
-		index_1 ([lindex $slews end])"
-	}
-	set m [expr {[dict exists $values [dict get $row id]] ? [dict get $values [dict get $row id]] : {}}]
-	# A negative_unate output falls on the input's rising edge.
-	set neg [expr {[dict get $row sense] eq "negative_unate"}]
-	foreach s {r f} out [expr {$neg ? {fall rise} : {rise fall}}] {
-	    set name "$arc ${out}_transition"
-	    if {[dict exists $m s_$s]} {
-		dict set at $name [dict get $m s_$s]
-	    }
-	    if {[dict exists $m o_$s]} {
-		dict set past $name [dict get $m o_$s]
-	    }
-	    if {[dict exists $m s_$s] && [string is double -strict $limit]} {
-		lappend comps [list "$cell pin $pin max_capacitance\
-		    [format %.6g $ran] pF, $variant: $name" $limit [dict get $m s_$s] \
-		    [expr {([dict get $m s_$s] - $limit) / $limit}] ns \
-		    [expr {[dict exists $m o_$s] ? [dict get $m o_$s] : ""}]]
-	    }
-	}
-    }
-    set where "$cell pin $pin max_capacitance, $variant"
-    set pg [lindex [::uscal::liberty::find_groups $cg pin $pin] 0]
-    set stated [expr {$pg eq "" ? "" : [::uscal::liberty::attr_value $pg max_capacitance {}]}]
-    if {![string is double -strict $stated]} {
-	return [list [concat $failures [list "$where: no max_capacitance"]] $comps]
-    }
-    if {![string is double -strict $limit]} {
-	return [list [concat $failures [list "$where: the library has no default_max_transition"]] $comps]
-    }
-    if {abs($stated - $ran) > 1e-9 * $stated} {
-	return [list [concat $failures [list "$where: the deck ran at $ran pF, the library\
-	    states $stated pF"]] $comps]
-    }
-    foreach p [maxcap_verdict $limit $stated $at $past] {
-	lappend failures "$where: $p"
-    }
-    list $failures $comps
-}
-
-# ::uscal::indepp::window --
-#
-#	The end (s) of the window a row's energy is integrated over: for an
-#	input row the definition's 2 ramps and 0.5 ns after the edge's
-#	start; for an internal row the characterisation's edge window, which
-#	the definition integrates to: 2 ramps, 0.5 ns and 6 ns times the
-#	load's share of the grid's largest load.
-
-proc ::uscal::indepp::window {row} {
-    variable t1
-    set ramp [expr {[dict get $row slew] * 1e-9 / 0.6}]
-    set end [expr {$t1 + 2.0 * $ramp + 0.5e-9}]
-    if {[dict get $row kind] eq "internal"} {
-	set end [expr {$end + 6e-9 * [dict get $row load] / [dict get $row last]}]
-    }
-    return $end
-}
-
-# ::uscal::indepp::lint --
-#
-#	Checks that a power or maxcap deck says what its table says.
-#	Arguments: the deck's text, a name for messages, the plain cell
-#	(cells::load).  Every instance X<i> ties its inputs to its source
-#	in_<i> (the related pin) or to vdd or 0 (the row's side levels,
-#	which agree with its `when' and cover the other inputs), its output
-#	to out_<i>, VGND and VNB to 0 and VPWR and VPB to vdd_<i>, the
-#	instance's own supply Vdd_<i> of 1.8 V (maxcap rows: to vdd, as
-#	they measure no power).  leakage: instance <id>, every input at its
-#	level (the `when' a full input state), its current printed after
-#	the operating point with gmin and abstol at 1e-18, which are set
-#	back to 1e-12 before the transient; input and internal: instances
-#	<id>_r and <id>_f, the related input rising and falling
-#	(indep::lint's ramps), the load the row's, the supply's charge from
-#	0.1 ns to the row's window (window), internal rows also the output's
-#	level then; maxcap: instances <id>s_r/f and <id>o_r/f with the loads
-#	{param} and {1.03*param}, the output's transition between 20 and
-#	80 %, one .param line that sets the rows' parameters.  Also the
-#	corner (1.8 V, 25 C, the includes; no alter and no option that sets
-#	the temperature), one thread and the stop time.  Results: a list of
-#	problems, each naming the deck and line or row (empty when the deck
-#	agrees with its table).  Errors: a malformed table (rows).
-
-proc ::uscal::indepp::lint {text name cell} {
-    variable vdd
-    variable t1
-    variable tend
-    variable past
-    variable leak_gmin
-    variable spice_gmin
-    set rows [rows $name $text]
-    # Lines by their first word, in lower case with single spaces.
-    set lines [::uscal::indep::deck_lines $text]
-    set problems {}
-    foreach want {{.include "models.sp"} {.include "cell.sp"} {.include "cell_x.sp"}
-	    {.temp 25} {vvdd vdd 0 1.8} {set num_threads=1}} {
-	if {[lsearch -exact -index 1 [::uscal::indep::Lines $lines [lindex $want 0]] $want] < 0} {
-	    lappend problems "$name: no line \"$want\""
-	}
-    }
-    foreach word {.temp vvdd} {
-	if {[llength [::uscal::indep::Lines $lines $word]] != 1} {
-	    lappend problems "$name: [llength [::uscal::indep::Lines $lines $word]]\
-		lines \"$word ...\", expected one"
-	}
-    }
-    foreach word {alter altermod alterparam} {
-	foreach l [::uscal::indep::Lines $lines $word] {
-	    lappend problems "$name:[lindex $l 0]: \"[lindex $l 1]\" changes the circuit"
-	}
-    }
-    foreach word {.option .options option} {
-	foreach l [::uscal::indep::Lines $lines $word] {
-	    if {[regexp {\m(temp|tnom)\s*=} [lindex $l 1]]} {
-		lappend problems "$name:[lindex $l 0]: \"[lindex $l 1]\" changes the corner"
-	    }
-	}
-    }
-    set kind [expr {[llength [lsearch -all -exact -index 1 $rows maxcap]] ? "maxcap" : "power"}]
-    set tran [::uscal::indep::Lines $lines tran]
-    if {[llength $tran] != 1 || [llength [lindex $tran 0 1]] != 3
-	    || ![::uscal::indep::Same [lindex $tran 0 1 2] [dict get $tend $kind]]} {
-	lappend problems "$name: one transient, stopping at [dict get $tend $kind] s"
-    }
-    set tranAt [lindex $tran 0 0]
-    set meas [::uscal::indep::Lines $lines .meas]
-    set inputs [::uscal::arcs::inputs $cell]
-    set cname [string tolower [dict get $cell name]]
-    set options [::uscal::indep::Lines $lines option]
-    set opAt [lindex [::uscal::indep::Lines $lines op] 0 0]
-    set params {}
-    foreach row $rows {
-	set id [dict get $row id]
-	set where "$name:[dict get $row line]: row $id"
-	set sub $cname[expr {[dict get $row variant] eq "plain" ? "" : "_x"}]
-	set rkind [dict get $row kind]
-	# The levels: the related pin (none for leakage) and the others.
-	set rel [expr {$rkind eq "leakage" ? "" : ($rkind eq "input" ? [dict get $row pin] : [dict get $row related])}]
-	set want [lsearch -all -inline -not -exact $inputs $rel]
-	if {[lsort [dict keys [dict get $row side]]] ne [lsort $want]} {
-	    lappend problems "$where: side levels for [join [dict keys [dict get $row side]] ,],\
-		the other inputs are [join $want ,]"
-	}
-	if {$rkind eq "leakage" && [llength [split [dict get $row when] &]] != [llength $inputs]} {
-	    lappend problems "$where: when [dict get $row when] is not a full input state"
-	}
-	if {[dict exists $row when]} {
-	    foreach term [expr {[dict get $row when] eq "" ? {} : [split [dict get $row when] &]}] {
-		set v [expr {[string index $term 0] ne "!"}]
-		set p [string trimleft $term !]
-		if {![dict exists $row side $p] || [dict get $row side $p] != $v} {
-		    lappend problems "$where: when term $term disagrees with the side levels"
-		}
-	    }
-	}
-	set out [expr {$rkind in {leakage input} ? [Output $cell] : [dict get $row pin]}]
-	if {$rkind eq "leakage"} {
-	    set insts [list $id]
-	} elseif {$rkind eq "maxcap"} {
-	    set insts [list ${id}s_r ${id}s_f ${id}o_r ${id}o_f]
-	    dict set params [dict get $row param] 1
-	} else {
-	    set insts [list ${id}_r ${id}_f]
-	}
-	foreach i $insts {
-	    set e [string index $i end]
-	    # The instance and its supply.
-	    set own [expr {$rkind ne "maxcap"}]
-	    set nodes [::uscal::indep::instance_nodes $cell $row $rel $out $i $own]
-	    set x [::uscal::indep::One $lines x$i $where problems]
-	    if {$x ne "" && $x ne "x$i [join $nodes] $sub"} {
-		lappend problems "$where: instance \"$x\", expected \"x$i [join $nodes] $sub\""
-	    }
-	    if {$own} {
-		set v [::uscal::indep::One $lines vdd_$i $where problems]
-		if {$v ne "" && $v ne "vdd_$i vdd_$i 0 $vdd"} {
-		    lappend problems "$where: supply \"$v\", expected \"vdd_$i vdd_$i 0 $vdd\""
-		}
-	    }
-	    if {$rkind eq "leakage"} {
-		continue
-	    }
-	    # The source, the load.
-	    set ramp [expr {[dict get $row slew] * 1e-9 / 0.6}]
-	    set levels [expr {$e eq "r" ? [list 0 $vdd] : [list $vdd 0]}]
-	    set src [::uscal::indep::One $lines vin_$i $where problems]
-	    if {$src ne "" && ![::uscal::indep::Pwl $src $i $ramp {*}$levels]} {
-		lappend problems "$where: source \"$src\" is not [join $levels " -> "] V\
-		    from $t1 s in [format %.10g $ramp] s"
-	    }
-	    set c [::uscal::indep::One $lines cl_$i $where problems]
-	    if {$rkind eq "maxcap"} {
-		set p [string tolower [dict get $row param]]
-		set load [expr {[string index $i end-2] eq "s" ? "{$p}" : "{$past*$p}"}]
-		if {$c ne "" && $c ne "cl_$i out_$i 0 $load"} {
-		    lappend problems "$where: load \"$c\", expected $load on out_$i"
-		}
-	    } else {
-		set f [expr {[dict get $row load] * 1e-12}]
-		if {$c ne "" && (![regexp "^cl_$i out_$i 0 (\\S+)\$" $c -> v]
-			|| ![::uscal::indep::Numbers $v $f])} {
-		    lappend problems "$where: load \"$c\", expected [format %.10g $f] F on out_$i"
-		}
-	    }
-	    # The measures.
-	    if {$rkind eq "maxcap"} {
-		set neg [expr {[dict get $row sense] eq "negative_unate"}]
-		set oe [expr {($e eq "r") == $neg ? "fall" : "rise"}]
-		set lo [format %g [expr {0.2 * $vdd}]]
-		set hi [format %g [expr {0.8 * $vdd}]]
-		lassign [expr {$oe eq "rise" ? [list $lo $hi] : [list $hi $lo]}] a b
-		set ms [list ".meas tran t_$i trig v(out_$i) val=$a $oe=1 targ v(out_$i) val=$b $oe=1"]
-	    } else {
-		set w [format %.10g [window $row]]
-		set ms [list ".meas tran e_$i integ i(vdd_$i) from=[format %.10g $t1] to=$w"]
-		if {$rkind eq "internal"} {
-		    lappend ms ".meas tran v_$i find v(out_$i) at=$w"
-		}
-	    }
-	    foreach m $ms {
-		if {[llength [lsearch -all -exact -index 1 $meas $m]] != 1} {
-		    lappend problems "$where: needs once \"$m\""
-		}
-	    }
-	}
-	# A leakage current: printed after the operating point at the
-	# leakage gmin, before the transient's options.
-	if {$rkind eq "leakage"} {
-	    set pr [lsearch -all -inline -exact -index 1 [::uscal::indep::Lines $lines print] "print i(vdd_$id)"]
-	    set low [lsearch -inline -exact -index 1 $options "option gmin=$leak_gmin abstol=$leak_gmin"]
-	    set back [lsearch -inline -exact -index 1 $options "option gmin=$spice_gmin abstol=$spice_gmin"]
-	    if {[llength $pr] != 1 || $low eq "" || $back eq "" || $opAt eq "" || $tranAt eq ""
-		    || !([lindex $low 0] < $opAt && $opAt < [lindex $pr 0 0]
-			 && [lindex $pr 0 0] < [lindex $back 0] && [lindex $back 0] < $tranAt)} {
-		lappend problems "$where: needs \"option gmin=$leak_gmin abstol=$leak_gmin\",\
-		    \"op\", once \"print i(vdd_$id)\", \"option gmin=$spice_gmin\
-		    abstol=$spice_gmin\" and the transient, in that order"
-	    }
-	}
-    }
-    # maxcap: one .param line, setting the rows' parameters.
-    set pl [::uscal::indep::Lines $lines .param]
-    if {[dict size $params] || [llength $pl]} {
-	set have [lsort [regexp -all -inline {\w+(?==)} [lindex $pl 0 1]]]
-	if {[llength $pl] != 1 || $have ne [lsort [string tolower [dict keys $params]]]} {
-	    lappend problems "$name: one .param line setting\
-		[join [lsort [dict keys $params]] ,] (found [llength $pl]: [join $have ,])"
-	}
-    }
-    return $problems
-}
-
-# Output --  a cell's first output pin.
-
-proc ::uscal::indepp::Output {cell} {
-    dict for {pin p} [dict get $cell pins] {
-	if {[dict get $p direction] eq "output"} {
-	    return $pin
-	}
-    }
-    return ""
-}
-
-# ::uscal::indepp::comparison_lines --
-#
-#	Printable lines of comparisons (compare, compare_caps): entry,
-#	library, deck and the difference in %; of maxcap_check's: the
-#	transition at the stated value against the limit, and at 1.03
-#	times it.
-
-proc ::uscal::indepp::comparison_lines {comps} {
-    variable past
-    lmap c $comps {
-	lassign $c entry v ref rel unit over
-	if {[llength $c] > 5} {
-	    format "  %s: %.6g ns (%+.2f %% of default_max_transition %g ns),\
-		at %g x %s ns" $entry $ref [expr {100 * $rel}] $v $past \
-		[expr {$over eq "" ? "-" : [format %.6g $over]}]
-	} else {
-	    format "  %s: library %.6g %s, deck %.6g %s: %+.2f %%" $entry $v $unit \
-		$ref $unit [expr {100 * $rel}]
-	}
-    }
-}
-
 # --- faulty library copies ------------------------------------------------
-
-# ::uscal::indepp::scale --
-#
-#	Every power value and capacitance times factor: each leakage_power
-#	value, cell_leakage_power, every internal_power table, every pin's
-#	capacitance, rise_ and fall_capacitance and max_capacitance.
-
-proc ::uscal::indepp::scale {lib factor} {
-    ::uscal::indep::edit $lib {} [list ::uscal::indepp::ScaleGroup $factor]
-}
-
-proc ::uscal::indepp::ScaleGroup {factor node ctx} {
-    set type [lindex $node 1]
-    switch -- $type {
-	cell {set attrs {cell_leakage_power}}
-	leakage_power {set attrs {value}}
-	pin {set attrs {capacitance rise_capacitance fall_capacitance max_capacitance}}
-	default {set attrs {}}
-    }
-    set kids {}
-    foreach kid [lindex $node 3] {
-	if {[lindex $kid 0] eq "attr" && [lindex $kid 1] in $attrs} {
-	    lset kid 2 [format %.10g [expr {[lindex $kid 2] * $factor}]]
-	} elseif {[lindex $kid 0] eq "complex" && [lindex $kid 1] eq "values"
-		&& $type in {rise_power fall_power}} {
-	    set rows [lmap row [::uscal::liberty::table_values $node] {
-		join [lmap x $row {format %.10g [expr {$x * $factor}]}] ", "
-	    }]
-	    lset kid 2 $rows
-	}
-	lappend kids $kid
-    }
-    lset node 3 $kids
-}
 
 # ::uscal::indepp::swap_power --
 #
@@ -1224,51 +782,6 @@ proc ::uscal::indepp::swap_pin_attrs {lib cell pin a b} {
     set vb [::uscal::liberty::attr_value $pg $b]
     set lib [::uscal::indep::set_pin_attr $lib $cell $pin $a $vb]
     ::uscal::indep::set_pin_attr $lib $cell $pin $b $va
-}
-
-# ::uscal::indepp::rotate_leakage --
-#
-#	Each leakage_power group of cell cell gets the value of the next
-#	one (the last the first's): every value under another state's
-#	`when'.
-
-proc ::uscal::indepp::rotate_leakage {lib cell} {
-    set cg [::uscal::liberty::cell $lib $cell]
-    set vals [lmap g [::uscal::liberty::find_groups $cg leakage_power] {
-	::uscal::liberty::attr_value $g value
-    }]
-    variable Rotated [concat [lrange $vals 1 end] [lrange $vals 0 0]]
-    ::uscal::indep::edit $lib [dict create cell $cell table leakage_power] \
-	::uscal::indepp::NextValue
-}
-
-proc ::uscal::indepp::NextValue {node ctx} {
-    variable Rotated
-    set Rotated [lassign $Rotated v]
-    ::uscal::liberty::set_attr $node value $v
-}
-
-# ::uscal::indepp::swap_when --
-#
-#	The internal_power groups on pin pin of cell cell with related_pin
-#	related and `when' w1 and w2 trade their `when's (each table under
-#	the other state).
-
-proc ::uscal::indepp::swap_when {lib cell pin related w1 w2} {
-    set m [dict create cell $cell pin $pin table internal_power]
-    foreach {from to} [list $w1 @@ $w2 $w1 @@ $w2] {
-	set lib [::uscal::indep::edit $lib $m \
-	    [list ::uscal::indepp::SetWhen $related $from $to]]
-    }
-    return $lib
-}
-
-proc ::uscal::indepp::SetWhen {related from to node ctx} {
-    if {[::uscal::liberty::attr_value $node related_pin {}] ne $related
-	    || [::uscal::liberty::attr_value $node when {}] ne $from} {
-	return $node
-    }
-    ::uscal::liberty::set_attr $node when $to
 }
 
 # ::uscal::indepp::set_leakage --

@@ -24,7 +24,8 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] indep_check.tcl]
-source [file join [file dirname [file normalize [info script]]] indep_corner.tcl]
+source [file join [file dirname [file normalize [info script]]] indep_power.tcl]
+source [file join [file dirname [file normalize [info script]]] cover_check.tcl]
 
 namespace eval ::scaleTest {
     variable kit [::uscal::kit::load sky130A]
@@ -267,19 +268,41 @@ test scale-3.5 {scale.md of a proven target carries its hold-out error per cell 
 
 # --- 4. independent decks at tt_063C_1v47 ------------------------------------
 
-::uscal::indepc::setup
-::uscal::indepc::run
+# The coverage deck of the corner sample at tt_063C_1v47
+# (cover_corners.test runs the same job; the cache serves it).
+namespace eval ::scaleTest {
+    variable off [dict get [::uscal::cover::corners [::uscal::test::corners] \
+	$::uscal::test::sampleCells] tt_063C_1v47]
+    variable offOut {}
+    variable offError {}
+    if {[catch {::uscal::runner::run_all [::uscal::kit::load sky130A] \
+	    [::uscal::test::dir scale_indep] [list [dict get $off job]] \
+	    $::uscal::test::jobs} offOut]} {
+	set offError $offOut
+	set offOut {}
+    }
+    lassign [::uscal::cover::measured tt_063C_1v47 [dict get $off deck] \
+	[expr {[dict exists $offOut cover.tt_063C_1v47] ? [dict get $offOut cover.tt_063C_1v47] : ""}] \
+	[dict get $off vdd]] offT - offErrors
+}
+
+test scale-4.0 {the deck at tt_063C_1v47 ran, every measure has a value} -body {
+    list $::scaleTest::offError [llength $::scaleTest::offErrors]
+} -result {{} 0}
 
 # ::scaleTest::indep --
 #	The worst error (units of the bound: 5 % or 2 ps) of a library
-#	against the hand-written decks at tt_063C_1v47, over the proof's
-#	cells, their points and four tables, and the count over 1.
+#	against the hand-written deck at tt_063C_1v47, over the proof's
+#	cells, the deck's plain timing rows and four tables, and the count
+#	over 1.
 proc ::scaleTest::indep {lib} {
+    variable off
+    variable offT
     set worst 0.0
     set over 0
     foreach n $::uscal::test::scaleCells {
-	foreach m [::uscal::indepc::misses $lib $n $::uscal::indepc::rows($n) \
-		$::uscal::indepc::values(corner.$n)] {
+	set rows [dict get [::uscal::cover::subset [dict get $off deck] $n] trows]
+	foreach m [::uscal::cover::misses $lib $n plain $rows $offT] {
 	    lassign $m id t v ref
 	    set u [::uscal::crossval::units $v $ref 0.05 0.002]
 	    set worst [expr {max($worst, $u)}]
@@ -307,7 +330,7 @@ proc ::scaleTest::swapped {} {
 	[::uscal::scale::results [dict get $fit data] plain [dict get $fit first] $pred]
 }
 
-test scale-4.1 {hand-written decks at tt_063C_1v47 agree with the scaled library within the bound at 2 points x 4 tables} -body {
+test scale-4.1 {the hand-written deck at tt_063C_1v47 agrees with the scaled library within the bound at every point of its plain usc_nand2_2 rows, 4 tables} -body {
     set lib [::uscal::liberty::parse_file [dict get [::scaleTest::point tt_063C_1v47] scale libraries plain]]
     set r [::scaleTest::indep $lib]
     puts "scaled library at tt_063C_1v47 against the hand decks: worst [lindex $r 0] x the bound"

@@ -142,7 +142,7 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
     # last two), lies within 5 % of the limit (the statement's bound on
     # a value against direct runs: a max_capacitance beyond the grid's
     # last load is read by extrapolation, 3.5 % short on usc_inv_4; the
-    # hand-written decks of indep_power.test hold it to 3 % in ngspice
+    # hand-written decks of cover.test hold it to 3 % in ngspice
     # itself).
     set limit [dict get $s default_max_transition]
     set lib [::uscal::liberty::parse_string $ours]

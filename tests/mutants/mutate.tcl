@@ -269,14 +269,7 @@ proc ::uscal::mutant::EditOne {kind i j tab} {
 }
 
 proc ::uscal::mutant::SetRows {tab rows} {
-    set kids {}
-    foreach kid [lindex $tab 3] {
-	if {[lindex $kid 0] eq "complex" && [lindex $kid 1] eq "values"} {
-	    lset kid 2 [lmap row $rows {join $row ", "}]
-	}
-	lappend kids $kid
-    }
-    lset tab 3 $kids
+    ::uscal::indep::set_rows $tab $rows
 }
 
 proc ::uscal::mutant::SetTables {tables node ctx} {

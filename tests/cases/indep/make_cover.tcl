@@ -73,20 +73,32 @@ proc ::cover::main {argv} {
 	extracted [::uscal::liberty::parse_file $extracted]]
     expr {srand($seed)}
     foreach cell $cells {
-	set limits {}
-	foreach v {plain extracted} {
-	    set cg [::uscal::liberty::cell [dict get $libs $v] $cell]
-	    set out [lindex [lindex [Pins $cell] 2] 0]
-	    set pg [lindex [::uscal::liberty::find_groups $cg pin $out] 0]
-	    dict set limits $v [format %.4g [::uscal::liberty::attr_value $pg max_capacitance]]
-	}
-	set text [Deck $cell $libs $limits]
-	set f [file join $::cover::here cover_$cell.sp]
-	set ch [open $f w]
-	puts -nonewline $ch $text
-	close $ch
-	puts "wrote $f"
+	Write cover_$cell.sp [Deck $cell $libs [Limits $libs $cell]] ""
     }
+}
+
+# Write --  a deck's text into this folder, and a line saying so.
+
+proc ::cover::Write {name text note} {
+    set f [file join $::cover::here $name]
+    set ch [open $f w]
+    puts -nonewline $ch $text
+    close $ch
+    puts "wrote $f$note"
+}
+
+# Limits --  {plain low extracted low}: each library's max_capacitance
+#	on the cell's output, to 4 digits, the low end of the bracket.
+
+proc ::cover::Limits {libs cell} {
+    set out [lindex [lindex [Pins $cell] 2] 0]
+    set limits {}
+    foreach v {plain extracted} {
+	set cg [::uscal::liberty::cell [dict get $libs $v] $cell]
+	dict set limits $v [format %.4g [::uscal::liberty::attr_value \
+	    [lindex [::uscal::liberty::find_groups $cg pin $out] 0] max_capacitance]]
+    }
+    return $limits
 }
 
 # Pins --  {inputs outputs} of a cell in its netlist's order.
@@ -424,13 +436,7 @@ proc ::cover::Body {cell libs limits pre} {
 		    set r [string tolower $rel]
 		    lappend ctl "meas tran d_${id}_$edge trig v(${r}_$pre$c) val=[expr {$vdd / 2}] $inEdge=1\
 			targ v(${o}_$pre$c) val=[expr {$vdd / 2}] $outEdge=1"
-		    if {$outEdge eq "rise"} {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] rise=1\
-			    targ v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] rise=1"
-		    } else {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] fall=1\
-			    targ v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] fall=1"
-		    }
+		    lappend ctl [Transition t_${id}_$edge ${o}_$pre$c $outEdge]
 		    if {$cap eq "yes"} {
 			lappend ctl "meas tran q_${id}_$edge integ i(v${r}_$pre$c)\
 			    from=[Num [expr {1e-10 + 0.2 * $ramp}]] to=[Num [expr {1e-10 + 0.8 * $ramp}]]"
@@ -558,13 +564,7 @@ proc ::cover::Body {cell libs limits pre} {
 		    set edge [string index $c 1]
 		    set outEdge [expr {($edge eq "r") != $neg ? "rise" : "fall"}]
 		    set id $base$vc$lh
-		    if {$outEdge eq "rise"} {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] rise=1\
-			    targ v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] rise=1"
-		    } else {
-			lappend ctl "meas tran t_${id}_$edge trig v(${o}_$pre$c) val=[Num [expr {0.8 * $vdd}]] fall=1\
-			    targ v(${o}_$pre$c) val=[Num [expr {0.2 * $vdd}]] fall=1"
-		    }
+		    lappend ctl [Transition t_${id}_$edge ${o}_$pre$c $outEdge]
 		}
 		lappend ctl "destroy all"
 		incr tcount
@@ -635,6 +635,16 @@ proc ::cover::Window {cgs out rel sense i j ramp load last} {
 	}
     }
     return $out
+}
+
+# Transition --  the measure of an output's transition between the
+#	slew thresholds, 20 % and 80 % of the supply, on its edge.
+
+proc ::cover::Transition {name node edge} {
+    variable vdd
+    lassign [expr {$edge eq "rise" ? {0.2 0.8} : {0.8 0.2}}] a b
+    format "meas tran %s trig v(%s) val=%s %s=1 targ v(%s) val=%s %s=1" $name $node \
+	[Num [expr {$a * $vdd}]] $edge $node [Num [expr {$b * $vdd}]] $edge
 }
 
 # Deck --  the text of one cell's coverage deck at the typical corner.
@@ -747,14 +757,7 @@ proc ::cover::corner {corner section v temp plain extracted cells} {
     set inc {}
     set tcount 0
     foreach cell $cells {
-	set out [lindex [lindex [Pins $cell] 2] 0]
-	set limits {}
-	foreach var {plain extracted} {
-	    set cg [::uscal::liberty::cell [dict get $libs $var] $cell]
-	    dict set limits $var [format %.4g [::uscal::liberty::attr_value \
-		[lindex [::uscal::liberty::find_groups $cg pin $out] 0] max_capacitance]]
-	}
-	lassign [Body $cell $libs $limits [Prefix $cell]] r c n k
+	lassign [Body $cell $libs [Limits $libs $cell] [Prefix $cell]] r c n k
 	lappend rows {*}$r
 	lappend ctl {*}$c
 	lappend net {*}$n
@@ -824,11 +827,7 @@ quit
 .endc
 .end
     }]]\n
-    set f [file join $::cover::here cover_$corner.sp]
-    set ch [open $f w]
-    puts -nonewline $ch $text
-    close $ch
-    puts "wrote $f ($tcount transients)"
+    Write cover_$corner.sp $text " ($tcount transients)"
 }
 
 # ::cover::Prefix --  a cell's prefix in a deck of several cells.

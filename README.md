@@ -656,9 +656,11 @@ alone, the worst of the three corners is 0.86 of it (0.53 to 0.86): the
 floor is not what passes the proof.  Leakage, fitted by its logarithm,
 is the closest to its bound.
 
-The hand-written deck of usc_nand2_2 at tt_063C_1v47 agrees with the
-scaled library to 0.041 of the bound; predicted with supply and
-temperature swapped in the query, the library misses it by 7.6 times.
+The hand-written deck at tt_063C_1v47 (`cover_tt_063C_1v47.sp`, every
+point of its plain usc_nand2_2 rows) agrees with the scaled library to
+0.068 of the bound; predicted with supply and temperature swapped in
+the query, the library misses it by 9.6 times (`tclsh tests/all.tcl
+scale.test`).
 OpenSTA on the scaled library times the four-stage path usc_nand2_2
 A -> B -> A -> B within -8.0 to +0.9 % of one ngspice transient at the
 three corners (-3.4 to +2.8 % with the earlier pin capacitance, the
@@ -758,9 +760,11 @@ Every library written gets every check (`tests/`):
   25.3 %: `usc_inv_1` alone left out, `usc_nand2_2` written), or just
   inside (l = 0.2072 and 0.3598 um: 24.6 % and 24.5 %, both written);
   a patch that no longer applies fails, naming it;
-- hand-written decks at the off-grid corner (literal `.temp 63`, 1.47 V,
-  section `tt`) within 3 % or 1 ps at three grid points, failing when
-  the temperature or supply is another corner's (`indep_corner.test`);
+- hand-written decks at the corner sample's corners, the off-grid one
+  among them (literal `.temp 63`, 1.47 V, section `tt`), every entry of
+  usc_inv_1 and usc_nand2_2 (`cover_corners.test`, below); each deck's
+  supply and temperature are its library header's, and the library of
+  tt_100C_1v80 fails the deck of tt_063C_1v47 on values, and back;
 - OpenSTA reads every corner's library with no warning and times one
   path slower at ss than at ff by more than 10 %, ss > tt > ff
   (`sta_corners.test`);
@@ -787,7 +791,15 @@ Every library written gets every check (`tests/`):
   nothing of `deck.tcl`, `measure.tcl` or `templates/`), plain and
   extracted copies side by side, one transient per state and point, each
   from its own operating point, every input and every supply a source of
-  its own (table below).  Gates: times 3 % or 1 ps; pin capacitance and
+  its own (table below).  Each deck says what its table says, checked
+  without running it (`cover_lint.tcl`: every row's step, its related
+  input's ramp to 1e-6, the side levels and the load, the measures'
+  nodes, levels and edges, the energy windows, the leakage points' gmin,
+  the supply, the temperature and one thread): a ramp 2e-6 too long or
+  short, a load of another point, an edge swapped, a window without the
+  load's share, leakage at ngspice's default gmin, two threads, another
+  supply or temperature fail, a ramp 5e-7 off passes.  Gates: times 3 %
+  or 1 ps; pin capacitance and
   leakage 3 %; internal energies 3 % or 0.025 fJ (an energy is the
   supply's less 1/2 C V^2, 0.81 fJ at the grid's smallest load, and
   crosses zero; the largest miss of 3 % measured, 0.014 fJ, is usc_mux2i_1
@@ -812,14 +824,6 @@ Every library written gets every check (`tests/`):
   them usc_inv_1's and usc_nand2_2's `max_capacitance` at ss_100C_1v60
   at the inputs' `max_transition` (1.5 ns, where the grid runs to 5 ns):
   a limit found at 5 ns (0.4 times it) fails on every cell and variant;
-- the power decks (`indep_power.test`), every instance on a supply of
-  its own: `usc_nand2_2`'s leakage in all four input states,
-  `cell_leakage_power`, its pin A's input internal power and A->Y's
-  internal power at one grid point, `usc_xor2_1`'s A->X internal power
-  (`when` !B) at two points, and `usc_nand2_2`'s `max_capacitance` run at
-  each library's value: every arc's transition at the largest slew at
-  most `default_max_transition` and within 3 % of it there, above it at
-  1.03 times the value;
 - mutants (`mutants.test`): the fixed list `tests/mutants/list.txt`,
   each a small edit of a copy of the plain library at tt_025C_1v80 at a
   place the list fixes by one rule per kind, run through the coverage
@@ -996,9 +1000,9 @@ that needs it (`tests/common.tcl`):
 Besides these, the tests run their own decks: playback at the corners
 and centre of every grid (one process per cell, the plain, extracted
 and schematic netlists side by side), the hand-written decks
-(`cover.test`, whose runs `mutants.test` and `indep_power.test` read
-again from the cache, `cover_corners.test`, `indep_corner.test`,
-`indep_power.test`), the design
+(`cover.test`, whose runs `mutants.test` reads again from the cache,
+and `cover_corners.test`, whose deck at tt_063C_1v47 `scale.test`
+reads again), the design
 whose power OpenSTA reports (`power.test`), the timed paths
 (`sta.test`, `scale.test`, `merge_fault.test`), the command's own runs
 (`cli.test`, and `gate_run.test`'s: `usc_inv_1` and `usc_a22oi_1`

@@ -125,6 +125,42 @@ test cover-corners-6.1 {a library of another corner fails the deck's timing comp
     set out
 } -result {1 1 1 1}
 
+# The cells with a new failure, of the plain library of corner cn with
+# one of usc_inv_1's cell_rise values set to its deck's value times
+# factor.
+proc ccNudge {cn factor} {
+    set base {}
+    set got {}
+    # The plain row of the largest cell_rise: far above the 1 ps floor.
+    set row {}
+    set ref 0
+    foreach r [dict get [::uscal::cover::subset $::ccDeck($cn) usc_inv_1] trows] {
+	if {[dict get $r variant] eq "plain"
+		&& [dict get $::ccT($cn) [dict get $r id] cell_rise] > $ref} {
+	    set row $r
+	    set ref [dict get $::ccT($cn) [dict get $r id] cell_rise]
+	}
+    }
+    set lib [::uscal::indep::set_value $::ccLib($cn,plain) \
+	[dict create cell usc_inv_1 related A sense negative_unate when {}] cell_rise \
+	[dict get $row k1] [dict get $row k2] [format %.10g [expr {$ref * $factor}]]]
+    set new {}
+    foreach n $::ccCells {
+	set d [::uscal::cover::subset $::ccDeck($cn) $n]
+	set f0 [lindex [::uscal::cover::check $::ccLib($cn,plain) $n plain $d $::ccT($cn) $::ccP($cn)] 0]
+	set f1 [lindex [::uscal::cover::check $lib $n plain $d $::ccT($cn) $::ccP($cn)] 0]
+	if {$f0 ne $f1} {
+	    lappend new $n
+	}
+    }
+    return $new
+}
+foreach cn $ccCorners {
+    test cover-corners-7.$cn "deck cover_$cn.sp: usc_inv_1's cell_rise 3.1 % off either way fails on usc_inv_1 alone, 2.9 % passes" -body {
+	lmap f {1.031 0.969 1.029 0.971} {ccNudge $cn $f}
+    } -result {usc_inv_1 usc_inv_1 {} {}}
+}
+
 set ccSs ss_100C_1v60
 test cover-corners-4.1 "the max_capacitance rows' slew at $ccSs is every input's max_transition, not the grid's largest slew" -body {
     set g [::uscal::liberty::timing_match [::uscal::liberty::cell $ccLib($ccSs,plain) usc_inv_1] Y A negative_unate ""]

@@ -7,21 +7,21 @@ leaves only when a test asserts its figure, or when its cell passes the
 reference gate at every corner it names.  No release is cut while a
 row is here.
 
-Row 31: an entry of a written library that its hand-written deck does
-not confirm (`cover_corners.test` holds it, listed, and fails when it
-passes or another appears).  Row 32: libraries CI writes that no
-coverage deck reads yet.
-
-Rows 23 to 30: the mutants of `tests/mutants/list.txt` that no check
-kills (`mutants.test` checks that these rows name its survivors, no
-more and no fewer).
-
 Rows 16 to 22: the cells that `char`'s reference gate leaves out of a
 shipped corner's library (a timing class's median error against the
 twins' tables past its bound), per variant, with the corners where it
 does so and the worst median there, as the "Left out" table of
 `reports/corners.md` lists them (`make corners`; the same sets are
 checked by `gate.test`).
+
+Rows 23 to 30: the mutants of `tests/mutants/list.txt` that no check
+kills (`mutants.test` checks that these rows name its survivors, no
+more and no fewer).
+
+Row 31: an entry of a written library that its hand-written deck does
+not confirm (`cover_corners.test` holds it, listed, and fails when it
+passes or another appears).  Row 32: libraries CI writes that no
+coverage deck reads yet.
 
 CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache (1109 passed; 94 ngspice processes and gate_run.test's own char runs, 8031 grid points, 3254 CPU seconds; the same work took 26 min 18 s and 2889 CPU seconds in an earlier run); the budget is 30 min.
 

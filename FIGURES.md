@@ -23,7 +23,7 @@ not confirm (`cover_corners.test` holds it, listed, and fails when it
 passes or another appears).  Row 32: libraries CI writes that no
 coverage deck reads yet.
 
-CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache (1109 passed; 94 ngspice processes and gate_run.test's own char runs, 8031 grid points, 3254 CPU seconds; the same work took 26 min 18 s and 2889 CPU seconds in an earlier run); the budget is 30 min.
+CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache, for the tree before the coverage decks (1109 passed, 3254 CPU seconds); measured the same way one after the other on a slower machine (a sky130 model load there 39.6 s of CPU, against 12 to 17 s), that tree took 60 min 7 s (6572 CPU seconds, 94 ngspice processes) and this one 51 min 44 s (5646 CPU seconds, 82 ngspice processes, 1262 passed), 0.86 of it; the budget is 30 min.
 
 | # | what | measured | bound |
 |---|---|---|---|

@@ -1039,7 +1039,16 @@ independent power decks, the report_power design and the merge fault
 gate's own `char` runs besides (`gate_run.test`: 250 CPU seconds, the
 ngspice processes of its subprocesses not counted in the 94): 26 min
 18 s with 2889 CPU seconds, and 29 min 55 s with 3254 CPU seconds in a
-later run of the same work, 1109 tests passed in each.
+later run of the same work, 1109 tests passed in each.  With the
+coverage decks in place of the flat decks of `indep.test`,
+`indep_power.test` and `indep_corner.test` (82 processes), measured
+one after the other on a slower machine, where one sky130 model load
+takes 39.6 s of CPU: the tree before them 60 min 7 s (6572 CPU
+seconds; those three files 1547 of them), this one 51 min 44 s (5646
+CPU seconds; `cover.test`, `cover_corners.test` and `mutants.test` 878
+of them), 1262 tests passed.  On that machine neither tree keeps the
+30 minutes; FIGURES.md's budget line keeps the last measurement on the
+faster one and gives the ratio.
 
 ## Packages
 

@@ -27,7 +27,7 @@ namespace eval ::uscal::ci {
 	"the independent reference: direct transistor-level runs, points the fit never saw, whole paths"
 	    {cover.test cover_corners.test scale.test sta.test}
 	"the planted faults, each caught by a value on its arc"
-	    {faults.test merge_fault.test scale.test mutants.test}
+	    {faults.test merge_fault.test grid.test minmax.test mutants.test}
     }
 }
 
@@ -98,9 +98,10 @@ proc ::uscal::ci::verdict {ran} {
 #	(`taskset -c 0,1`, `HOME=$(mktemp -d)`, `bash .ci/run`), and whose
 #	time is at most the limit.  Arguments: the text of FIGURES.md, the
 #	limit in seconds.  Results: the measured time in seconds.  Errors:
-#	no budget line, or more than one; a line with no time; a command
-#	not pinned to two cores, with HOME set, or not running .ci/run; a
-#	time past the limit; each naming the line.
+#	no budget line, or more than one; a line with no time, or a time of
+#	zero (no run measured); a command not pinned to two cores, with
+#	HOME set, or not running .ci/run; a time past the limit; each
+#	naming the line.
 
 proc ::uscal::ci::budget {text limit} {
     set prefix "CI wall time on two cores:"
@@ -143,6 +144,10 @@ proc ::uscal::ci::budget {text limit} {
 	}
     }
     set secs [expr {60 * $m + $sec}]
+    if {$secs == 0} {
+	return -code error "FIGURES.md line $n: the budget line gives a time of\
+	    0 min 0 s, which no run measured: $line"
+    }
     if {$secs > $limit} {
 	return -code error [format "FIGURES.md line %d: CI took %d min %d s on\
 	    two cores, past the budget of %d min %d s" $n $m $sec \

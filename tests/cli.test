@@ -75,7 +75,7 @@ test cli-1.1 {help lists the subcommands} -body {
 	[regexp {subset} $out] [regexp {merge} $out]
 } -result {0 1 1 1 1 1}
 
-foreach sub {char lint roundtrip subset merge} {
+foreach sub {char scale lint roundtrip subset merge} {
     test cli-1.2-$sub "$sub --help prints its options and exits 0" -body {
 	lassign [uscal $sub --help] rc out
 	list $rc [regexp "uscal $sub" $out] [regexp {options:} $out]
@@ -84,9 +84,11 @@ foreach sub {char lint roundtrip subset merge} {
 
 test cli-1.2.1 {--jobs of char and scale: by default the cores the command may use, so one pinned to a core runs one ngspice at once} -body {
     set out {}
+    set re {(?n)^  --jobs N\n      .*\n      default: (\S+)$}
     foreach sub {char scale} {
-	lappend out [regexp -line "^ -jobs value .*<[exec nproc]>\$" [lindex [uscal $sub --help] 1]] \
-	    [regexp -line {^ -jobs value .*<1>$} [exec taskset -c 0 tclsh $::uscal $sub --help]]
+	regexp $re [lindex [uscal $sub --help] 1] -> all
+	regexp $re [exec taskset -c 0 tclsh $::uscal $sub --help] -> one
+	lappend out [expr {$all == [exec nproc]}] $one
     }
     set out
 } -result {1 1 1 1}
@@ -96,10 +98,10 @@ test cli-1.3 {an unknown subcommand is an error} -body {
     list $rc [regexp {unknown subcommand "frobnicate"} $out]
 } -result {2 1}
 
-test cli-2.1 {an unknown kit is named, with the kits there are} -body {
+test cli-2.1 {an unknown kit is named, with the kits there are: a usage error} -body {
     lassign [uscal char --kit nokit --out [::uscal::test::dir cli-nokit]] rc out
     list $rc $out
-} -result {1 {uscal char: unknown kit "nokit": no kits/nokit/kit.tcl (kits: sky130A)}}
+} -result {2 {uscal char: --kit: "nokit" is not a kit under kits/: sky130A}}
 
 test cli-2.2 {an unknown cell is named} -body {
     lassign [uscal char --cells usc_nope_1 --out [::uscal::test::dir cli-nocell]] rc out

@@ -400,7 +400,8 @@ proc ::uscal::cover::Diff {g a b} {
 #
 #	What of a cell's library the comparisons did not read.  Arguments:
 #	library tree, cell, the compared keys (the comparisons' lists
-#	joined), and the grid's size (7).  Results: a list of "<entry>:
+#	joined), and the grid's size (7; or {n1 n2}, the index_1 and
+#	index_2 counts of a grid that is not square).  Results: a list of "<entry>:
 #	<what is missing>", empty when every entry was compared: a scalar
 #	once; a table at three points or more, among them a grid corner,
 #	an interior point off the diagonal (a 1-D table: an interior
@@ -416,7 +417,7 @@ proc ::uscal::cover::missing {lib cell compared {size 7}} {
 	    dict set pts $k {}
 	}
     }
-    set last [expr {$size - 1}]
+    set lasts [lmap n [lrange [concat $size $size] 0 1] {expr {$n - 1}}]
     set out {}
     foreach e [entries $lib $cell] {
 	lassign $e key dims diff
@@ -435,7 +436,9 @@ proc ::uscal::cover::missing {lib cell compared {size 7}} {
 	set inner 0
 	foreach p $have {
 	    set ij [split $p ,]
-	    set edge [lmap x $ij {expr {$x == 0 || $x == $last}}]
+	    set edge [lmap x $ij last $lasts {
+		expr {$x eq "" ? [break] : $x == 0 || $x == $last}
+	    }]
 	    if {[lsearch -exact $edge 0] < 0} {
 		set corner 1
 	    }

@@ -155,8 +155,9 @@ proc ::uscal::indep::arc_name {row} {
 #	(parse).  Arguments: cell name, rows, parsed output.  Results:
 #	{values errors}: values maps id -> {cell_rise cell_fall
 #	rise_transition fall_transition ?rise_capacitance fall_capacitance?}
-#	in ns and pF; errors lists the measures that failed, naming cell,
-#	arc, instance and ngspice's reason.
+#	in ns and pF; errors lists the measures that failed or gave no
+#	finite number (nan, inf), naming cell, arc, instance and ngspice's
+#	reason.
 
 proc ::uscal::indep::measured {cell rows res} {
     variable vdd
@@ -183,6 +184,11 @@ proc ::uscal::indep::measured {cell rows res} {
 	    if {![dict exists $res values $name]} {
 		lappend errors "$cell [arc_name $row] instance $id: measure $name\
 		    failed ($why)"
+		continue
+	    }
+	    if {![::uscal::util::finite [dict get $res values $name]]} {
+		lappend errors "$cell [arc_name $row] instance $id: measure $name\
+		    gave \"[dict get $res values $name]\", not a finite number"
 		continue
 	    }
 	    dict set m $what [expr {abs([dict get $res values $name]) * $scale}]

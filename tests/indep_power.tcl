@@ -187,8 +187,8 @@ proc ::uscal::indepp::what {row} {
 #	rising and falling edge); internal {rise_power fall_power} (pJ, the
 #	output's rising and falling edge, less C vdd^2 / 2 and the input
 #	row's energy for the same input edge); limit {l_r l_f h_r h_f}
-#	(ns).  errors lists what failed: a measure without a value, an
-#	output not settled at the window's end, a solution that did not
+#	(ns).  errors lists what failed: a measure without a value or of
+#	no finite number (nan, inf), an output not settled at the window's end, a solution that did not
 #	converge, naming cell, row and the reason.
 
 proc ::uscal::indepp::measured {cell rows res} {
@@ -224,10 +224,16 @@ proc ::uscal::indepp::measured {cell rows res} {
 		set src vdd_$id
 		if {[dict exists $res currents $src]} {
 		    set i [dict get $res currents $src]
+		    set iname i(Vdd_$id)
 		} elseif {[dict exists $res values l_$id]} {
 		    set i [dict get $res values l_$id]
+		    set iname l_$id
 		} else {
 		    lappend errors "$where: no current i(Vdd_$id) or l_$id printed ($why)"
+		    continue
+		}
+		if {![::uscal::util::finite $i]} {
+		    lappend errors "$where: measure $iname gave \"$i\", not a finite number"
 		    continue
 		}
 		dict set m leakage [expr {-$vdd * $i * 1e9}]
@@ -249,12 +255,12 @@ proc ::uscal::indepp::measured {cell rows res} {
 		set e {}
 		foreach s {r f} {
 		    set name e_${id}_$s[dict get $ks $s]
-		    if {![dict exists $res values $name]} {
-			lappend errors "$where: measure $name failed ($why)"
+		    set x [Measure $res $name $where $why errors]
+		    if {$x eq ""} {
 			set missing 1
 			continue
 		    }
-		    dict set e $s [expr {-$vdd * [dict get $res values $name] * 1e12}]
+		    dict set e $s [expr {-$vdd * $x * 1e12}]
 		}
 		if {$missing} {
 		    continue
@@ -299,11 +305,10 @@ proc ::uscal::indepp::measured {cell rows res} {
 			# Settled: at the window's end the output is at its
 			# rail (high after a rise, low after a fall).
 			set name v_${id}_$s[dict get $ks $s]
-			if {![dict exists $res values $name]} {
-			    lappend errors "$where: measure $name failed ($why)"
+			set level [Measure $res $name $where $why errors]
+			if {$level eq ""} {
 			    continue
 			}
-			set level [dict get $res values $name]
 			set rail [expr {$out eq "rise" ? $vdd : 0.0}]
 			if {abs($level - $rail) > $settle * $vdd} {
 			    lappend errors "$where: output at [format %.4g $level] V\
@@ -318,11 +323,11 @@ proc ::uscal::indepp::measured {cell rows res} {
 		foreach l {l h} {
 		    foreach s {r f} {
 			set name t_${id}${l}_$s
-			if {![dict exists $res values $name]} {
-			    lappend errors "$where: measure $name failed ($why)"
+			set x [Measure $res $name $where $why errors]
+			if {$x eq ""} {
 			    continue
 			}
-			dict set m ${l}_$s [expr {[dict get $res values $name] * 1e9}]
+			dict set m ${l}_$s [expr {$x * 1e9}]
 		    }
 		}
 	    }
@@ -330,6 +335,27 @@ proc ::uscal::indepp::measured {cell rows res} {
 	dict set values $id $m
     }
     list $values $errors
+}
+
+# Measure --
+#
+#	A measure's value from a parsed output (parse), or "" after adding
+#	to the list named evar why there is none: "WHERE: measure NAME
+#	failed (WHY)" where ngspice printed no value, "WHERE: measure NAME
+#	gave "TEXT", not a finite number" where it printed nan or inf.
+
+proc ::uscal::indepp::Measure {res name where why evar} {
+    upvar 1 $evar errors
+    if {![dict exists $res values $name]} {
+	lappend errors "$where: measure $name failed ($why)"
+	return ""
+    }
+    set x [dict get $res values $name]
+    if {![::uscal::util::finite $x]} {
+	lappend errors "$where: measure $name gave \"$x\", not a finite number"
+	return ""
+    }
+    return $x
 }
 
 # SibKey --  an internal row's point and state, without its variant.
@@ -343,7 +369,9 @@ proc ::uscal::indepp::SibKey {row} {
 #	The suffix of the first window ("", 1, 2: v_<id>_<edge><suffix>)
 #	at which every row of ids has its output within the settle
 #	tolerance of rail on an edge (r, f); the last the deck measured
-#	where none has, "" where it measured none.
+#	where none has, "" where it measured none.  A level of no finite
+#	number ends the windows as one not measured: measured's reader
+#	(Measure) then names it.
 
 proc ::uscal::indepp::Settled {res ids s rail} {
     variable vdd
@@ -353,7 +381,8 @@ proc ::uscal::indepp::Settled {res ids s rail} {
 	set all 1
 	foreach id $ids {
 	    set name v_${id}_$s$k
-	    if {![dict exists $res values $name]} {
+	    if {![dict exists $res values $name]
+		    || ![::uscal::util::finite [dict get $res values $name]]} {
 		return $last
 	    }
 	    if {abs([dict get $res values $name] - $rail) > $settle * $vdd} {

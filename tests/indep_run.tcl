@@ -40,15 +40,21 @@ proc ::uscal::indep::rename_subckt {text name new what} {
 #
 #	The measures ngspice printed: {values {name value ...} failures
 #	{line ...}}, names in lower case.  A failed measure prints no
-#	"name = value" line; the lines that say why are kept.
+#	"name = value" line; the lines that say why are kept.  A "name ="
+#	line whose value is no number (cut mid-number, "failed", nothing)
+#	is kept as a failure too, the line quoted: it names the measure
+#	that could not be read.
 
 proc ::uscal::indep::parse {text} {
     set values {}
     set failures {}
     foreach line [split $text \n] {
-	if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> name value]
-		&& [string is double -strict $value]} {
-	    dict set values [string tolower $name] $value
+	if {[regexp {^\s*(\w+)\s*=\s*(\S*)} $line -> name value]} {
+	    if {[string is double -strict $value]} {
+		dict set values [string tolower $name] $value
+	    } else {
+		lappend failures "unreadable line \"[string trim $line]\""
+	    }
 	} elseif {[regexp -nocase {meas.*(fail|error)|out of interval|not found} $line]} {
 	    lappend failures [string trim $line]
 	}

@@ -1,29 +1,36 @@
 # merge_fault.test --
 #
-#	The planted fault "the load unit scaled by 1000 when merging",
-#	caught by a value on the arc it touches, never by a tool error.
+#	The planted fault "the load unit scaled by 1000 when merging": a
+#	patch of tests/faults/ (merge_cells_unconverted.patch) applied to a
+#	copy of the tree, under which merge takes the second library's cells
+#	across without converting their values into the first library's
+#	units.  It is caught by a value on the arc it touches, never by a
+#	tool error.
 #
-#	From the plain library the shared run wrote: a one-cell library of
-#	usc_nand2_2 rewritten by convert_units in capacitive_load_unit 1 ff
-#	(every capacitance, load index and max_capacitance times 1000), and
-#	the rest of the library without that cell.  merge puts them back
-#	together:
-#	  - correctly: merge converts the cell back to 1 pf; the cell is
-#	    the written one again, and OpenSTA times a path through it
-#	    (usc_inv_1 A->Y, then usc_nand2_2 A->Y into a load) within 10 %
-#	    of one ngspice transient of the transistor netlists, both input
-#	    edges, at three (slew, load) points;
-#	  - with the fault, planted here (faultyMerge): the cell taken
-#	    across as it is, its 1 ff unit replaced by the first library's
-#	    1 pf without a value converted: every load of usc_nand2_2 1000
-#	    times too large, and its input capacitance too.  The path
-#	    misses ngspice by far more than 10 % at every point and edge;
-#	    each failure names the arc, usc_nand2_2 A -> Y;
-#	  - the same fault the other way (a 1 nF library's cell: loads 1000
-#	    times too small) fails too;
-#	  - just inside: the cell's capacitances 5 % off either way (a
-#	    library in 1.05 pf or 1/1.05 pf taken across unconverted) still
-#	    passes: the width of the 10 % gate on this path.
+#	From the plain library the shared run wrote, two input files: a
+#	one-cell library of usc_nand2_2 rewritten by convert_units in
+#	another capacitive_load_unit (1 ff: every capacitance, load index
+#	and max_capacitance times 1000; 1 nf: divided by 1000), and the rest
+#	of the library without that cell.  `uscal merge --out OUT REST ONE'
+#	puts them back together, and OpenSTA times a path through the
+#	merged cell (usc_inv_1 A->Y, then usc_nand2_2 A->Y into a load)
+#	against one ngspice transient of the transistor netlists, both input
+#	edges, at three (slew, load) points, through path::within (10 %):
+#	  - the tree's own command converts the cell back to 1 pf: the
+#	    written cell again, in a library OpenSTA reads silently; the
+#	    path is within 10 % at every point and edge, from the 1 ff and
+#	    from the 1 nf library;
+#	  - the patched copy's command exits 0 and writes a library OpenSTA
+#	    reads silently, usc_nand2_2's capacitances 1000 times too large
+#	    (from 1 ff) or too small (from 1 nf); the path misses ngspice by
+#	    more than 10 % at every point and edge, each failure naming the
+#	    arc, usc_nand2_2 A -> Y;
+#	  - just inside: the patched copy on a library whose unit is 5 % off
+#	    1 pf either way (0.9523809524 pf: the cell's capacitances 5 %
+#	    too large taken across; 1.0526315789 pf: 5 % too small) still
+#	    passes: the width of the 10 % gate on this path;
+#	  - the patch opens by saying it is a deliberate test bug, and a
+#	    stale copy of it that no longer applies fails, naming the patch.
 #	convert_units is checked against OpenSTA's own reading of units: the
 #	whole library in 1 ps, 1 fF, 1 mV and 1 uW times the path as the
 #	original does.
@@ -42,6 +49,8 @@ namespace eval ::mergeFault {
     # The merged cell and its arc on the path.
     variable cellName usc_nand2_2
     variable arc "usc_nand2_2 A -> Y"
+    # The planted fault.
+    variable patch merge_cells_unconverted.patch
     # (slew, load) points in ns and pF: the twins' index values, as
     # sta.test's path.
     variable points {{0.0230506 0.0013351} {0.122474 0.0095206} {0.650743 0.0678883}}
@@ -52,41 +61,64 @@ namespace eval ::mergeFault {
     variable rest [subset $plain [lmap c [find_groups $plain cell] {
 	expr {[node_name $c] eq $cellName ? [continue] : [node_name $c]}
     }]]
-    # inUnit --
-    #	The one-cell library of usc_nand2_2 rewritten by convert_units
-    #	in another load unit.  Arguments: capacitive_load_unit's
-    #	arguments ({1 ff}).  Results: the library group.  Errors: as
-    #	convert_units.
-    proc inUnit {unit} {
-	variable plain
-	variable cellName
-	convert_units [subset $plain [list $cellName]] \
-	    [dict create capacitive_load_unit $unit] one.lib
+    # The input files: the rest of the library, and the one-cell
+    # libraries by unit (inUnit).
+    variable inputs [::uscal::test::dir merge-fault-inputs]
+    variable restFile [file join $inputs rest.lib]
+    write_file $rest $restFile
+    # The patched copy of the tree, or the error that made none.
+    variable copy {}
+    variable copyError {}
+    if {[catch {::uscal::test::patched_tree $patch merge-fault-patched} copy]} {
+	set copyError $copy
+	set copy {}
     }
-    variable oneFF [inUnit {1 ff}]
 }
 
-# ::mergeFault::faultyMerge --
+# ::mergeFault::inUnit --
 #
-#	The planted fault: a merge that takes the second library's cells
-#	across as they are, under the first's header, so that their load
-#	unit becomes the first's with no value converted.  Arguments:
-#	first, second (library groups).  Results: the faulty library.
+#	The one-cell library of usc_nand2_2 rewritten by convert_units in
+#	another load unit, written under the inputs.  Arguments:
+#	capacitive_load_unit's arguments ({1 ff}).  Results: the file's
+#	path.  Errors: as convert_units.
 
-proc ::mergeFault::faultyMerge {first second} {
-    foreach c [find_groups $second cell] {
-	set first [set_cell $first $c]
-    }
-    return $first
+proc ::mergeFault::inUnit {unit} {
+    variable plain
+    variable cellName
+    variable inputs
+    set f [file join $inputs one_[join $unit _].lib]
+    write_file [convert_units [subset $plain [list $cellName]] \
+	[dict create capacitive_load_unit $unit] one.lib] $f
+    return $f
 }
 
-# ::mergeFault::written --
-#	A library group written under the test output.  Arguments: a name
-#	for its folder and file, the library group.  Results: its path.
-proc ::mergeFault::written {name lib} {
+# ::mergeFault::merged --
+#
+#	`uscal merge --out OUT REST ONE' of a tree: the tree's own, or the
+#	patched copy.  Arguments: a name for the output folder, tree or
+#	patched, the one-cell library's load unit.  Results: {exit-code
+#	output file}, the exit code as the last word of the error code (0
+#	for success), the output standard error and output joined.
+#	Errors: the patched copy that could not be made, naming the patch.
+
+proc ::mergeFault::merged {name which unit} {
+    variable copy
+    variable copyError
+    variable restFile
+    if {$which eq "tree"} {
+	set root $::uscal::root
+    } elseif {$copyError ne ""} {
+	return -code error $copyError
+    } else {
+	set root $copy
+    }
     set f [file join [::uscal::test::dir merge-fault-lib-$name] $name.lib]
-    write_file $lib $f
-    return $f
+    set code [catch {exec tclsh [file join $root bin uscal] merge --out $f \
+	$restFile [inUnit $unit] 2>@1} out opts]
+    if {$code} {
+	set code [lindex [dict get $opts -errorcode] end]
+    }
+    list $code $out $f
 }
 
 # The one ngspice run: the path's transistor netlists at the points.
@@ -139,12 +171,12 @@ proc ::mergeFault::timed {name file {tf 1.0} {cf 1.0}} {
 # ::mergeFault::check --
 #
 #	A merged library's path against ngspice: each point and input edge
-#	through path::within (10 %).  Arguments: a name, the library group.
+#	through path::within (10 %).  Arguments: a name, the Liberty file.
 #	Results: {rows failures}: rows "point edge sta spice error" for
 #	the printout, failures one line per point and edge outside 10 %,
-#	naming the arc.
+#	naming the arc.  Errors: the ngspice run's.
 
-proc ::mergeFault::check {name lib} {
+proc ::mergeFault::check {name file} {
     variable spice
     variable runError
     variable arc
@@ -152,7 +184,7 @@ proc ::mergeFault::check {name lib} {
     if {$runError ne ""} {
 	return -code error $runError
     }
-    set sta [timed $name [written $name $lib]]
+    set sta [timed $name $file]
     set rows {}
     set bad {}
     dict for {pt edges} $sta {
@@ -185,9 +217,21 @@ proc ::mergeFault::allFail {rows bad} {
     expr {[llength $rows] == 6 && [llength $bad] == 6 && [llength $named] == 6}
 }
 
+# ::mergeFault::capRatio --
+#	Arguments: a merged Liberty file.  Results: usc_nand2_2's pin A
+#	capacitance there over the written library's, to six digits.
+proc ::mergeFault::capRatio {file} {
+    variable plain
+    variable cellName
+    set m [cell [parse_file $file] $cellName]
+    format %.6g [expr {[attr_value [find_path $m pin A] capacitance]
+		       / [attr_value [find_path [cell $plain $cellName] pin A] capacitance]}]
+}
+
 namespace eval ::mergeFault {
     test merge_fault-1.1 {the one-cell library in 1 ff: every capacitance of usc_nand2_2 times 1000, its times as written} -body {
 	set a [cell $plain usc_nand2_2]
+	set oneFF [parse_file [inUnit {1 ff}]]
 	set b [cell $oneFF usc_nand2_2]
 	set ya [find_path $a pin Y]
 	set yb [find_path $b pin Y]
@@ -203,20 +247,22 @@ namespace eval ::mergeFault {
 	    [expr {[table_values $ta] eq [table_values $tb]}]
     } -result {{1 ff} 1000 1000 1000 1}
 
-    test merge_fault-1.2 {the correct merge converts usc_nand2_2 back: the written cell, in a library OpenSTA reads silently} -body {
-	set m [merge $rest $oneFF rest.lib one.lib]
-	list [expr {[normalise [cell $m usc_nand2_2]]
+    test merge_fault-1.2 {the tree's uscal merge converts usc_nand2_2 back from 1 ff: exit 0, the written cell, in a library OpenSTA reads silently} -body {
+	lassign [merged tree-1ff tree {1 ff}] code out f
+	set m [parse_file $f]
+	list $code $out [expr {[normalise [cell $m usc_nand2_2]]
 		    eq [normalise [cell $plain usc_nand2_2]]}] \
 	    [llength [find_groups $m cell]] \
-	    [::uscal::sta::read_check [::uscal::test::dir merge-fault-read] \
-		[list [written correct $m]]]
-    } -result {1 6 {}}
+	    [::uscal::sta::read_check [::uscal::test::dir merge-fault-read-tree] [list $f]]
+    } -result {0 {} 1 6 {}}
 
     test merge_fault-1.3 {convert_units against OpenSTA's units: the library in 1 ps, 1 fF, 1 mV, 1 uW times the path as the original, within 1e-5} -body {
 	set c [convert_units $plain {time_unit 1ps capacitive_load_unit {1 ff}
 	    voltage_unit 1mV leakage_power_unit 1uW}]
+	set f [file join [::uscal::test::dir merge-fault-lib-units] units.lib]
+	write_file $c $f
 	set a [timed orig [dict get $::res plain]]
-	set b [timed units [written units $c] 1000.0 1000.0]
+	set b [timed units $f 1000.0 1000.0]
 	set bad {}
 	dict for {pt edges} $a {
 	    foreach edge {rise fall} {
@@ -230,32 +276,70 @@ namespace eval ::mergeFault {
 	set bad
     } -result {}
 
-    test merge_fault-2.1 {correct merge: the path through usc_nand2_2 A -> Y within 10 % of ngspice at every point and edge} -body {
-	lassign [check correct [merge $rest $oneFF rest.lib one.lib]] rows bad
-	set bad
-    } -result {}
+    test merge_fault-1.4 {the patch opens by saying it is a deliberate test bug} -body {
+	string match -nocase "*deliberate test bug*" [join [lrange [split \
+	    [::uscal::util::readfile [file join $::uscal::root tests faults $patch]] \n] 0 4] " "]
+    } -result 1
 
-    test merge_fault-2.2 {planted fault, the load unit scaled by 1000 when merging: the path misses ngspice by more than 10 % at every point and edge, each naming usc_nand2_2 A -> Y} -body {
-	lassign [check fault1000 [faultyMerge $rest $oneFF]] rows bad
+    test merge_fault-1.5 {a stale copy of the patch that no longer applies fails, naming the patch} -body {
+	set d [::uscal::test::dir merge-fault-badpatch]
+	set p [file join $::uscal::root tests faults $patch]
+	set text [string map {{$convert && [catch} {$convert || [catch}} \
+	    [::uscal::util::readfile $p]]
+	if {$text eq [::uscal::util::readfile $p]} {
+	    error "the stale copy is the patch itself"
+	}
+	::uscal::util::writefile [file join $d stale_$patch] $text
+	::uscal::test::patched_tree [file join $d stale_$patch] merge-fault-stale
+    } -returnCodes error -match glob -result "patch *stale_$patch does not apply to the tree: *"
+
+    test merge_fault-2.1 {the tree's uscal merge from 1 ff: the path through usc_nand2_2 A -> Y within 10 % of ngspice at every point and edge} -body {
+	lassign [merged tree-1ff tree {1 ff}] code out f
+	lassign [check tree-1ff $f] rows bad
+	list $code [llength $rows] [capRatio $f] $bad
+    } -result {0 6 1 {}}
+
+    test merge_fault-2.2 {the tree's uscal merge from 1 nf: within 10 % at every point and edge} -body {
+	lassign [merged tree-1nf tree {1 nf}] code out f
+	lassign [check tree-1nf $f] rows bad
+	list $code [llength $rows] [capRatio $f] $bad
+    } -result {0 6 1 {}}
+
+    test merge_fault-3.1 {planted fault, the load unit scaled by 1000 when merging (the patched copy's uscal merge, 1 ff library): exit 0, a library OpenSTA reads silently, usc_nand2_2's capacitances 1000 times too large; the path misses ngspice by more than 10 % at every point and edge, each naming usc_nand2_2 A -> Y} -body {
+	lassign [merged patched-1ff patched {1 ff}] code out f
+	set read [::uscal::sta::read_check [::uscal::test::dir merge-fault-read-1ff] [list $f]]
+	lassign [check patched-1ff $f] rows bad
 	foreach b $bad {
 	    puts "merge_fault fault: $b"
 	}
-	allFail $rows $bad
-    } -result 1
+	list $code $out $read [capRatio $f] [allFail $rows $bad]
+    } -result {0 {} {} 1000 1}
 
-    test merge_fault-2.3 {the fault the other way (a 1 nF library taken unconverted, loads 1000 times too small): fails the same, naming the arc} -body {
-	lassign [check fault0.001 [faultyMerge $rest [inUnit {1 nf}]]] rows bad
-	allFail $rows $bad
-    } -result 1
+    test merge_fault-3.2 {the fault the other way (the patched copy's uscal merge, 1 nf library: loads 1000 times too small): exit 0, read silently, fails the same, naming the arc} -body {
+	lassign [merged patched-1nf patched {1 nf}] code out f
+	set read [::uscal::sta::read_check [::uscal::test::dir merge-fault-read-1nf] [list $f]]
+	lassign [check patched-1nf $f] rows bad
+	foreach b $bad {
+	    puts "merge_fault fault: $b"
+	}
+	list $code $out $read [capRatio $f] [allFail $rows $bad]
+    } -result {0 {} {} 0.001 1}
 
-    # Just inside: the cell's capacitances 5 % off, either way.
+    # Just inside: the cell's capacitances 5 % off, either way, through
+    # the patched copy.  The units are those whose table templates come
+    # back to the written ones (1..7) at merge's ten digits.
     set n 0
-    foreach {unit what} {{0.952380952 pf} {5 % too large} {1.05 pf} {5 % too small}} {
-	test merge_fault-2.4.[incr n] "just inside: usc_nand2_2's capacitances $what (a $unit library taken unconverted): within 10 %" -body {
-	    lassign [check inside$n [faultyMerge $rest [inUnit $unit]]] rows bad
-	    set bad
-	} -result {}
+    foreach {unit what ratio} {
+	{0.9523809524 pf} {5 % too large} 1.05
+	{1.0526315789 pf} {5 % too small} 0.95
+    } {
+	test merge_fault-3.3.[incr n] "just inside: the patched copy's uscal merge from a $unit library, usc_nand2_2's capacitances $what: within 10 %" -body {
+	    lassign [merged patched-inside$n patched $unit] code out f
+	    lassign [check patched-inside$n $f] rows bad
+	    list $code $out [capRatio $f] [llength $rows] $bad
+	} -result [list 0 {} $ratio 6 {}]
     }
+    unset n unit what ratio
 }
 
 cleanupTests

@@ -131,12 +131,20 @@ test mutants-2.0 {every mutant of the list applies to the library (changes it)} 
 } -result {}
 
 # FIGURES.md's rows of surviving mutants: "| N | Mutant NAME survives: ...".
-proc mutFigures {text} {
+# A row whose second cell starts with the word Mutant but is not such a
+# row is an error naming the file, the line and its text, never skipped.
+proc mutFigures {text {file FIGURES.md}} {
     set out {}
+    set n 0
     foreach line [split $text \n] {
-	if {[regexp {^\|\s*\d+\s*\|\s*Mutant (\S+) survives} $line -> name]} {
-	    lappend out $name
+	incr n
+	if {![regexp {^\|[^|]*\|\s*Mutant\M} $line]} {
+	    continue
 	}
+	if {![regexp {^\|\s*\d+\s*\|\s*Mutant (\S+) survives} $line -> name]} {
+	    error "$file:$n: not a row of a surviving mutant: $line"
+	}
+	lappend out $name
     }
     lsort $out
 }
@@ -161,6 +169,17 @@ test mutants-2.2 {the FIGURES.md check: a survivor's row removed, or a row of a 
 	[mutMismatch "$text\n| 99 | Mutant $killed survives: a planted row |" $mutSurvivors]
 } -result [list [list "survived, no row: [lindex [lsort $mutSurvivors] 0]"] \
     [list "row, not a survivor: [lindex [lmap m $mutList {expr {[dict get $m name] in $mutSurvivors ? [continue] : [dict get $m name]}}] 0]"]]
+
+test mutants-2.3 {the FIGURES.md check: a Mutant row it cannot read (its number or its survives cut) is an error naming the line, never skipped} -body {
+    set row "| 23 | Mutant inv_1.entry_x1.5 survives: a planted row |"
+    lmap bad [list "| x3 | Mutant inv_1.entry_x1.5 survives: a planted row |" \
+	    "| 23 | Mutant inv_1.entry_x1.5 surv" "| 23 | Mutant |"] {
+	list [mutFigures "# Figures\n$row"] [catch {mutFigures "# Figures\n$row\n$bad"} m] $m
+    }
+} -result [list \
+    {inv_1.entry_x1.5 1 {FIGURES.md:3: not a row of a surviving mutant: | x3 | Mutant inv_1.entry_x1.5 survives: a planted row |}} \
+    {inv_1.entry_x1.5 1 {FIGURES.md:3: not a row of a surviving mutant: | 23 | Mutant inv_1.entry_x1.5 surv}} \
+    {inv_1.entry_x1.5 1 {FIGURES.md:3: not a row of a surviving mutant: | 23 | Mutant |}}]
 
 test mutants-3.1 {a planted mutant whose only change is a comment survives every check} -body {
     set m [dict create name planted.comment cell usc_xor2_1 kind comment place {} \

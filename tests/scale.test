@@ -15,8 +15,8 @@
 #	  - hand-written decks at tt_063C_1v47 agree with the scaled library
 #	    within the bound; a library predicted with supply and temperature
 #	    swapped in the query, or with every value doubled, fails;
-#	  - planted fault: a non-square table's axes transposed, caught by a
-#	    value outside the bound on its arc;
+#	  (the planted fault of a non-square table's axes transposed by
+#	  scale is grid.test's: a patch of the code, on a 5 x 7 user grid);
 #	  - OpenSTA times a path of four cells (usc_nand2_2 through A, B, A,
 #	    B) on the scaled library within 10 % of one ngspice transient of
 #	    the transistor netlists at the target corner;
@@ -348,77 +348,6 @@ test scale-4.3 {the check fails on the scaled library with every value doubled} 
     set r [::scaleTest::indep [::uscal::indep::scale $lib 2.0]]
     expr {[lindex $r 1] > 0}
 } -result 1
-
-# --- 5. planted fault: a non-square table's axes transposed ----------------------
-
-# ::scaleTest::nonsquare --
-#	A library with every table of one arc cut to the slews at rows keep
-#	(5 slews x 7 loads); with transpose 1, each values table filled by
-#	reading the 5 x 7 values column by column into rows of 7 -- the
-#	writing bug of a scale that swaps the axes.  Cutting the scaled 7 x 7
-#	table is scaling on the 5 x 7 grid: each entry's fit uses that
-#	entry's samples alone, so the kept rows are what a 5 x 7 run gives.
-proc ::scaleTest::nonsquare {lib match keep transpose} {
-    dict set match table timing
-    ::uscal::indep::edit $lib $match [list ::scaleTest::Cut $keep $transpose]
-}
-proc ::scaleTest::Cut {keep transpose node ctx} {
-    set kids {}
-    foreach t [lindex $node 3] {
-	if {[lindex $t 0] eq "group" && [lindex $t 1] in $::scaleTest::tables} {
-	    set rows [lmap k $keep {lindex [::uscal::liberty::table_values $t] $k}]
-	    set i1 [lmap k $keep {lindex [::uscal::liberty::table_index $t 1] $k}]
-	    if {$transpose} {
-		set flat {}
-		for {set j 0} {$j < [llength [lindex $rows 0]]} {incr j} {
-		    foreach r $rows {
-			lappend flat [lindex $r $j]
-		    }
-		}
-		set n [llength [lindex $rows 0]]
-		set rows {}
-		for {set k 0} {$k < [llength $flat]} {incr k $n} {
-		    lappend rows [lrange $flat $k [expr {$k + $n - 1}]]
-		}
-	    }
-	    set tk {}
-	    foreach c [lindex $t 3] {
-		switch -- [lindex $c 1] {
-		    index_1 { lset c 2 [list [join $i1 ", "]] }
-		    values { lset c 2 [lmap r $rows {join $r ", "}] }
-		}
-		lappend tk $c
-	    }
-	    lset t 3 $tk
-	}
-	lappend kids $t
-    }
-    lset node 3 $kids
-}
-
-test scale-5.1 {planted fault: a 5 x 7 table of usc_nand2_2 A->Y with its axes transposed is caught by a value outside the bound on that arc; untransposed it passes} -body {
-    set p [::scaleTest::point [lindex $::scaleTest::corners 0]]
-    set s [::uscal::liberty::parse_file [dict get $p scale libraries plain]]
-    set d [::uscal::liberty::parse_file [dict get $p direct plain]]
-    set m [dict create cell usc_nand2_2 related A sense negative_unate when {}]
-    set keep {0 1 3 5 6}
-    set dcut [::scaleTest::nonsquare $d $m $keep 0]
-    set out {}
-    foreach tr {0 1} {
-	set cmp [::uscal::holdout::compare [::scaleTest::nonsquare $s $m $keep $tr] $dcut 1e-9]
-	set arc {}
-	foreach e $cmp {
-	    if {[dict get $e cell] eq "usc_nand2_2" && [dict get $e related] eq "A"
-		    && [dict get $e when] eq "" && [dict get $e table] eq "cell_rise"} {
-		set arc $e
-	    }
-	}
-	set w [::uscal::holdout::worst $cmp]
-	lappend out [expr {[dict get $arc worst] > 1.0}] \
-	    [expr {[dict get $w worst] > 1.0 ? "[dict get $w cell] [dict get $w related]->[dict get $w pin] [dict get $w when]" : "within"}]
-    }
-    set out
-} -result {0 within 1 {usc_nand2_2 A->Y }}
 
 # --- 6. a path on the scaled library against ngspice ---------------------------
 

@@ -24,9 +24,9 @@ namespace eval ::spec {
 # ::spec::Header --
 #	The header of a Liberty text (before its first cell group), read with
 #	regular expressions: a dictionary of simple attributes (name ->
-#	value, quotes removed), capacitive_load_unit -> {number unit},
-#	voltage_map -> {name value ...}, operating_conditions -> name ->
-#	{attribute value ...}.
+#	value, quotes removed), capacitive_load_unit -> {number unit} ({}
+#	when the text has none), voltage_map -> {name value ...},
+#	operating_conditions -> name -> {attribute value ...}.
 proc ::spec::Header {text} {
     if {[regexp -indices {\n\s*cell\s*\(} $text m]} {
 	set head [string range $text 0 [lindex $m 0]]
@@ -40,8 +40,11 @@ proc ::spec::Header {text} {
 	    dict set h $name [string trim $value]
 	}
     }
-    regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)} $head -> n u
-    dict set h capacitive_load_unit [list $n [string tolower $u]]
+    if {[regexp {capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)} $head -> n u]} {
+	dict set h capacitive_load_unit [list $n [string tolower $u]]
+    } else {
+	dict set h capacitive_load_unit {}
+    }
     set vm {}
     foreach {- name v} [regexp -all -inline \
 	    {voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([0-9.eE+-]+)\s*\)} $head] {
@@ -81,9 +84,38 @@ proc ::spec::Same {a b} {
 #	header (its text) and against its own characterised grid.  The
 #	voltage_map is checked for the supplies in used, by default every
 #	pg_pin of the library.  Results: a list of problems, each naming the
-#	attribute (and cell and pin).
+#	attribute (and cell and pin).  Errors: a shipped header that lacks
+#	what the check reads (Spec), naming it.
 proc ::spec::Problems {ours shipped {used {}}} {
     ProblemsOf $ours [Header $shipped] $used
+}
+
+# ::spec::Spec --
+#	Checks that a spec (a header dictionary) holds what ProblemsOf reads:
+#	every simple attribute, capacitive_load_unit, the default
+#	operating_conditions group, and the voltage_map entries of the
+#	supplies used.  Errors: the first one it lacks, naming it: a spec
+#	that cannot be read is no pass.
+proc ::spec::Spec {s used} {
+    variable simple
+    foreach a $simple {
+	if {![dict exists $s $a] || [dict get $s $a] eq ""} {
+	    error "the shipped header has no $a: the spec cannot be read"
+	}
+    }
+    if {[llength [dict get $s capacitive_load_unit]] != 2} {
+	error "the shipped header has no capacitive_load_unit: the spec cannot be read"
+    }
+    set def [dict get $s default_operating_conditions]
+    if {![dict exists $s operating_conditions $def]} {
+	error "the shipped header has no operating_conditions group $def:\
+	    the spec cannot be read"
+    }
+    foreach pg $used {
+	if {![dict exists $s voltage_map $pg]} {
+	    error "the shipped header has no voltage_map $pg: the spec cannot be read"
+	}
+    }
 }
 
 # ::spec::ProblemsOf --  as Problems, with the spec a header dictionary.
@@ -91,6 +123,14 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
     variable simple
     set o [Header $ours]
     set out {}
+    # voltage_map of every pg_pin our cells use, as the shipped header.
+    if {![llength $used]} {
+	foreach u [lsort -unique [regexp -all -inline {pg_pin\s*\(\s*"?\w+"?\s*\)} $ours]] {
+	    regexp {\(\s*"?(\w+)"?\s*\)} $u -> pg
+	    lappend used $pg
+	}
+    }
+    Spec $s $used
     foreach a $simple {
 	if {![dict exists $o $a]} {
 	    lappend out "$a: missing"
@@ -100,7 +140,9 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
     }
     lassign [dict get $o capacitive_load_unit] on ou
     lassign [dict get $s capacitive_load_unit] sn su
-    if {$ou ne $su || ![Same $on $sn]} {
+    if {![llength [dict get $o capacitive_load_unit]]} {
+	lappend out "capacitive_load_unit: missing"
+    } elseif {$ou ne $su || ![Same $on $sn]} {
 	lappend out "capacitive_load_unit: $on $ou, the shipped header $sn $su"
     }
     # Operating conditions: the default one, with the shipped values.
@@ -116,13 +158,8 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
 	    }
 	}
     }
-    # voltage_map of every pg_pin our cells use, as the shipped header.
-    if {![llength $used]} {
-	foreach u [lsort -unique [regexp -all -inline {pg_pin\s*\(\s*"?\w+"?\s*\)} $ours]] {
-	    regexp {\(\s*"?(\w+)"?\s*\)} $u -> pg
-	    lappend used $pg
-	}
-    }
+    # voltage_map of every pg_pin our cells use (above), as the shipped
+    # header.
     foreach pg $used {
 	if {![dict exists $o voltage_map $pg]} {
 	    lappend out "voltage_map $pg: missing"
@@ -194,6 +231,11 @@ proc ::spec::ProblemsOf {ours s {used {}}} {
 		    lappend at $slew
 		    foreach tab {rise_transition fall_transition} {
 			set g [lindex [::uscal::liberty::find_groups $t $tab] 0]
+			if {$g eq ""} {
+			    lappend out "cell $cn pin $pn max_capacitance: the group of\
+				related pin $rel has no $tab table to read it at"
+			    continue
+			}
 			set worst [expr {max($worst, [At $g $slew $cmax])}]
 		    }
 		}

@@ -22,8 +22,14 @@ namespace eval ::uscal::timetable {
     variable shared {}
     # CPU seconds of children that belong to no row (leave_out).
     variable left 0.0
-    variable tick 100
-    catch {set tick [exec getconf CLK_TCK]}
+    # Clock ticks a second of /proc/self/stat's times ("" when getconf
+    # could not say: cpu_read then fails, naming it).
+    variable tick ""
+    variable tickError ""
+    if {[catch {exec getconf CLK_TCK} tick] || ![string is integer -strict $tick] || $tick <= 0} {
+	set tickError "getconf CLK_TCK gave no tick rate ($tick)"
+	set tick ""
+    }
 }
 
 # ::uscal::timetable::declare --
@@ -51,20 +57,42 @@ proc ::uscal::timetable::Now {} {
     list $ms [expr {$cpu - $left}] $procs $points $ncpu
 }
 
+# ::uscal::timetable::cpu_read --
+#
+#	The CPU seconds a process stat file (/proc/PID/stat) gives: user
+#	and system time of the process and of the children it has waited
+#	for.  Arguments: the file.  Results: seconds.  Errors: a file that
+#	cannot be read, one cut before those fields or whose fields are no
+#	counts, or no tick rate; each naming the file: a time the table
+#	cannot read is never taken for zero.
+
+proc ::uscal::timetable::cpu_read {file} {
+    variable tick
+    variable tickError
+    if {$tick eq ""} {
+	return -code error "time table: $tickError"
+    }
+    if {[catch {open $file} f]} {
+	return -code error "time table: cannot read $file: $f"
+    }
+    set stat [read $f]
+    close $f
+    # Fields after the command name's closing parenthesis: state is
+    # field 3, utime 14, stime 15, cutime 16, cstime 17.
+    set at [string last ) $stat]
+    set rest [expr {$at < 0 ? {} : [regexp -all -inline {\S+} [string range $stat $at+1 end]]}]
+    set times [lrange $rest 11 14]
+    if {[llength $times] != 4 || [lsearch -not -regexp $times {^\d+$}] >= 0} {
+	return -code error "time table: $file gives no utime, stime, cutime and\
+	    cstime (fields 14 to 17): \"[string range $stat 0 200]\""
+    }
+    expr {double([::tcl::mathop::+ {*}$times]) / $tick}
+}
+
 # Raw --  as Now, but with every child's CPU.
 
 proc ::uscal::timetable::Raw {} {
-    variable tick
-    set cpu 0.0
-    if {![catch {open /proc/self/stat} f]} {
-	set stat [read $f]
-	close $f
-	# Fields after the command name's closing parenthesis: state is
-	# field 3, utime 14, stime 15, cutime 16, cstime 17.
-	set rest [split [string trim [string range $stat [string last ) $stat]+1 end]]]
-	set cpu [expr {double([lindex $rest 11] + [lindex $rest 12]
-			      + [lindex $rest 13] + [lindex $rest 14]) / $tick}]
-    }
+    set cpu [cpu_read /proc/self/stat]
     set c {processes 0 points 0 cpu 0.0}
     if {[info commands ::uscal::runner::counters] ne {}} {
 	set c [::uscal::runner::counters]
@@ -138,10 +166,25 @@ proc ::uscal::timetable::rows {} {
 #
 #	Adds rows measured elsewhere (the shared runs' maker writes its
 #	own).  Arguments: a list of rows as timetable::rows gives them.
-#	Results: none.
+#	Results: none.  Errors: a text that is no list, or a row that is
+#	not {kind name wall cpu processes points ngspice_s} (kind file or
+#	shared, the rest numbers), naming it; no row is added then.
 
 proc ::uscal::timetable::add {more} {
     variable rows
+    if {[catch {llength $more}]} {
+	return -code error "time table: the rows given are not a list (cut?):\
+	    \"[string range $more 0 200]\""
+    }
+    foreach r $more {
+	if {[catch {llength $r} n] || $n != 7 || [lindex $r 0] ni {file shared}
+		|| [lindex $r 1] eq ""
+		|| [lsearch -not -exact [lmap x [lrange $r 2 end] {
+		    ::uscal::util::finite $x}] 1] >= 0} {
+	    return -code error "time table: the row \"$r\" is not {kind name wall\
+		cpu processes points ngspice_s}"
+	}
+    }
     lappend rows {*}$more
     return
 }

@@ -30,7 +30,9 @@ namespace eval ::uscal::char {
 # ::uscal::char::grid --
 #
 #	The index_1 (input_net_transition) and index_2 (load) of a cell's
-#	grid: those of the twin's cell_rise table for the same arc.  Results:
+#	grid: those of the twin's cell_rise table for the same arc, each
+#	replaced by the user's axis where the kit dictionary holds one
+#	(char::user_grid; the template then del_1_<n1>_<n2>).  Results:
 #	{template slews loads}.
 
 proc ::uscal::char::grid {kit cname cell arc} {
@@ -41,8 +43,68 @@ proc ::uscal::char::grid {kit cname cell arc} {
 	return -code error "twin [dict get $cell twin]: no cell_rise table for\
 	    [dict get $arc related] -> [dict get $arc pin]"
     }
-    list [lindex [::uscal::liberty::node_args $tab] 0] \
-	[::uscal::liberty::table_index $tab 1] [::uscal::liberty::table_index $tab 2]
+    set g [list [lindex [::uscal::liberty::node_args $tab] 0] \
+	[::uscal::liberty::table_index $tab 1] [::uscal::liberty::table_index $tab 2]]
+    if {[dict exists $kit grid]} {
+	# The user's axes in place of the twin's.
+	foreach k {1 2} axis [dict get $kit grid] {
+	    if {[llength $axis]} {
+		lset g $k $axis
+	    }
+	}
+	lset g 0 del_1_[llength [lindex $g 1]]_[llength [lindex $g 2]]
+    }
+    return $g
+}
+
+# ::uscal::char::user_grid --
+#
+#	The user's grid (--slews, --loads), checked before any run and put
+#	into the kit dictionary, where char::grid finds it for every arc of
+#	every cell and corner of the run (scale's sample corners too).
+#	Values are in the library's time and capacitance units; an axis not
+#	given stays the twin's.  The template is named as the field names a
+#	delay template of n1 slews and n2 loads: del_1_<n1>_<n2>.
+#	Arguments: kit, the run's corner names, the slews and the loads
+#	(lists; both empty: the twins' grids, kit returned as it is).
+#	Results: the kit.  Errors: a value that is not a positive number,
+#	values that do not ascend, fewer than two, or a slew past a
+#	corner's default_max_transition, naming the option and the value.
+
+proc ::uscal::char::user_grid {kit cnames slews loads} {
+    if {![llength $slews] && ![llength $loads]} {
+	return $kit
+    }
+    foreach {opt vals} [list --slews $slews --loads $loads] {
+	if {![llength $vals]} {
+	    continue
+	}
+	if {[llength $vals] < 2} {
+	    return -code error "$opt: one value ([lindex $vals 0]); a grid needs at least two"
+	}
+	set prev {}
+	foreach v $vals {
+	    if {![string is double -strict $v] || !($v > 0) || $v > 1e300} {
+		return -code error "$opt: \"$v\" is not a positive number"
+	    }
+	    if {$prev ne "" && $v <= $prev} {
+		return -code error "$opt: $v after $prev: values must ascend"
+	    }
+	    set prev $v
+	}
+    }
+    if {[llength $slews]} {
+	foreach cn $cnames {
+	    set lim [dict get [::uscal::kit::conditions $kit $cn] max_transition]
+	    if {[lindex $slews end] > $lim} {
+		return -code error "--slews: [lindex $slews end] is past\
+		    default_max_transition $lim of corner $cn"
+	    }
+	}
+    }
+    dict set kit grid [list [lmap v $slews {expr {double($v)}}] \
+	[lmap v $loads {expr {double($v)}}]]
+    return $kit
 }
 
 # ::uscal::char::cap_guess --
@@ -262,24 +324,46 @@ proc ::uscal::char::collect {kit plan out} {
 			[::uscal::measure::leakage $cond [dict get $cell name] $x $res]]
 		}
 	    }
-	    set maxcap {}
+	    set pairs {}
 	    if {[dict exists $mine max_capacitance]} {
 		foreach x [dict get $mine max_capacitance] {
 		    set a [lindex $done [dict get $x arc]]
-		    set v [::uscal::measure::max_capacitance $cond [dict get $a arc] $x \
-			$res]
-		    set pin [dict get $a arc pin]
-		    if {![dict exists $maxcap $pin] || $v < [dict get $maxcap $pin]} {
-			dict set maxcap $pin $v
-		    }
+		    lappend pairs [list [dict get $a arc pin] \
+			[::uscal::measure::max_capacitance $cond [dict get $a arc] $x $res]]
 		}
 	    }
+	    set maxcap [pin_maxcaps $pairs]
 	    dict set result $cn [dict get $cell name] [dict create cell $cell \
 		arcs $done caps $caps leakage $leakage inputs $inputs maxcap $maxcap]
 	    incr c
 	}
     }
     return $result
+}
+
+# ::uscal::char::pin_maxcaps --
+#
+#	An output pin's max_capacitance: the least of its arcs' searches,
+#	the load at which the first of them reaches the limit.
+#
+# Arguments:
+#	pairs	a list of {pin value}, one per arc's max_capacitance search
+#		(measure::max_capacitance), in any order.
+# Results:
+#	A dictionary pin -> the least value of its pairs, the pins in the
+#	order of their first pair.
+# Errors:
+#	None.
+
+proc ::uscal::char::pin_maxcaps {pairs} {
+    set out {}
+    foreach pv $pairs {
+	lassign $pv pin v
+	if {![dict exists $out $pin] || $v < [dict get $out $pin]} {
+	    dict set out $pin $v
+	}
+    }
+    return $out
 }
 
 # InputEnergies --

@@ -15,7 +15,8 @@ namespace eval ::uscal::char {}
 #	Options (dictionary): kit, corner, corners (list), process, vdd,
 #	temp, cells (list), out, jobs, variants (list), celldir and,
 #	optional, per_process (the most corners one ngspice process takes;
-#	0 or none: every corner of its model section).  At a corner the kit
+#	0 or none: every corner of its model section), slews and loads (a
+#	user grid, char::user_grid; empty or none: the twins' grids).  At a corner the kit
 #	ships tables for, a cell that misses the reference gate
 #	(reference::gate) is left out of that corner's library: one line on
 #	standard error names it, the library's opening comment and
@@ -28,8 +29,9 @@ namespace eval ::uscal::char {}
 #	gives them; bounds timing class -> its bound at the corner,
 #	reference::class_bound, empty off the grid) and, for a run of
 #	one corner, variant -> file.  Errors: an unknown kit, corner,
-#	process, variant or cell, or a supply or temperature outside the
-#	kit's span, before anything is written; a failed ngspice run or
+#	process, variant or cell, a supply or temperature outside the
+#	kit's span, or a grid the run cannot honour (char::user_grid),
+#	before anything is written; a failed ngspice run or
 #	measure, naming the cell and arc; after everything else is
 #	written, a library whose every cell is left out (none written).
 #	The result also holds netlists: variant -> model section -> cell
@@ -53,6 +55,7 @@ proc ::uscal::char::run {opts} {
 		(0: every corner of a model section in one process)"
 	}
     }
+    set kit [user_grid $kit $cnames {*}[GridOptions $opts]]
     set cells [Inputs $kit $names $opts]
     set out [file normalize [dict get $opts out]]
     set work [file join $out runs]
@@ -200,6 +203,14 @@ proc ::uscal::char::Inputs {kit names opts} {
 	    set f [::uscal::cells::path [dict get $kit name] $n]
 	}
 	::uscal::cells::load $f $n
+    }
+}
+
+# GridOptions --  {slews loads} of an options dictionary, empty where not given.
+
+proc ::uscal::char::GridOptions {opts} {
+    lmap key {slews loads} {
+	expr {[dict exists $opts $key] ? [dict get $opts $key] : {}}
     }
 }
 

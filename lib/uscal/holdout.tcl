@@ -29,8 +29,11 @@ namespace eval ::uscal::holdout {
 #	dictionaries, one per table or capacitance: cell, pin, related,
 #	sense, when, table (or rise_capacitance ...), worst (in units of
 #	the bound), at ({i j predicted direct} of the worst point), points.
-#	Errors: a cell, pin, group or table of the direct library that the
-#	predicted one lacks, or a grid that differs, naming where.
+#	Errors: a direct library without cells (nothing to compare); a
+#	timing group of the direct library without one of the delay and
+#	transition tables; a cell, pin, group or table of the direct
+#	library that the predicted one lacks; a grid that differs, or
+#	values not of their indices' shape, naming where.
 
 proc ::uscal::holdout::compare {pred direct time_scale {energy_scale 1e-12}} {
     variable tables
@@ -40,7 +43,11 @@ proc ::uscal::holdout::compare {pred direct time_scale {energy_scale 1e-12}} {
     set fl [expr {$floor / $time_scale}]
     set efl [expr {$efloor / $energy_scale}]
     set out {}
-    foreach dcell [::uscal::liberty::find_groups $direct cell] {
+    set dcells [::uscal::liberty::find_groups $direct cell]
+    if {![llength $dcells]} {
+	return -code error "the direct library has no cell group: nothing to compare"
+    }
+    foreach dcell $dcells {
 	set name [::uscal::liberty::node_name $dcell]
 	set pcell [Cell $pred $name]
 	lappend out {*}[Leakage $pcell $dcell $name]
@@ -73,7 +80,7 @@ proc ::uscal::holdout::compare {pred direct time_scale {energy_scale 1e-12}} {
 	    foreach tab $tables {
 		set dt [lindex [::uscal::liberty::find_groups $t $tab] 0]
 		if {$dt eq {}} {
-		    continue
+		    return -code error "$where: the direct library has no $tab"
 		}
 		set ptab [lindex [::uscal::liberty::find_groups $pt $tab] 0]
 		if {$ptab eq {}} {
@@ -149,6 +156,9 @@ proc ::uscal::holdout::Power {ppin dpin name pname efl} {
 	}
 	foreach tab {rise_power fall_power} {
 	    set dt [lindex [::uscal::liberty::find_groups $dg $tab] 0]
+	    if {$dt eq {}} {
+		return -code error "$where: the direct library has no $tab"
+	    }
 	    set pt [lindex [::uscal::liberty::find_groups $pg $tab] 0]
 	    if {$pt eq {}} {
 		return -code error "$where: predicted library has no $tab"
@@ -183,11 +193,15 @@ proc ::uscal::holdout::Pin {cell cname pname} {
 # Table --
 #
 #	The worst point of a predicted table against the direct one.
-#	Results: a dictionary worst, at, points.
+#	Results: a dictionary worst, at, points.  Errors: a grid that
+#	differs, or either table's values not of its indices' shape,
+#	naming where and whose.
 
 proc ::uscal::holdout::Table {ptab dtab fl where} {
     variable rel
     ::uscal::reference::same_grid $ptab $dtab $where "the direct one's"
+    ::uscal::reference::same_shape $ptab $where "the predicted"
+    ::uscal::reference::same_shape $dtab $where "the direct one's"
     set worst -1
     set at {}
     set n 0

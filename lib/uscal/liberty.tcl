@@ -9,6 +9,8 @@
 #	    liberty_tree.tcl    accessors (node_*, children, find_groups,
 #	                        cell, find_path, attr_value, set_attr,
 #	                        table_values, table_index)
+#	    liberty_table.tcl   table_at (a table's value between its
+#	                        index points)
 #	    liberty_timing.tcl  timing groups (timing_groups, timing_group,
 #	                        timing_match)
 #	    liberty_edit.tcl    subset, merge, set_cell
@@ -28,7 +30,7 @@
 namespace eval ::uscal::liberty {
     namespace export parse_file parse_string write write_file normalise \
 	node_kind node_type node_name node_args children find_groups cell \
-	find_path attr_value set_attr table_values table_index \
+	find_path attr_value set_attr table_values table_index table_at \
 	subset merge set_cell timing_groups timing_group timing_match \
 	units unit_value convert_units
 }
@@ -37,6 +39,7 @@ foreach ::uscal::liberty::f {
     liberty_parse.tcl
     liberty_write.tcl
     liberty_tree.tcl
+    liberty_table.tcl
     liberty_timing.tcl
     liberty_edit.tcl
     liberty_units.tcl

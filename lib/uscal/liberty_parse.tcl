@@ -6,12 +6,17 @@
 #	stack.  Line numbers are only worked out when an error is raised, by
 #	tokenising again with -indices.
 #
-#	Syntax accepted (as OpenSTA's Liberty reader does):
+#	Syntax accepted:
 #	    NAME : VALUE ;                 simple attribute (';' optional)
 #	    NAME ( ARG, ARG ... ) ;        complex attribute (';' optional)
 #	    NAME ( ARG, ARG ... ) { ... }  group
-#	/* */ and // comments, backslash-newline continuations, and quoted
-#	strings with backslash escapes.
+#	/* */ comments, backslash-newline continuations, and quoted strings
+#	with backslash escapes, all of which OpenSTA's Liberty reader reads
+#	too; and // line comments, which it does not: OpenSTA 3.1.0's
+#	read_liberty stops at such a line with "syntax error" (its message
+#	164), so a library that reads here with a // comment may still fail
+#	in OpenSTA.  The writer puts its only comment, the one that opens
+#	a file, in /* */.
 
 namespace eval ::uscal::liberty {
     # One token: quoted string, block comment, line comment, backslash

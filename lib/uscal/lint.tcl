@@ -94,6 +94,10 @@ proc ::uscal::lint::check {tree {filename <tree>}} {
 	dict set seen $name 1
 	CheckCell $cell "$ctx [Label $cell]"
     }
+    # A library cut or emptied down to its header reads clean otherwise.
+    if {![dict size $seen]} {
+	Report $ctx "no cell group"
+    }
     return $msgs
 }
 

@@ -12,7 +12,10 @@ namespace eval ::uscal::measure {}
 # ::uscal::measure::parse --
 #
 #	Splits ngspice output at its "@@point I" lines.  Results: a
-#	dictionary I -> {values {name value ...} failures {lines}}.
+#	dictionary I -> {values {name value ...} failures {lines}}.  A
+#	"name = value" line whose value is no finite number (a measure that
+#	printed "failed", a line cut mid-number) gives no value and is kept
+#	among the failures, saying so.
 
 proc ::uscal::measure::parse {text} {
     # The copies of one deck parse the same text: the last one is kept.
@@ -31,8 +34,12 @@ proc ::uscal::measure::parse {text} {
 	    continue
 	}
 	if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> name value]
-		&& [string is double -strict $value]} {
+		&& [::uscal::util::finite $value]} {
 	    dict set out $i values $name $value
+	} elseif {[regexp {^(\w+)\s+=} $line -> name]} {
+	    dict with out $i {
+		lappend failures "$name: no number in \"[string trim $line]\""
+	    }
 	} elseif {[regexp -nocase {failed|out of interval|not found|error} $line]} {
 	    dict with out $i {
 		lappend failures [string trim $line]
@@ -70,9 +77,14 @@ proc ::uscal::measure::copy {res sfx} {
 
 # ::uscal::measure::value --
 #
-#	One measured value of a point, or an error that names where.
+#	One measured value of a point, or an error that names where and the
+#	measure (a point ngspice printed nothing for too).
 
 proc ::uscal::measure::value {res i name where} {
+    if {![dict exists $res $i]} {
+	return -code error -errorcode {USCAL MEASURE FAILED} \
+	    "$where: measure $name failed (ngspice printed nothing for point $i)"
+    }
     if {![dict exists $res $i values $name]} {
 	set why [join [dict get $res $i failures] "; "]
 	if {$why eq ""} {

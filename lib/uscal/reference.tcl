@@ -2,9 +2,10 @@
 #
 #	The reference proof: each table of the project's cells against the
 #	same table of its twin in the corner's shipped Liberty, point by
-#	point on the same grid.  The relative error of a point is
-#	(ours - shipped) / |shipped|; a table is judged by the median of the
-#	absolute errors over its points.
+#	point on the same grid (on a user grid, char::user_grid, the twin's
+#	table read at each of our points, liberty::table_at).  The relative
+#	error of a point is (ours - shipped) / |shipped|; a table is judged
+#	by the median of the absolute errors over its points.
 
 namespace eval ::uscal::reference {
     variable tables {cell_rise cell_fall rise_transition fall_transition}
@@ -30,11 +31,12 @@ namespace eval ::uscal::reference {
 #	Results: a list of dictionaries, one per table: cell, twin, related,
 #	pin, sense, table, class, errors (list of relative errors, ours
 #	against shipped, as fractions), median (median absolute error).  Errors: a
-#	grid that differs from the twin's, or an arc the twin lacks, naming
-#	cell, arc and table.
+#	grid that differs from the twin's (where the kit holds no user
+#	grid), or an arc the twin lacks, naming cell, arc and table.
 
 proc ::uscal::reference::compare {kit cname lib} {
     variable tables
+    set interp [dict exists $kit grid]
     set out {}
     foreach cell [::uscal::liberty::find_groups $lib cell] {
 	set name [::uscal::liberty::node_name $cell]
@@ -52,12 +54,12 @@ proc ::uscal::reference::compare {kit cname lib} {
 	    }
 	    foreach tab $tables {
 		lassign [Tables $t $tt $tab "cell $name arc $rel->$pname $tab"] ours ref where
-		set errs [Errors $ours $ref $where]
+		set errs [Errors $ours $ref $where 1e-6 $interp]
 		lappend out [Entry $name $twin $rel $pname $sense $tab $tab $errs]
 	    }
 	}
 	lappend out {*}[Pins $name $twin $cell $tcell] {*}[Leakage $name $twin $cell $tcell] \
-	    {*}[Power $name $twin $cell $tcell]
+	    {*}[Power $name $twin $cell $tcell $interp]
     }
     return $out
 }
@@ -162,7 +164,7 @@ proc ::uscal::reference::State {when} {
 #	no input power where an input always moves an output).  Errors: a
 #	grid that differs, naming cell, pin and table.
 
-proc ::uscal::reference::Power {name twin cell tcell} {
+proc ::uscal::reference::Power {name twin cell tcell {interp 0}} {
     set out {}
     foreach pin [::uscal::liberty::find_groups $cell pin] {
 	set pname [::uscal::liberty::node_name $pin]
@@ -192,7 +194,7 @@ proc ::uscal::reference::Power {name twin cell tcell} {
 		# The twins' power grids are their timing grids written to one
 		# digit more (0.1224745 against 0.122474).
 		lappend out [Entry $name $twin $rel $pname {} $tab $class \
-		    [Errors $ours $ref $where 1e-5]]
+		    [Errors $ours $ref $where 1e-5 $interp]]
 	    }
 	}
     }
@@ -270,10 +272,37 @@ proc ::uscal::reference::Tables {t tt tab where} {
 # Errors --
 #
 #	Point-wise relative errors of two tables on the same grid (to tol
-#	relative, see same_grid).
+#	relative, see same_grid), or, with interp true, of our table's
+#	points against the twin's table read there (liberty::table_at).
+#	Errors: a grid that differs (without interp), or values not of
+#	their indices' shape, ours or the twin's (same_shape, table_at),
+#	naming where.
 
-proc ::uscal::reference::Errors {ours ref where {tol 1e-6}} {
+proc ::uscal::reference::Errors {ours ref where {tol 1e-6} {interp 0}} {
+    if {$interp} {
+	same_shape $ours $where "our"
+	set i1 [::uscal::liberty::table_index $ours 1]
+	set rows [::uscal::liberty::table_values $ours]
+	set errs {}
+	if {[::uscal::liberty::attr_value $ours index_2 {}] eq ""} {
+	    foreach x1 $i1 o [concat {*}$rows] {
+		set r [::uscal::liberty::table_at $ref $x1]
+		lappend errs [expr {($o - $r) / abs($r)}]
+	    }
+	    return $errs
+	}
+	set i2 [::uscal::liberty::table_index $ours 2]
+	foreach x1 $i1 ro $rows {
+	    foreach x2 $i2 o $ro {
+		set r [::uscal::liberty::table_at $ref $x1 $x2]
+		lappend errs [expr {($o - $r) / abs($r)}]
+	    }
+	}
+	return $errs
+    }
     same_grid $ours $ref $where "the twin's" $tol
+    same_shape $ours $where "our"
+    same_shape $ref $where "the twin's"
     set errs {}
     foreach ro [::uscal::liberty::table_values $ours] rr [::uscal::liberty::table_values $ref] {
 	foreach o $ro r $rr {
@@ -306,6 +335,47 @@ proc ::uscal::reference::same_grid {ours ref where whose {tol 1e-6}} {
 	    if {abs($x - $y) > $tol * max(abs($y), 1e-12)} {
 		return -code error "$where: index_$k $x differs from $whose $y"
 	    }
+	}
+    }
+}
+
+# ::uscal::reference::same_shape --
+#
+#	Checks that a table's values have the shape of its indices: as
+#	many rows as index_1 has points, each of as many values as index_2
+#	has; a table of one index, as many values as index_1 has points;
+#	a table of none (a scalar), one value.
+#
+# Arguments:
+#	tab	a table group.
+#	where	the table's place, for errors.
+#	whose	whose table it is, for errors ("our", "the twin's").
+# Results:
+#	None.
+# Errors:
+#	"WHERE: WHOSE table's values are not N rows of M" (one index:
+#	"are not N values").
+
+proc ::uscal::reference::same_shape {tab where whose} {
+    set n1 1
+    if {[::uscal::liberty::attr_value $tab index_1 {}] ne ""} {
+	set n1 [llength [::uscal::liberty::table_index $tab 1]]
+    }
+    set rows [::uscal::liberty::table_values $tab]
+    if {[::uscal::liberty::attr_value $tab index_2 {}] eq ""} {
+	if {[llength [concat {*}$rows]] != $n1} {
+	    return -code error "$where: $whose table's values are not $n1\
+		value[expr {$n1 == 1 ? "" : "s"}]"
+	}
+	return
+    }
+    set n2 [llength [::uscal::liberty::table_index $tab 2]]
+    if {[llength $rows] != $n1} {
+	return -code error "$where: $whose table's values are not $n1 rows of $n2"
+    }
+    foreach r $rows {
+	if {[llength $r] != $n2} {
+	    return -code error "$where: $whose table's values are not $n1 rows of $n2"
 	}
     }
 }

@@ -195,7 +195,7 @@ proc ::uscal::runner::run_all {kit workdir joblist jobs} {
 	    ::uscal::util::writefile $cached $text
 	    dict set res $id $text
 	} else {
-	    lappend failed "$id (run folder $dir): [Tail $text]"
+	    lappend failed "$id (run folder $dir): [Why $text]"
 	}
     }
     if {[llength $failed]} {
@@ -349,6 +349,19 @@ proc ::uscal::runner::counters {} {
 
 proc ::uscal::runner::Tail {text} {
     join [lrange [split [string trim $text] \n] end-5 end] "\n    "
+}
+
+# Why --
+#
+#	What a run that did not reach the deck's end left, for the error:
+#	that ngspice printed nothing, or that its output stops before the
+#	deck's "@@done", with its last lines.
+
+proc ::uscal::runner::Why {text} {
+    if {[string trim $text] eq ""} {
+	return "ngspice printed nothing (no output, no \"@@done\")"
+    }
+    return "the output stops before the deck's \"@@done\"; its last lines:\n    [Tail $text]"
 }
 
 source [file join [file dirname [info script]] runner_key.tcl]

@@ -107,6 +107,9 @@ proc ::uscal::scaleproof::run {opts pts dir} {
 #
 #	Markdown of a proof: per point the simulations, then the worst error
 #	per cell and table kind (report::holdout), and the worst of all.
+#	Errors: a point whose comparison of a variant holds no delay or
+#	transition table, naming the corner and the variant: a worst of
+#	nothing is no pass.
 
 proc ::uscal::scaleproof::report {proof} {
     set md "| hold-out corner | V | T (C) | sample corners | simulations | worst delay/transition (x bound) | worst capacitance | worst internal power | worst leakage | worst max_capacitance |\n"
@@ -115,7 +118,15 @@ proc ::uscal::scaleproof::report {proof} {
     foreach p $proof {
 	set s [dict get $p scale]
 	set w {0.0 0.0 0.0 0.0 0.0}
+	if {![dict size [dict get $p cmp]]} {
+	    return -code error "hold-out corner [dict get $p corner]: no variant compared,\
+		no delay or transition table compared"
+	}
 	dict for {variant cmp} [dict get $p cmp] {
+	    if {[::uscal::holdout::worst $cmp] eq {}} {
+		return -code error "hold-out corner [dict get $p corner] ($variant):\
+		    no delay or transition table compared"
+	    }
 	    set k 0
 	    foreach tabs {{} {capacitance rise_capacitance fall_capacitance}
 		{rise_power fall_power} {leakage_power cell_leakage_power} max_capacitance} {

@@ -52,16 +52,18 @@ proc ::uscal::scale::Option {key} {
 # ::uscal::scale::run --
 #
 #	Options (dictionary): kit, process, vdd, temp, cells (list), out,
-#	jobs, variants (list), celldir, and the fit and design options of
-#	scale::defaults.  Results: a dictionary: corner (the target's name),
+#	jobs, variants (list), celldir, the fit and design options of
+#	scale::defaults and, optional, slews and loads (a user grid,
+#	char::user_grid: every sample corner and the target on it).  Results: a dictionary: corner (the target's name),
 #	libraries (variant -> file), report (scale.md), samples (list of
 #	{name v t iteration}), history (one entry per iteration: corners,
 #	sims, loo per {variant cell arc} -> {median worst over}),
 #	sims (simulations in all), per_corner (simulations of one corner),
 #	stop (why the iterations ended), fit (what predicts another point:
 #	pts vs resp opts spans, and data first kit for scale::results).
-#	Errors: an unknown kit, process or cell, a target outside the span
-#	or a bad option, before anything is written; a failed run or
+#	Errors: an unknown kit, process or cell, a target outside the span,
+#	a bad option or a grid the run cannot honour, before anything is
+#	written; a failed run or
 #	measure, naming cell, arc and point; a singular fit.
 
 proc ::uscal::scale::run {opts} {
@@ -77,6 +79,8 @@ proc ::uscal::scale::run {opts} {
     set process [dict get $o process]
     lassign [::uscal::corner::offgrid $kit $process [dict get $o vdd] [dict get $o temp]] \
 	kit target
+    set kit [::uscal::char::user_grid $kit [list $target] \
+	{*}[::uscal::char::GridOptions $o]]
     set names [dict get $o cells]
     if {![llength $names]} {
 	set names [dict get $kit default_cells]
@@ -133,13 +137,7 @@ proc ::uscal::scale::run {opts} {
 	set errs [loo $pts $vs $resp $o [dict get $cond time_scale]]
 	lassign [Judge $resp $errs [llength $samples] [dict get $o loo_threshold]] \
 	    score stats
-	set flagged {}
-	foreach s $score k [Seq [llength $score]] {
-	    if {$s > [dict get $o loo_threshold]} {
-		lappend flagged [list $k $s]
-	    }
-	}
-	set flagged [lsort -real -decreasing -index 1 $flagged]
+	set flagged [flagged $score [dict get $o loo_threshold]]
 	lappend history [dict create iteration $iter corners [llength $samples] \
 	    new [llength $cnames] sims $sims loo $stats flagged [llength $flagged]]
 	if {![llength $flagged]} {
@@ -238,4 +236,29 @@ proc ::uscal::scale::Judge {resp errs n threshold} {
 	dict set stats $key [list [::uscal::util::median $es] [::uscal::util::max $es] $over]
     }
     list $score $stats
+}
+
+# ::uscal::scale::flagged --
+#
+#	The samples to resample around, worst first.
+#
+# Arguments:
+#	score		per sample, its score (Judge's scores: the worst
+#			leave-one-out error over the table responses).
+#	threshold	the score a sample must exceed to be flagged.
+# Results:
+#	A list of {k s}, k the sample's position in score and s its
+#	score, of every sample whose score exceeds threshold, the
+#	greatest score first.
+# Errors:
+#	None.
+
+proc ::uscal::scale::flagged {score threshold} {
+    set out {}
+    foreach s $score k [Seq [llength $score]] {
+	if {$s > $threshold} {
+	    lappend out [list $k $s]
+	}
+    }
+    lsort -real -decreasing -index 1 $out
 }

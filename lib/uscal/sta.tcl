@@ -12,9 +12,13 @@ namespace eval ::uscal::sta {}
 #	Runs sta/<script> with variables (dictionary name -> value; the
 #	variable uscal_log is set to the run folder's sta.log).  Results:
 #	{output problems}: the printed text and the list of Warning/Error
-#	lines.
+#	lines.  Errors: no sta on PATH, naming it.
 
 proc ::uscal::sta::run {workdir script vars} {
+    if {[auto_execok sta] eq ""} {
+	return -code error -errorcode {USCAL STA NOSTA} \
+	    "sta (OpenSTA) not found on PATH: the $script run cannot be made"
+    }
     file mkdir $workdir
     set log [file join $workdir sta.log]
     file delete $log
@@ -56,8 +60,9 @@ proc ::uscal::sta::read_check {workdir libs} {
 #	module, input slew and output load (library units), and options
 #	(dictionary): sdf_in (annotate this SDF first), sdf_out (write the
 #	design's SDF there).  Results: a dictionary max|min -> rise|fall ->
-#	arrival in seconds, and text -> OpenSTA's printed reports.  Errors: any problem line, or an edge with no
-#	path, naming the netlist.
+#	arrival in seconds, and text -> OpenSTA's printed reports.  Errors:
+#	any problem line, an edge with no path, or an arrival line whose
+#	arrival is not a number, naming the netlist.
 
 proc ::uscal::sta::path_delay {workdir libs netlist top slew load {opts {}}} {
     set vars [dict create uscal_libs $libs uscal_netlist $netlist \
@@ -73,8 +78,13 @@ proc ::uscal::sta::path_delay {workdir libs netlist top slew load {opts {}}} {
 	    "sta on $netlist: [join $problems "; "]"
     }
     set res {}
-    foreach {- an edge arrival} [regexp -all -inline -line \
-	    {^@@arrival (max|min) (rise|fall) (\S+)$} $out] {
+    foreach {line an edge arrival} [regexp -all -inline -line \
+	    {^@@arrival (max|min) (rise|fall) (\S*)$} $out] {
+	if {![::uscal::util::finite $arrival]} {
+	    return -code error -errorcode {USCAL STA ARRIVAL} \
+		"sta on $netlist: no $an arrival from a $edge at in: the line\
+		 \"$line\" gives no number"
+	}
 	dict set res $an $edge $arrival
     }
     foreach an {max min} {

@@ -5,7 +5,7 @@
 #	file beside this one; this file only loads them in order:
 #
 #	    util.tcl        file i/o, template filling, statistics
-#	    liberty.tcl     Liberty tree: parse, write, edit (liberty_*.tcl)
+#	    liberty.tcl     Liberty tree: parse, write, edit, tables (liberty_*.tcl)
 #	    lint.tcl        what OpenSTA does not say about a Liberty
 #	                    (lint_names, lint_cell, lint_table, lint_arcs,
 #	                    lint_sdf .tcl)
@@ -46,6 +46,8 @@
 #	    scale_run.tcl   the scale command (scale_report.tcl: scale.md)
 #	    holdout.tcl     a predicted library against a direct one
 #	    scale_proof.tcl the hold-out proof of scale
+#	    cli.tcl         bin/uscal's command line: option tables, parser,
+#	                    help
 
 package require Tcl 8.6
 
@@ -60,7 +62,7 @@ foreach ::uscal::f {
     schematic.tcl function.tcl arcs.tcl deck.tcl runner.tcl measure.tcl
     char.tcl char_run.tcl libbuild.tcl reference.tcl extract.tcl verify.tcl sta.tcl
     path.tcl synth.tcl report.tcl design.tcl linsolve.tcl mls.tcl crossval.tcl
-    resample.tcl scale.tcl scale_run.tcl scale_report.tcl holdout.tcl scale_proof.tcl
+    resample.tcl scale.tcl scale_run.tcl scale_report.tcl holdout.tcl scale_proof.tcl cli.tcl
 } {
     source [file join [file dirname [info script]] $::uscal::f]
 }

@@ -130,6 +130,15 @@ proc ::uscal::util::max {xs} {
     tcl::mathfunc::max {*}$xs
 }
 
+# ::uscal::util::finite --
+#
+#	Whether a text is a finite number (not NaN, not infinite): what a
+#	reader of a tool's printed value takes as one.  Results: 1 or 0.
+
+proc ::uscal::util::finite {x} {
+    expr {[string is double -strict $x] && ![catch {expr {abs($x) < Inf}} ok] && $ok}
+}
+
 # ::uscal::util::cores --
 #
 #	The cores this process may run on: nproc's count (the CPU affinity

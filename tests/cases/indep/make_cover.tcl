@@ -30,7 +30,9 @@
 #	    shows whether the limit lies between them.
 #
 #	The decks of the corner sample's corners, cover_<corner>.sp, measure
-#	usc_inv_1 and usc_nand2_2 the same way, each in one deck (corner).
+#	usc_inv_1 and usc_nand2_2 the same way, each in one deck (corner);
+#	so does the deck of a user grid's libraries, cover_grid_5x7.sp
+#	(usc_nand2_2 at tt_063C_1v47 on grid.test's 5 x 7 grid).
 #
 #	Usage (from the project root):
 #	    bin/uscal char --out DIR
@@ -40,6 +42,12 @@
 #	    tclsh tests/cases/indep/make_cover.tcl corner CORNER SECTION VDD TEMP \
 #		DIR/uscal_sky130A_CORNER.lib DIR/uscal_sky130A_CORNER_extracted.lib \
 #		"usc_inv_1 usc_nand2_2"
+#	    bin/uscal char --corners tt_063C_1v47 --cells usc_nand2_2 \
+#		--slews 0.015,0.06,0.2,0.5,1.2 \
+#		--loads 0.0008,0.002,0.006,0.018,0.05,0.12,0.25 --out DIR
+#	    tclsh tests/cases/indep/make_cover.tcl corner tt_063C_1v47 tt 1.47 63 \
+#		DIR/uscal_sky130A_tt_063C_1v47.lib \
+#		DIR/uscal_sky130A_tt_063C_1v47_extracted.lib usc_nand2_2 grid_5x7 grid.test
 
 lappend auto_path [file join [file dirname [file dirname [file dirname \
     [file dirname [file normalize [info script]]]]]] lib]
@@ -744,7 +752,10 @@ proc ::cover::Header {cell n} {
 #	process section, supply (V), temperature (C), the plain and
 #	extracted libraries written at that corner, the cells.
 
-proc ::cover::corner {corner section v temp plain extracted cells} {
+proc ::cover::corner {corner section v temp plain extracted cells {name ""} {test cover_corners.test}} {
+    if {$name eq ""} {
+	set name $corner
+    }
     variable vdd
     variable seed
     set vdd $v
@@ -773,8 +784,8 @@ proc ::cover::corner {corner section v temp plain extracted cells} {
     set mid [Num [expr {0.5 * $vdd}]]
     set prefixes [join [lmap c $cells {Prefix $c}] {, }]
     set text [string trim [subst -nocommands {
-* cover_$corner -- coverage deck of the independent check at $corner,
-* written by tests/cases/indep/make_cover.tcl (tests/cover_corners.test).
+* cover_$name -- coverage deck of the independent check at $corner,
+* written by tests/cases/indep/make_cover.tcl (tests/$test).
 * Nothing of lib/uscal/ or templates/ made it.  The test writes into the
 * run folder models.sp (the kit's .lib line, section $section) and, per
 * cell, <cell>.sp (its plain netlist) and <cell>_x.sp (the netlist
@@ -827,7 +838,7 @@ quit
 .endc
 .end
     }]]\n
-    Write cover_$corner.sp $text " ($tcount transients)"
+    Write cover_$name.sp $text " ($tcount transients)"
 }
 
 # ::cover::Prefix --  a cell's prefix in a deck of several cells.

@@ -27,7 +27,7 @@ CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) task
 
 | # | what | measured | bound |
 |---|---|---|---|
-| 2 | Milestone 1 cell set: twins of ebufn_2 (three_state) and dlxtp_1 (latch group, setup and hold) | the six combinational cells are characterised and asserted (`make check`, char.test); usc_ebufn_2 and usc_dlxtp_1 are not built | all eight cells, each within 25 % median (plain) |
+| 2 | Milestone 1 cell set: twins of ebufn_2 (three_state) and dlxtp_1 (latch group, setup and hold) | the six combinational cells are characterised and asserted (`make check`, char.test); usc_ebufn_2 and usc_dlxtp_1 are not built, nor the constraint tables' grid option (`--constraint-slews`) that the latch's setup and hold tables take | all eight cells, each within 25 % median (plain) |
 | 3 | Error histograms per arc class (combinational, three_state, setup/hold) | per cell and class of the combinational arcs in report.md (`make`); no three_state or setup/hold arcs yet | one per arc class |
 | 6 | Kriging (simple, ordinary) and quadratic least-squares options, compared by RMSE, R² and worst error at the same budget | not built | comparison reported |
 | 7 | Second kit: the cell set on SG13G2 devices | not built | same figures as sky130A |
@@ -50,4 +50,4 @@ CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) task
 | 29 | Mutant nand2_2.swap_capacitance survives: usc_nand2_2 pin A rise_capacitance and fall_capacitance swapped | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): they differ by 1.5 %, inside the decks' 3 % | killed by a check |
 | 30 | Mutant a22oi_1.swap_capacitance survives: usc_a22oi_1 pin A1 rise_capacitance and fall_capacitance swapped | passed timing, states, power, capacitance, limit (`tclsh tests/all.tcl mutants.test`): they differ by 0.4 %, inside the decks' 3 % | killed by a check |
 | 31 | usc_nand2_2 extracted, leakage_power (when A&!B) at ff_n40C_1v95 against its hand-written deck | library 0.0540 pW, deck 0.0818 pW: -33.9 % (`tclsh tests/all.tcl cover_corners.test`); the deck's value is the same DC operating point run alone, and the library's own state !A&B (0.0818 pW) is the deck's too: the characterisation's operating point of that state, after the others in one process, lands elsewhere | 3 % |
-| 32 | Hand-written decks of every entry for the libraries CI characterises besides the shared char and corner runs: `scale.test`'s hold-out corners (usc_nand2_2 plain at tt_076C_1v90, tt_080C_1v52) and `gate_run.test`'s ff_n40C_1v56 (usc_inv_1, usc_a22oi_1 extracted) | not built; those libraries are checked against `char` (scale) and by the reference gate | every entry compared at three points or more |
+| 32 | Hand-written decks of every entry for the libraries CI characterises besides the shared char and corner runs: `scale.test`'s hold-out corners (usc_nand2_2 plain at tt_076C_1v90, tt_080C_1v52), `gate_run.test`'s ff_n40C_1v56 (usc_inv_1, usc_a22oi_1 extracted) and `grid.test`'s tt_025C_1v80 on the 5 x 7 user grid (usc_nand2_2 plain and extracted; its tt_063C_1v47 libraries have their deck) | not built; those libraries are checked against `char` (scale) and by the reference gate | every entry compared at three points or more |

@@ -13,7 +13,7 @@ On a fresh machine with the process kits under `$PDK_ROOT`:
     make check    # run the tests; the last line is "N passed, N failed"
 
 Both first run `.ci/deps`, which installs from Debian's packages whatever
-is missing (tclsh 8.6, tcllib, ngspice, Yosys, Magic) and checks that
+is missing (tclsh 8.6 with tcltest, ngspice, Yosys, Magic) and checks that
 OpenSTA (`sta`) is on `PATH` and `PDK_ROOT` is set.  CI (`.ci/run`) prints
 `FIGURES.md` and then runs `make check` with an empty ngspice cache.
 
@@ -57,12 +57,38 @@ and prints the verdict table of the reference proof.
     bin/uscal subset FILE.lib --cells a,b --out FILE
     bin/uscal merge A.lib B.lib --out FILE                      # B's cells in A's units
 
-Every subcommand takes `--help`; options come in any order.  `char`
-prints one line on standard error per finished ngspice process (points
-done / total, processes done / total; `--quiet` silences it), and
-`--launcher CMD` puts CMD before every ngspice command line (`srun -n1
--c1` inside a SLURM allocation, GNU parallel's `sem`): the run folders
-and the cache stay the same.  ngspice results are cached in
+`bin/uscal SUBCOMMAND --help` (or `bin/uscal help SUBCOMMAND`) lists
+every option of the subcommand as it is typed, with two dashes, with
+its default (the value itself: the kit's default corner and cells, the
+cores this process may use for `--jobs`, the `scale` package's own
+defaults) and the values it accepts (the kits under `kits/`, the kit's
+corners, model sections, span and cells, `plain`, `extracted` or both
+for `--variants`, `raw` or `vdd` for `--transform`, `0` or `1` for
+`--box`, `0` to `3` for `--order`, counts as whole numbers); the help is
+printed from the same option table the parser reads.  Options come in
+any order, before, between or after the file arguments; each option's
+value is the word after it, even one starting with a dash (`--temp
+-40`); `--` ends the options.  `char` and `scale` take no file
+arguments, `lint` and `roundtrip` one or more, `subset` one and `merge`
+two or more; `subset` needs `--cells` and `--out`, `merge` `--out`,
+`scale` `--process`, `--vdd` and `--temp`.  An unknown option, an option
+without its value, a value outside those it accepts (where the command
+line alone can tell: the kit, counts, numbers, `--variants`,
+`--transform`, `--box`, `--order`, `--launcher`), a required option left
+out or an unexpected argument stops the command before anything runs
+or is written, with a message naming the option and the value or
+argument as typed, and exit status 2; a corner, model section, supply,
+temperature or cell the kit lacks is refused by the run, also before
+anything runs, with exit status 1.
+
+`--slews` and `--loads` (`char` and `scale`) set the grid of every
+table ("User grids" below).
+
+`char` prints one line on standard error per finished ngspice process
+(points done / total, processes done / total; `--quiet` silences it),
+and `--launcher CMD` puts CMD before every ngspice command line
+(`srun -n1 -c1` inside a SLURM allocation, GNU parallel's `sem`): the
+run folders and the cache stay the same.  ngspice results are cached in
 `$USCAL_CACHE` (default `~/.cache/uscal`) under a SHA-256 of the deck
 text, the contents of every model and init file it loads (`.lib`
 sections and `.include`s followed to the end, the `.spiceinit` and the
@@ -110,6 +136,37 @@ table or index variable of no known unit, another corner
 (`nom_voltage`, `nom_temperature`, `nom_process` or the default
 operating conditions), a cell in both or a template that differs is
 an error naming the files.
+
+**User grids.**  `char` and `scale` characterise on the twins' grids
+(sky130A: 7 slews by 7 loads) unless `--slews` and `--loads` give
+another, as index values in the library's time and capacitance units
+(ns and pF for sky130A), comma separated, for example
+
+    bin/uscal char --corners tt_025C_1v80,tt_063C_1v47 --cells usc_nand2_2 \
+        --slews 0.015,0.06,0.2,0.5,1.2 \
+        --loads 0.0008,0.002,0.006,0.018,0.05,0.12,0.25 --out DIR
+
+Either may be given alone (the other axis stays the twin's).  Every
+table of every cell is then on that grid, under a template named as
+the field names a delay template of n1 slews by n2 loads
+(`del_1_5_7`; the power templates `power_outputs_5_7` and
+`power_inputs_5`).  `scale` simulates every sample corner on the grid
+and writes the target's tables on it.  Before any run, and before
+anything is written, the values are checked: each a positive number,
+ascending, at least two, and no slew past the corner's
+`default_max_transition` (1.5 ns for sky130A); a miss exits 1 naming
+the option and the value (`--slews: 0.1 after 0.5: values must
+ascend`).  At a shipped corner the reference gate reads the twin's
+table at each of our points as a timing engine reads it (linear in
+each index between the two index values around the point, along the
+last two beyond the ends: `liberty::table_at`).  `grid.test` runs the
+command above: every table 5 x 7, OpenSTA reads the libraries without
+a word, the reference gate at tt_025C_1v80 passes (medians 13.5 to
+18.0 % plain, 2.1 to 3.4 % extracted), every entry at tt_063C_1v47
+agrees with its hand-written deck (`tests/cases/indep/cover_grid_5x7.sp`)
+within the decks' gates, and `scale` to the same corner on the same
+grid is within 0.087 of the hold-out bound (5 % or 2 ps) at its worst
+entry (usc_nand2_2 A->Y `rise_transition`).
 
 ## Layout
 
@@ -857,13 +914,68 @@ Every library written gets every check (`tests/`):
 - Yosys maps a 4-bit adder and a 4:1 mux tree onto every combinational
   cell, the result is proven equivalent to the RTL, and `stat -liberty`
   reports the cells' areas (`yosys.test`);
-- planted faults, each caught by a value on its arc (`faults.test`);
-  the load unit scaled by 1000 when merging (`merge_fault.test`):
-  usc_nand2_2 written in 1 fF and taken across unconverted, a path
-  usc_inv_1 -> usc_nand2_2 timed by OpenSTA misses ngspice by far more
-  than 10 % at every point, naming usc_nand2_2 A -> Y; merged with the
-  conversion it is within 10 %, and with its capacitances 5 % off either
-  way still within;
+- the statement's five planted faults, each caught by a value outside
+  its tolerance on its arc, never by a tool error.  Three are edits to
+  a copy of something the project wrote, two are patches to the
+  project's code (`tests/faults/`, each opening with comment lines that
+  say it is a deliberate test bug and what it breaks, applied to a copy
+  of the tree, never to the tree, and never through a switch in the
+  product; a patch that no longer applies fails its test, naming it):
+
+  | fault | planted as | caught by |
+  |---|---|---|
+  | rise and fall swapped on the nand2 arc | edit of a copy of the written Liberty: `cell_rise` and `cell_fall` of usc_nand2_2 A->Y swapped | playback against ngspice on that arc (`faults.test`), and the coverage deck (`cover.test`) |
+  | the load unit scaled by 1000 when merging | patch `merge_cells_unconverted.patch` to `merge` | the path delay against ngspice on usc_nand2_2 A -> Y (`merge_fault.test`, below) |
+  | timing_sense flipped on the inverter | edit of a copy of the written Liberty | playback on usc_inv_1 A->Y (`faults.test`) |
+  | one series pull-down length doubled in the own nand2 | edit of a copy of the plain netlist (A's finger XMN0), re-characterised | playback against the twin's schematic on the falling tables of A->Y (`faults.test`) |
+  | table axes transposed by scale on a non-square table | patch `scale_transposed_axes.patch` to `scale::results` | the hold-out proof on a 5 x 7 user grid (`grid.test`, below) |
+
+- the load unit scaled by 1000 when merging (`merge_fault.test`): the
+  fault is planted as a patch of `tests/faults/`
+  (`merge_cells_unconverted.patch`), applied to a copy of the tree, that
+  makes `merge` take the second library's cells across without
+  converting their values (its table templates are still converted).
+  The inputs are the sample's plain library at tt_025C_1v80 without
+  usc_nand2_2, and usc_nand2_2 alone rewritten by `convert_units` in
+  `capacitive_load_unit` 1 fF (every capacitance, load index and
+  `max_capacitance` times 1000) or 1 nF (divided by 1000).  The tree's
+  own `uscal merge --out OUT REST ONE` converts the cell back (the
+  written cell again, a library OpenSTA reads without a warning); the
+  patched copy's command exits 0 and writes a library OpenSTA also reads
+  without a warning, with usc_nand2_2's pin capacitance 1000 times too
+  large or too small.  OpenSTA times the path usc_inv_1 A->Y, then
+  usc_nand2_2 A->Y, against one ngspice transient of the transistor
+  netlists at three (input slew, load) points, both input edges, gate
+  10 %: the tree's merge is within 10 % everywhere, the patched one
+  misses everywhere, each miss naming usc_nand2_2 A -> Y.  The patched
+  copy on a library whose unit is 5 % off 1 pF either way
+  (0.9523809524 pF: capacitances 5 % too large; 1.0526315789 pF: 5 %
+  too small) is still within 10 %, the width of the gate on this path.
+  A stale copy of the patch that no longer applies fails, naming the
+  patch.  Path error (OpenSTA against ngspice) measured by
+  `USCAL_JOBS=2 tclsh tests/all.tcl merge_fault.test`:
+
+  | slew ns, load pF | edge | ngspice ps | tree, from 1 fF and 1 nF | patched, 1 fF | patched, 1 nF | patched, 5 % large | patched, 5 % small |
+  |---|---|---|---|---|---|---|---|
+  | 0.0230506, 0.0013351 | rise | 47.0 | -0.18 % | +27707 % | +8064 % | +1.36 % | -1.67 % |
+  | 0.0230506, 0.0013351 | fall | 65.8 | -1.39 % | +33363 % | +4730 % | +0.60 % | -3.37 % |
+  | 0.122474, 0.0095206 | rise | 103.6 | +1.47 % | +12551 % | +26153 % | +1.38 % | +1.71 % |
+  | 0.122474, 0.0095206 | fall | 133.8 | -0.08 % | +16418 % | +16721 % | +0.28 % | -0.41 % |
+  | 0.650743, 0.0678883 | rise | 332.5 | +1.70 % | +3920 % | +58111 % | -0.16 % | +3.86 % |
+  | 0.650743, 0.0678883 | fall | 414.5 | +0.45 % | +5300 % | +38538 % | -0.41 % | +1.51 % |
+- the axes transposed by `scale` (`grid.test`): the patch makes
+  `scale::results` read each predicted table column by column and write
+  it row by row, so that on a 5 x 7 grid 32 of the 35 values land at
+  another (slew, load) point while the table keeps its shape.  `scale
+  --process tt --vdd 1.47 --temp 63 --cells usc_nand2_2` on the grid of
+  "User grids" above, run by the tree and by the patched copy (the
+  copy's simulations read from the cache): both exit 0 and write 5 x 7
+  tables OpenSTA reads without a word; the hold-out proof against
+  `char` at that corner on the same grid passes the tree's library
+  (worst 0.087 of the bound) and fails the patched one on every timing
+  table of both arcs, A->Y and B->Y (worst 128.9 times the bound,
+  usc_nand2_2 B->Y `fall_transition`; `tclsh tests/all.tcl grid.test`
+  prints both);
 - merge (`liberty.test`): a library in 1 ps, 1 fF, 1 mV, 1 uA, 1 ohm and
   1 uW, each unit alone and all at once, merges back to the sample's
   values within 1e-6, every kind of value and table; load units 1.001
@@ -881,11 +993,35 @@ Every library written gets every check (`tests/`):
   0.5 fJ, of `char` at three corners no sample used; the scaled libraries pass lint, the round
   trip and OpenSTA's reading, with the target's header; hand-written
   decks at tt_063C_1v47 within the bound, failing on a library predicted
-  with supply and temperature swapped in the query or doubled; the
-  planted fault of a 5 x 7 table with its axes transposed, caught by a
-  value on its arc; a path of four cells timed by OpenSTA on the scaled
+  with supply and temperature swapped in the query or doubled; a path of four cells timed by OpenSTA on the scaled
   library within 10 % of ngspice at each corner; bad targets and
   options;
+- user grids (`grid.test`): `char` of usc_nand2_2 at tt_025C_1v80 and
+  tt_063C_1v47, plain and extracted, and `scale` to tt_063C_1v47, on
+  5 slews by 7 loads, none the twin's: every timing and internal power
+  table 5 x 7 on the grid's values under `del_1_5_7` and
+  `power_outputs_5_7` (input power: the 5 slews, `power_inputs_5`),
+  lint clean, read by OpenSTA without a word; at tt_025C_1v80 the
+  reference gate's four timing classes within their bounds on the
+  twin's tables read at our points; the tt_063C_1v47 libraries against
+  their hand-written deck `cover_grid_5x7.sp` (every entry, at a grid
+  corner, an interior point off the diagonal and where rise and fall
+  differ most; the decks' gates); `scale`'s library within the hold-out
+  bound of `char`'s, and the transposed-axes patch caught (above);
+  refused before any run, naming the option and the value, exit 1 and
+  nothing written: slews descending, one value, a slew past
+  `default_max_transition` (1.5001 against 1.5), zero, negative, not a
+  number, loads likewise; accepted just inside (a last slew of 1.5, two
+  values, either axis alone); `liberty::table_at` on a 3 x 3 table whose
+  corners all differ, on the grid, off it in both axes in the first and
+  the last interval, beyond both ends, and 1-D;
+- the command line (`help.test`, `cli.test`): each subcommand's help
+  against the option table the parser reads (every option as typed,
+  its default and the values it accepts), each default the one the
+  parser gives, values inside and outside each option's kind; options
+  after and between file arguments; `char usc_inv_1 --out D` refused
+  naming `usc_inv_1`, unknown, single-dash and valueless options and
+  missing required ones refused with exit 2 and nothing written;
 - every gate just past its limit on each side (`gates.test`, and the
   lint, merge and independent-deck tests);
 - the decks' shape without running them (`deck.test`): the variants of
@@ -900,6 +1036,192 @@ Every library written gets every check (`tests/`):
   check at the end of `tests/all.tcl` over the run's own table); each of
   the statement's CI items ran (`ci_items.test`, and the same check);
   `FIGURES.md`'s budget line is within the budget (`ci_items.test`).
+
+### Worst, least and greatest values
+
+Each worst, least or greatest value that the project writes, reports
+or judges is checked on unequal inputs given in both orders, so that a
+least put where a greatest belongs fails (or the other way round).
+`minmax.test` holds the checks on hand-made inputs, with no ngspice
+run. For each value marked "swap", a patch in `tests/faults/`
+(`minmax_*.patch`, a deliberate test bug never applied to the tree)
+turns it into the opposite. `minmax.test` applies each patch to a
+copy of the tree and runs its own checks there. Exactly the named
+checks must fail and every other one must pass. A patch that no
+longer applies fails the check, naming the patch.
+
+- A timing group without `when` is the point-wise greatest of its
+  states' tables (`libbuild::Timing`, `libbuild::Largest`):
+  `minmax-1.1`, swap.
+- An internal_power group without `when` is the mean of its states'
+  tables, neither the greatest nor the least (`libbuild::OutputPower`,
+  `libbuild::PowerGroups`): `minmax-1.2`. `cell_leakage_power` is the
+  mean of the states' leakage (`libbuild::Cell`): `char-2.7`, on the
+  characterised library.
+- An input's `max_transition` is the greatest last slew of the grids
+  of its arcs, or `default_max_transition` where that is smaller
+  (`deck::max_transition`): `minmax-2.1`, swap; also `deck-5.6`.
+- The guess that sets the top of the max_capacitance search is the
+  load at which the larger of the twin's rise and fall transitions
+  reaches the limit. It is never below the grid's first load
+  (`char::cap_guess`): `minmax-2.2`, swap.
+- The max_capacitance deck gives the lower end of its bisection's
+  last interval (the deck's search lines, `deck::MaxCap`). It is at
+  most the load at which the first edge passes the limit, and within
+  the kit's resolution of it. `minmax-2.3` checks this by reading the
+  deck's own control lines against a transition model, with either
+  edge first. Swap.
+- An output's `max_capacitance` is the least of its arcs' searches
+  (`char::pin_maxcaps`, which `char::collect` uses): `minmax-2.4`, on
+  one pin's two values in both orders and on two pins, swap.
+- The spec check reads an output's transition at its
+  `max_capacitance` as the larger of its `rise_transition` and
+  `fall_transition` (`spec::ProblemsOf` in `tests/spec_check.tcl`):
+  `minmax-2.5` on a hand-made library whose larger edge is at the
+  limit and the smaller at half of it (no problem), then at 0.9 of it
+  (a problem giving 0.9), with rise or fall the larger, swap. This
+  swap patches a checker of the tests, so `minmax.test` applies it to
+  a copy of the tree that includes `tests/`.
+- In the hold-out proof:
+  - a table's worst point (`holdout::Table`): `minmax-3.1`, swap;
+  - the worst entry, named by its arc, of the kinds asked for
+    (`holdout::worst`): `minmax-3.2`, swap;
+  - the worst per cell and table in scale.md (`report::holdout`):
+    `minmax-3.3`;
+  - the worst per hold-out point over the variants and entries in the
+    proof's report (`scaleproof::report`): `minmax-3.4`, swap;
+  - the bound, the larger of 5 % and the floor (`crossval::units`):
+    `minmax-3.5` and `minmax-3.1`, swap; also `scale-method-3`.
+- In the playback:
+  - a group without `when` is judged against the greatest simulated
+    value over its states (`verify::Judge`): `minmax-4.1`, swap;
+  - its grid is the indices that most of its tables share
+    (`verify::Grid`): `minmax-4.2`, with the odd table first and last;
+  - the tolerance is the larger of 5 % and 2 ps (`verify::within`):
+    `minmax-4.3`; also `gates-3`.
+- In the reference proof:
+  - the worst error is the largest absolute error, a negative one too.
+    It fills the worst columns of report.md and of `make corners`'
+    full table (`reference::worst`, `report::verdicts`): `minmax-5.1`,
+    swap;
+  - the reference gate takes the median, neither the mean, the worst
+    nor the least: `gate-2`;
+  - `make corners` gives the largest median per corner and class, and
+    the worst median per variant, cell and class (`corners::Worst`):
+    `gate-6.1`.
+- In scale:
+  - the resampling radius is half the distance to the nearest other
+    sample (`resample::radius`): `minmax-6.1`, swap; also
+    `scale-method-4.1`;
+  - the region is clipped to the design space at both ends
+    (`resample::cube`): `scale-method-4.3`;
+  - a sample's leave-one-out score is its worst error over the table
+    responses, and per arc scale.md gives the median and the worst
+    (`scale::Judge`): `minmax-6.2`, swap;
+  - the samples over the threshold are resampled around worst first
+    (`scale::flagged`, which `scale::run` uses): `minmax-6.5`, with the
+    worst before or after the next one, swap;
+  - the design keeps the try whose smallest distance is the greatest
+    (`design::lhs`, `design::min_distance`): `minmax-6.3`,
+    `minmax-6.4`.
+- The checkers of the tests:
+  - the independent check's worst per table is its largest relative
+    error (`indep::Check`): `minmax-8.1`;
+  - its time tolerance is the larger of 3 % and 1 ps
+    (`indep::within`): `minmax-8.3`;
+  - the coverage decks judge a group without `when` against the
+    largest of the deck's states (`cover::states_compare`):
+    `cover-5.12` (the largest passes, the least fails);
+  - the max_capacitance bracket (`cover::limit_verdict`): `cover-5.10`
+    and `cover-5.11`;
+  - the stimulus report's worst error (`stimulus::errors`):
+    `minmax-8.2`.
+
+A path has no worst value: each timed path is gated on its own
+(`path::within`).
+
+### Garbled and missing inputs
+
+Every gate is also fed inputs that are missing, empty, cut short or
+garbled, and must fail with a message that names what is missing (the
+file, the section, the measure, the tool). It must never pass, score
+zero or skip. These tests are in `tests/garbled.test`. They use only
+small inputs made by the test: the sample Liberty of `tests/cases`, one
+twin cell cut out of the kit's shipped Liberty, strings, and ngspice or
+OpenSTA output written by a stand-in program. No ngspice simulation
+runs; OpenSTA runs on a few broken files. Each gate also gets one test
+on a good input (`-0`), which shows that the stand-in input is complete.
+
+- **Reference medians** (`reference::compare` and `reference::gate`, reading the twins' shipped Liberty):
+  - the shipped Liberty missing (`garbled-ref-1`), empty (`garbled-ref-2`), or cut in the twin's `cell_fall` group (`garbled-ref-3`): each error names the file; the second and third also name the twin cell;
+  - the twin's `cell_rise` table removed (`garbled-ref-4`): names cell, arc and table;
+  - the twin's arc removed, by another related pin (`garbled-ref-5`): names the arc and the twin;
+  - a table value that is not a number (`garbled-ref-6`): names the table and the value;
+  - our library emptied of its cells (`garbled-ref-7`): the gate cannot judge the cell it must, so it stops with an error that names the cell and does not pass;
+  - a row of the twin's `cell_rise` values one short (`garbled-ref-8`): the error names cell, arc and table and says that the twin's table's values are not 7 rows of 7;
+  - a row of our `cell_rise` values one short, on the twin's grid and on a user grid where the twin's table is read at our points (`garbled-ref-9`): the error says that our table's values are not 7 rows of 7; the twin's row one short on a user grid names the twin's table.
+- **Hold-out comparison** (`holdout::compare`):
+  - the predicted library without the cell (`garbled-holdout-1`), without a table (`garbled-holdout-2`), without a pin capacitance (`garbled-holdout-3`), or cut in the middle of a group (`garbled-holdout-4`); each error names what is missing;
+  - a direct library without cells (`garbled-holdout-5`): an error, "nothing to compare", never an empty comparison that passes;
+  - a direct timing group without its `cell_rise` (`garbled-holdout-6`), or a direct `internal_power` group without its `rise_power` or `fall_power` (`garbled-holdout-8`): an error naming the arc or the group and the table, never a skip;
+  - a row of values one short in the predicted or in the direct library (`garbled-holdout-7`): the error names the table and whose it is, and says that its values are not 3 rows of 4.
+- **Hold-out proof's report** (`scaleproof::report`): a hold-out point whose variant has no delay or transition table compared, or that has no variant (`garbled-scaleproof-1`): an error naming the corner and the variant, never a worst of 0.
+- **Measure parser** (`measure.tcl`, as the path check's ngspice side reads it through `path::delays`):
+  - an empty output (`garbled-measure-1`);
+  - an output cut before its measures (`garbled-measure-2`);
+  - a measure that ngspice printed as failed (`garbled-measure-3`);
+  - a `.measure` line cut mid-number (`garbled-measure-4`);
+  - a value of `nan` or `inf` (`garbled-measure-5`);
+  - a point that ngspice printed nothing for (`garbled-measure-6`);
+  - a failed leakage operating point (`garbled-measure-7`).
+
+  Each error names the measure and the point.
+- **Runner** (`runner.tcl`): a stand-in launcher plays ngspice.
+  - ngspice prints nothing (`garbled-runner-1`): the job's error says that nothing was printed;
+  - the output stops before the deck's `@@done` (`garbled-runner-2`): the error names the missing `@@done` and shows the last lines;
+  - ngspice is not on PATH (`garbled-runner-3`, run in a child process with PATH cut down to the system folders): the run fails before any job and names ngspice.
+- **Path check, OpenSTA side** (`sta::path_delay`, `sta::read_check`):
+  - a Liberty that is missing (`garbled-sta-1`), empty (`garbled-sta-2`) or cut in the middle of a group (`garbled-sta-3`, `garbled-sta-4`);
+  - a missing netlist (`garbled-sta-5`);
+  - an SDF to annotate that is missing, empty or cut (`garbled-sta-6`);
+
+  each error names the file. Also:
+  - OpenSTA not on PATH (`garbled-sta-7`): the error names `sta`;
+  - a stand-in `sta` that prints nothing (`garbled-sta-8`), or output without the min analysis (`garbled-sta-9`): the error names the analysis and the edge that have no path;
+  - an arrival cut mid-number, `nan`, or empty (`garbled-sta-10`): the error names the line.
+- **Spec check** (`tests/spec_check.tcl`):
+  - a shipped header that is empty (`garbled-spec-1`), lacks `nom_voltage`, `capacitive_load_unit`, its operating_conditions group or a `voltage_map` (`garbled-spec-2`), or is cut before its attributes (`garbled-spec-3`): an error naming what is missing (the spec cannot be read);
+  - a written library without `capacitive_load_unit` or `nom_voltage` (`garbled-spec-4`), without a `rise_transition` table where `max_capacitance` is read (`garbled-spec-5`), or without `max_capacitance` or `max_transition` (`garbled-spec-6`): a problem naming each;
+  - a written library cut in the middle of a group (`garbled-spec-7`): a parse error naming the group.
+- **Lint** (`lint*.tcl`):
+  - a Liberty that is missing (`garbled-lint-1`), empty (`garbled-lint-2`) or cut in its `cell_rise` group (`garbled-lint-3`): an error naming the file and, for the cut, the group left open;
+  - a library cut down to its header and closed (`garbled-lint-4`): the message "no cell group";
+  - `uscal lint` on a missing or an empty file (`garbled-lint-5`): exit status 1, and the file is named.
+- **SDF check** (the lint's `sdf_cond` parser): an `sdf_cond` cut after an operator, one cut before its closing parenthesis, and one of blanks (`garbled-sdf-1`); each message names the `sdf_cond` and what is missing.
+- **CI budget line** (`tests/ci_items.tcl`, reading FIGURES.md):
+  - FIGURES.md missing (`garbled-ci-1`) or empty (`garbled-ci-2`);
+  - the budget line cut mid-time or before its command (`garbled-ci-3`);
+  - a time of 0 min 0 s (`garbled-ci-4`), refused as no measured run.
+
+  `tests/ci_items.test` covers the other malformed budget lines.
+- **Time table** (`tests/timetable.tcl`):
+  - the process's stat file missing, empty or cut before its CPU fields (`garbled-timetable-1`): an error naming the file, never a time of zero;
+  - the maker's rows cut mid-list or mid-row, or holding a time that is not a number (`garbled-timetable-2`): an error, and no row is added.
+- **Independent decks' output reader** (`tests/indep_check.tcl`, `tests/cover_check.tcl`), on a stand-in output for `cover_usc_inv_1.sp`:
+  - an empty output (`garbled-indep-1`): every measure fails, and each is named;
+  - an output cut after the first instance (`garbled-indep-2`): the measures past the cut fail, named, and the missing `@@done` is named;
+  - a measure printed as failed, cut mid-number, or `nan` (`garbled-indep-3`): an error naming the measure; for the cut, the error quotes the unreadable line;
+  - the power and limit rows (`indep_power.tcl`): a leakage current, an internal energy, an output's settled level or a limit transition of `nan`, `inf` or `-inf` (`garbled-indep-4`): an error naming the row and the measure, never a crash; with every measure finite, no error.
+
+`tests/cover.test` (cover-6.1 to 6.3) covers the same garblings on real ngspice outputs.
+
+FIGURES.md's rows as `tests/gate.test` reads them have their own tests there:
+- `gate-5.2`: the report without its Left out section;
+- `gate-5.3`: a garbled row;
+- `gate-5.5`: an unreadable FIGURES.md row;
+- `gate-5.6`: a row missing a corner.
+
+`tests/mutants.test` has `mutants-2.2`, for a survivor's row removed or a row added, and `mutants-2.3`: a Mutant row it cannot read (its number not a number, or cut before "survives") is an error naming the line, never skipped.
 
 ### What the independent decks cover
 
@@ -1005,9 +1327,13 @@ and `cover_corners.test`, whose deck at tt_063C_1v47 `scale.test`
 reads again), the design
 whose power OpenSTA reports (`power.test`), the timed paths
 (`sta.test`, `scale.test`, `merge_fault.test`), the command's own runs
-(`cli.test`, and `gate_run.test`'s: `usc_inv_1` and `usc_a22oi_1`
+(`cli.test`; `gate_run.test`'s: `usc_inv_1` and `usc_a22oi_1`
 extracted at ff_n40C_1v56, and four patched copies of the tree at
-tt_025C_1v80) and the runner's small deck.
+tt_025C_1v80; `grid.test`'s: `char` and `scale` of usc_nand2_2 on the
+5 x 7 grid, and the patched copy's `scale`, whose simulations come from
+the cache), the merges of `merge_fault.test`'s tree and patched copy,
+`minmax.test`'s patched copies (its own checks run there, no ngspice)
+and the runner's small deck.
 
 **How the run is laid out.**  `tests/all.tcl` starts a maker
 (`tests/shared.tcl`) that makes `extraction`, `char`, `corners` and
@@ -1052,5 +1378,6 @@ faster one and gives the ratio.
 
 ## Packages
 
-Tcl 8.6 with tcllib (`sha256`, `cmdline`, `tcltest`, `json`); ngspice 45;
-OpenSTA; Yosys; Magic.  All are the packages the statement names.
+Tcl 8.6 with its `tcltest`; ngspice 45; OpenSTA; Yosys; Magic;
+coreutils' `sha256sum` for the cache key.  All are the packages the
+statement names.

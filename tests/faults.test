@@ -178,23 +178,59 @@ proc ::faults::refaulted {f} {
     list $sch [lsort [dict keys $lay]]
 }
 
+# ::faults::largest --
+#	Prints the number of a playback case's failing checks and the one
+#	that misses ngspice by the most tolerances, named by cell, arc,
+#	what and point: the value that catches the fault.
+proc ::faults::largest {case} {
+    variable checks
+    variable runError
+    if {$runError ne ""} {
+	return
+    }
+    set bad {}
+    set worst {}
+    set w -1
+    foreach c $checks($case) {
+	if {[dict get $c pass]} {
+	    continue
+	}
+	lappend bad $c
+	if {[string is double -strict [dict get $c spice]] && [dict exists $c tolerance]
+		&& [dict get $c tolerance] > 0} {
+	    set e [expr {abs([dict get $c liberty] - [dict get $c spice]) / [dict get $c tolerance]}]
+	    if {$e > $w} {
+		set w $e
+		set worst $c
+	    }
+	}
+    }
+    puts [format "faults %s: %d failing checks; largest miss: %s" $case [llength $bad] \
+	[expr {$worst eq {} ? [lindex [::uscal::verify::failures $bad] 0]
+	    : [lindex [::uscal::verify::failures [list $worst]] 0]}]]
+}
+
 test faults-0.1 {playback passes on the unchanged inverter and nand2} -body {
     list [::faults::playback ok-inv] [::faults::playback ok-nand]
 } -result {{} {}}
 
 test faults-a {timing_sense flipped on usc_inv_1: playback fails on arc A->Y by value} -body {
+    ::faults::largest sense
     list $::faults::n(sense) [::faults::playback sense]
 } -result {1 {{usc_inv_1 A->Y (positive_unate) cell_fall} {usc_inv_1 A->Y (positive_unate) cell_rise} {usc_inv_1 A->Y (positive_unate) fall_transition} {usc_inv_1 A->Y (positive_unate) level_fall_input} {usc_inv_1 A->Y (positive_unate) level_rise_input} {usc_inv_1 A->Y (positive_unate) rise_transition}}}
 
 test faults-b {pull-down length doubled in usc_inv_1: A->Y falling tables off the schematic and slower than the layout} -body {
+    ::faults::largest schem-inv
     list $::faults::n(inv) {*}[::faults::refaulted inv]
 } -result {1 {{A->Y (negative_unate) cell_fall} {A->Y (negative_unate) cell_rise} {A->Y (negative_unate) fall_transition} {A->Y (negative_unate) rise_transition}} {{A->Y (negative_unate) cell_fall} {A->Y (negative_unate) fall_transition}}}
 
 test faults-c {cell_rise and cell_fall swapped on usc_nand2_2 A->Y: playback fails on that arc by value} -body {
+    ::faults::largest swap
     list $::faults::n(swap) [::faults::playback swap]
 } -result {2 {{usc_nand2_2 A->Y (negative_unate) cell_fall} {usc_nand2_2 A->Y (negative_unate) cell_rise}}}
 
 test faults-d {series pull-down finger length doubled in usc_nand2_2: A->Y falling tables off the schematic} -body {
+    ::faults::largest schem-nand
     lassign [::faults::refaulted nand] sch lay
     list $::faults::n(nand) [lsearch -all -inline $sch {A->Y*}]
 } -result {1 {{A->Y (negative_unate) cell_fall} {A->Y (negative_unate) fall_transition}}}

@@ -930,6 +930,19 @@ Every library written gets every check (`tests/`):
   | one series pull-down length doubled in the own nand2 | edit of a copy of the plain netlist (A's finger XMN0), re-characterised | playback against the twin's schematic on the falling tables of A->Y (`faults.test`) |
   | table axes transposed by scale on a non-square table | patch `scale_transposed_axes.patch` to `scale::results` | the hold-out proof on a 5 x 7 user grid (`grid.test`, below) |
 
+  The largest miss of each, in tolerances (5 % or 2 ps for times, 2 %
+  of the supply for levels), as `tclsh tests/all.tcl faults.test
+  merge_fault.test grid.test` prints them: the sense flipped, 54
+  failing checks, the output at 0 V where ngspice's is at 1.8 V after
+  a falling input (50 tolerances); the nand2's rise and fall swapped,
+  16 failing checks, `cell_fall` at (1.5 ns, 0.0005 pF) 0.161 ns
+  against 0.0007 ns (80 tolerances); the nand2's series pull-down
+  doubled, 29 failing checks, `cell_fall` there 0.018 ns against
+  0.0007 ns (8.6 tolerances); the merge without conversion, the path
+  40 to 335 times (1 fF) and 48 to 582 times (1 nF) ngspice's delay,
+  against a 10 % gate; the transposed axes, 128.9 times the hold-out
+  bound.
+
 - the load unit scaled by 1000 when merging (`merge_fault.test`): the
   fault is planted as a patch of `tests/faults/`
   (`merge_cells_unconverted.patch`), applied to a copy of the tree, that

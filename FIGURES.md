@@ -23,7 +23,7 @@ not confirm (`cover_corners.test` holds it, listed, and fails when it
 passes or another appears).  Row 32: libraries CI writes that no
 coverage deck reads yet.
 
-CI wall time on two cores: 29 min 55 s, measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache, for the tree before the coverage decks (1109 passed, 3254 CPU seconds); measured the same way one after the other on a slower machine (a sky130 model load there 39.6 s of CPU, against 12 to 17 s), that tree took 60 min 7 s (6572 CPU seconds, 94 ngspice processes) and this one 51 min 44 s (5646 CPU seconds, 82 ngspice processes, 1262 passed), 0.86 of it; the budget is 30 min.
+CI wall time on two cores: 19 min 35 s (1175 s) for the tree before the user grids, code-fault patches, min/max and garbled-input tests, as CI measured it on landing; measured by `time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone with an empty ngspice cache on a slower machine (a sky130 model load there 39.6 s of CPU, against 12 to 17 s), that tree took 51 min 44 s (5646 CPU seconds, 82 ngspice processes, 1262 passed) and this one 47 min 21 s (5163 CPU seconds, 86 ngspice processes, 1469 passed), at different times of day, when that machine's speed differs; the budget is 30 min.
 
 | # | what | measured | bound |
 |---|---|---|---|

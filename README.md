@@ -1385,9 +1385,15 @@ one after the other on a slower machine, where one sky130 model load
 takes 39.6 s of CPU: the tree before them 60 min 7 s (6572 CPU
 seconds; those three files 1547 of them), this one 51 min 44 s (5646
 CPU seconds; `cover.test`, `cover_corners.test` and `mutants.test` 878
-of them), 1262 tests passed.  On that machine neither tree keeps the
-30 minutes; FIGURES.md's budget line keeps the last measurement on the
-faster one and gives the ratio.
+of them), 1262 tests passed; CI took 19 min 35 s (1175 s) for that tree when it
+landed.  With the user grids (`grid.test`: 659 CPU seconds, its
+subprocesses' CPU counted in its row), the code-fault patches,
+the min/max and garbled-input tests and the help tests (86 processes),
+on the slower machine: 47 min 21 s, 5163 CPU seconds, 1469 tests
+passed, measured at another time of day than the 51 min 44 s, when that
+machine's speed differs.  On that machine no tree keeps the 30
+minutes; FIGURES.md's budget line gives the measurement on landing and
+these.
 
 ## Packages
 
